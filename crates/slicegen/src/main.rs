@@ -1,0 +1,66 @@
+//! slicegen: draws the tunedslice slices from spec/template.toml into GDS and LEF.
+
+mod draw;
+mod frame;
+mod lefview;
+mod mos;
+mod sizing;
+mod slices;
+mod tech;
+mod template;
+
+use geom::{gds, lef, Library};
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--out build]";
+
+fn views(template_path: &Path, out: &Path) -> Result<(), String> {
+    let template = template::read(template_path)?;
+    let slices = [slices::fa_mirror::draw(&template)?];
+    for slice in &slices {
+        let name = &slice.cell.name;
+        let mut library = Library::new(name);
+        library.cells.push(slice.cell.clone());
+        gds::write(&library, &out.join("gds").join(format!("{name}.gds")))?;
+        let text = lef::to_text(&[lefview::abstract_of(slice)], "slicegen from spec/template.toml")?;
+        let path = out.join("lef").join(format!("{name}.lef"));
+        std::fs::create_dir_all(path.parent().unwrap()).map_err(|error| format!("cannot make {}: {error}", path.display()))?;
+        std::fs::write(&path, text).map_err(|error| format!("cannot write {}: {error}", path.display()))?;
+        println!("wrote {name}");
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    let mut template = PathBuf::from("spec/template.toml");
+    let mut out = PathBuf::from("build");
+    let Some(command) = arguments.first() else {
+        eprintln!("{USAGE}");
+        return ExitCode::from(2);
+    };
+    let mut rest = arguments[1..].iter();
+    while let Some(flag) = rest.next() {
+        let value = rest.next();
+        match (flag.as_str(), value) {
+            ("--template", Some(value)) => template = PathBuf::from(value),
+            ("--out", Some(value)) => out = PathBuf::from(value),
+            _ => {
+                eprintln!("{USAGE}");
+                return ExitCode::from(2);
+            }
+        }
+    }
+    let result = match command.as_str() {
+        "views" => views(&template, &out),
+        _ => Err(USAGE.to_string()),
+    };
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("slicegen: {error}");
+            ExitCode::FAILURE
+        }
+    }
+}
