@@ -1,0 +1,55 @@
+# tunedslice
+
+tunedslice is a library of pitch-matched arithmetic slices for IHP SG13G2, drawn by a Rust generator.
+A slice is a rectangle a whole number of 0.48 um pitches wide and two kit rows (7.56 um) high, with VSS
+rails on its top and bottom edges, VDD on its middle line, its wells tied inside, and its signal pins on
+fixed Metal2 tracks (top and bottom edges) and Metal3 tracks (left and right edges). Slices of one family
+abut on all four sides without spacing, so a multiplier array is a grid of slices with no routing.
+
+The slices are full custom, built from the kit's `sg13_lv_nmos` and `sg13_lv_pmos` at 1.2 V. No kit cell
+is copied, renamed or placed in a slice.
+
+| Cell | Circuit | Family | Width | State |
+|---|---|---|---|---|
+| FA_MIRROR | 28-transistor mirror adder | ripple carry | 12 pitches | drawn, signed off for drc, lvs, pex, lef, original and logic |
+
+Everything the plan holds that is not built or not met yet is listed in `signoff/pending`.
+
+## Building and testing
+
+On a fresh clone:
+
+    make
+    make test
+
+`make` builds the generator and every view under `build/` (GDS and LEF). `make test` runs the unit tests
+and one sign-off run, then prints `signoff/pending`.
+
+## Tools
+
+The project needs these tools on the path: `signoff`, cargo with a Rust toolchain, make, python3,
+ngspice, KLayout, Magic and Netgen, and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`).
+`.ci/run` installs the Debian packages it uses and fetches the Rust crates named in `Cargo.lock`.
+
+`signoff` is the project's sign-off: it extracts each layout, runs the kit's DRC, compares layout and
+schematic, checks the LEF abstracts, and simulates the extracted netlists at both corners of
+`signoff/tunedslice.limits.toml`. Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
+While `signoff/pending` holds rows, a clean run ends in `SIGNOFF OPEN`, and `make test` fails on
+`SIGNOFF FAIL` or `SIGNOFF ERROR`. `signoff/tunedslice.limits.toml` is a copy of the locked
+specification and is never edited here.
+
+## Repository
+
+| Path | Contents |
+|---|---|
+| crates/geom | rectangles, paths, labels, instances and arrays; the GDS stream writer and the LEF writer |
+| crates/slicegen | SG13G2 layers and rule values, the template reader, device strips, one module per slice (binary `slicegen`) |
+| spec/template.toml | every number of the slice frame |
+| cells/ | CDL written from each circuit, and Verilog models |
+| lef/ | committed LEF abstracts, rebuilt by `make update-views` and compared in every sign-off run |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | design notes: sizing, the design review table, the budget |
+
+The GDS writer is tested by reading its streams back with the gds21 crate and comparing every cell,
+shape, label, instance and array (`cargo test -p geom`). gds21 reads every element kind that the writer
+makes, so no second reader is used.
