@@ -2,11 +2,12 @@
 
 CARGO ?= cargo
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= /opt/eda/bin/python3
 SLICEGEN := target/release/slicegen
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views update-views test unit signoff clean
+.PHONY: all views update-views test unit metal-joined abutment sizing signoff clean
 
 all: views
 
@@ -20,10 +21,28 @@ views: $(SLICEGEN) spec/template.toml
 update-views: views
 	cp build/lef/*.lef lef/
 
-test: unit signoff
+test: unit metal-joined abutment signoff
 
 unit:
 	$(CARGO) test --release --locked
+	$(PYTHON) -m unittest discover -s bench/sizing -p 'test_*.py'
+
+# every port one net through metals and vias alone, which signoff's lvs does not judge, and the cases
+# of that check
+metal-joined: views
+	$(KLAYOUT_PYTHON) decks/metal_joined.py build/gds/FA_MIRROR.gds FA_MIRROR
+	$(KLAYOUT_PYTHON) tests/cases/test_metal_joined.py build/gds/FA_MIRROR.gds build/metal_joined
+
+# FA_MIRROR tiled with itself and with kit rows must be clean in the kit's decks, and must fail
+# once the kit rows stand one grid step off
+abutment: views
+	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_MIRROR.gds build/abutment
+	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_MIRROR.gds build/abutment_gap --gap 5; test $$? -eq 3
+
+# the figures behind doc/sizing.rst, measured with ngspice in build/sizing
+sizing:
+	$(PYTHON) bench/sizing/sizing.py
+	@cat build/sizing/report.txt
 
 signoff: views
 	signoff run signoff/tunedslice.toml; status=$$?; \

@@ -12,9 +12,9 @@ VDD at 3.78 um), and the top row is mirrored about the middle line.
 
 Every number of the frame is read from ``spec/template.toml``. slicegen refuses the file when a key is
 missing, unknown or garbled, when a length is off the 5 nm grid, when a track is off its pitch, and
-when a frame number breaks a kit rule that holds for the frame alone (Act.b between the substrate ties
-of abutted slices, NW.e around the NWell tie, pSD.c1 around the substrate tie, pSD.d1 and Cnt.g1
-between the PMOS pSD and the NWell tie, pSD.i above the PMOS gates).
+when a frame number breaks a kit rule that holds for the frame alone (Cnt.c and pSD.c1 around the
+substrate ties, pSD.j between their pSD and the NMOS gates, NW.e around the NWell tie, pSD.d1 and
+Cnt.g1 between the PMOS pSD and the NWell tie, pSD.i above the PMOS gates).
 
 .. list-table:: Frame
    :header-rows: 1
@@ -34,18 +34,21 @@ between the PMOS pSD and the NWell tie, pSD.i above the PMOS gates).
    * - NWell tie
      - Activ 0.30 um high under VDD, 0.24 um short of each side, contacted along its length
    * - Substrate tie
-     - one island of Activ 0.42 um by 0.30 um under each VSS rail, 0.105 um from the edge, with pSD that
-       reaches the edge and a Metal1 tab to the rail; its x is chosen by each slice clear of its NMOS
+     - under each VSS rail, drawn as the kit's cells draw theirs: Activ 0.30 um high and pSD 0.36 um
+       high, both centred on the edge, the full width, pSD 0.07 um past each side, contacts on the
+       half-pitch points under the rail
    * - NMOS
-     - Activ from 0.42 um above the VSS edge
+     - Activ from 0.48 um above the VSS edge
    * - PMOS
      - Activ up to 0.58 um short of the middle line
    * - Boundary
      - prBoundary on the outline
 
-The two VSS rails of a slice are not joined inside it. Abutted rows share each rail, and the level
-above joins them, as it joins the rails of kit standard-cell rows; the sign-off configuration declares
-VSS as ``joined``.
+The substrate ties and the rails cross the top and bottom edges, so abutted slices, and kit rows abutted
+to a slice, share one tie band and one rail. Each slice joins its two VSS rails with a Metal2 strap
+that lands on Metal1 tabs through Via1, 0.30 um in from each edge, so that a tile has one VSS net
+through its metal alone. signoff's LVS does not show this, because Magic also joins the rails through
+the substrate; ``decks/metal_joined.py`` traces the metals and vias alone.
 
 Ripple-carry port plan
 ----------------------
@@ -99,7 +102,7 @@ neighbour across a contact, its Activ reaches 0.23 um beyond its gate (Act.c) an
 diffusion steps down after that.
 
 The channel between NMOS and PMOS holds four Metal1 lanes, 0.21 um high at a pitch of 0.39 um (row
-heights 1.135, 1.525, 1.915 and 2.305 um). The lane nearest the NMOS joins the NMOS copies of a node that
+heights 1.15, 1.54, 1.93 and 2.32 um). The lane nearest the NMOS joins the NMOS copies of a node that
 appears twice in a strip, and the lane nearest the PMOS does the same for the PMOS. The middle lanes
 carry the gate inputs. Two gates of one input that are neighbours across a contact are joined by a poly
 bridge at a lane, with one contact on the bridge.
@@ -147,6 +150,9 @@ with the S inverter at its end, and the top row holds the sum stage.
    * - Y
      - 4.80 um (tS) and 3.36 um, jog on Metal3 at 6.30 um
      - the top edge and the Y lanes of both rows
+   * - VSS
+     - 5.28 um
+     - the bottom and top rails
 
 Widths follow ``doc/sizing.rst``: carry stage 0.30 um NMOS and 0.42 um PMOS, the sum stage's parallel
 group and COn device the same, its series chain 0.45 um and 0.63 um, and the output inverters 0.45 um

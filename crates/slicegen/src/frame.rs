@@ -6,8 +6,8 @@ use crate::tech::*;
 use geom::lef::{Direction, Use};
 use geom::{Coord, Rect};
 
-/// Draw the frame. `ptap_left` gives the left edge of the substrate tie's Activ in each half.
-pub fn draw(slice: &mut Slice, bottom_ptap_left: Coord, top_ptap_left: Coord) {
+/// Draw the frame.
+pub fn draw(slice: &mut Slice) {
     let template = slice.template.clone();
     let (width, height, middle) = (slice.width, template.height, template.middle());
     let rail = template.rail_width / 2;
@@ -27,29 +27,42 @@ pub fn draw(slice: &mut Slice, bottom_ptap_left: Coord, top_ptap_left: Coord) {
     slice.put(PSD, 0, middle - template.psd_outer, width, middle - template.psd_inner);
     slice.put(PSD, 0, middle + template.psd_inner, width, middle + template.psd_outer);
 
-    // NWell tie under VDD, contacted along its length
+    // NWell tie under VDD
     let tap = template.ntap_height / 2;
-    let (left, right) = (template.ntap_inset, width - template.ntap_inset);
-    slice.put(ACTIV, left, middle - tap, right, middle + tap);
-    let pitch = CNT_A + CNT_B + 100;
-    let count = (right - left - 2 * CNT_C + CNT_B) / pitch;
-    let start = (left + right) / 2 - (count - 1) * pitch / 2;
-    for n in 0..count {
-        let x = start + n * pitch;
-        let x = x - x % GRID;
-        slice.put(CONT, x - CNT_A / 2, middle - CNT_A / 2, x + CNT_A / 2, middle + CNT_A / 2);
-    }
+    tie_contacts(slice, template.ntap_inset, width - template.ntap_inset, middle);
+    slice.put(ACTIV, template.ntap_inset, middle - tap, width - template.ntap_inset, middle + tap);
 
-    // substrate ties, one under each VSS rail, strapped to the rail by a Metal1 tab
-    for (half, left) in [(Half::Bottom, bottom_ptap_left), (Half::Top, top_ptap_left)] {
-        let (x0, x1) = (left, left + template.ptap_width);
-        let (y0, y1) = (template.ptap_from_edge, template.ptap_from_edge + template.ptap_height);
-        slice.rect(half, ACTIV, x0, y0, x1, y1);
-        let psd_left = x0 - (template.ptap_psd_width - template.ptap_width) / 2;
-        slice.rect(half, PSD, psd_left, 0, psd_left + template.ptap_psd_width, template.ptap_psd_height);
-        let (cx, cy) = ((x0 + x1) / 2, (y0 + y1) / 2);
-        let (cx, cy) = (cx - cx % GRID, cy - cy % GRID);
-        slice.rect(half, CONT, cx - CNT_A / 2, cy - CNT_A / 2, cx + CNT_A / 2, cy + CNT_A / 2);
-        slice.rect(half, METAL1, cx - CNT_A / 2 - M1_C1, 0, cx + CNT_A / 2 + M1_C1, cy + CNT_A / 2 + M1_C1);
+    // substrate ties centred on the VSS edges, which abutted slices share
+    let (tie, psd) = (template.ptap_height / 2, template.ptap_psd_height / 2);
+    for edge in [0, height] {
+        slice.put(ACTIV, 0, edge - tie, width, edge + tie);
+        slice.put(PSD, -template.ptap_psd_overhang, edge - psd, width + template.ptap_psd_overhang, edge + psd);
+        tie_contacts(slice, 0, width, edge);
     }
+}
+
+/// Contacts along a tie from x0 to x1 on the line y, on the pitch grid's half-pitch points, so that
+/// abutted slices continue one another's rows of contacts.
+fn tie_contacts(slice: &mut Slice, x0: Coord, x1: Coord, y: Coord) {
+    let pitch = slice.template.pitch;
+    let mut x = pitch / 2;
+    while x + CNT_A / 2 + CNT_C <= x1 {
+        if x - CNT_A / 2 - CNT_C >= x0 {
+            slice.put(CONT, x - CNT_A / 2, y - CNT_A / 2, x + CNT_A / 2, y + CNT_A / 2);
+        }
+        x += pitch;
+    }
+}
+
+/// A Metal2 strap on x that joins the two VSS rails through Metal1 tabs and Via1.
+pub fn vss_strap(slice: &mut Slice, x: Coord) {
+    let template = slice.template.clone();
+    // The via sits 300 nm from the edge, so its Metal2 landing starts 155 nm in and the strap of the
+    // slice abutted there ends 310 nm away.
+    let via = 300;
+    for half in [Half::Bottom, Half::Top] {
+        slice.rect(half, METAL1, x - M1_AT_VIA / 2, 0, x + M1_AT_VIA / 2, via + V1_A / 2 + V1_C1);
+        slice.via1(half, x, via, false, false);
+    }
+    slice.metal2_wire(x, via - V1_A / 2 - M2_C1, template.height - via + V1_A / 2 + M2_C1);
 }

@@ -26,9 +26,7 @@ pub const GRID: Coord = 5;
 
 /// Activ
 pub const ACT_A: Coord = 150; // least width
-pub const ACT_B: Coord = 210; // least space
 pub const ACT_C: Coord = 230; // least drain or source extension beyond a gate
-pub const ACT_D: i64 = 122_000; // least area, nm2
 
 /// GatPoly
 pub const GAT_A: Coord = 130; // least width, the drawn channel length
@@ -46,7 +44,6 @@ pub const CNT_G1: Coord = 90; // pSD space to a contact on nSD Activ
 
 /// pSD
 pub const PSD_C1: Coord = 30; // enclosure of P+Activ in PWell
-pub const PSD_D: Coord = 180; // space to N+Activ in PWell
 pub const PSD_D1: Coord = 30; // space to N+Activ in NWell
 pub const PSD_I: Coord = 300; // enclosure of a PFET gate
 pub const PSD_J: Coord = 300; // space to an NFET gate
@@ -86,7 +83,7 @@ mod tests {
 
     #[test]
     fn rule_values_lie_on_the_grid() {
-        for value in [ACT_A, ACT_B, ACT_C, GAT_A, GAT_B, GAT_C, CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, CNT_F, CNT_G1, PSD_C1, PSD_D, PSD_D1, PSD_I, PSD_J, NW_C, NW_D, NW_E, M1_A, M1_B, M1_C1, V1_A, V1_C, V1_C1, M2_A, M2_C, M2_C1, V2_A, V2_C1, M3_A, M3_C1] {
+        for value in [ACT_A, ACT_C, GAT_A, GAT_B, GAT_C, CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, CNT_F, CNT_G1, PSD_C1, PSD_D1, PSD_I, PSD_J, NW_C, NW_D, NW_E, M1_A, M1_B, M1_C1, V1_A, V1_C, V1_C1, M2_A, M2_C, M2_C1, V2_A, V2_C1, M3_A, M3_C1] {
             assert!(on_grid(value), "{value}");
         }
     }

@@ -45,11 +45,9 @@ struct RawWells {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RawTaps {
-    ptap_width: f64,
     ptap_height: f64,
-    ptap_from_edge: f64,
-    ptap_psd_width: f64,
     ptap_psd_height: f64,
+    ptap_psd_overhang: f64,
 }
 
 #[derive(Deserialize)]
@@ -95,11 +93,9 @@ pub struct Template {
     pub psd_outer: Coord,
     pub ntap_height: Coord,
     pub ntap_inset: Coord,
-    pub ptap_width: Coord,
     pub ptap_height: Coord,
-    pub ptap_from_edge: Coord,
-    pub ptap_psd_width: Coord,
     pub ptap_psd_height: Coord,
+    pub ptap_psd_overhang: Coord,
     pub nmos_from_edge: Coord,
     pub pmos_from_middle: Coord,
     pub t_a: Coord,
@@ -160,11 +156,9 @@ pub fn parse(text: &str) -> Result<Template, String> {
         psd_outer: length("wells.psd_outer", raw.wells.psd_outer)?,
         ntap_height: length("wells.ntap_height", raw.wells.ntap_height)?,
         ntap_inset: length("wells.ntap_inset", raw.wells.ntap_inset)?,
-        ptap_width: length("taps.ptap_width", raw.taps.ptap_width)?,
         ptap_height: length("taps.ptap_height", raw.taps.ptap_height)?,
-        ptap_from_edge: length("taps.ptap_from_edge", raw.taps.ptap_from_edge)?,
-        ptap_psd_width: length("taps.ptap_psd_width", raw.taps.ptap_psd_width)?,
         ptap_psd_height: length("taps.ptap_psd_height", raw.taps.ptap_psd_height)?,
+        ptap_psd_overhang: length("taps.ptap_psd_overhang", raw.taps.ptap_psd_overhang)?,
         nmos_from_edge: length("devices.nmos_from_edge", raw.devices.nmos_from_edge)?,
         pmos_from_middle: length("devices.pmos_from_middle", raw.devices.pmos_from_middle)?,
         t_a: multiple("metal2.tA", length("metal2.tA", raw.metal2.tA)?, pitch, "pitch")?,
@@ -216,12 +210,11 @@ fn kit_rules(template: &Template) -> Result<(), String> {
             Ok(())
         }
     };
-    least("taps.ptap_from_edge", 2 * template.ptap_from_edge, ACT_B, "Act.b between the ties of abutted slices")?;
-    least("taps.ptap_width", template.ptap_width, ACT_A, "Act.a")?;
     least("taps.ptap_height", template.ptap_height, CNT_A + 2 * CNT_C, "Cnt.c around one contact")?;
-    least("taps.ptap_width", (template.ptap_width * template.ptap_height) / 1000, ACT_D / 1000, "Act.d (area, in nm2 / 1000)")?;
-    least("taps.ptap_psd_width", (template.ptap_psd_width - template.ptap_width) / 2, PSD_C1, "pSD.c1")?;
-    least("taps.ptap_psd_height", template.ptap_psd_height - template.ptap_from_edge - template.ptap_height, PSD_C1, "pSD.c1")?;
+    least("taps.ptap_psd_height", (template.ptap_psd_height - template.ptap_height) / 2, PSD_C1, "pSD.c1")?;
+    least("taps.ptap_psd_overhang", template.ptap_psd_overhang, PSD_C1, "pSD.c1 at the sides")?;
+    least("rails.width", template.rail_width / 2, CNT_A / 2 + M1_C1, "M1.c1 over the tie's contacts")?;
+    least("devices.nmos_from_edge", template.nmos_from_edge - template.ptap_psd_height / 2, PSD_J, "pSD.j from the tie's pSD to NMOS gates")?;
     least("wells.ntap_inset", template.ntap_inset, NW_E, "NW.e")?;
     least("wells.ntap_height", template.ntap_height, CNT_A + 2 * CNT_C, "Cnt.c around one contact")?;
     least("wells.psd_inner", template.psd_inner - template.ntap_height / 2, PSD_D1, "pSD.d1 to the NWell tie")?;
@@ -302,14 +295,14 @@ mod tests {
     fn each_kit_rule_of_the_frame_one_step_past_its_limit() {
         // at the limit
         assert!(parse(&altered("ntap_inset", "ntap_inset = 0.24")).is_ok());
-        assert!(parse(&altered("ptap_from_edge", "ptap_from_edge = 0.105")).is_ok());
+        assert!(parse(&altered("nmos_from_edge", "nmos_from_edge = 0.48")).is_ok());
         // one grid step past it
         let cases = [
             ("ntap_inset", "ntap_inset = 0.235", "NW.e"),
-            ("ptap_from_edge", "ptap_from_edge = 0.1", "Act.b"),
+            ("nmos_from_edge", "nmos_from_edge = 0.475", "pSD.j"),
             ("ptap_height", "ptap_height = 0.295", "Cnt.c"),
-            ("ptap_psd_width", "ptap_psd_width = 0.475", "pSD.c1"),
-            ("ptap_psd_height", "ptap_psd_height = 0.43", "pSD.c1"),
+            ("ptap_psd_height", "ptap_psd_height = 0.355", "pSD.c1"),
+            ("ptap_psd_overhang", "ptap_psd_overhang = 0.025", "pSD.c1"),
             ("psd_inner", "psd_inner = 0.175", "pSD.d1"),
             ("pmos_from_middle", "pmos_from_middle = 0.475", "pSD.i"),
         ];
@@ -317,6 +310,14 @@ mod tests {
             let error = parse(&altered(key, line)).unwrap_err();
             assert!(error.contains(rule), "{line}: {error}");
         }
+    }
+
+    #[test]
+    fn a_track_is_checked_in_whole_nanometres() {
+        // 4.32 / 0.48 is 9.000000000000002 in floating point
+        assert!(parse(&altered("tS = ", "tS = 4.32")).is_ok());
+        assert!(parse(&altered("tS = ", "tS = 4.33")).unwrap_err().contains("metal2.tS"));
+        assert!(parse(&altered("yC = ", "yC = 8.19")).unwrap_err().contains("metal3.yC"));
     }
 
     #[test]

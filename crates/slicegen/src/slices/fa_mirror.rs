@@ -14,10 +14,10 @@ use geom::lef::{Direction, Use};
 use geom::{Coord, Rect};
 
 /// Metal1 lanes of the channel between NMOS and PMOS, in row coordinates, from the NMOS side.
-const LANE_A: Coord = 1135;
-const LANE_B: Coord = 1525;
-const LANE_C: Coord = 1915;
-const LANE_D: Coord = 2305;
+const LANE_A: Coord = 1150;
+const LANE_B: Coord = 1540;
+const LANE_C: Coord = 1930;
+const LANE_D: Coord = 2320;
 const LANE: Coord = M1_AT_VIA;
 
 /// Inner Metal2 columns and Metal3 jogs.
@@ -27,6 +27,7 @@ const CON_X: Coord = 2280;
 const Y_DOWN_X: Coord = 3360;
 const SN_DOWN_X: Coord = 4320;
 const SN_JOG_Y: Coord = 4200;
+const VSS_STRAP_X: Coord = 5280;
 const Y_JOG_Y: Coord = 6300;
 
 /// Half the length of Metal1 that covers a poly contact or a Via1 beyond its centre, along a lane.
@@ -190,14 +191,8 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
     slice.pin("S", Direction::Output, Use::Signal, METAL2, &[column(template.t_s, 0, depth2)]);
     slice.pin("CO", Direction::Output, Use::Signal, METAL3, &[row3(0, template.metal3_pin_depth)]);
 
-    // substrate ties: at the bottom beyond the carry strip, at the top before the sum strip
-    let spread = (template.ptap_psd_width - template.ptap_width) / 2;
-    let bottom_tap = stage.right + PSD_D + spread;
-    let top_tap = template.ptap_from_edge;
-    if bottom_tap + template.ptap_width > width - template.ptap_from_edge || top_tap - spread + template.ptap_psd_width > sum.left - PSD_D {
-        return Err("a substrate tie has no room beside the strips".into());
-    }
-    frame::draw(&mut slice, bottom_tap, top_tap);
+    frame::draw(&mut slice);
+    frame::vss_strap(&mut slice, VSS_STRAP_X);
     Ok(slice)
 }
 
