@@ -1,0 +1,89 @@
+CI budget
+=========
+
+The CI budget is set in counts: samples, table points, vectors and processes. The seconds below are
+measured on the extracted FA_MIRROR and turn those counts into core-minutes. They replace the
+estimates of the plan's first budget table, which assumed 2 to 6 s for one ngspice run of a
+28-transistor adder.
+
+Measured figures
+----------------
+
+All figures were taken on commit 7d766c5 on the CI machine (``nproc`` reports 8), as whole-process
+times: the median of several runs after one run that was not counted, with the least and greatest
+run in brackets. ``bash bench/budget/run.sh`` extracts FA_MIRROR and times one run of each deck in
+its own folder with ``/usr/bin/time``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Work
+     - Command
+     - Runs
+     - Wall time
+   * - One ngspice process that loads the typical models and the extracted FA_MIRROR, and stops
+     - ``ngspice -b load_models.sp`` in ``build/budget/load_models``
+     - 7
+     - 0.25 s (0.21 to 0.26 s)
+   * - One transient of 8 input vectors, 1 ns each, 5 ps step, typical corner
+     - ``ngspice -b tran8.sp`` in ``build/budget/tran8``
+     - 7
+     - 1.16 s (0.77 to 1.20 s)
+   * - The whole sign-off run of FA_MIRROR, with the 33 spec rows open
+     - ``signoff run signoff/tunedslice.toml``
+     - 3
+     - 18.8 s (18.6 to 19.6 s), 54 s of processor time
+   * - ``make sizing``
+     - ``make sizing``
+     - 2
+     - 45 s and 53 s
+   * - The three cases of the second review
+     - ``bash bench/review/run.sh``
+     - 1
+     - 43 s
+
+The model load is a small part of a run, so grouping the points of an arc into one process saves
+little time per point; it still bounds the process count.
+
+CI wall time
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Landing
+     - ``.ci/run`` on a clean clone, empty HOME
+   * - FA_MIRROR with its views and sign-off (commit f167235)
+     - 50 s
+   * - FA_MIRROR with the substrate band, the VSS strap, ``make metal-joined`` and ``make abutment``
+       (commit 7d766c5)
+     - 83 s (200 s of processor time)
+
+Core-minutes of the planned work
+--------------------------------
+
+These are computed from the counts of the plan and the seconds above. None of this work is built yet,
+so none of it is measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Work
+     - Count
+     - Seconds each, from the figures above
+     - Core-minutes
+   * - Monte Carlo at 1.20 V and 1.08 V
+     - 10 cells, 150 samples, 24 vectors each
+     - about 3.5 (three 8-vector transients)
+     - about 90
+   * - Monte Carlo at 0.60 V
+     - 10 cells, 50 samples, 24 vectors each
+     - about 35, if a 20 ns step at 0.60 V costs ten times a 2 ns step at 1.20 V (not measured)
+     - about 290
+   * - Sign-off of one more slice
+     - 1 run
+     - about 19, most of it drc and logic
+     - under 1
+
+The 0.60 V rows dominate. Their sequence length and step are the lever, and the Monte Carlo benches
+are to be timed on FA_MIRROR before the other slices get theirs (``library:bench:monte_carlo``).
