@@ -4,7 +4,6 @@
 pub mod gds;
 pub mod lef;
 
-use std::collections::BTreeMap;
 use std::fmt;
 
 /// A length or a coordinate in nanometres.
@@ -71,39 +70,12 @@ impl Rect {
         Rect { layer, x0: x0.min(x1), y0: y0.min(y1), x1: x0.max(x1), y1: y0.max(y1) }
     }
 
-    /// A rectangle of the given width and height centred on (x, y).
-    pub fn centred(layer: Layer, x: Coord, y: Coord, width: Coord, height: Coord) -> Self {
-        Rect::new(layer, x - width / 2, y - height / 2, x + width - width / 2, y + height - height / 2)
-    }
-
-    pub fn width(&self) -> Coord {
-        self.x1 - self.x0
-    }
-
-    pub fn height(&self) -> Coord {
-        self.y1 - self.y0
-    }
-
     pub fn is_empty(&self) -> bool {
         self.x1 <= self.x0 || self.y1 <= self.y0
     }
 
     pub fn on(&self, layer: Layer) -> Rect {
         Rect { layer, ..*self }
-    }
-
-    /// The rectangle grown by `by` on every side (shrunk where negative).
-    pub fn grown(&self, by: Coord) -> Rect {
-        Rect { x0: self.x0 - by, y0: self.y0 - by, x1: self.x1 + by, y1: self.y1 + by, ..*self }
-    }
-
-    pub fn overlaps(&self, other: &Rect) -> bool {
-        self.x0 < other.x1 && other.x0 < self.x1 && self.y0 < other.y1 && other.y0 < self.y1
-    }
-
-    /// Whether the two share area or an edge.
-    pub fn touches(&self, other: &Rect) -> bool {
-        self.x0 <= other.x1 && other.x0 <= self.x1 && self.y0 <= other.y1 && other.y0 <= self.y1
     }
 
     pub fn contains(&self, other: &Rect) -> bool {
@@ -286,15 +258,6 @@ impl Library {
             }
         }
         Ok(())
-    }
-
-    /// Rectangles of the flattened cell, grouped by layer.
-    pub fn flat_by_layer(&self, name: &str) -> Result<BTreeMap<Layer, Vec<Rect>>, String> {
-        let mut grouped: BTreeMap<Layer, Vec<Rect>> = BTreeMap::new();
-        for rect in self.flat_rects(name)? {
-            grouped.entry(rect.layer).or_default().push(rect);
-        }
-        Ok(grouped)
     }
 }
 

@@ -37,6 +37,8 @@ pub const END: Coord = CNT_C + CNT_A / 2;
 pub struct Placed {
     pub gates: Vec<Coord>,
     pub nodes: Vec<Coord>,
+    /// the row height of the middle of each node's NMOS and PMOS contacts, where they are drawn
+    pub contacts: Vec<(Option<Coord>, Option<Coord>)>,
     pub left: Coord,
     pub right: Coord,
 }
@@ -71,14 +73,14 @@ pub fn place(left: Coord, items: &[Item]) -> Result<Placed, String> {
     if !matches!(previous, Some(Item::Node(..))) {
         return Err("a strip must end with a contacted node".to_string());
     }
-    Ok(Placed { gates, nodes, left, right: x + END })
+    Ok(Placed { gates, nodes, contacts: Vec::new(), left, right: x + END })
 }
 
 /// Draw a strip in one half. `channel` holds the bottom of the lowest Metal1 lane and the top of
 /// the highest, which leads that stop short of the channel keep clear of. Returns where its gates and
 /// nodes lie.
 pub fn draw(slice: &mut Slice, half: Half, left: Coord, items: &[Item], channel: (Coord, Coord)) -> Result<Placed, String> {
-    let placed = place(left, items)?;
+    let mut placed = place(left, items)?;
     let template = slice.template.clone();
     let n_base = template.nmos_from_edge;
     let p_top = template.row_height - template.pmos_from_middle;
@@ -183,14 +185,16 @@ pub fn draw(slice: &mut Slice, half: Half, left: Coord, items: &[Item], channel:
                 let after = widths.get(gate_index).copied().filter(|_| gate_index < widths.len());
                 let n = [before, after].iter().flatten().map(|w| w.0).filter(|w| *w > 0).min();
                 let p = [before, after].iter().flatten().map(|w| w.1).filter(|w| *w > 0).min();
+                let mut centres = (None, None);
                 if let Some(n) = n {
                     let (y0, y1) = (n_base, n_base + n);
-                    contact_column(slice, half, x, (y0, y1), *n_lead, true, (rail_edge + M1_B, channel.0 - M1_B))?;
+                    centres.0 = Some(contact_column(slice, half, x, (y0, y1), *n_lead, true, (rail_edge + M1_B, channel.0 - M1_B))?);
                 }
                 if let Some(p) = p {
                     let (y0, y1) = (p_top - p, p_top);
-                    contact_column(slice, half, x, (y0, y1), *p_lead, false, (channel.1 + M1_B, vdd_edge - M1_B))?;
+                    centres.1 = Some(contact_column(slice, half, x, (y0, y1), *p_lead, false, (channel.1 + M1_B, vdd_edge - M1_B))?);
                 }
+                placed.contacts.push(centres);
                 node_index += 1;
             }
         }
@@ -200,8 +204,8 @@ pub fn draw(slice: &mut Slice, half: Half, left: Coord, items: &[Item], channel:
 
 /// Contacts down a node of diffusion from y0 to y1, and the Metal1 that leads from them. Leads that
 /// join nothing else span `room`, which keeps them clear of the rail and the channel, because a
-/// short piece of Metal1 falls under the least area.
-fn contact_column(slice: &mut Slice, half: Half, x: Coord, (y0, y1): (Coord, Coord), lead: Lead, nmos: bool, room: (Coord, Coord)) -> Result<(), String> {
+/// short piece of Metal1 falls under the least area. Returns the middle of the contacts.
+fn contact_column(slice: &mut Slice, half: Half, x: Coord, (y0, y1): (Coord, Coord), lead: Lead, nmos: bool, room: (Coord, Coord)) -> Result<Coord, String> {
     let space = y1 - y0 - 2 * CNT_C;
     if space < CNT_A {
         return Err(format!("diffusion of {} nm at x = {x} is too narrow for a contact", y1 - y0));
@@ -229,7 +233,7 @@ fn contact_column(slice: &mut Slice, half: Half, x: Coord, (y0, y1): (Coord, Coo
             slice.via1(half, x, first + stack / 2, false, false);
         }
     }
-    Ok(())
+    Ok(first + stack / 2)
 }
 
 #[cfg(test)]

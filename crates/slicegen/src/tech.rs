@@ -69,6 +69,7 @@ pub const V2_A: Coord = 190;
 pub const V2_C1: Coord = 50; // Metal2 end-cap enclosure of Via2
 pub const M3_A: Coord = 200;
 pub const M3_C1: Coord = 50; // end-cap enclosure of Via2
+pub const M3_D: Coord = 144_000; // least area, nm2
 
 /// The width of a Metal1 line that carries a Via1: the via and its side enclosure.
 pub const M1_AT_VIA: Coord = V1_A + 2 * V1_C;

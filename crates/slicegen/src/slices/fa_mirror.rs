@@ -138,32 +138,22 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
         Half::Bottom => y,
         Half::Top => height - y,
     };
-    let contact_centre = |width: Coord, nmos: bool| {
-        let room = width - 2 * CNT_C;
-        let count = (room + CNT_B) / (CNT_A + CNT_B);
-        let stack = count * CNT_A + (count - 1) * CNT_B;
-        let first = template.nmos_from_edge + CNT_C + (room - stack) / 2;
-        if nmos {
-            let first = first - first % GRID;
-            first + stack / 2
-        } else {
-            let top = template.row_height - template.pmos_from_middle;
-            let first = top - width + CNT_C + (room - stack) / 2;
-            let first = first - first % GRID;
-            first + stack / 2
-        }
-    };
     let reach = V1_A / 2 + M2_C1;
-    let co_low = contact_centre(driver.0, true) - reach;
-    let co_high = contact_centre(driver.1, false) + reach;
-    slice.metal2_wire(CO_X, co_low, co_high);
+    let via_at = |placed: &mos::Placed, node: usize| match placed.contacts[node] {
+        (Some(n), Some(p)) => Ok((n, p)),
+        _ => Err(format!("the node at {} has no contact on NMOS or PMOS", placed.nodes[node])),
+    };
+    let (co_n, co_p) = via_at(&inverter, 0)?;
+    let (con_n, _) = via_at(&stage, 1)?;
+    let (_, s_p) = via_at(&stage, 5)?;
+    let (sn_n, _) = via_at(&sum, 2)?;
+    slice.metal2_wire(CO_X, co_n - reach, co_p + reach);
     slice.metal2_wire(CI_X, row(bottom, LANE_B) - reach, row(top, LANE_B) + reach);
-    slice.metal2_wire(CON_X, contact_centre(carry.0, true) - reach, row(top, LANE_C) + reach);
+    slice.metal2_wire(CON_X, con_n - reach, row(top, LANE_C) + reach);
     slice.metal2_wire(Y_DOWN_X, row(bottom, LANE_C) - reach, Y_JOG_Y + reach);
     slice.metal2_wire(SN_DOWN_X, row(bottom, LANE_A) - reach, SN_JOG_Y + reach);
-    // the Sn contact sits in the narrower diffusion beside it, that of the COn device
-    slice.metal2_wire(sn_node, SN_JOG_Y - reach, row(top, contact_centre(sum_parallel.0, true)) + reach);
-    slice.metal2_wire(s_node, 0, contact_centre(driver.1, false) + reach);
+    slice.metal2_wire(sn_node, SN_JOG_Y - reach, row(top, sn_n) + reach);
+    slice.metal2_wire(s_node, 0, s_p + reach);
     slice.metal2_wire(template.t_s, row(top, LANE_B) - reach, height);
     slice.metal2_wire(template.t_a, 0, height);
     slice.metal2_wire(template.t_c, 0, height);
@@ -174,7 +164,7 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
     slice.via2(Y_DOWN_X, Y_JOG_Y);
     slice.via2(template.t_s, Y_JOG_Y);
     let m3_reach = V2_A / 2 + M3_C1;
-    let co_end = (CO_X + m3_reach).max(M3_LEAST_LENGTH);
+    let co_end = (CO_X + m3_reach).max(M3_D / M3_A);
     slice.metal3_wire(template.y_c, 0, co_end);
     slice.metal3_wire(template.y_c, CI_X - m3_reach, width);
     slice.metal3_wire(SN_JOG_Y, sn_node - m3_reach, SN_DOWN_X + m3_reach);
@@ -195,9 +185,6 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
     frame::vss_strap(&mut slice, VSS_STRAP_X);
     Ok(slice)
 }
-
-/// The least length of a Metal3 wire of the least width that meets the least area.
-const M3_LEAST_LENGTH: Coord = 720;
 
 /// Poly joining two neighbouring gates across the channel at a lane, with a contact on it.
 fn bridge(slice: &mut Slice, half: Half, left_gate: Coord, right_gate: Coord, lane: Coord, contact: Coord) {

@@ -11,7 +11,7 @@ is copied, renamed or placed in a slice.
 
 | Cell | Circuit | Family | Width | State |
 |---|---|---|---|---|
-| FA_MIRROR | 28-transistor mirror adder | ripple carry | 12 pitches | drawn, signed off for drc, lvs, pex, lef, original and logic |
+| FA_MIRROR | 28-transistor mirror adder | ripple carry | 12 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks |
 
 Everything the plan holds that is not built or not met yet is listed in `signoff/pending`.
 
@@ -22,8 +22,17 @@ On a fresh clone:
     make
     make test
 
-`make` builds the generator and every view under `build/` (GDS and LEF). `make test` runs the unit tests
-and one sign-off run, then prints `signoff/pending`.
+`make` builds the generator and every view under `build/` (GDS and LEF). `make test` runs the unit tests,
+the project's own layout checks and one sign-off run, then prints `signoff/pending`.
+
+| Target | What it does |
+|---|---|
+| `make unit` | Rust tests (template, GDS read-back, LEF, device placement) and the tests of `bench/sizing` |
+| `make metal-joined` | `decks/metal_joined.py`: every port of FA_MIRROR is one net through metals and vias alone, with its cases |
+| `make abutment` | FA_MIRROR tiled with itself and with kit rows, clean in the kit's main and maximal DRC decks |
+| `make signoff` | one `signoff run`, then the pending list |
+| `make sizing` | the ngspice figures behind `doc/sizing.rst` (not part of `make test`) |
+| `make update-views` | copies the rebuilt LEF views into `lef/` |
 
 ## Tools
 
@@ -48,7 +57,10 @@ specification and is never edited here.
 | cells/ | CDL written from each circuit, and Verilog models |
 | lef/ | committed LEF abstracts, rebuilt by `make update-views` and compared in every sign-off run |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes: sizing, the design review table, the budget |
+| decks/ | the project's own layout checks |
+| bench/ | ngspice benches: sizing, the review cases, the budget figures |
+| tests/cases/ | test layouts made from the drawn slices at test time |
+| doc/ | the reference manual, sizing, the design review table, the budget |
 
 The GDS writer is tested by reading its streams back with the gds21 crate and comparing every cell,
 shape, label, instance and array (`cargo test -p geom`). gds21 reads every element kind that the writer
