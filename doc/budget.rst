@@ -9,7 +9,7 @@ estimates of the plan's first budget table, which assumed 2 to 6 s for one ngspi
 Measured figures
 ----------------
 
-All figures were taken on commit 7d766c5 on the CI machine (``nproc`` reports 8), as whole-process
+All figures were taken on commit 7d766c5 on the development machine (``nproc`` reports 8), as whole-process
 times: the median of several runs after one run that was not counted, with the least and greatest
 run in brackets. ``bash bench/budget/run.sh`` extracts FA_MIRROR and times one run of each deck in
 its own folder with ``/usr/bin/time``.
