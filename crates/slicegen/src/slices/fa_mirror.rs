@@ -20,8 +20,7 @@ const LANE_C: Coord = 1930;
 const LANE_D: Coord = 2320;
 const LANE: Coord = M1_AT_VIA;
 
-/// Inner Metal2 columns and Metal3 jogs.
-const CO_X: Coord = 460;
+/// Inner Metal2 columns and Metal3 jogs. CO's column is its inverter's drain, COn's the carry stage's.
 const CI_X: Coord = 1440;
 const CON_X: Coord = 2280;
 const Y_DOWN_X: Coord = 3360;
@@ -61,13 +60,15 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
         gate(driver), // Sn into the S inverter
         Item::Node(Lead::Via, Lead::Via), // S
     ];
-    let inverter = mos::draw(&mut slice, Half::Bottom, 310, &co_inverter, channel)?;
-    let stage = mos::draw(&mut slice, Half::Bottom, 1620, &carry_items, channel)?;
-    let (co_node, con_gate) = (inverter.nodes[0], inverter.gates[0]);
+    // the S drain sits on tS, so that S runs straight down to its pin
+    let stage_left = template.t_s - mos::place(0, &carry_items)?.nodes[5];
+    let inverter = mos::draw(&mut slice, Half::Bottom, NW_C, &co_inverter, channel)?;
+    let stage = mos::draw(&mut slice, Half::Bottom, stage_left, &carry_items, channel)?;
+    let (co_x, con_gate) = (inverter.nodes[0], inverter.gates[0]);
     let [ci, x_prime, y_prime, y, x, sn_gate] = stage.gates[..] else { return Err("the carry strip has six gates".into()) };
-    let (n1_first, con_node, y_node, n1_second, s_node) = (stage.nodes[0], stage.nodes[1], stage.nodes[2], stage.nodes[3], stage.nodes[5]);
-    if co_node != CO_X || con_node != CON_X || s_node != template.t_s {
-        return Err(format!("the bottom half has CO at {co_node}, COn at {con_node} and S at {s_node}, off their columns"));
+    let (n1_first, con_node, y_bridge_node, n1_second, s_node) = (stage.nodes[0], stage.nodes[1], stage.nodes[2], stage.nodes[3], stage.nodes[5]);
+    if con_node != CON_X {
+        return Err(format!("the carry stage's COn drain lies at {con_node}, off its column {CON_X}"));
     }
 
     // bottom half: gate contacts and lanes
@@ -77,7 +78,8 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
     slice.poly_contact(bottom, x_prime, LANE_B);
     slice.poly_contact(bottom, x, LANE_B);
     slice.poly_contact(bottom, sn_gate, LANE_A);
-    let bridge_contact = y_node - 130;
+    // the bridge's contact stands left of the node, clear of the Via1 of the Y column beside it
+    let bridge_contact = y_bridge_node - 130;
     bridge(&mut slice, bottom, y_prime, y, LANE_C, bridge_contact);
     slice.metal1_line(bottom, LANE_A, n1_first - M1_A / 2, n1_second + M1_A / 2, LANE);
     slice.metal1_line(bottom, LANE_D, n1_first - M1_A / 2, n1_second + M1_A / 2, LANE);
@@ -92,7 +94,7 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
     slice.via1(bottom, Y_DOWN_X, LANE_C, true, false);
     slice.via1(bottom, SN_DOWN_X, LANE_A, true, false);
 
-    // top half: sum stage
+    // top half: sum stage, placed so that its Sn drain clears the COn and Y columns
     let sum_items = [
         Item::Node(Lead::Rail, Lead::Rail),
         gate(sum_parallel), // CI of the parallel group
@@ -134,10 +136,6 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
     slice.via1(top, template.t_c, LANE_C, true, false);
 
     // Metal2 columns and Metal3 jogs, in slice coordinates
-    let row = |half: Half, y: Coord| match half {
-        Half::Bottom => y,
-        Half::Top => height - y,
-    };
     let reach = V1_A / 2 + M2_C1;
     let via_at = |placed: &mos::Placed, node: usize| match placed.contacts[node] {
         (Some(n), Some(p)) => Ok((n, p)),
@@ -147,24 +145,24 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
     let (con_n, _) = via_at(&stage, 1)?;
     let (_, s_p) = via_at(&stage, 5)?;
     let (sn_n, _) = via_at(&sum, 2)?;
-    slice.metal2_wire(CO_X, co_n - reach, co_p + reach);
-    slice.metal2_wire(CI_X, row(bottom, LANE_B) - reach, row(top, LANE_B) + reach);
-    slice.metal2_wire(CON_X, con_n - reach, row(top, LANE_C) + reach);
-    slice.metal2_wire(Y_DOWN_X, row(bottom, LANE_C) - reach, Y_JOG_Y + reach);
-    slice.metal2_wire(SN_DOWN_X, row(bottom, LANE_A) - reach, SN_JOG_Y + reach);
-    slice.metal2_wire(sn_node, SN_JOG_Y - reach, row(top, sn_n) + reach);
+    slice.metal2_wire(co_x, co_n - reach, co_p + reach);
+    slice.metal2_wire(CI_X, slice.y(bottom, LANE_B) - reach, slice.y(top, LANE_B) + reach);
+    slice.metal2_wire(CON_X, con_n - reach, slice.y(top, LANE_C) + reach);
+    slice.metal2_wire(Y_DOWN_X, slice.y(bottom, LANE_C) - reach, Y_JOG_Y + reach);
+    slice.metal2_wire(SN_DOWN_X, slice.y(bottom, LANE_A) - reach, SN_JOG_Y + reach);
+    slice.metal2_wire(sn_node, SN_JOG_Y - reach, slice.y(top, sn_n) + reach);
     slice.metal2_wire(s_node, 0, s_p + reach);
-    slice.metal2_wire(template.t_s, row(top, LANE_B) - reach, height);
+    slice.metal2_wire(template.t_s, slice.y(top, LANE_B) - reach, height);
     slice.metal2_wire(template.t_a, 0, height);
     slice.metal2_wire(template.t_c, 0, height);
-    slice.via2(CO_X, template.y_c);
+    slice.via2(co_x, template.y_c);
     slice.via2(CI_X, template.y_c);
     slice.via2(sn_node, SN_JOG_Y);
     slice.via2(SN_DOWN_X, SN_JOG_Y);
     slice.via2(Y_DOWN_X, Y_JOG_Y);
     slice.via2(template.t_s, Y_JOG_Y);
     let m3_reach = V2_A / 2 + M3_C1;
-    let co_end = (CO_X + m3_reach).max(M3_D / M3_A);
+    let co_end = (co_x + m3_reach).max(M3_D / M3_A);
     slice.metal3_wire(template.y_c, 0, co_end);
     slice.metal3_wire(template.y_c, CI_X - m3_reach, width);
     slice.metal3_wire(SN_JOG_Y, sn_node - m3_reach, SN_DOWN_X + m3_reach);
