@@ -25,7 +25,8 @@ effort from the figures below.
 Measured figures
 ----------------
 
-Every figure in this document comes from one run of ``make sizing`` (``bench/sizing/sizing.py``), with
+Every figure in this document comes from one run of ``make sizing`` (``bench/sizing/sizing.py``) on commit
+b237484, with
 ngspice-45 and the kit models in ``/opt/pdk/ihp-sg13g2`` at the typical corner (``mos_tt``), 1.20 V and
 25 C. The driver runs each deck of ``bench/sizing`` in its own folder under ``build/sizing`` and writes
 ``build/sizing/report.txt``. The name in the second column is the report line. The netlist of
