@@ -97,8 +97,8 @@ Second review of the plan
 -------------------------
 
 Three cases came from a second reading of the plan. Each was simulated on the extracted FA_MIRROR, or on
-a small schematic where the slice does not hold the circuit, by ``bench/review/run.sh`` (typical corner;
-inputs are 50 ps ramps and outputs carry 5 fF).
+a small schematic where the slice does not hold the circuit, by ``bench/review/run.sh`` on commit 7d766c5
+(typical corner; inputs are 50 ps ramps and outputs carry 5 fF).
 
 .. list-table::
    :header-rows: 1
