@@ -111,8 +111,16 @@ pub fn draw(slice: &mut Slice, half: Half, left: Coord, items: &[Item], channel:
         return Err(format!("the strip from {left} to {} nm comes nearer than NW.c to a side, where the NWell ends", placed.right));
     }
 
-    // the widths on either side of each node, and each gate's
+    // each gate's widths; gates that share a node without a contact must be alike, because a step
+    // in that diffusion would stand nearer to the wider gate than Act.c allows
     let mut widths: Vec<(Coord, Coord)> = Vec::new();
+    for pair in items.windows(3) {
+        if let [Item::Gate(n0, p0), Item::Shared(_), Item::Gate(n1, p1)] = pair {
+            if (n0, p0) != (n1, p1) {
+                return Err(format!("gates of {n0}/{p0} nm and {n1}/{p1} nm share a node without a contact"));
+            }
+        }
+    }
     for item in items {
         if let Item::Gate(n, p) = item {
             widths.push((*n, *p));
@@ -182,7 +190,7 @@ pub fn draw(slice: &mut Slice, half: Half, left: Coord, items: &[Item], channel:
             Item::Node(n_lead, p_lead) => {
                 let x = placed.nodes[node_index];
                 let before = if gate_index > 0 { Some(widths[gate_index - 1]) } else { None };
-                let after = widths.get(gate_index).copied().filter(|_| gate_index < widths.len());
+                let after = widths.get(gate_index).copied();
                 let n = [before, after].iter().flatten().map(|w| w.0).filter(|w| *w > 0).min();
                 let p = [before, after].iter().flatten().map(|w| w.1).filter(|w| *w > 0).min();
                 let mut centres = (None, None);
@@ -259,6 +267,17 @@ mod tests {
     fn a_strip_must_begin_and_end_with_a_node() {
         assert!(place(0, &[Item::Gate(300, 420), Item::Node(Lead::Rail, Lead::Rail)]).is_err());
         assert!(place(0, &[Item::Node(Lead::Rail, Lead::Rail), Item::Gate(300, 420)]).is_err());
+    }
+
+    #[test]
+    fn unlike_gates_across_a_shared_node_are_refused() {
+        let template = crate::template::parse(include_str!("../../../spec/template.toml")).unwrap();
+        let mut slice = Slice::new("TEST", &template, template.arithmetic_width);
+        let items = [Item::Node(Lead::Rail, Lead::Rail), Item::Gate(300, 420), Item::Shared(480), Item::Gate(450, 630), Item::Node(Lead::Rail, Lead::Rail)];
+        let error = draw(&mut slice, Half::Bottom, NW_C, &items, (1045, 2425)).unwrap_err();
+        assert!(error.contains("share a node"), "{error}");
+        let alike = [Item::Node(Lead::Rail, Lead::Rail), Item::Gate(450, 630), Item::Shared(480), Item::Gate(450, 630), Item::Node(Lead::Rail, Lead::Rail)];
+        assert!(draw(&mut slice, Half::Bottom, NW_C, &alike, (1045, 2425)).is_ok());
     }
 
     #[test]
