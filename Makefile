@@ -3,11 +3,13 @@
 CARGO ?= cargo
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= /opt/eda/bin/python3
+# every [[cell]] of the sign-off configuration; the project's decks run on each
+CELLS := $(shell $(KLAYOUT_PYTHON) -c 'import tomllib; print(*(cell["name"] for cell in tomllib.load(open("signoff/tunedslice.toml", "rb"))["cell"]))')
 SLICEGEN := target/release/slicegen
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views update-views test unit metal-joined abutment sizing signoff clean
+.PHONY: all views update-views test unit metal-joined metal-joined-test abutment sizing signoff clean
 
 all: views
 
@@ -21,16 +23,26 @@ views: $(SLICEGEN) spec/template.toml
 update-views: views
 	cp build/lef/*.lef lef/
 
-test: unit metal-joined abutment signoff
+test: unit metal-joined metal-joined-test abutment signoff
 
 unit:
 	$(CARGO) test --release --locked
 	$(PYTHON) -m unittest discover -s bench/sizing -p 'test_*.py'
 
-# every port one net through metals and vias alone, which signoff's lvs does not judge, and the cases
-# of that check
+# every net that the kit's LVS joins through diffusion, wells, ties or labels must be one piece of
+# metal, which signoff's lvs does not judge. Every cell runs before the status is given, and a
+# layout that is no [[cell]] stops the target, because it would go unchecked.
 metal-joined: views
-	$(KLAYOUT_PYTHON) decks/metal_joined.py build/gds/FA_MIRROR.gds FA_MIRROR
+	@test -n "$(strip $(CELLS))" || { echo "metal-joined: no [[cell]] read from signoff/tunedslice.toml" >&2; exit 2; }
+	@for gds in build/gds/*.gds; do cell=$$(basename $$gds .gds); case " $(CELLS) " in *" $$cell "*) ;; \
+	  *) echo "metal-joined: $$gds is no [[cell]] of signoff/tunedslice.toml" >&2; exit 2;; esac; done
+	@status=0; for cell in $(CELLS); do \
+	  mkdir -p build/decks/$$cell; \
+	  klayout -b -r decks/metal_joined.lvs -rd input=build/gds/$$cell.gds -rd cell=$$cell \
+	    -rd report=build/decks/$$cell/metal_joined.lyrdb || status=1; \
+	done; exit $$status
+
+metal-joined-test: views
 	$(KLAYOUT_PYTHON) tests/cases/test_metal_joined.py build/gds/FA_MIRROR.gds build/metal_joined
 
 # FA_MIRROR tiled with itself and with kit rows must be clean in the kit's decks, and must fail

@@ -9,10 +9,11 @@ estimates of the plan's first budget table, which assumed 2 to 6 s for one ngspi
 Measured figures
 ----------------
 
-All figures were taken on commit 7d766c5 on the development machine (``nproc`` reports 8), as whole-process
-times: the median of several runs after one run that was not counted, with the least and greatest
-run in brackets. ``bash bench/budget/run.sh`` extracts FA_MIRROR and times one run of each deck in
-its own folder with ``/usr/bin/time``.
+The figures are whole-process times on the development machine (``nproc`` reports 8). The first four
+rows were taken on commit 7d766c5 as the median of several runs after one run that was not counted,
+with the least and greatest run in brackets. ``bash bench/budget/run.sh`` extracts FA_MIRROR and times
+one run of each deck in its own folder with ``/usr/bin/time``. The other rows are single runs on the
+commit that they name.
 
 .. list-table::
    :header-rows: 1
@@ -37,10 +38,20 @@ its own folder with ``/usr/bin/time``.
      - ``make sizing``
      - 2
      - 45 s and 53 s
-   * - The three cases of the second review
-     - ``bash bench/review/run.sh``
+   * - The three cases of the second review, at 25 C with the step capped (commit COMMIT)
+     - ``/usr/bin/time -f "%e s" bash bench/review/run.sh``
      - 1
-     - 43 s
+     - REVIEW_TIME
+   * - The 31 cases of the metal-join deck, their KLayout runs in parallel on 8 workers (commit
+       COMMIT)
+     - ``/usr/bin/time -f "%e s %U user" make metal-joined-test``
+     - 1
+     - DECK_TIME. The 18 cases of the first version of the deck, run in series, took 81.3 s and 74 s
+       of user time (one run on the tree before this change).
+   * - The whole sign-off run of FA_MIRROR with the strap fault (commit COMMIT)
+     - ``/usr/bin/time -f "%e s %U user" signoff run signoff/tunedslice.toml``
+     - 1
+     - SIGNOFF_TIME
 
 The model load is a small part of a run, so grouping the points of an arc into one process saves
 little time per point; it still bounds the process count.
@@ -58,6 +69,9 @@ CI wall time
    * - FA_MIRROR with the substrate band, the VSS strap, ``make metal-joined`` and ``make abutment``
        (commit 7d766c5)
      - 83 s (200 s of processor time)
+   * - The metal-join deck with its cases, slicegen's wiring check and the strap fault (commit
+       CI_COMMIT)
+     - CI_TIME
 
 Core-minutes of the planned work
 --------------------------------

@@ -58,7 +58,8 @@ First review of the plan
      - The reduced supply as a corner fails logic
      - serious
      - At 0.60 V a mirror-adder stage takes about 1.8 ns, so arrays and tiles do not settle in signoff's
-       logic steps, and FA_AXA2's pass node reaches only 0.29 V.
+       logic steps, and FA_AXA2's pass node reaches only 0.29 V. Both figures are taken from the plan's
+       design review, finding 5, and no project run made them.
      - Two corners only; 0.60 V applies as ``at`` on the Monte Carlo rows; arrays and tiles state
        ``vectors`` and ``step_ns``.
      - ``signoff run`` in CI: FA_MIRROR's logic passes at both corners. The 0.60 V rows wait for the
@@ -66,8 +67,9 @@ First review of the plan
    * - 6
      - CI budgets were not built from run counts
      - serious
-     - One process per side state and edge needs about 19,800 ngspice runs; ngspice runs two threads
-       per process by default; sign-off ran twice.
+     - One process per side state and edge needs about 19,800 ngspice runs, a count taken from the
+       plan's design review, finding 6, and not made by a project run. ngspice runs two threads per
+       process by default, and sign-off ran twice.
      - One process per arc looping over points, ``set num_threads=1`` in every run folder, one
        ``signoff run``, a core-minute budget.
      - doc/budget.rst, with the seconds measured on FA_MIRROR and the CI wall time of each landing.
@@ -97,8 +99,11 @@ Second review of the plan
 -------------------------
 
 Three cases came from a second reading of the plan. Each was simulated on the extracted FA_MIRROR, or on
-a small schematic where the slice does not hold the circuit, by ``bench/review/run.sh`` on commit 7d766c5
-(typical corner; inputs are 50 ps ramps and outputs carry 5 fF).
+a small schematic where the slice does not hold the circuit, by ``bash bench/review/run.sh`` on commit
+COMMIT (typical models at 25 C unless the row says otherwise; inputs are 50 ps ramps and outputs carry
+5 fF). The benches cap ngspice's time step, because with the step left free the slowest crossings
+were read up to 8 % late. That comparison was run once by hand on the same extraction: each case with
+its step left free, against the same case with a cap ten times smaller than the one it keeps.
 
 .. list-table::
    :header-rows: 1
@@ -114,10 +119,11 @@ a small schematic where the slice does not hold the circuit, by ``bench/review/r
      - The Monte Carlo bench enters each input vector from one previous state
      - serious
      - Holds in part. At 1.20 V the counting order's slowest change is S rising at 011 to 100
-       (344.8 ps), while a walk through all 24 single-input changes finds S rising at 101 to 001
-       (357.4 ps, 3.5 % more). At 0.60 V both find the same slowest change (S falling at 100 to 101,
-       4.31 ns), but the counting order states the slowest S rise and CO fall about 5 % short. No
-       output settled to a wrong level. The pass-device half needs FA_AXA2.
+       (344.4 ps), while a walk through all 24 single-input changes finds S rising at 101 to 001
+       (357.1 ps), so the counting order states the slowest change 3.53 % short of the walk. At
+       0.60 V both find the same slowest change (S falling at 100 to 101, 4.36 ns), but the counting
+       order states the slowest S rise 2.84 % short and the slowest CO fall 4.59 % short. No output
+       settled to a wrong level. The pass-device half needs FA_AXA2.
      - Each mc_CELL bench applies a fixed sequence that holds every single-input change in both
        directions (24 steps for three inputs) and checks every output after each step. The Monte
        Carlo budget is recomputed for that length.
@@ -126,21 +132,27 @@ a small schematic where the slice does not hold the circuit, by ``bench/review/r
      - Liberty keeps one side-input state per sense
      - serious
      - Holds in part. For X to CO at 1.20 V the slowest rise and fall both come at Y,CI = 01
-       (175.2 ps and 227.8 ps). For X to S positive-unate the slowest fall is at 00 and the slowest
-       rise at 11, so a table kept at 00 states 191.7 ps against 193.7 ps. At 0.60 V X to CO does
-       split: the slowest rise comes at 10, 25.9 ps above the rise at 01. The untimed ``when`` half
-       needs a Liberty writer.
+       (175.0 ps and 227.5 ps). For X to S positive-unate the slowest fall is at 00 and the slowest
+       rise at 11, so a table kept at 00 states 191.4 ps against 193.4 ps. At 0.60 V, with X
+       toggled from a settled side state (case 2), no arc splits: X to CO is slowest at 01 on both
+       edges (2366.8 ps and 2482.9 ps, the rise 64.5 ps above the rise at 10), and X to S is slowest
+       at 11 when positive-unate and at 01 when negative-unate. In the 24-step walk of case 1, where
+       each X edge follows another input change, the X to CO rise at 10 is the slower one (2304.0 ps
+       at vector 2 to 6 against 2277.0 ps at 1 to 5, lines ``change walk 600 mV`` of
+       ``build/review/case1/log``). The split of 25.9 ps first given here was read from that log, and
+       no bench printed it. The slowest side state at 0.60 V therefore depends on the previous
+       vector. The untimed ``when`` half needs a Liberty writer.
      - Characterisation takes the slowest state separately for each output edge and sense, and
        writes the worst tables as default arcs without ``when`` beside the conditional ones.
      - Not built: ``library:liberty:side_states``.
    * - R3
      - FA_AXA2's single-device pass nodes cannot meet its 0.60 V yield row
      - serious
-     - Holds. Through an sg13_lv_nmos pass device (0.3 um) at 0.60 V the node reaches 0.227 V after
-       1 ns and 0.303 V after 10 ns, against a restoring inverter that switches at 0.296 V. Of 50
-       mismatch samples, 50 outputs are wrong at 10 ns and 19 at 100 ns. A transmission gate brings
-       the node to 0.593 V in 1 ns. At 1.20 V and at the slow corner the node is 0.17 V and 0.10 V
-       above the switching point after 1 ns.
+     - Holds. Through an sg13_lv_nmos pass device (0.3 um) at 0.60 V the node reaches 0.225 V after
+       1 ns and 0.301 V after 10 ns, against a restoring inverter that switches at 0.296 V. Of 50
+       mismatch samples, 50 outputs are wrong at 10 ns and 21 at 100 ns. A transmission gate brings
+       the node to 0.593 V in 1 ns. At 1.20 V, and at the slow corner (1.08 V, 125 C), the node is
+       0.17 V and 0.10 V above the switching point after 1 ns.
      - FA_AXA2 is to be drawn with complementary transmission gates driven by restored true and
        complement signals, with restoring output stages.
      - Not built: ``library:cell:FA_AXA2``, ``tunedslice:spec:FA_AXA2_yield_0p60V``.
@@ -171,9 +183,10 @@ the slice does now.
        rail. A missed rail would return the sum stage's current through the substrate.
      - Each slice joins its VSS rails with a Metal2 strap on Via1 and Metal1 tabs (FA_MIRROR at
        x = 5.28 um), and the configuration no longer declares VSS joined.
-     - ``make metal-joined``: FA_MIRROR's VSS labels are one net through metals and vias alone, and
-       the case with the strap removed fails. signoff's lvs passes that case too, because Magic joins
-       the rails through the substrate, so ``tunedslice:lvs:FA_MIRROR`` carries a ``tool:`` reason.
+     - ``make metal-joined``: FA_MIRROR passes the metal-join deck, and ``make metal-joined-test``
+       fails the case with the strap removed. The [[fault]] ``vss_strap_removed`` plants that case in
+       ``signoff run``. signoff's lvs passes it, because Magic joins the rails through the substrate,
+       so the project row ``library:tool:lvs_substrate_join`` carries a ``tool:`` reason (M1 below).
    * - C2
      - Substrate-tie islands placed by each slice break rules that only a neighbour shows
      - serious
@@ -221,3 +234,159 @@ the slice does now.
        up to 0.36 um off the router's tracks.
      - The routed block uses a track file that matches the technology LEF.
      - Not built: ``library:study:routed_block``.
+
+Repairs after the first slice
+-----------------------------
+
+A reading of the first landed slice found five ways in which a broken slice could pass or a figure
+could stand without its run. Each was mended at its cause. The failing case is the one that passed
+before the mend.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 20 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - A pending row under one of signoff's keys hid real LVS failures
+     - serious
+     - With the row ``tunedslice:lvs:FA_MIRROR``, signoff reported as open both a template with tC
+       on the CI column (X and CI shorted) and the schematic's MN_CO at w=900n, and ``make test``
+       passed.
+     - The row moved to the project key ``library:tool:lvs_substrate_join``, which keeps its
+       ``tool:`` reason and can turn no failure of signoff's lvs into an open item.
+     - ``signoff run`` in CI judges FA_MIRROR's lvs. On a copy with MN_CO at w=900n, ``signoff run
+       --only lvs`` ended in SIGNOFF FAIL (run once by hand on the tree of this change).
+   * - M2
+     - The metal-join check could not fail a port with one label
+     - serious
+     - With the VDD rail cut from x = 3.2 to 3.5 um, the Python check printed ``FA_MIRROR VDD: PASS
+       (1 net)``, because it only asked whether a port's labels lay on more than one piece of metal,
+       and the NWell tie joins a split VDD in extraction.
+     - ``decks/metal_joined.lvs`` extracts every cell twice, once with the kit's ties, wells and
+       diffusion and once with metals, vias and contacts alone, and fails every net of the first that
+       holds metal of more than one net of the second.
+     - ``make metal-joined`` and ``make metal-joined-test`` (the VDD cut, the strap deleted, the strap
+       on the pin purpose alone, a missing via and the other cases listed in doc/manual.rst).
+   * - M3
+     - No planted fault proved the check that stands in for signoff's lvs
+     - serious
+     - Nothing in ``signoff run`` showed that a slice without its VSS strap fails.
+     - The [[fault]] ``vss_strap_removed`` draws FA_MIRROR without its strap on a copy, and runs
+       ``make metal-joined``, which must print ``metal_joined FA_MIRROR VSS: FAIL``. slicegen's own
+       wiring check (M4) refuses that slice first, so the patch also removes the driver's call to it.
+     - The faults item of ``signoff run`` in CI.
+   * - M4
+     - slicegen wrote a slice that a template had shorted
+     - serious
+     - With tC = 1.44 um, the X through wire lay on FA_MIRROR's fixed CI column, and slicegen wrote
+       the slice with X and CI shorted.
+     - The inner Metal2 columns are chosen from the strip placement and the free pitch columns, and
+       slicegen records the net of every piece of metal and refuses a slice where two nets touch or
+       come nearer than the least space, a net falls into pieces, a pin lies outside its net's metal,
+       or two strips of a row come nearer than Act.b. The error names the template key.
+     - ``cargo test``: the check one grid step past each space on each side; tC = 1.44 um refused by
+       name; every position of tA, tC, tS and yC either drawn or refused naming that key; the slice
+       without its strap refused. The eight positions drawn other than the committed ones (tA = 3.36,
+       4.32 and 5.28 um, tC = 3.36 um, yC = 1.26, 1.68, 2.10 and 2.94 um) passed ``signoff run --only
+       drc,lvs`` on copies, run once by hand on the tree of this change.
+   * - M5
+     - Review figures without a run that makes them
+     - minor
+     - The R2 row's 0.60 V figure came from no committed run (case 2 fixed 1.20 V), the counting
+       order's shortfalls were given as "about 5 %", and figures taken from the plan's review did not
+       say so.
+     - Case 2 runs at 1.20 V and 0.60 V, case 1 prints each shortfall, the rows cite the plan's review
+       where its figures are used, and every bench runs at 25 C.
+     - ``bash bench/review/run.sh``, whose figures the second table gives.
+
+Review of the repairs
+---------------------
+
+The repairs above change the plan in three places: the metal-join check is a KLayout deck,
+``decks/metal_joined.lvs``, where the plan names ``decks/metal_joined.py`` until ``lvs.lvs`` holds the
+check; slicegen checks its own wiring and chooses FA_MIRROR's inner columns; and the strap fault also
+removes slicegen's call to that check. A fresh reviewer read the requirements, the plan and the change,
+and ran each case on copies of the tree. The table gives the findings and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 20 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - The metal-join deck fails a correct array
+     - serious
+     - Two FA_MIRROR instances side by side as a top cell gave ``FAIL (4 of 21 nets split)`` on A, S,
+       X and Y, because the labels of every instance reached the top and same-named labels were
+       joined.
+     - Only the labels of the cell itself are used.
+     - ``make metal-joined-test``: arrays of 2 x 1 and 1 x 2 slices pass with and without labels of
+       their own, and fail VSS without the strap.
+   * - V2
+     - Generator errors named tS and yC whatever the cause
+     - minor
+     - Every error that named no key got a suffix naming metal2.tS and metal3.yC, so the test over
+       every track position could not fail for those two keys.
+     - The suffix is gone. An error names the key of a track that a shape lies on, or the key from
+       which a conflicting shape was placed (the carry stage's gates and drains, placed from tS).
+     - ``cargo test``: every position must name the key that moved; the slice without its strap is
+       refused without a key.
+   * - V3
+     - The wiring check ran only where a slice called it
+     - minor
+     - Only FA_MIRROR's own drawing called the check, and a metal path was never looked at.
+     - The ``views`` driver checks every slice before writing it, and a path on a metal layer is
+       refused.
+     - ``cargo test``: a metal path is refused. The strap fault's patch removes the driver's call.
+   * - V4
+     - Pin shapes lay outside the generator's check
+     - minor
+     - With metal3.pin_depth = 1.44 um, the CO pin lay on CI's Metal3. slicegen wrote it, and only
+       signoff's lef and drc checks failed it.
+     - Every pin shape must lie inside a drawn shape of its own net, and the error names the pin keys.
+     - ``cargo test``: a pin at its wire's end passes and one grid step past either end fails; a pin on
+       another net's metal fails; metal3.pin_depth = 1.44 um is refused by name.
+   * - V5
+     - The metal pass took GatPoly as metal
+     - minor
+     - Two Metal1 pads labelled Q, joined only by a GatPoly line with contacts, passed.
+     - The metal pass holds the metals, the vias and Cont alone.
+     - ``make metal-joined-test``: the Q pads fail.
+   * - V6
+     - Some stops of the deck did not match its description
+     - minor
+     - A failing run left the previous passing report in place; a report in a missing folder ended in
+       an exception; Via3 and the metals above were neither modelled nor refused.
+     - The report is deleted before any input is checked, a report that cannot be written stops the
+       run with status 2, and the whole metal stack of the kit is modelled.
+     - ``make metal-joined-test``: a stale report, a report in a missing folder or on a folder, a
+       strap on Metal4 and on TopMetal2, and a Metal4 strap with a Via3 missing.
+   * - V7
+     - The list of checked slices was kept by hand
+     - minor
+     - A slice added to slicegen and to the sign-off configuration but not to ``SLICES`` was never
+       checked, and an environment variable could shorten the list.
+     - ``make metal-joined`` runs on every ``[[cell]]`` of ``signoff/tunedslice.toml`` and stops on a
+       layout in ``build/gds`` that is none of them.
+     - The target itself. It was run once by hand with an extra layout in ``build/gds`` and stopped.
+   * - V8
+     - The deck's cases doubled the CI time
+     - minor
+     - 18 KLayout runs in series took 79 s, most of it KLayout's start-up of about 4.4 s a run.
+     - The runs of the cases go in parallel, one for each processor.
+     - doc/budget.rst.
+
+A probe of the repaired deck found one more way past it: a net that carries two label names is joined
+by name through only the name that the extractor keeps, so a pad that bears the other name alone went
+unjudged. The deck now stops on a net with two names, and a case in ``make metal-joined-test`` shows it.

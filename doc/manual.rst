@@ -48,7 +48,7 @@ The substrate ties and the rails cross the top and bottom edges, so abutted slic
 to a slice, share one tie band and one rail. Each slice joins its two VSS rails with a Metal2 strap
 that lands on Metal1 tabs through Via1, 0.30 um in from each edge, so that a tile has one VSS net
 through its metal alone. signoff's LVS does not show this, because Magic also joins the rails through
-the substrate; ``decks/metal_joined.py`` traces the metals and vias alone.
+the substrate. The metal-join check, described below, fails a rail that only the substrate joins.
 
 Ripple-carry port plan
 ----------------------
@@ -111,6 +111,19 @@ Inner wiring uses Metal1 and Via1, Metal2 columns off the reserved tracks, and s
 reserved Metal3 tracks. A jog is used where a Metal2 column must cross another column, and it never
 reaches an edge, so it meets nothing in a neighbouring slice.
 
+A slice places its Metal2 columns after its strips. The template's tracks and the drains that carry a
+via are taken first. Each inner column then goes on the first free pitch column within the reach of its
+lanes, searched from the end nearer its gates, where free means at least 0.41 um (Metal2 width and
+Mn.b) from every taken column. The VSS strap also keeps that distance from every NMOS lead that does not
+go to the rail, because its Metal1 tabs reach the rails.
+
+slicegen records the net of every piece of Metal1, Metal2 and Metal3 that it draws and refuses a slice
+in which two nets touch or come nearer than M1.b or Mn.b, or in which one net falls into pieces, or in
+which two strips of one row come nearer than Act.b. The error names the template key of the track that
+a conflicting shape lies on (for example ``metal2.tC = 1.44 um``), or the key from which the conflicting
+strip or column was placed. A template whose edge track meets a slice's own wiring therefore never
+yields a drawn slice.
+
 FA_MIRROR
 ---------
 
@@ -139,21 +152,117 @@ with the S inverter at its end, and the top row holds the sum stage.
      - 0.46 um
      - the CO inverter's drains and the via to Metal3 on yC
    * - CI
-     - 1.44 um
+     - 1.44 um, the free pitch column nearest the carry stage's CI gate
      - yC and the CI lanes of both rows
    * - COn
-     - 2.28 um
+     - 2.28 um, the carry stage's COn drain
      - the carry stage's drains and the sum stage's COn gate
    * - Sn
-     - 2.79 um and 4.32 um, jog on Metal3 at 4.20 um
+     - 2.79 um (the sum stage's drain) and 4.32 um (the free pitch column nearest the S inverter), jog on
+       Metal3 at 4.20 um
      - the sum stage's drains and the S inverter's gate
    * - Y
-     - 4.80 um (tS) and 3.36 um, jog on Metal3 at 6.30 um
+     - 4.80 um (tS) and 3.36 um (the free pitch column nearest the carry stage's Y bridge), jog on Metal3
+       at 6.30 um
      - the top edge and the Y lanes of both rows
    * - VSS
-     - 5.28 um
+     - 5.28 um, the free pitch column nearest the right edge
      - the bottom and top rails
 
 Widths follow ``doc/sizing.rst``: carry stage 0.30 um NMOS and 0.42 um PMOS, the sum stage's parallel
 group and COn device the same, its series chain 0.45 um and 0.63 um, and the output inverters 0.45 um
 and 0.63 um. All devices are 0.13 um long.
+
+Metal-join check
+----------------
+
+``decks/metal_joined.lvs`` extracts a slice twice with KLayout. The tied pass uses the kit's own
+connectivity, built as the kit's LVS deck builds it: the metal stack with its vias and Cont, GatPoly,
+the source and drain diffusion of every device (Activ outside its gates), the NWell tie joined to the
+NWell, and the substrate tie joined to a substrate layer that spans the whole cell. Labels on the text
+purpose of each metal name the nets, and labels of the same name are joined, as a slice's neighbours
+join the pins of one port. The metal pass uses the metal stack, its vias and Cont alone. GatPoly is not
+part of it, so two pieces of metal that only a poly line joins are two nets there. In both passes a
+metal is its drawing (0) and filler (22) purposes less its slit purpose (24), and the pin purpose (2) is
+never used.
+
+.. list-table:: Metal stack of both passes
+   :header-rows: 1
+
+   * - Metal
+     - Layer
+     - Via to the metal above
+     - Layer
+   * - Metal1
+     - 8
+     - Via1
+     - 19
+   * - Metal2
+     - 10
+     - Via2
+     - 29
+   * - Metal3
+     - 30
+     - Via3
+     - 49
+   * - Metal4
+     - 50
+     - Via4
+     - 66
+   * - Metal5
+     - 67
+     - TopVia1
+     - 125
+   * - TopMetal1
+     - 126
+     - TopVia2
+     - 133
+   * - TopMetal2
+     - 134
+     -
+     -
+
+Cont joins Metal1 to diffusion and GatPoly. The labels are read from text purpose 25 of each metal.
+
+Only the labels of the cell itself are used. Labels in its subcells are ignored, so an array of slices placed as instances is judged by its own top-level labels, and a net without
+one is named by a point on its metal. The deck is run once for each cell.
+
+A net of the tied pass fails when its metal belongs to more than one net of the metal pass. Every net
+that holds metal is judged. The check finds a rail that only a tie joins, a port whose pins lie on
+separate pieces of metal, and two pieces of metal that only a diffusion or GatPoly joins. An open
+between two pieces that nothing else joins gives two nets in both passes, so it is not found here.
+signoff's LVS finds it against the schematic.
+
+.. list-table:: Results of the metal-join check
+   :header-rows: 1
+
+   * - Output
+     - Exit status
+     - Meaning
+   * - ``metal_joined CELL: PASS (N nets)``
+     - 0
+     - each of the N nets that hold metal is one piece
+   * - ``metal_joined CELL: FAIL (k of N nets split)``, then ``metal_joined CELL NET: FAIL (m pieces of
+       metal)`` for each split net
+     - 3
+     - k nets are split, and the report holds each piece of metal as one item of the category
+       ``metal_joined``
+   * - ``metal_joined:`` and the reason, on standard error
+     - 2
+     - the check cannot run: no ``input`` or ``cell`` variable, a missing, unreadable or garbled file, a
+       cell that is not in the file, a cell with no metal, a cell with no labels in itself or its
+       subcells, a label on no drawn metal, one net that carries labels of two names, a report that cannot be deleted or written, a top cell whose
+       own labels cannot be told from those of its subcells (a name such as ``FA*``, which the deck
+       reads as a pattern), or a layer that the deck does not model (NBuLay, DigiSub, the PWell block,
+       RES, PolyRes, the resistor marker of every metal, MIM, Vmim, IND and its pin purpose, the diode
+       recognition layer, and labels on NWell)
+
+The report given by ``report`` is deleted before any input is checked, so a run that ends with status
+2 leaves no report.
+
+``make metal-joined`` runs the deck on every ``[[cell]]`` of ``signoff/tunedslice.toml`` and writes each
+report to ``build/decks/CELL/metal_joined.lyrdb``. It stops when ``build/gds`` holds a layout that is
+no ``[[cell]]``, because that layout would go unchecked. ``make metal-joined-test`` runs the cases of
+``tests/cases/test_metal_joined.py``, which are made from the drawn FA_MIRROR at test time, arrays of it
+included. The GDS of every case is written first. The deck runs of all cases then go in parallel, one
+for each processor, and each writes its own report.

@@ -1,5 +1,6 @@
 * FA_MIRROR slowest output change, counting order against every single-input change
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.temp 25
 .include ../extracted/FA_MIRROR.spice
 
 * the sources below carry logic levels 0 and 1, scaled to the supply here
@@ -41,8 +42,6 @@ compose walk values 0 1 0 2 3 2 0 4 5 4 6 7 5 7 3 1 5 1 3 7 6 2 6 4 0
 let period600 = 20n
 let period1200 = 2n
 let ramp = 50p
-* at least this many time steps per input step
-let timesteps = 400
 
 * input waveforms
 foreach name counting walk
@@ -71,13 +70,14 @@ foreach name counting walk
   end
 end
 
-* one transient per supply, each with its own step length
+* one transient per supply, the step capped at 1/200 of an input step; a free
+* step put the slowest crossings up to 8 % late against a cap ten times smaller
 foreach supply 1200 600
   let vdd = $supply/1000
   let half = vdd/2
   let period = period$supply
   let tstop = length(walk)*period
-  let tmax = period/timesteps
+  let tmax = period/200
   tran 1p $&tstop 0 $&tmax
 
   foreach name counting walk
@@ -172,8 +172,14 @@ foreach supply 1200 600
   let slot = 0
   foreach output s co
     foreach direction fall rise
+      if slowestwalk[slot] <= 0
+        echo "failed: no $output $direction in the walk at $supply mV"
+        quit 1
+      end
       let shortfall = (slowestwalk[slot] - slowestcounting[slot])*1e12
       echo "case 1: counting order underestimate of $output $direction at $supply mV = $&shortfall ps"
+      let percent = 100*(slowestwalk[slot] - slowestcounting[slot])/slowestwalk[slot]
+      echo "case 1: counting order underestimate of $output $direction at $supply mV, share = $&percent %"
       let slot = slot + 1
     end
   end

@@ -1,5 +1,6 @@
 * high level through a single NMOS pass device against a transmission gate, at 0.60 V
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt_mismatch
+.temp 25
 .option seed=1
 
 * mm_ok=0 gives the nominal device of the typical corner
@@ -105,7 +106,9 @@ foreach group 0 1 2 3 4
 end
 echo "case 3: mismatch samples with wrong output, dc, 0.60 V = $&wrong of 50"
 
-tran 10p 102n 0 50p
+* the step is capped at 20 ps; a free step put the transmission gate's output
+* 11 % high 1 ns after the edge, against a 10 ps cap
+tran 1p 102n 0 20p
 foreach output nmosout600 gateout600
   let crossing = -1
   meas tran crossing when v($output)=0.3 fall=last
@@ -179,7 +182,7 @@ if level > 1e8
   quit 1
 end
 echo "case 3: nmosnode1080 slow corner, dc = $&level V"
-tran 10p 102n 0 50p
+tran 1p 102n 0 20p
 let crossing = -1
 meas tran crossing when v(nmosout1080)=0.54 fall=last
 if crossing < 0

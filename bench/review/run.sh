@@ -14,7 +14,7 @@ if ! grep -qx '\.subckt FA_MIRROR A X Y CI S CO VDD VSS' build/review/extracted/
 fi
 
 # one folder and one ngspice process per case, run side by side
-declare -A expected=([case1]=36 [case2]=30 [case3]=34)
+declare -A expected=([case1]=44 [case2]=72 [case3]=34)
 declare -A process
 for case in case1 case2 case3; do
   folder=$build/$case

@@ -16,8 +16,8 @@ pub fn draw(slice: &mut Slice) {
     let vss_bottom = Rect::new(METAL1, 0, -rail, width, rail);
     let vss_top = Rect::new(METAL1, 0, height - rail, width, height + rail);
     let vdd = Rect::new(METAL1, 0, middle - rail, width, middle + rail);
-    for shape in [vss_bottom, vss_top, vdd] {
-        slice.cell.rect(shape);
+    for (net, shape) in [("VSS", vss_bottom), ("VSS", vss_top), ("VDD", vdd)] {
+        slice.net_rect(net, Half::Bottom, METAL1, shape.x0, shape.y0, shape.x1, shape.y1);
     }
     slice.pin("VDD", Direction::Inout, Use::Power, METAL1, &[vdd]);
     slice.pin("VSS", Direction::Inout, Use::Ground, METAL1, &[vss_bottom, vss_top]);
@@ -61,8 +61,8 @@ pub fn vss_strap(slice: &mut Slice, x: Coord) {
     // slice abutted there ends 310 nm away.
     let via = 300;
     for half in [Half::Bottom, Half::Top] {
-        slice.rect(half, METAL1, x - M1_AT_VIA / 2, 0, x + M1_AT_VIA / 2, via + V1_A / 2 + V1_C1);
-        slice.via1(half, x, via, false, false);
+        slice.net_rect("VSS", half, METAL1, x - M1_AT_VIA / 2, 0, x + M1_AT_VIA / 2, via + V1_A / 2 + V1_C1);
+        slice.via1("VSS", half, x, via, false, false);
     }
-    slice.metal2_wire(x, via - V1_A / 2 - M2_C1, template.height - via + V1_A / 2 + M2_C1);
+    slice.metal2_wire("VSS", x, via - V1_A / 2 - M2_C1, template.height - via + V1_A / 2 + M2_C1);
 }

@@ -19,6 +19,7 @@ fn views(template_path: &Path, out: &Path) -> Result<(), String> {
     let template = template::read(template_path)?;
     let slices = [slices::fa_mirror::draw(&template)?];
     for slice in &slices {
+        slice.check_wiring()?;
         let name = &slice.cell.name;
         let mut library = Library::new(name);
         library.cells.push(slice.cell.clone());

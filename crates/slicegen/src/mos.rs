@@ -11,10 +11,11 @@ use geom::Coord;
 pub enum Lead {
     /// to the half's supply rail: VSS for NMOS, VDD for PMOS
     Rail,
-    /// into the channel, up to (NMOS) or down to (PMOS) the Metal1 lane at this row height
-    Lane(Coord),
-    /// a Via1 over the contact, for a Metal2 wire
-    Via,
+    /// into the channel, up to (NMOS) or down to (PMOS) the Metal1 lane of the named net at this row
+    /// height
+    Lane(Coord, &'static str),
+    /// a Via1 over the contact, for a Metal2 wire of the named net
+    Via(&'static str),
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -39,6 +40,8 @@ pub struct Placed {
     pub nodes: Vec<Coord>,
     /// the row height of the middle of each node's NMOS and PMOS contacts, where they are drawn
     pub contacts: Vec<(Option<Coord>, Option<Coord>)>,
+    /// the NMOS and PMOS leads of each node
+    pub leads: Vec<(Lead, Lead)>,
     pub left: Coord,
     pub right: Coord,
 }
@@ -46,6 +49,7 @@ pub struct Placed {
 /// The x of every gate and contacted node of a strip whose Activ starts at `left`.
 pub fn place(left: Coord, items: &[Item]) -> Result<Placed, String> {
     let (mut gates, mut nodes) = (Vec::new(), Vec::new());
+    let leads = items.iter().filter_map(|item| if let Item::Node(n, p) = item { Some((*n, *p)) } else { None }).collect();
     let mut x = left + END;
     let mut previous: Option<Item> = None;
     for item in items {
@@ -73,7 +77,7 @@ pub fn place(left: Coord, items: &[Item]) -> Result<Placed, String> {
     if !matches!(previous, Some(Item::Node(..))) {
         return Err("a strip must end with a contacted node".to_string());
     }
-    Ok(Placed { gates, nodes, contacts: Vec::new(), left, right: x + END })
+    Ok(Placed { gates, nodes, contacts: Vec::new(), leads, left, right: x + END })
 }
 
 /// Draw a strip in one half. `channel` holds the bottom of the lowest Metal1 lane and the top of
@@ -110,6 +114,10 @@ pub fn draw(slice: &mut Slice, half: Half, left: Coord, items: &[Item], channel:
     if left < NW_C || placed.right > slice.width - NW_C {
         return Err(format!("the strip from {left} to {} nm comes nearer than NW.c to a side, where the NWell ends", placed.right));
     }
+    if let Some((other_left, other_right)) = slice.strips.iter().filter(|strip| strip.0 == half).map(|strip| (strip.1, strip.2)).find(|(a, b)| left < b + ACT_B && *a < placed.right + ACT_B) {
+        return Err(format!("the strip from {left} to {} nm comes nearer than Act.b to the strip from {other_left} to {other_right} nm", placed.right));
+    }
+    slice.strips.push((half, left, placed.right));
 
     // each gate's widths; gates that share a node without a contact must be alike, because a step
     // in that diffusion would stand nearer to the wider gate than Act.c allows
@@ -232,13 +240,13 @@ fn contact_column(slice: &mut Slice, half: Half, x: Coord, (y0, y1): (Coord, Coo
     }
     let half_width = M1_A / 2;
     match (lead, nmos) {
-        (Lead::Rail, true) => slice.rect(half, METAL1, x - half_width, 0, x + half_width, high),
-        (Lead::Rail, false) => slice.rect(half, METAL1, x - half_width, low, x + half_width, room.1 + 2 * M1_B),
-        (Lead::Lane(y), true) => slice.rect(half, METAL1, x - half_width, room.0, x + half_width, y),
-        (Lead::Lane(y), false) => slice.rect(half, METAL1, x - half_width, y, x + half_width, room.1),
-        (Lead::Via, _) => {
-            slice.rect(half, METAL1, x - M1_AT_VIA / 2, room.0, x + M1_AT_VIA / 2, room.1);
-            slice.via1(half, x, first + stack / 2, false, false);
+        (Lead::Rail, true) => slice.net_rect("VSS", half, METAL1, x - half_width, 0, x + half_width, high),
+        (Lead::Rail, false) => slice.net_rect("VDD", half, METAL1, x - half_width, low, x + half_width, room.1 + 2 * M1_B),
+        (Lead::Lane(y, net), true) => slice.net_rect(net, half, METAL1, x - half_width, room.0, x + half_width, y),
+        (Lead::Lane(y, net), false) => slice.net_rect(net, half, METAL1, x - half_width, y, x + half_width, room.1),
+        (Lead::Via(net), _) => {
+            slice.net_rect(net, half, METAL1, x - M1_AT_VIA / 2, room.0, x + M1_AT_VIA / 2, room.1);
+            slice.via1(net, half, x, first + stack / 2, false, false);
         }
     }
     Ok(first + stack / 2)
@@ -255,7 +263,7 @@ mod tests {
             Item::Gate(300, 420),
             Item::Shared(480),
             Item::Gate(300, 420),
-            Item::Node(Lead::Via, Lead::Via),
+            Item::Node(Lead::Via("OUT"), Lead::Via("OUT")),
         ];
         let placed = place(1000, &items).unwrap();
         assert_eq!(placed.nodes, vec![1150, 1150 + 255 + 480 + 255]);
@@ -276,6 +284,7 @@ mod tests {
         let items = [Item::Node(Lead::Rail, Lead::Rail), Item::Gate(300, 420), Item::Shared(480), Item::Gate(450, 630), Item::Node(Lead::Rail, Lead::Rail)];
         let error = draw(&mut slice, Half::Bottom, NW_C, &items, (1045, 2425)).unwrap_err();
         assert!(error.contains("share a node"), "{error}");
+        let mut slice = Slice::new("TEST", &template, template.arithmetic_width);
         let alike = [Item::Node(Lead::Rail, Lead::Rail), Item::Gate(450, 630), Item::Shared(480), Item::Gate(450, 630), Item::Node(Lead::Rail, Lead::Rail)];
         assert!(draw(&mut slice, Half::Bottom, NW_C, &alike, (1045, 2425)).is_ok());
     }
@@ -284,5 +293,28 @@ mod tests {
     fn a_shared_node_under_the_gate_pitch_is_refused() {
         let items = [Item::Node(Lead::Rail, Lead::Rail), Item::Gate(300, 420), Item::Shared(305), Item::Gate(300, 420), Item::Node(Lead::Rail, Lead::Rail)];
         assert!(place(0, &items).is_err());
+    }
+}
+
+#[cfg(test)]
+mod neighbours {
+    use super::*;
+
+    fn strip_at(slice: &mut Slice, half: Half, left: Coord) -> Result<Placed, String> {
+        let items = [Item::Node(Lead::Rail, Lead::Rail), Item::Gate(300, 420), Item::Node(Lead::Rail, Lead::Rail)];
+        draw(slice, half, left, &items, (1045, 2425))
+    }
+
+    #[test]
+    fn strips_of_one_half_keep_act_b_apart_on_each_side() {
+        let template = crate::template::parse(include_str!("../../../spec/template.toml")).unwrap();
+        let width = place(0, &[Item::Node(Lead::Rail, Lead::Rail), Item::Gate(300, 420), Item::Node(Lead::Rail, Lead::Rail)]).unwrap().right;
+        let middle = 2000;
+        for (left, apart) in [(middle + width + ACT_B, true), (middle + width + ACT_B - GRID, false), (middle - width - ACT_B, true), (middle - width - ACT_B + GRID, false)] {
+            let mut slice = Slice::new("TEST", &template, template.arithmetic_width);
+            strip_at(&mut slice, Half::Bottom, middle).unwrap();
+            assert_eq!(strip_at(&mut slice, Half::Bottom, left).is_ok(), apart, "second strip at {left}");
+            assert!(strip_at(&mut slice, Half::Top, left).is_ok(), "the other half is free");
+        }
     }
 }

@@ -26,6 +26,7 @@ pub const GRID: Coord = 5;
 
 /// Activ
 pub const ACT_A: Coord = 150; // least width
+pub const ACT_B: Coord = 210; // least space
 pub const ACT_C: Coord = 230; // least drain or source extension beyond a gate
 
 /// GatPoly
@@ -63,11 +64,13 @@ pub const V1_A: Coord = 190; // width, fixed
 pub const V1_C: Coord = 10; // Metal1 enclosure
 pub const V1_C1: Coord = 50; // Metal1 end-cap enclosure
 pub const M2_A: Coord = 200; // least width
+pub const M2_B: Coord = 210; // least space (Mn.b)
 pub const M2_C: Coord = 5; // enclosure of Via1
 pub const M2_C1: Coord = 50; // end-cap enclosure of Via1
 pub const V2_A: Coord = 190;
 pub const V2_C1: Coord = 50; // Metal2 end-cap enclosure of Via2
 pub const M3_A: Coord = 200;
+pub const M3_B: Coord = 210; // least space (Mn.b)
 pub const M3_C1: Coord = 50; // end-cap enclosure of Via2
 pub const M3_D: Coord = 144_000; // least area, nm2
 
@@ -84,7 +87,7 @@ mod tests {
 
     #[test]
     fn rule_values_lie_on_the_grid() {
-        for value in [ACT_A, ACT_C, GAT_A, GAT_B, GAT_C, CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, CNT_F, CNT_G1, PSD_C1, PSD_D1, PSD_I, PSD_J, NW_C, NW_D, NW_E, M1_A, M1_B, M1_C1, V1_A, V1_C, V1_C1, M2_A, M2_C, M2_C1, V2_A, V2_C1, M3_A, M3_C1] {
+        for value in [ACT_A, ACT_B, ACT_C, GAT_A, GAT_B, GAT_C, CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, CNT_F, CNT_G1, PSD_C1, PSD_D1, PSD_I, PSD_J, NW_C, NW_D, NW_E, M1_A, M1_B, M1_C1, V1_A, V1_C, V1_C1, M2_A, M2_B, M2_C, M2_C1, V2_A, V2_C1, M3_A, M3_B, M3_C1] {
             assert!(on_grid(value), "{value}");
         }
     }

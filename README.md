@@ -11,7 +11,7 @@ is copied, renamed or placed in a slice.
 
 | Cell | Circuit | Family | Width | State |
 |---|---|---|---|---|
-| FA_MIRROR | 28-transistor mirror adder | ripple carry | 12 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks |
+| FA_MIRROR | 28-transistor mirror adder | ripple carry | 12 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck |
 
 Everything the plan holds that is not built or not met yet is listed in `signoff/pending`.
 
@@ -27,8 +27,9 @@ the project's own layout checks and one sign-off run, then prints `signoff/pendi
 
 | Target | What it does |
 |---|---|
-| `make unit` | Rust tests (template, GDS read-back, LEF, device placement) and the tests of `bench/sizing` |
-| `make metal-joined` | `decks/metal_joined.py`: every port of FA_MIRROR is one net through metals and vias alone, with its cases |
+| `make unit` | Rust tests (template, GDS read-back, LEF, device placement, the generator's wiring check and every track position of the template) and the tests of `bench/sizing` |
+| `make metal-joined` | `decks/metal_joined.lvs` on every `[[cell]]` of `signoff/tunedslice.toml`: each net that the kit's LVS joins through diffusion, wells, ties or labels is one piece of metal |
+| `make metal-joined-test` | the cases of the metal-join deck, made from the drawn FA_MIRROR |
 | `make abutment` | FA_MIRROR tiled with itself and with kit rows, clean in the kit's main and maximal DRC decks |
 | `make signoff` | one `signoff run`, then the pending list |
 | `make sizing` | the ngspice figures behind `doc/sizing.rst` (not part of `make test`) |
