@@ -38,20 +38,21 @@ commit that they name.
      - ``make sizing``
      - 2
      - 45 s and 53 s
-   * - The three cases of the second review, at 25 C with the step capped (commit COMMIT)
+   * - The three cases of the second review, at 25 C with the step capped (commit e42587d)
      - ``/usr/bin/time -f "%e s" bash bench/review/run.sh``
      - 1
-     - REVIEW_TIME
+     - 65.3 s
    * - The 31 cases of the metal-join deck, their KLayout runs in parallel on 8 workers (commit
-       COMMIT)
+       e42587d)
      - ``/usr/bin/time -f "%e s %U user" make metal-joined-test``
      - 1
-     - DECK_TIME. The 18 cases of the first version of the deck, run in series, took 81.3 s and 74 s
+     - 25.0 s, 160 s of user time. The 18 cases of the first version of the deck, run in series, took 81.3 s and 74 s
        of user time (one run on the tree before this change).
-   * - The whole sign-off run of FA_MIRROR with the strap fault (commit COMMIT)
+   * - The whole sign-off run of FA_MIRROR with the strap fault, in a clone outside the shared folder,
+       where the lock check does not apply (commit e42587d)
      - ``/usr/bin/time -f "%e s %U user" signoff run signoff/tunedslice.toml``
      - 1
-     - SIGNOFF_TIME
+     - 53.0 s, 125 s of user time
 
 The model load is a small part of a run, so grouping the points of an arc into one process saves
 little time per point; it still bounds the process count.
@@ -70,8 +71,8 @@ CI wall time
        (commit 7d766c5)
      - 83 s (200 s of processor time)
    * - The metal-join deck with its cases, slicegen's wiring check and the strap fault (commit
-       CI_COMMIT)
-     - CI_TIME
+       e42587d)
+     - 217 s (585 s of user time)
 
 Core-minutes of the planned work
 --------------------------------

@@ -100,10 +100,10 @@ Second review of the plan
 
 Three cases came from a second reading of the plan. Each was simulated on the extracted FA_MIRROR, or on
 a small schematic where the slice does not hold the circuit, by ``bash bench/review/run.sh`` on commit
-COMMIT (typical models at 25 C unless the row says otherwise; inputs are 50 ps ramps and outputs carry
+e42587d (typical models at 25 C unless the row says otherwise; inputs are 50 ps ramps and outputs carry
 5 fF). The benches cap ngspice's time step, because with the step left free the slowest crossings
-were read up to 8 % late. That comparison was run once by hand on the same extraction: each case with
-its step left free, against the same case with a cap ten times smaller than the one it keeps.
+were read up to 8 % late. That comparison was run once, outside the committed benches, on the same extraction: each case
+with its step left free, against the same case with a cap ten times smaller than the one it keeps.
 
 .. list-table::
    :header-rows: 1
@@ -261,7 +261,8 @@ before the mend.
      - The row moved to the project key ``library:tool:lvs_substrate_join``, which keeps its
        ``tool:`` reason and can turn no failure of signoff's lvs into an open item.
      - ``signoff run`` in CI judges FA_MIRROR's lvs. On a copy with MN_CO at w=900n, ``signoff run
-       --only lvs`` ended in SIGNOFF FAIL (run once by hand on the tree of this change).
+       --only lvs`` ended in SIGNOFF FAIL (run once outside CI, on the working tree that became commit
+       e42587d).
    * - M2
      - The metal-join check could not fail a port with one label
      - serious
@@ -294,7 +295,7 @@ before the mend.
        name; every position of tA, tC, tS and yC either drawn or refused naming that key; the slice
        without its strap refused. The eight positions drawn other than the committed ones (tA = 3.36,
        4.32 and 5.28 um, tC = 3.36 um, yC = 1.26, 1.68, 2.10 and 2.94 um) passed ``signoff run --only
-       drc,lvs`` on copies, run once by hand on the tree of this change.
+       drc,lvs`` on copies, run once outside CI on commit e42587d.
    * - M5
      - Review figures without a run that makes them
      - minor
@@ -373,13 +374,14 @@ and ran each case on copies of the tree. The table gives the findings and what w
      - ``make metal-joined-test``: a stale report, a report in a missing folder or on a folder, a
        strap on Metal4 and on TopMetal2, and a Metal4 strap with a Via3 missing.
    * - V7
-     - The list of checked slices was kept by hand
+     - The list of checked slices was a fixed list in the Makefile
      - minor
      - A slice added to slicegen and to the sign-off configuration but not to ``SLICES`` was never
        checked, and an environment variable could shorten the list.
      - ``make metal-joined`` runs on every ``[[cell]]`` of ``signoff/tunedslice.toml`` and stops on a
        layout in ``build/gds`` that is none of them.
-     - The target itself. It was run once by hand with an extra layout in ``build/gds`` and stopped.
+     - The target itself. It was run once outside CI with an extra layout in ``build/gds``, and
+       stopped.
    * - V8
      - The deck's cases doubled the CI time
      - minor

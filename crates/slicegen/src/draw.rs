@@ -21,8 +21,8 @@ pub struct Pin {
     pub shapes: Vec<Rect>,
 }
 
-/// A piece of wiring on Metal1, Metal2 or Metal3 with the net it belongs to, and the template key of
-/// the edge track it lies on, if any.
+/// A piece of wiring (Metal1 to Metal3, Via1 or Via2) with the net it belongs to, and the template
+/// key of the edge track it lies on, if any.
 #[derive(Clone, Debug)]
 pub struct Wire {
     pub net: &'static str,
