@@ -33,8 +33,8 @@ end
 layout.has_cell?($cell) || stop("#{$input} holds no cell #{$cell}")
 source($input, $cell)
 
-# labels in subcells are ignored, as in a flattened LVS run, so the labels of the instances of an
-# array never reach its top; the cell name is a glob pattern here, hence the count below
+# labels in subcells are ignored, so the labels of the instances of an array never reach its top;
+# the cell name is a glob pattern here, hence the count below
 top = source.select("-*", "+#{$cell}")
 
 # layers the kit's LVS gives a meaning that this deck does not model

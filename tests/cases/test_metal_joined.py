@@ -306,6 +306,7 @@ def plan():
     garbled = FOLDER / "garbled.gds"
     missing_folder = FOLDER / "missing"
     report_folder = report("report_folder")
+    # the report case needs this folder absent, and on a first run it is absent already
     shutil.rmtree(missing_folder, ignore_errors=True)
     report_folder.mkdir(exist_ok=True)
     builders = {
