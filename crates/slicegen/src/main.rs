@@ -13,7 +13,7 @@ use geom::{gds, lef, Library};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--out build]";
+const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--out build]\n       slicegen widths [--template spec/template.toml]";
 
 fn views(template_path: &Path, out: &Path) -> Result<(), String> {
     let template = template::read(template_path)?;
@@ -33,10 +33,16 @@ fn views(template_path: &Path, out: &Path) -> Result<(), String> {
     Ok(())
 }
 
+fn widths(template_path: &Path) -> Result<(), String> {
+    let template = template::read(template_path)?;
+    print!("{}", slices::pp_and_fa::table(&template)?);
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     let mut template = PathBuf::from("spec/template.toml");
-    let mut out = PathBuf::from("build");
+    let mut out = None;
     let Some(command) = arguments.first() else {
         eprintln!("{USAGE}");
         return ExitCode::from(2);
@@ -46,7 +52,7 @@ fn main() -> ExitCode {
         let value = rest.next();
         match (flag.as_str(), value) {
             ("--template", Some(value)) => template = PathBuf::from(value),
-            ("--out", Some(value)) => out = PathBuf::from(value),
+            ("--out", Some(value)) => out = Some(PathBuf::from(value)),
             _ => {
                 eprintln!("{USAGE}");
                 return ExitCode::from(2);
@@ -54,7 +60,8 @@ fn main() -> ExitCode {
         }
     }
     let result = match command.as_str() {
-        "views" => views(&template, &out),
+        "views" => views(&template, out.as_deref().unwrap_or(Path::new("build"))),
+        "widths" if out.is_none() => widths(&template),
         _ => Err(USAGE.to_string()),
     };
     match result {

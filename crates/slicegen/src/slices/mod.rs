@@ -1,1 +1,2 @@
 pub mod fa_mirror;
+pub mod pp_and_fa;

@@ -1,0 +1,582 @@
+//! PP_AND_FA's devices, placed without wiring, to set the width that the partial-product and
+//! ripple-carry families share. PP_AND_FA is FA_MIRROR's mirror adder with an AND gate (a NAND2 and
+//! an inverter) that forms A.B for the adder's X input.
+
+use crate::draw::{Half, Slice};
+use crate::mos::{self, Item, Lead};
+use crate::sizing::Sizes;
+use crate::slices::fa_mirror;
+use crate::tech::*;
+use crate::template::Template;
+use geom::{um, Coord};
+
+/// FA_MIRROR's Metal1 lanes A and D, and the channel from the bottom of A to the top of D.
+const LANE_A: Coord = 1150;
+const LANE_D: Coord = 2320;
+const CHANNEL: (Coord, Coord) = (LANE_A - M1_AT_VIA / 2, LANE_D + M1_AT_VIA / 2);
+
+const HALVES: [Half; 2] = [Half::Bottom, Half::Top];
+
+/// The re-sizing sweep: carry-stage widths (NMOS, PMOS) and CO inverter fingers of the output size.
+pub const CARRY_SWEEP: [(Coord, Coord); 3] = [(300, 420), (375, 525), (450, 630)];
+pub const CO_FINGER_SWEEP: [usize; 3] = [1, 2, 3];
+
+/// Metal2 columns that PP_AND_FA's port plan needs beyond FA_MIRROR's, each counted as one pitch.
+/// AB must reach the X gates of both halves, which FA_MIRROR feeds from tC, and tC carries CI in and
+/// CO out here. B must come down from Metal3 yB to the NAND2. S leaves on Metal3 yS at the right, so
+/// its drain cannot stand on tS as in FA_MIRROR, because tS carries SD at the bottom.
+pub const EXTRA_METAL2_COLUMNS: Coord = 3;
+
+/// The least Activ that holds a contact: Cnt.a with Cnt.c on each side.
+const LEAST_CONTACTED: Coord = CNT_A + 2 * CNT_C;
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Candidate {
+    pub carry: (Coord, Coord),
+    pub co_fingers: usize,
+}
+
+impl Candidate {
+    /// The sizes that fa_mirror::draw uses.
+    pub fn drawn() -> Candidate {
+        Candidate { carry: Sizes::derived().depth(2), co_fingers: 1 }
+    }
+}
+
+pub fn sweep() -> Vec<Candidate> {
+    CARRY_SWEEP.iter().flat_map(|&carry| CO_FINGER_SWEEP.iter().map(move |&co_fingers| Candidate { carry, co_fingers })).collect()
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct AndSizes {
+    pub nand: (Coord, Coord),
+    pub inverter: (Coord, Coord),
+}
+
+impl AndSizes {
+    /// The unit rule: the NAND2's series NMOS 2 units and parallel PMOS 1 unit, the inverter 3 units.
+    pub fn unit_rule(sizes: &Sizes) -> AndSizes {
+        AndSizes { nand: (sizes.depth(2).0, sizes.depth(1).1), inverter: sizes.output() }
+    }
+
+    /// The unit rule with every device widened to hold a contact. The NAND2's 1-unit PMOS (210 nm)
+    /// is narrower than a contact needs, and mos widens no diffusion at a contact, so it is drawn
+    /// 300 nm wide. mos::place reads no widths, so the measure is the same at either width.
+    pub fn drawable(sizes: &Sizes) -> AndSizes {
+        let unit = AndSizes::unit_rule(sizes);
+        let widen = |(n, p): (Coord, Coord)| (n.max(LEAST_CONTACTED), p.max(LEAST_CONTACTED));
+        AndSizes { nand: widen(unit.nand), inverter: widen(unit.inverter) }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Strip {
+    pub name: &'static str,
+    pub items: Vec<Item>,
+}
+
+impl Strip {
+    fn new(name: &'static str, items: Vec<Item>) -> Strip {
+        Strip { name, items }
+    }
+
+    fn mirrored(&self) -> Strip {
+        Strip { name: self.name, items: self.items.iter().rev().copied().collect() }
+    }
+}
+
+/// FA_MIRROR's strips, bottom half and top half, as fa_mirror::draw lays them out, with the
+/// candidate's carry stage and CO inverter.
+pub fn adder(candidate: &Candidate) -> Result<[Vec<Strip>; 2], String> {
+    if candidate.co_fingers == 0 {
+        return Err("the CO inverter needs at least one finger".to_string());
+    }
+    let sizes = Sizes::derived();
+    let (carry, driver, sum_parallel, sum_series) = (candidate.carry, sizes.output(), sizes.depth(2), sizes.depth(3));
+    let gate = |size: (Coord, Coord)| Item::Gate(size.0, size.1);
+    let rail = Item::Node(Lead::Rail, Lead::Rail);
+    let co = Item::Node(Lead::Via("CO"), Lead::Via("CO"));
+
+    // fingers alternate between a CO drain and a rail source
+    let mut co_inverter = vec![co];
+    for finger in 0..candidate.co_fingers {
+        co_inverter.push(gate(driver));
+        co_inverter.push(if finger % 2 == 0 { rail } else { co });
+    }
+
+    let jumper = Item::Node(Lead::Lane(LANE_A, "N1"), Lead::Lane(LANE_D, "P1"));
+    let carry_stage = vec![
+        jumper,
+        gate(carry),
+        Item::Node(Lead::Via("CON"), Lead::Via("CON")),
+        gate(carry),
+        Item::Shared(480),
+        gate(carry),
+        rail,
+        gate(carry),
+        jumper,
+        gate(carry),
+        rail,
+        gate(driver),
+        Item::Node(Lead::Via("S"), Lead::Via("S")),
+    ];
+    let jumper = Item::Node(Lead::Lane(LANE_A, "N3"), Lead::Lane(LANE_D, "P3"));
+    let sum_stage = vec![
+        rail,
+        gate(sum_parallel),
+        jumper,
+        gate(sum_parallel),
+        Item::Node(Lead::Via("SN"), Lead::Via("SN")),
+        gate(sum_series),
+        Item::Shared(480),
+        gate(sum_series),
+        Item::Shared(395),
+        gate(sum_series),
+        rail,
+        gate(sum_parallel),
+        jumper,
+        gate(sum_parallel),
+        rail,
+    ];
+    Ok([
+        vec![Strip::new("CO inverter", co_inverter), Strip::new("carry stage and S inverter", carry_stage)],
+        vec![Strip::new("sum stage", sum_stage)],
+    ])
+}
+
+/// The AND gate's alternatives: one strip whose NAND2 and inverter share a rail node, or the two
+/// apart. A strip contacts both halves of every node, so the series node between the NMOS is
+/// contacted too, where the PMOS output sets the pitch anyway.
+pub fn and_gate(sizes: &AndSizes) -> Vec<Vec<Strip>> {
+    let (nand, inverter) = (Item::Gate(sizes.nand.0, sizes.nand.1), Item::Gate(sizes.inverter.0, sizes.inverter.1));
+    let rail = Item::Node(Lead::Rail, Lead::Rail);
+    let inverter_items = vec![Item::Node(Lead::Via("AB"), Lead::Via("AB")), inverter, rail];
+    let nand_items = vec![rail, nand, Item::Node(Lead::Lane(LANE_A, "NAND_N"), Lead::Via("NAND")), nand, Item::Node(Lead::Via("NAND"), Lead::Rail)];
+    let joined = inverter_items.iter().chain(&nand_items[1..]).copied().collect();
+    vec![vec![Strip::new("AND gate", joined)], vec![Strip::new("NAND2", nand_items), Strip::new("AND inverter", inverter_items)]]
+}
+
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Placement {
+    pub half: Half,
+    /// the strips that share rail nodes in this piece of Activ, from the left
+    pub names: Vec<&'static str>,
+    pub left: Coord,
+    pub right: Coord,
+}
+
+#[derive(Clone, Debug)]
+pub struct Packing {
+    pub pitches: Coord,
+    /// the width each half needs, side to side
+    pub halves: [Coord; 2],
+    pub strips: Vec<Placement>,
+}
+
+type Row = (Vec<&'static str>, Vec<Item>);
+
+/// Neighbouring strips whose facing ends are both rail nodes share that node when `share` is set.
+fn join(strips: &[Strip], share: bool) -> Vec<Row> {
+    let rail = Item::Node(Lead::Rail, Lead::Rail);
+    let mut rows: Vec<Row> = Vec::new();
+    for strip in strips {
+        match rows.last_mut() {
+            Some((names, items)) if share && items.last() == Some(&rail) && strip.items.first() == Some(&rail) => {
+                names.push(strip.name);
+                items.extend_from_slice(&strip.items[1..]);
+            }
+            _ => rows.push((vec![strip.name], strip.items.clone())),
+        }
+    }
+    rows
+}
+
+/// The width a half needs: NW.c at each side and Act.b between its pieces of Activ.
+fn span(rows: &[Row]) -> Result<Coord, String> {
+    if rows.is_empty() {
+        return Ok(0);
+    }
+    let mut width = 2 * NW_C - ACT_B;
+    for (_, items) in rows {
+        width += mos::place(0, items)?.right + ACT_B;
+    }
+    Ok(width)
+}
+
+/// Every order of a half's strips in which the fixed strips keep their own order.
+fn orders(fixed: &[Strip], free: &[Strip]) -> Vec<Vec<Strip>> {
+    let Some((first, rest)) = free.split_first() else { return vec![fixed.to_vec()] };
+    let mut all = Vec::new();
+    for order in orders(fixed, rest) {
+        for at in 0..=order.len() {
+            let mut with = order.clone();
+            with.insert(at, first.clone());
+            all.push(with);
+        }
+    }
+    all
+}
+
+/// The least width over the halves, orders and orientations of the free strips of each
+/// alternative. The fixed strips keep their half, order and orientation. Among equal widths the
+/// first found is kept. The pick is drawn on a scratch slice of that width, which checks NW.c to the
+/// sides and Act.b between the strips of a half.
+pub fn least(template: &Template, name: &str, fixed: &[Vec<Strip>; 2], alternatives: &[Vec<Strip>], share: bool) -> Result<Packing, String> {
+    let mut best: Option<(Coord, [Coord; 2], [Vec<Row>; 2])> = None;
+    for free in alternatives {
+        let count = free.len();
+        for halves in 0..1usize << count {
+            for mirrors in 0..1usize << count {
+                let mut sides: [Vec<Strip>; 2] = [Vec::new(), Vec::new()];
+                for (index, strip) in free.iter().enumerate() {
+                    let strip = if mirrors >> index & 1 == 1 { strip.mirrored() } else { strip.clone() };
+                    sides[halves >> index & 1].push(strip);
+                }
+                let mut widths = [0; 2];
+                let mut rows: [Vec<Row>; 2] = [Vec::new(), Vec::new()];
+                for side in 0..2 {
+                    for order in orders(&fixed[side], &sides[side]) {
+                        let joined = join(&order, share);
+                        let width = span(&joined)?;
+                        if rows[side].is_empty() || width < widths[side] {
+                            widths[side] = width;
+                            rows[side] = joined;
+                        }
+                    }
+                }
+                let width = widths[0].max(widths[1]);
+                if best.as_ref().is_none_or(|(least, _, _)| width < *least) {
+                    best = Some((width, widths, rows));
+                }
+            }
+        }
+    }
+    let Some((width, halves, rows)) = best else { return Err(format!("{name} has no strip arrangement to measure")) };
+    if width == 0 {
+        return Err(format!("{name} has no strips"));
+    }
+    let pitches = (width + template.pitch - 1) / template.pitch;
+    let strips = drawn(template, name, pitches, &rows)?;
+    Ok(Packing { pitches, halves, strips })
+}
+
+/// The rows drawn from the left of each half, Act.b apart, on a scratch slice.
+fn drawn(template: &Template, name: &str, pitches: Coord, rows: &[Vec<Row>; 2]) -> Result<Vec<Placement>, String> {
+    let width = pitches * template.pitch;
+    let mut slice = Slice::new(name, template, width);
+    let mut strips = Vec::new();
+    for (&half, rows) in HALVES.iter().zip(rows) {
+        let mut left = NW_C;
+        for (names, items) in rows {
+            let placed = mos::draw(&mut slice, half, left, items, CHANNEL).map_err(|error| format!("{name} at {pitches} pitches ({} um), {}: {error}", um(width), names.join(" + ")))?;
+            strips.push(Placement { half, names: names.clone(), left, right: placed.right });
+            left = placed.right + ACT_B;
+        }
+    }
+    Ok(strips)
+}
+
+pub struct Widths {
+    pub fa_mirror: Packing,
+    pub pp_and_fa: Packing,
+    /// PP_AND_FA with no strip sharing a rail node with another strip
+    pub pp_and_fa_apart: Packing,
+}
+
+/// The devices-only widths of FA_MIRROR and PP_AND_FA at one candidate.
+pub fn widths(template: &Template, candidate: &Candidate, and: &AndSizes) -> Result<Widths, String> {
+    let fixed = adder(candidate)?;
+    let gate = and_gate(and);
+    Ok(Widths {
+        fa_mirror: least(template, "FA_MIRROR", &fixed, &[Vec::new()], true)?,
+        pp_and_fa: least(template, "PP_AND_FA", &fixed, &gate, true)?,
+        pp_and_fa_apart: least(template, "PP_AND_FA", &fixed, &gate, false)?,
+    })
+}
+
+/// FA_MIRROR's drawn width in pitches, and that less its devices-only width at the sizes it is
+/// drawn at: the allowance for the columns its wiring takes. The slice must draw and pass its wiring
+/// check, or there is no drawn width to measure.
+pub fn allowance(template: &Template) -> Result<(Coord, Coord), String> {
+    let slice = fa_mirror::draw(template)?;
+    slice.check_wiring()?;
+    let drawn = slice.width / template.pitch;
+    let devices = least(template, "FA_MIRROR", &adder(&Candidate::drawn())?, &[Vec::new()], true)?.pitches;
+    if drawn < devices {
+        return Err(format!("FA_MIRROR is drawn at {drawn} pitches, under its devices-only width of {devices}"));
+    }
+    Ok((drawn, drawn - devices))
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Family {
+    pub fa_mirror: Coord,
+    pub pp_and_fa: Coord,
+    pub width: Coord,
+    /// the pitches FA_MIRROR leaves unused at the family width
+    pub spare: Coord,
+}
+
+/// The widths each slice needs with the wiring allowance, and the family width, in pitches.
+pub fn family(fa_devices: Coord, pp_devices: Coord, allowance: Coord) -> Family {
+    let fa_mirror = fa_devices + allowance;
+    let pp_and_fa = pp_devices + allowance + EXTRA_METAL2_COLUMNS;
+    let width = fa_mirror.max(pp_and_fa);
+    Family { fa_mirror, pp_and_fa, width, spare: width - fa_mirror }
+}
+
+/// The report of `slicegen widths`.
+pub fn table(template: &Template) -> Result<String, String> {
+    let pitch = template.pitch;
+    let in_pitches = |count: Coord| format!("{count} ({})", um(count * pitch));
+    let pair = |(n, p): (Coord, Coord)| format!("{n}/{p}");
+    let sizes = Sizes::derived();
+    let and = AndSizes::drawable(&sizes);
+    let (drawn, allowance) = allowance(template)?;
+    let drawn_devices = drawn - allowance;
+
+    let mut text = String::new();
+    let pitches = |count: Coord| format!("{count} {} ({} um)", if count == 1 { "pitch" } else { "pitches" }, um(count * pitch));
+    text += &format!("FA_MIRROR is drawn at {}, and its devices alone take {}, so the wiring allowance is {}.\n", pitches(drawn), pitches(drawn_devices), pitches(allowance));
+    text += &format!(
+        "The AND gate is a NAND2 of {} nm (the unit rule gives {} nm) and an inverter of {} nm. PP_AND_FA's port plan needs {EXTRA_METAL2_COLUMNS} Metal2 columns beyond FA_MIRROR's.\n",
+        pair(and.nand),
+        pair(AndSizes::unit_rule(&sizes).nand),
+        pair(and.inverter)
+    );
+    text += "Widths in pitches (um). \"AND apart\" lets no strip share a rail node with another.\n\n";
+    let header = ["carry nm", "CO fingers", "FA_MIRROR devices", "PP_AND_FA devices", "AND apart", "allowance", "extra Metal2", "PP_AND_FA needs", "family width", "FA_MIRROR spare"];
+    let mut lines = vec![header.iter().map(|text| text.to_string()).collect::<Vec<_>>()];
+    let mut committed = None;
+    for candidate in sweep() {
+        let widths = widths(template, &candidate, &and)?;
+        let family = family(widths.fa_mirror.pitches, widths.pp_and_fa.pitches, allowance);
+        lines.push(vec![
+            pair(candidate.carry),
+            candidate.co_fingers.to_string(),
+            in_pitches(widths.fa_mirror.pitches),
+            in_pitches(widths.pp_and_fa.pitches),
+            in_pitches(widths.pp_and_fa_apart.pitches),
+            allowance.to_string(),
+            EXTRA_METAL2_COLUMNS.to_string(),
+            in_pitches(family.pp_and_fa),
+            in_pitches(family.width),
+            in_pitches(family.spare),
+        ]);
+        if candidate == Candidate::drawn() {
+            committed = Some(widths);
+        }
+    }
+    let columns: Vec<usize> = (0..header.len()).map(|column| lines.iter().map(|line| line[column].len()).max().unwrap_or(0)).collect();
+    for line in &lines {
+        let cells: Vec<String> = line.iter().zip(&columns).map(|(cell, width)| format!("{cell:<width$}")).collect();
+        text += cells.join("  ").trim_end();
+        text += "\n";
+    }
+
+    let drawn_sizes = Candidate::drawn();
+    let Some(committed) = committed else { return Err(format!("the sweep holds no candidate at the drawn sizes {drawn_sizes:?}")) };
+    let co = sizes.output();
+    text += &format!(
+        "\nPP_AND_FA's strips at carry {} nm and {} CO finger of {} nm, {}. The bottom half needs {} um and the top half {} um. Activ from left to right:\n",
+        pair(drawn_sizes.carry),
+        drawn_sizes.co_fingers,
+        pair(co),
+        pitches(committed.pp_and_fa.pitches),
+        um(committed.pp_and_fa.halves[0]),
+        um(committed.pp_and_fa.halves[1])
+    );
+    for strip in &committed.pp_and_fa.strips {
+        let half = if strip.half == Half::Bottom { "bottom" } else { "top" };
+        text += &format!("  {half:<6}  {:<40}  {} to {} um\n", strip.names.join(" + "), um(strip.left), um(strip.right));
+    }
+    Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::template;
+
+    const COMMITTED: &str = include_str!("../../../../spec/template.toml");
+
+    fn committed() -> Template {
+        template::parse(COMMITTED).unwrap()
+    }
+
+    fn node(net: &'static str) -> Item {
+        Item::Node(Lead::Via(net), Lead::Via(net))
+    }
+
+    /// A strip of `gates` gates of 300/420 nm, each between two contacted nodes: 300 + 510 gates nm.
+    fn contacted(name: &'static str, gates: usize) -> Strip {
+        let mut items = vec![node("OUT")];
+        for _ in 0..gates {
+            items.extend([Item::Gate(300, 420), node("OUT")]);
+        }
+        Strip::new(name, items)
+    }
+
+    fn apart(template: &Template, fixed: &[Vec<Strip>; 2], free: Vec<Strip>) -> Packing {
+        least(template, "TEST", fixed, &[free], false).unwrap()
+    }
+
+    #[test]
+    fn fa_mirror_strips_give_the_hand_count() {
+        // CO inverter: 150 + 2 x 255 + 150 = 810; carry stage: 150 + 10 x 255 + 480 + 150 = 3330;
+        // bottom: 310 + 810 + 210 + 3330 + 310 = 4970 nm, 10.35 pitches; sum stage: 150 + 10 x 255 +
+        // 480 + 395 + 150 = 3725, top: 310 + 3725 + 310 = 4345 nm
+        let template = committed();
+        let widths = widths(&template, &Candidate::drawn(), &AndSizes::drawable(&Sizes::derived())).unwrap();
+        assert_eq!(widths.fa_mirror.halves, [4970, 4345]);
+        assert_eq!(widths.fa_mirror.pitches, 11);
+        let spans: Vec<(Half, Coord, Coord)> = widths.fa_mirror.strips.iter().map(|strip| (strip.half, strip.left, strip.right)).collect();
+        assert_eq!(spans, vec![(Half::Bottom, 310, 1120), (Half::Bottom, 1330, 4660), (Half::Top, 310, 4035)]);
+    }
+
+    #[test]
+    fn the_adder_strips_match_the_drawn_fa_mirror() {
+        let template = committed();
+        let slice = fa_mirror::draw(&template).unwrap();
+        let drawn: Vec<(Half, Coord)> = slice.strips.iter().map(|(half, left, right)| (*half, right - left)).collect();
+        let [bottom, top] = adder(&Candidate::drawn()).unwrap();
+        let ours: Vec<(Half, Coord)> = bottom.iter().map(|strip| (Half::Bottom, strip)).chain(top.iter().map(|strip| (Half::Top, strip))).map(|(half, strip)| (half, mos::place(0, &strip.items).unwrap().right)).collect();
+        assert_eq!(drawn, ours);
+    }
+
+    #[test]
+    fn pp_and_fa_at_the_drawn_sizes_gives_the_hand_count() {
+        // the AND inverter shares the CO inverter's rail node (+510) and the NAND2 the sum stage's
+        // right one (+1020): bottom 310 + 1320 + 210 + 3330 + 310 = 5480, top 310 + 4745 + 310 = 5365
+        let template = committed();
+        let widths = widths(&template, &Candidate::drawn(), &AndSizes::drawable(&Sizes::derived())).unwrap();
+        assert_eq!(widths.pp_and_fa.halves, [5480, 5365]);
+        assert_eq!(widths.pp_and_fa.pitches, 12);
+        // apart: the NAND2 in the top half and the inverter in the bottom half,
+        // 310 + 810 + 210 + 3330 + 210 + 810 + 310 = 5990 and 310 + 3725 + 210 + 1320 + 310 = 5875
+        assert_eq!(widths.pp_and_fa_apart.halves, [5990, 5875]);
+        assert_eq!(widths.pp_and_fa_apart.pitches, 13);
+    }
+
+    #[test]
+    fn a_width_on_a_pitch_boundary_holds_and_one_step_past_takes_another() {
+        // 310 + 150 + 255 + gap + 255 + 150 + 310 = 1430 + gap, which is 4 pitches at a gap of 490
+        let template = committed();
+        for (gap, pitches) in [(490, 4), (495, 5)] {
+            let strip = Strip::new("shared", vec![node("A"), Item::Gate(300, 420), Item::Shared(gap), Item::Gate(300, 420), node("B")]);
+            let packing = apart(&template, &[vec![strip], Vec::new()], Vec::new());
+            assert_eq!(packing.pitches, pitches, "gap {gap}");
+        }
+    }
+
+    #[test]
+    fn one_more_gate_crosses_a_pitch_boundary_where_expected() {
+        // 1430 + gap with one more contacted gate is 1940 + gap: 2400 nm, 5 pitches, at a gap of
+        // 460, and just past it at 465
+        let template = committed();
+        for (gap, before, after) in [(460, 4, 5), (465, 4, 6)] {
+            let mut items = vec![node("A"), Item::Gate(300, 420), Item::Shared(gap), Item::Gate(300, 420), node("B")];
+            let base = apart(&template, &[vec![Strip::new("base", items.clone())], Vec::new()], Vec::new());
+            items.extend([Item::Gate(300, 420), node("C")]);
+            let more = apart(&template, &[vec![Strip::new("more", items)], Vec::new()], Vec::new());
+            assert_eq!((base.pitches, more.pitches), (before, after), "gap {gap}");
+        }
+        // FA_MIRROR's bottom half has 310 nm to spare in 11 pitches, so a second CO finger takes a twelfth
+        let widths = widths(&template, &Candidate { carry: (300, 420), co_fingers: 2 }, &AndSizes::drawable(&Sizes::derived())).unwrap();
+        assert_eq!((widths.fa_mirror.halves[0], widths.fa_mirror.pitches), (5480, 12));
+    }
+
+    #[test]
+    fn the_count_is_the_least_that_draws() {
+        let template = committed();
+        let fixed = adder(&Candidate::drawn()).unwrap();
+        let rows = [join(&fixed[0], true), join(&fixed[1], true)];
+        assert!(drawn(&template, "TEST", 11, &rows).is_ok());
+        let error = drawn(&template, "TEST", 10, &rows).unwrap_err();
+        assert!(error.contains("nearer than NW.c to a side"), "{error}");
+    }
+
+    #[test]
+    fn strips_that_cannot_be_drawn_are_refused_with_the_rule() {
+        let template = committed();
+        let sizes = Sizes::derived();
+        let wide = Candidate { carry: (600, 840), co_fingers: 1 };
+        let error = widths(&template, &wide, &AndSizes::drawable(&sizes)).err().expect("a 600 nm carry stage must be refused");
+        assert!(error.contains("FA_MIRROR") && error.contains("breaks Cnt.e"), "{error}");
+        // the unit rule's 210 nm PMOS takes no contact
+        let error = widths(&template, &Candidate::drawn(), &AndSizes::unit_rule(&sizes)).err().expect("a 210 nm PMOS must be refused");
+        assert!(error.contains("PP_AND_FA") && error.contains("too narrow for a contact"), "{error}");
+        let error = widths(&template, &Candidate { carry: (300, 420), co_fingers: 0 }, &AndSizes::drawable(&sizes)).err().expect("no fingers");
+        assert!(error.contains("at least one finger"), "{error}");
+    }
+
+    #[test]
+    fn garbled_or_missing_strips_are_refused() {
+        let template = committed();
+        let open = Strip::new("open", vec![node("A"), Item::Gate(300, 420)]);
+        let error = least(&template, "TEST", &[vec![open], Vec::new()], &[Vec::new()], true).unwrap_err();
+        assert!(error.contains("must end with a contacted node"), "{error}");
+        let error = least(&template, "TEST", &[Vec::new(), Vec::new()], &[Vec::new()], true).unwrap_err();
+        assert!(error.contains("no strips"), "{error}");
+        let error = least(&template, "TEST", &[vec![contacted("one", 1)], Vec::new()], &[], true).unwrap_err();
+        assert!(error.contains("no strip arrangement"), "{error}");
+    }
+
+    #[test]
+    fn the_least_half_assignment_is_picked_in_both_orders() {
+        // bottom 3360 and top 1830 nm fixed; free strips of 2340 and 810 nm. The large one on top and
+        // the small one below give 4380 + 620 = 5000 nm in both halves, 11 pitches; every other
+        // assignment needs 6020 nm or more.
+        let template = committed();
+        let (large, small) = (contacted("large", 4), contacted("small", 1));
+        for free in [vec![large.clone(), small.clone()], vec![small.clone(), large.clone()]] {
+            for (fixed, large_half) in [([vec![contacted("fixed", 6)], vec![contacted("fixed", 3)]], Half::Top), ([vec![contacted("fixed", 3)], vec![contacted("fixed", 6)]], Half::Bottom)] {
+                let packing = apart(&template, &fixed, free.clone());
+                assert_eq!((packing.halves, packing.pitches), ([5000, 5000], 11));
+                let half_of = |name: &str| packing.strips.iter().find(|strip| strip.names == vec![name]).unwrap().half;
+                assert_eq!(half_of("large"), large_half);
+                assert_ne!(half_of("small"), large_half);
+            }
+        }
+    }
+
+    #[test]
+    fn the_least_alternative_is_picked_in_both_orders() {
+        // the AND gate as one strip (1830 nm) or as a NAND2 (1320) and an inverter (810) apart
+        let template = committed();
+        let gate = and_gate(&AndSizes::drawable(&Sizes::derived()));
+        let fixed = adder(&Candidate::drawn()).unwrap();
+        let reversed: Vec<Vec<Strip>> = gate.iter().rev().cloned().collect();
+        for alternatives in [gate, reversed] {
+            let packing = least(&template, "TEST", &fixed, &alternatives, false).unwrap();
+            assert_eq!(packing.pitches, 13);
+            assert!(packing.strips.iter().any(|strip| strip.names == vec!["NAND2"] && strip.half == Half::Top));
+        }
+    }
+
+    #[test]
+    fn rail_nodes_are_shared_only_between_rail_ends() {
+        let rail = Item::Node(Lead::Rail, Lead::Rail);
+        let left = Strip::new("left", vec![node("A"), Item::Gate(300, 420), rail]);
+        let right = Strip::new("right", vec![rail, Item::Gate(300, 420), node("B")]);
+        assert_eq!(join(&[left.clone(), right.clone()], true).len(), 1);
+        assert_eq!(join(&[left.clone(), right.clone()], false).len(), 2);
+        assert_eq!(join(&[right, left], true).len(), 2);
+    }
+
+    #[test]
+    fn the_family_width_is_the_greater_need_in_both_orders() {
+        let extra = EXTRA_METAL2_COLUMNS;
+        assert_eq!(family(11, 12, 1), Family { fa_mirror: 12, pp_and_fa: 13 + extra, width: 13 + extra, spare: 1 + extra });
+        assert_eq!(family(12 + extra, 11, 1), Family { fa_mirror: 13 + extra, pp_and_fa: 12 + extra, width: 13 + extra, spare: 0 });
+    }
+
+    #[test]
+    fn the_allowance_needs_a_drawn_fa_mirror() {
+        assert_eq!(allowance(&committed()).unwrap(), (12, 1));
+        // at 11 pitches fa_mirror::draw refuses its sum stage, so there is no drawn width
+        let narrow = template::parse(&COMMITTED.replace("arithmetic = 5.76", "arithmetic = 5.28")).unwrap();
+        let error = allowance(&narrow).unwrap_err();
+        assert!(error.contains("NW.c"), "{error}");
+    }
+}
