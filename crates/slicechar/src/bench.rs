@@ -1,0 +1,367 @@
+//! The two comparison decks, written alike for every adder: the walk over the input cube and the
+//! four-bit ripple chain. An adder is any subcircuit `adder_under_test X Y CI S CO VDD VSS`.
+
+use crate::log::Figures;
+use crate::runner::{self, Job};
+use crate::tour::{self, Step};
+use std::path::Path;
+
+pub const SUBCIRCUIT: &str = "adder_under_test";
+
+/// Input ramps, 0 to 100 %.
+pub const RAMP_PS: u64 = 40;
+pub const LOAD_FF: f64 = 5.0;
+
+/// Time from one input edge to the next. At the slow corner the slowest change of FA_MIRROR took
+/// under a third of a walk step, and its four-bit carry a quarter of a ripple step.
+pub const WALK_STEP_PS: u64 = 2000;
+pub const RIPPLE_STEP_PS: u64 = 6000;
+
+/// Outputs must settle within this share of the supply from their rail.
+pub const LEVEL_TOLERANCE: f64 = 0.1;
+
+/// Solver tolerances. The time step is left free up to a whole step of the deck, and the PWL
+/// corners are breakpoints, so every edge starts on a time point. In `slicechar timestep` on the
+/// drawn FA_MIRROR and the kit adder at both corners, ngspice's defaults put output crossings up
+/// to 12.5 % late against runs capped at 1 ps; with these, every delay lay within 0.5 % of them.
+pub const OPTIONS: &str = "reltol=1e-4 trtol=1";
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Timestep {
+    Free,
+    /// capped at 1 ps, the reference for the free runs
+    Capped,
+}
+
+pub struct Setup<'a> {
+    pub title: &'a str,
+    pub header: &'a Path,
+    pub adder: &'a Path,
+    pub vdd: f64,
+    pub timestep: Timestep,
+}
+
+fn spice_time(picoseconds: u64) -> String {
+    format!("{picoseconds}p")
+}
+
+/// Title, includes, options, supply and the transient analysis; the instances and measures follow.
+fn preamble(setup: &Setup, step_ps: u64, stop_ps: u64) -> (String, String) {
+    let head = format!(
+        "* {}\n.include \"{}\"\n.include \"{}\"\n.options {OPTIONS}\nvsupply vdd 0 {}\n",
+        setup.title,
+        setup.header.display(),
+        setup.adder.display(),
+        setup.vdd
+    );
+    let tran = match setup.timestep {
+        Timestep::Free => format!("tran 10p {} 0 {}", spice_time(stop_ps), spice_time(step_ps)),
+        Timestep::Capped => format!("tran 1p {} 0 1p", spice_time(stop_ps)),
+    };
+    (head, tran)
+}
+
+/// A piecewise-linear source that starts at `start` and moves to each (time, level) in turn.
+fn pwl(name: &str, node: &str, start: f64, edges: &[(u64, f64)], vdd: f64) -> String {
+    let mut points = vec![format!("0 {}", start * vdd)];
+    let mut level = start;
+    for &(time, next) in edges {
+        points.push(format!("{} {}", spice_time(time), level * vdd));
+        points.push(format!("{} {}", spice_time(time + RAMP_PS), next * vdd));
+        level = next;
+    }
+    format!("{name} {node} 0 pwl({})\n", points.join(" "))
+}
+
+fn edge_of(step: usize, length: u64) -> u64 {
+    (step as u64 + 1) * length
+}
+
+pub fn walk_deck(setup: &Setup) -> String {
+    let steps = tour::tour();
+    let stop = edge_of(steps.len(), WALK_STEP_PS);
+    let (mut deck, tran) = preamble(setup, WALK_STEP_PS, stop);
+    let start = steps[0].from;
+    for (input, name) in tour::INPUTS.iter().enumerate() {
+        let edges: Vec<(u64, f64)> = steps
+            .iter()
+            .enumerate()
+            .filter(|(_, step)| step.input == input)
+            .map(|(index, step)| (edge_of(index, WALK_STEP_PS), if step.rising() { 1.0 } else { 0.0 }))
+            .collect();
+        let node = name.to_lowercase();
+        deck += &pwl(&format!("v{node}"), &node, (start >> input & 1) as f64, &edges, setup.vdd);
+    }
+    deck += &format!("x1 x y ci s co vdd 0 {SUBCIRCUIT}\ncs s 0 {LOAD_FF}f\ncco co 0 {LOAD_FF}f\n");
+
+    let half = setup.vdd / 2.0;
+    deck += &format!(".control\n{tran}\n");
+    for settled in 0..=steps.len() {
+        let at = edge_of(settled, WALK_STEP_PS) - 10;
+        deck += &format!("meas tran l{settled:02}_s find v(s) at={}\nmeas tran l{settled:02}_co find v(co) at={}\n", spice_time(at), spice_time(at));
+    }
+    for (index, step) in steps.iter().enumerate() {
+        let (from, to) = (edge_of(index, WALK_STEP_PS), edge_of(index + 1, WALK_STEP_PS));
+        for (output, change) in changes(step) {
+            let sense = if change { "rise" } else { "fall" };
+            deck += &format!("meas tran t{:02}_{output} when v({output})={half} {sense}=last from={} to={}\n", index + 1, spice_time(from), spice_time(to));
+        }
+    }
+    deck += &format!("meas tran q_supply integ i(vsupply) from={} to={}\nquit\n.endc\n.end\n", spice_time(edge_of(0, WALK_STEP_PS)), spice_time(stop));
+    deck
+}
+
+/// The outputs that a step changes, each with its new level.
+fn changes(step: &Step) -> Vec<(&'static str, bool)> {
+    let (before, after) = (tour::full_adder(step.from), tour::full_adder(step.to()));
+    let mut list = Vec::new();
+    if before.0 != after.0 {
+        list.push(("s", after.0));
+    }
+    if before.1 != after.1 {
+        list.push(("co", after.1));
+    }
+    list
+}
+
+/// None where a level lies within the tolerance of the rail that it should be at.
+pub fn level_fault(expected: bool, volts: f64, vdd: f64) -> Option<String> {
+    let distance = if expected { vdd - volts } else { volts };
+    (distance > LEVEL_TOLERANCE * vdd || !volts.is_finite()).then(|| format!("{volts:.3} V where {} is expected", if expected { "1" } else { "0" }))
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Change {
+    /// from 1, as in the deck's measure names
+    pub step: usize,
+    pub output: &'static str,
+    pub rising: bool,
+    pub delay_ps: f64,
+}
+
+impl Change {
+    pub fn describe(&self) -> String {
+        let step = tour::tour()[self.step - 1];
+        format!("step {} ({}), {} {}", self.step, step.describe(), self.output.to_uppercase(), if self.rising { "rising" } else { "falling" })
+    }
+}
+
+#[derive(Clone, Debug)]
+pub struct Walk {
+    pub changes: Vec<Change>,
+    pub energy_fj: f64,
+}
+
+/// The index of the greatest value; the first of equal ones.
+pub fn greatest(values: &[f64]) -> Option<usize> {
+    (0..values.len()).reduce(|best, index| if values[index] > values[best] { index } else { best })
+}
+
+/// The index of the least value; the first of equal ones.
+pub fn least(values: &[f64]) -> Option<usize> {
+    (0..values.len()).reduce(|best, index| if values[index] < values[best] { index } else { best })
+}
+
+impl Walk {
+    fn delays(&self) -> Vec<f64> {
+        self.changes.iter().map(|change| change.delay_ps).collect()
+    }
+
+    pub fn slowest(&self) -> &Change {
+        &self.changes[greatest(&self.delays()).expect("a walk changes its outputs")]
+    }
+
+    pub fn fastest(&self) -> &Change {
+        &self.changes[least(&self.delays()).expect("a walk changes its outputs")]
+    }
+
+    pub fn mean_ps(&self) -> f64 {
+        self.delays().iter().sum::<f64>() / self.changes.len() as f64
+    }
+}
+
+/// Energy drawn from the supply, from the integral of its current (negative while it delivers).
+fn energy_fj(figures: &Figures, vdd: f64, events: usize) -> Result<f64, String> {
+    let charge = figures.get("q_supply")?;
+    let energy = -charge * vdd / events as f64 * 1e15;
+    if energy <= 0.0 {
+        return Err(format!("deck {}: the supply took in {:.3} fJ instead of giving energy", figures.deck, -energy * events as f64));
+    }
+    Ok(energy)
+}
+
+/// The walk's outcome from its run. Where measures failed, the outputs' levels are read from
+/// the log all the same, to name the steps that went wrong.
+pub fn walk_outcome(job: &Job, run: Result<Figures, String>, vdd: f64) -> Result<Walk, String> {
+    match run {
+        Ok(figures) => walk_result(&figures, vdd),
+        Err(error) => Err(match lenient(job).map(|figures| walk_levels(&figures, vdd)) {
+            Some(Err(wrong)) => format!("{wrong}\n{error}"),
+            _ => error,
+        }),
+    }
+}
+
+pub fn ripple_outcome(job: &Job, run: Result<Figures, String>, vdd: f64) -> Result<Ripple, String> {
+    match run {
+        Ok(figures) => ripple_result(&figures, vdd),
+        Err(error) => Err(match lenient(job).map(|figures| ripple_levels(&figures, vdd)) {
+            Some(Err(wrong)) => format!("{wrong}\n{error}"),
+            _ => error,
+        }),
+    }
+}
+
+fn lenient(job: &Job) -> Option<Figures> {
+    let text = std::fs::read_to_string(runner::log_path(job)).ok()?;
+    crate::log::parse_past_failed_measures(&job.name, &text).ok()
+}
+
+fn walk_levels(figures: &Figures, vdd: f64) -> Result<(), String> {
+    let steps = tour::tour();
+    let mut faults = Vec::new();
+    for settled in 0..=steps.len() {
+        let state = if settled == 0 { steps[0].from } else { steps[settled - 1].to() };
+        let (sum, carry) = tour::full_adder(state);
+        for (output, expected) in [("s", sum), ("co", carry)] {
+            let volts = figures.get(&format!("l{settled:02}_{output}"))?;
+            if let Some(fault) = level_fault(expected, volts, vdd) {
+                let when = if settled == 0 { "before the first step".to_string() } else { format!("after step {settled} ({})", steps[settled - 1].describe()) };
+                faults.push(format!("{when}, {} is {fault}", output.to_uppercase()));
+            }
+        }
+    }
+    if !faults.is_empty() {
+        return Err(format!("deck {}: wrong outputs: {}", figures.deck, faults.join("; ")));
+    }
+    Ok(())
+}
+
+pub fn walk_result(figures: &Figures, vdd: f64) -> Result<Walk, String> {
+    walk_levels(figures, vdd)?;
+    let steps = tour::tour();
+    let mut list = Vec::new();
+    for (index, step) in steps.iter().enumerate() {
+        let input_half = (edge_of(index, WALK_STEP_PS) as f64 + RAMP_PS as f64 / 2.0) * 1e-12;
+        for (output, rising) in changes(step) {
+            let crossing = figures.get(&format!("t{:02}_{output}", index + 1))?;
+            list.push(Change { step: index + 1, output, rising, delay_ps: (crossing - input_half) * 1e12 });
+        }
+    }
+    Ok(Walk { changes: list, energy_fj: energy_fj(figures, vdd, steps.len())? })
+}
+
+pub fn ripple_deck(setup: &Setup) -> String {
+    let stop = 3 * RIPPLE_STEP_PS;
+    let (mut deck, tran) = preamble(setup, RIPPLE_STEP_PS, stop);
+    deck += &format!("vone one 0 {}\n", setup.vdd);
+    deck += &pwl("vci", "c0", 0.0, &[(RIPPLE_STEP_PS, 1.0), (2 * RIPPLE_STEP_PS, 0.0)], setup.vdd);
+    for bit in 0..4 {
+        let carry_out = if bit == 3 { "co3".to_string() } else { format!("c{}", bit + 1) };
+        deck += &format!("x{bit} one 0 c{bit} s{bit} {carry_out} vdd 0 {SUBCIRCUIT}\ncs{bit} s{bit} 0 {LOAD_FF}f\n");
+    }
+    deck += &format!("cco3 co3 0 {LOAD_FF}f\n");
+
+    let half = setup.vdd / 2.0;
+    deck += &format!(".control\n{tran}\n");
+    for settled in 0..3 {
+        let at = spice_time((settled + 1) * RIPPLE_STEP_PS - 10);
+        for node in RIPPLE_NODES {
+            deck += &format!("meas tran l{settled}_{node} find v({node}) at={at}\n");
+        }
+    }
+    deck += &format!(
+        "meas tran t_rise when v(co3)={half} rise=last from={} to={}\nmeas tran t_fall when v(co3)={half} fall=last from={} to={}\n",
+        spice_time(RIPPLE_STEP_PS),
+        spice_time(2 * RIPPLE_STEP_PS),
+        spice_time(2 * RIPPLE_STEP_PS),
+        spice_time(stop)
+    );
+    deck += &format!("meas tran q_supply integ i(vsupply) from={} to={}\nquit\n.endc\n.end\n", spice_time(RIPPLE_STEP_PS), spice_time(stop));
+    deck
+}
+
+const RIPPLE_NODES: [&str; 8] = ["s0", "s1", "s2", "s3", "c1", "c2", "c3", "co3"];
+
+#[derive(Clone, Debug)]
+pub struct Ripple {
+    pub rise_ps: f64,
+    pub fall_ps: f64,
+    /// per CI0 edge, the mean of the two
+    pub energy_fj: f64,
+}
+
+fn ripple_levels(figures: &Figures, vdd: f64) -> Result<(), String> {
+    // X = 1 and Y = 0, so every carry follows CI0 and every sum is its complement
+    let mut faults = Vec::new();
+    for (settled, carry) in [(0, false), (1, true), (2, false)] {
+        for node in RIPPLE_NODES {
+            let expected = if node.starts_with('s') { !carry } else { carry };
+            if let Some(fault) = level_fault(expected, figures.get(&format!("l{settled}_{node}"))?, vdd) {
+                faults.push(format!("with CI0 = {}, {} is {fault}", carry as u8, node.to_uppercase()));
+            }
+        }
+    }
+    if !faults.is_empty() {
+        return Err(format!("deck {}: wrong outputs: {}", figures.deck, faults.join("; ")));
+    }
+    Ok(())
+}
+
+pub fn ripple_result(figures: &Figures, vdd: f64) -> Result<Ripple, String> {
+    ripple_levels(figures, vdd)?;
+    let input_half = |edge: u64| (edge as f64 + RAMP_PS as f64 / 2.0) * 1e-12;
+    Ok(Ripple {
+        rise_ps: (figures.get("t_rise")? - input_half(RIPPLE_STEP_PS)) * 1e12,
+        fall_ps: (figures.get("t_fall")? - input_half(2 * RIPPLE_STEP_PS)) * 1e12,
+        energy_fj: energy_fj(figures, vdd, 2)?,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn greatest_and_least_in_both_orders() {
+        assert_eq!(greatest(&[1.0, 2.0]), Some(1));
+        assert_eq!(greatest(&[2.0, 1.0]), Some(0));
+        assert_eq!(least(&[1.0, 2.0]), Some(0));
+        assert_eq!(least(&[2.0, 1.0]), Some(1));
+        assert_eq!(greatest(&[3.0, -1.0, 7.5, 7.4]), Some(2));
+        assert_eq!(least(&[3.0, -1.0, 7.5, -0.9]), Some(1));
+        assert_eq!(greatest(&[]), None);
+    }
+
+    #[test]
+    fn levels_just_inside_and_just_past_the_tolerance() {
+        let vdd = 1.2;
+        assert!(level_fault(true, 1.081, vdd).is_none());
+        assert!(level_fault(true, 1.079, vdd).is_some());
+        assert!(level_fault(false, 0.119, vdd).is_none());
+        assert!(level_fault(false, 0.121, vdd).is_some());
+        assert!(level_fault(false, 1.2, vdd).is_some());
+        assert!(level_fault(true, f64::NAN, vdd).is_some());
+    }
+
+    #[test]
+    fn each_step_measures_the_outputs_it_changes() {
+        let steps = tour::tour();
+        let sums = steps.iter().filter(|step| changes(step).iter().any(|(output, _)| *output == "s")).count();
+        let carries: Vec<bool> = steps.iter().flat_map(changes).filter(|(output, _)| *output == "co").map(|(_, rising)| rising).collect();
+        assert_eq!(sums, 24);
+        assert_eq!(carries.len(), 12);
+        assert_eq!(carries.iter().filter(|rising| **rising).count(), 6);
+    }
+
+    #[test]
+    fn the_walk_deck_flips_one_input_per_step() {
+        let setup = Setup { title: "probe", header: Path::new("/h.spice"), adder: Path::new("/a.spice"), vdd: 1.2, timestep: Timestep::Free };
+        let deck = walk_deck(&setup);
+        let sources: Vec<&str> = deck.lines().filter(|line| line.starts_with("vx ") || line.starts_with("vy ") || line.starts_with("vci ")).collect();
+        let edges: usize = sources.iter().map(|line| (line.split_whitespace().count() - 5) / 4).sum();
+        assert_eq!(edges, 24);
+        assert!(deck.contains("meas tran t24_s when v(s)=0.6"));
+        assert!(deck.starts_with("* probe\n"));
+    }
+}

@@ -1,0 +1,124 @@
+//! slicechar: the comparison of a slice with the kit reference adder, and the study of its time step.
+
+use slicechar::bench::{self, Timestep};
+use slicechar::compare::{self, Options};
+use slicechar::runner;
+use std::path::PathBuf;
+use std::process::ExitCode;
+use std::time::Instant;
+
+const USAGE: &str = "usage: slicechar compare|timestep [--cell NAME] [--netlist FILE] [--header FILE] [--out DIR] [--lef FILE] [--kit DIR] [--jobs N]
+  --netlist, --header and --out default to $SIGNOFF_NETLIST, $SIGNOFF_HEADER and $SIGNOFF_DIR";
+
+fn from_environment(flag: Option<PathBuf>, variable: &str, name: &str) -> Result<PathBuf, String> {
+    match flag {
+        Some(path) => Ok(path),
+        None => std::env::var_os(variable).filter(|value| !value.is_empty()).map(PathBuf::from).ok_or_else(|| format!("no {name}: give --{name} or set {variable}")),
+    }
+}
+
+fn options(arguments: &[String]) -> Result<Options, String> {
+    let (mut cell, mut netlist, mut header, mut out, mut lef, mut kit, mut workers) = (None, None, None, None, None, None, None);
+    let mut rest = arguments.iter();
+    while let Some(flag) = rest.next() {
+        let Some(value) = rest.next() else { return Err(format!("{flag} needs a value\n{USAGE}")) };
+        match flag.as_str() {
+            "--cell" => cell = Some(value.clone()),
+            "--netlist" => netlist = Some(PathBuf::from(value)),
+            "--header" => header = Some(PathBuf::from(value)),
+            "--out" => out = Some(PathBuf::from(value)),
+            "--lef" => lef = Some(PathBuf::from(value)),
+            "--kit" => kit = Some(PathBuf::from(value)),
+            "--jobs" => match value.parse::<usize>() {
+                Ok(count) if count > 0 => workers = Some(count),
+                _ => return Err(format!("--jobs takes a count of 1 or more, not '{value}'")),
+            },
+            _ => return Err(format!("unknown flag {flag}\n{USAGE}")),
+        }
+    }
+    let pdk = std::env::var_os("PDK_ROOT").filter(|value| !value.is_empty()).ok_or("PDK_ROOT is not set, so the kit LEF cannot be found")?;
+    Ok(Options {
+        cell,
+        netlist: from_environment(netlist, "SIGNOFF_NETLIST", "netlist")?,
+        header: from_environment(header, "SIGNOFF_HEADER", "header")?,
+        out: from_environment(out, "SIGNOFF_DIR", "out")?,
+        lef,
+        kit,
+        kit_lef: PathBuf::from(pdk).join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"),
+        workers: workers.unwrap_or_else(runner::default_workers),
+    })
+}
+
+/// Only figures go to stdout; signoff reads every line there with an '=' in it.
+fn compare(options: &Options) -> Result<(), String> {
+    let prepared = compare::prepare(options)?;
+    let (measured, _) = compare::measure(&prepared, Timestep::Free, &prepared.out, options.workers)?;
+    for (adder, walk) in [("slice", &measured.slice_walk), ("kit", &measured.kit_walk)] {
+        let (slowest, fastest) = (walk.slowest(), walk.fastest());
+        eprintln!("slicechar: {adder} slowest {:.1} ps at {}; fastest {:.1} ps at {}", slowest.delay_ps, slowest.describe(), fastest.delay_ps, fastest.describe());
+    }
+    for (name, value) in compare::figures(&prepared, &measured) {
+        println!("{name} = {value:.4}");
+    }
+    Ok(())
+}
+
+fn deviation(free: f64, capped: f64) -> f64 {
+    (free - capped) / capped * 100.0
+}
+
+/// Every delay of the four decks with the free time step against the same decks capped at 1 ps.
+fn timestep(options: &Options) -> Result<(), String> {
+    let prepared = compare::prepare(options)?;
+    let mut runs = Vec::new();
+    for (timestep, name) in [(Timestep::Free, "free"), (Timestep::Capped, "capped")] {
+        let started = Instant::now();
+        let (measured, seconds) = compare::measure(&prepared, timestep, &prepared.out.join(name), options.workers)?;
+        println!("{name}: {:.1} s wall for the four decks; walk slice {:.1} s, walk kit {:.1} s, ripple slice {:.1} s, ripple kit {:.1} s", started.elapsed().as_secs_f64(), seconds[0], seconds[1], seconds[2], seconds[3]);
+        runs.push(measured);
+    }
+    let (free, capped) = (&runs[0], &runs[1]);
+    let mut worst: f64 = 0.0;
+    for (adder, free_walk, capped_walk) in [("slice", &free.slice_walk, &capped.slice_walk), ("kit", &free.kit_walk, &capped.kit_walk)] {
+        for (one, other) in free_walk.changes.iter().zip(&capped_walk.changes) {
+            let off = deviation(one.delay_ps, other.delay_ps);
+            worst = worst.max(off.abs());
+            println!("walk {adder} {}: free {:.2} ps, capped {:.2} ps, {off:+.2} %", one.describe(), one.delay_ps, other.delay_ps);
+        }
+        let off = deviation(free_walk.energy_fj, capped_walk.energy_fj);
+        println!("walk {adder} energy: free {:.3} fJ, capped {:.3} fJ, {off:+.2} %", free_walk.energy_fj, capped_walk.energy_fj);
+    }
+    for (adder, free_ripple, capped_ripple) in [("slice", &free.slice_ripple, &capped.slice_ripple), ("kit", &free.kit_ripple, &capped.kit_ripple)] {
+        for (edge, one, other) in [("rise", free_ripple.rise_ps, capped_ripple.rise_ps), ("fall", free_ripple.fall_ps, capped_ripple.fall_ps)] {
+            let off = deviation(one, other);
+            worst = worst.max(off.abs());
+            println!("ripple {adder} {edge}: free {one:.2} ps, capped {other:.2} ps, {off:+.2} %");
+        }
+        let off = deviation(free_ripple.energy_fj, capped_ripple.energy_fj);
+        println!("ripple {adder} energy: free {:.3} fJ, capped {:.3} fJ, {off:+.2} %", free_ripple.energy_fj, capped_ripple.energy_fj);
+    }
+    println!("largest delay deviation: {worst:.2} % (options {}, walk step {} ps, ripple step {} ps)", bench::OPTIONS, bench::WALK_STEP_PS, bench::RIPPLE_STEP_PS);
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    let Some(command) = arguments.first() else {
+        eprintln!("{USAGE}");
+        return ExitCode::from(2);
+    };
+    let result = options(&arguments[1..]).and_then(|options| match command.as_str() {
+        "compare" => compare(&options),
+        "timestep" => timestep(&options),
+        _ => Err(USAGE.to_string()),
+    });
+    match result {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            for line in error.lines() {
+                eprintln!("slicechar: {line}");
+            }
+            ExitCode::FAILURE
+        }
+    }
+}

@@ -1,0 +1,107 @@
+//! The walk and ripple decks on stub adders of ideal switches and known capacitors, whose supply
+//! energy and delays are worked out by hand. These tests run ngspice.
+
+use slicechar::bench::{self, Setup, Timestep};
+use slicechar::runner::{self, Deck, Job};
+use std::path::{Path, PathBuf};
+
+/// ngspice runs of one test at a time, since the machine is shared.
+static NGSPICE: std::sync::Mutex<()> = std::sync::Mutex::new(());
+
+const VDD: f64 = 1.2;
+
+fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/cases/slicechar").join(name)
+}
+
+/// A scratch folder with a header at 1.2 V.
+fn folder(name: &str) -> (PathBuf, PathBuf) {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("slicechar").join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let header = folder.join("header.spice");
+    std::fs::write(&header, format!(".temp 25\n.param vdd={VDD}\n")).unwrap();
+    (folder, header)
+}
+
+fn job(name: &str, stub: &str, deck: fn(&Setup) -> String, timestep: Timestep) -> Job {
+    let (folder, header) = folder(name);
+    let adder = case(stub);
+    let setup = Setup { title: name, header: &header, adder: &adder, vdd: VDD, timestep };
+    Job::new(name, Deck::Text(deck(&setup)), &folder.join("run"))
+}
+
+fn walk(name: &str, stub: &str, timestep: Timestep) -> Result<bench::Walk, String> {
+    let job = job(name, stub, bench::walk_deck, timestep);
+    bench::walk_outcome(&job, runner::run(&job), VDD)
+}
+
+fn near(value: f64, expected: f64, share: f64) -> bool {
+    (value - expected).abs() <= share * expected.abs()
+}
+
+/// ln 2 times the pull resistance times the 5 fF inside the stub and the 5 fF load.
+const RISE_PS: f64 = std::f64::consts::LN_2 * 20e3 * 10e-15 * 1e12;
+const FALL_PS: f64 = std::f64::consts::LN_2 * 10e3 * 10e-15 * 1e12;
+
+#[test]
+fn walk_energy_equals_the_charged_capacitors() {
+    let _ngspice = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let walk = walk("walk_energy", "stub_adder.spice", Timestep::Free).unwrap();
+
+    // each input rises 4 times (10, 20 and 40 fF), S rises 12 times and CO 6 times (5 + 5 fF each)
+    let charged_ff = 4.0 * (10.0 + 20.0 + 40.0) + 12.0 * 10.0 + 6.0 * 10.0;
+    let expected = charged_ff * VDD * VDD / 24.0;
+    assert!(near(walk.energy_fj, expected, 0.02), "{} fJ per change, {expected} fJ by hand", walk.energy_fj);
+}
+
+#[test]
+fn walk_delays_equal_the_rc_of_each_direction() {
+    let _ngspice = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let walk = walk("walk_delays", "stub_adder.spice", Timestep::Free).unwrap();
+    assert_eq!(walk.changes.len(), 36);
+    for change in &walk.changes {
+        let expected = if change.rising { RISE_PS } else { FALL_PS };
+        assert!(near(change.delay_ps, expected, 0.02), "{}: {} ps, {expected} ps by hand", change.describe(), change.delay_ps);
+    }
+    assert!(near(walk.slowest().delay_ps, RISE_PS, 0.02) && walk.slowest().rising);
+    assert!(near(walk.fastest().delay_ps, FALL_PS, 0.02) && !walk.fastest().rising);
+    assert!(near(walk.mean_ps(), (RISE_PS + FALL_PS) / 2.0, 0.02), "mean {} ps", walk.mean_ps());
+}
+
+#[test]
+fn free_steps_agree_with_steps_capped_at_1_ps() {
+    let _ngspice = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let free = walk("walk_free", "stub_adder.spice", Timestep::Free).unwrap();
+    let capped = walk("walk_capped", "stub_adder.spice", Timestep::Capped).unwrap();
+    for (one, other) in free.changes.iter().zip(&capped.changes) {
+        assert_eq!((one.step, one.output, one.rising), (other.step, other.output, other.rising));
+        assert!(near(one.delay_ps, other.delay_ps, 0.02), "{}: free {} ps, capped {} ps", one.describe(), one.delay_ps, other.delay_ps);
+    }
+}
+
+#[test]
+fn a_wrong_carry_fails_naming_its_step() {
+    let _ngspice = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let error = walk("walk_wrong", "stub_wrong_carry.spice", Timestep::Free).unwrap_err();
+    assert!(error.starts_with("deck walk_wrong: wrong outputs: after step "), "{error}");
+    assert!(error.contains("after step 4 (CI rising from X=0 Y=1 CI=0), CO is 0.000 V where 1 is expected"), "{error}");
+    assert!(error.contains("\ndeck walk_wrong: the measure t04_co, "), "{error}");
+}
+
+#[test]
+fn ripple_delays_and_energy() {
+    let _ngspice = NGSPICE.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+    let job = job("ripple", "stub_adder.spice", bench::ripple_deck, Timestep::Free);
+    let ripple = bench::ripple_outcome(&job, runner::run(&job), VDD).unwrap();
+
+    // three carries with the stub's 5 fF, and CO3 with 5 fF more
+    let stages = 3.0 * 5.0 + 10.0;
+    let (rise, fall) = (std::f64::consts::LN_2 * 20e3 * stages * 1e-3, std::f64::consts::LN_2 * 10e3 * stages * 1e-3);
+    assert!(near(ripple.rise_ps, rise, 0.02), "rise {} ps, {rise} ps by hand", ripple.rise_ps);
+    assert!(near(ripple.fall_ps, fall, 0.02), "fall {} ps, {fall} ps by hand", ripple.fall_ps);
+
+    // the rising edge charges four 40 fF CI capacitors and the carries, the falling one the four sums
+    let expected = (4.0 * 40.0 + stages + 4.0 * 10.0) * VDD * VDD / 2.0;
+    assert!(near(ripple.energy_fj, expected, 0.02), "{} fJ per edge, {expected} fJ by hand", ripple.energy_fj);
+}
