@@ -9,15 +9,15 @@ SLICEGEN := target/release/slicegen
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views update-views test unit metal-joined metal-joined-test abutment sizing signoff clean
+.PHONY: all views update-views test unit metal-joined metal-joined-test abutment sizing sweep signoff clean
 
 all: views
 
 $(SLICEGEN): $(SOURCES)
 	$(CARGO) build --release --locked
 
-views: $(SLICEGEN) spec/template.toml
-	$(SLICEGEN) views --template spec/template.toml --out build
+views: $(SLICEGEN) spec/template.toml spec/sizes.toml
+	$(SLICEGEN) views --template spec/template.toml --sizes spec/sizes.toml --out build
 
 # the committed LEF views, rebuilt; signoff's rebuilt check compares them in every run
 update-views: views
@@ -59,6 +59,11 @@ sizing:
 signoff: views
 	signoff run signoff/tunedslice.toml; status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# FA_MIRROR's sizing variants drawn, extracted and compared with the kit's full adder in build/sweep;
+# SWEEP_WIDTH sets the family width in um (default: the template's)
+sweep: $(SLICEGEN)
+	$(PYTHON) bench/sizing/sweep.py $(if $(SWEEP_WIDTH),--width $(SWEEP_WIDTH))
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-//! slicegen: draws the tunedslice slices from spec/template.toml into GDS and LEF.
+//! slicegen: draws the tunedslice slices from spec/template.toml and spec/sizes.toml into GDS and LEF.
 
 mod draw;
 mod frame;
@@ -13,11 +13,12 @@ use geom::{gds, lef, Library};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--out build]";
+const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--sizes spec/sizes.toml] [--out build]";
 
-fn views(template_path: &Path, out: &Path) -> Result<(), String> {
+fn views(template_path: &Path, sizes_path: &Path, out: &Path) -> Result<(), String> {
     let template = template::read(template_path)?;
-    let slices = [slices::fa_mirror::draw(&template)?];
+    let sizes = sizing::read(sizes_path)?;
+    let slices = [slices::fa_mirror::draw(&template, &sizes)?];
     for slice in &slices {
         slice.check_wiring()?;
         let name = &slice.cell.name;
@@ -36,6 +37,7 @@ fn views(template_path: &Path, out: &Path) -> Result<(), String> {
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     let mut template = PathBuf::from("spec/template.toml");
+    let mut sizes = PathBuf::from("spec/sizes.toml");
     let mut out = PathBuf::from("build");
     let Some(command) = arguments.first() else {
         eprintln!("{USAGE}");
@@ -46,6 +48,7 @@ fn main() -> ExitCode {
         let value = rest.next();
         match (flag.as_str(), value) {
             ("--template", Some(value)) => template = PathBuf::from(value),
+            ("--sizes", Some(value)) => sizes = PathBuf::from(value),
             ("--out", Some(value)) => out = PathBuf::from(value),
             _ => {
                 eprintln!("{USAGE}");
@@ -54,7 +57,7 @@ fn main() -> ExitCode {
         }
     }
     let result = match command.as_str() {
-        "views" => views(&template, &out),
+        "views" => views(&template, &sizes, &out),
         _ => Err(USAGE.to_string()),
     };
     match result {

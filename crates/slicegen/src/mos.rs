@@ -4,6 +4,7 @@
 
 use crate::draw::{Half, Slice};
 use crate::tech::*;
+use crate::template::Template;
 use geom::Coord;
 
 /// Where the Metal1 over a diffusion contact leads.
@@ -88,25 +89,13 @@ pub fn draw(slice: &mut Slice, half: Half, left: Coord, items: &[Item], channel:
     let template = slice.template.clone();
     let n_base = template.nmos_from_edge;
     let p_top = template.row_height - template.pmos_from_middle;
-    let rail_edge = template.rail_width / 2;
-    let vdd_edge = template.row_height - template.rail_width / 2;
     if channel.0 - M1_B <= n_base || channel.1 + M1_B >= p_top {
         return Err(format!("the channel {channel:?} leaves no room for leads over the diffusion"));
     }
-    let well_edge = template.row_height - template.nwell_reach;
-    let psd_edge = template.row_height - template.psd_outer;
-    let contact_margin = (M1_AT_VIA - CNT_A) / 2;
     for item in items {
         if let Item::Gate(n, p) = *item {
-            let rules = [
-                (n_base + n + NW_D <= well_edge, "NW.d, NMOS to the NWell"),
-                (n_base + n + PSD_J <= psd_edge, "pSD.j, NMOS gate to the PMOS pSD"),
-                (n_base + n + CNT_E <= channel.0 + contact_margin, "Cnt.e, NMOS to the lowest lane's poly contacts"),
-                (p == 0 || p_top - p >= well_edge + NW_C, "NW.c, PMOS in the NWell"),
-                (p == 0 || p_top - p >= psd_edge + PSD_I, "pSD.i, PMOS gate in its pSD"),
-                (p == 0 || p_top - p >= channel.1 - contact_margin + CNT_E, "Cnt.e, PMOS to the highest lane's poly contacts"),
-            ];
-            if let Some((_, rule)) = rules.iter().find(|(met, _)| !met) {
+            let broken = broken_rule(&template, true, n, channel).or(if p == 0 { None } else { broken_rule(&template, false, p, channel) });
+            if let Some(rule) = broken {
                 return Err(format!("a gate {n} nm wide on NMOS and {p} nm on PMOS breaks {rule}"));
             }
         }
@@ -204,11 +193,11 @@ pub fn draw(slice: &mut Slice, half: Half, left: Coord, items: &[Item], channel:
                 let mut centres = (None, None);
                 if let Some(n) = n {
                     let (y0, y1) = (n_base, n_base + n);
-                    centres.0 = Some(contact_column(slice, half, x, (y0, y1), *n_lead, true, (rail_edge + M1_B, channel.0 - M1_B))?);
+                    centres.0 = Some(contact_column(slice, half, x, (y0, y1), *n_lead, true, metal1_room(&template, true, channel))?);
                 }
                 if let Some(p) = p {
                     let (y0, y1) = (p_top - p, p_top);
-                    centres.1 = Some(contact_column(slice, half, x, (y0, y1), *p_lead, false, (channel.1 + M1_B, vdd_edge - M1_B))?);
+                    centres.1 = Some(contact_column(slice, half, x, (y0, y1), *p_lead, false, metal1_room(&template, false, channel))?);
                 }
                 placed.contacts.push(centres);
                 node_index += 1;
@@ -218,10 +207,42 @@ pub fn draw(slice: &mut Slice, half: Half, left: Coord, items: &[Item], channel:
     Ok(placed)
 }
 
-/// Contacts down a node of diffusion from y0 to y1, and the Metal1 that leads from them. Leads that
-/// join nothing else span `room`, which keeps them clear of the rail and the channel, because a
-/// short piece of Metal1 falls under the least area. Returns the middle of the contacts.
-fn contact_column(slice: &mut Slice, half: Half, x: Coord, (y0, y1): (Coord, Coord), lead: Lead, nmos: bool, room: (Coord, Coord)) -> Result<Coord, String> {
+/// The kit rule that a gate of this NMOS or PMOS width breaks in a strip whose lanes span `channel`,
+/// if any.
+fn broken_rule(template: &Template, nmos: bool, width: Coord, channel: (Coord, Coord)) -> Option<&'static str> {
+    let n_base = template.nmos_from_edge;
+    let p_top = template.row_height - template.pmos_from_middle;
+    let well_edge = template.row_height - template.nwell_reach;
+    let psd_edge = template.row_height - template.psd_outer;
+    let contact_margin = (M1_AT_VIA - CNT_A) / 2;
+    let rules = if nmos {
+        [
+            (n_base + width + NW_D <= well_edge, "NW.d, NMOS to the NWell"),
+            (n_base + width + PSD_J <= psd_edge, "pSD.j, NMOS gate to the PMOS pSD"),
+            (n_base + width + CNT_E <= channel.0 + contact_margin, "Cnt.e, NMOS to the lowest lane's poly contacts"),
+        ]
+    } else {
+        [
+            (p_top - width >= well_edge + NW_C, "NW.c, PMOS in the NWell"),
+            (p_top - width >= psd_edge + PSD_I, "pSD.i, PMOS gate in its pSD"),
+            (p_top - width >= channel.1 - contact_margin + CNT_E, "Cnt.e, PMOS to the highest lane's poly contacts"),
+        ]
+    };
+    rules.iter().find(|(met, _)| !met).map(|(_, rule)| *rule)
+}
+
+/// The room for the Metal1 over an NMOS or PMOS node's contacts: clear of the rail and of the channel.
+fn metal1_room(template: &Template, nmos: bool, channel: (Coord, Coord)) -> (Coord, Coord) {
+    if nmos {
+        (template.rail_width / 2 + M1_B, channel.0 - M1_B)
+    } else {
+        (channel.1 + M1_B, template.row_height - template.rail_width / 2 - M1_B)
+    }
+}
+
+/// The first contact's bottom, the count and the height of the stack of contacts down a node of
+/// diffusion from y0 to y1, whose Metal1 must stay inside `room`.
+fn contact_stack(x: Coord, (y0, y1): (Coord, Coord), room: (Coord, Coord)) -> Result<(Coord, Coord, Coord), String> {
     let space = y1 - y0 - 2 * CNT_C;
     if space < CNT_A {
         return Err(format!("diffusion of {} nm at x = {x} is too narrow for a contact", y1 - y0));
@@ -230,14 +251,44 @@ fn contact_column(slice: &mut Slice, half: Half, x: Coord, (y0, y1): (Coord, Coo
     let stack = count * CNT_A + (count - 1) * CNT_B;
     let first = y0 + CNT_C + (space - stack) / 2;
     let first = first - first % GRID;
+    let (low, high) = (first - M1_C1, first + stack + M1_C1);
+    if low < room.0 || high > room.1 {
+        return Err(format!("the contacts at x = {x} reach past the room for Metal1 ({} to {} nm)", room.0, room.1));
+    }
+    Ok((first, count, stack))
+}
+
+/// Whether an NMOS or PMOS device of this width can stand in a strip whose lanes span `channel`,
+/// with contacted nodes beside it: the rules that mos::draw checks on each gate, and the contacts
+/// and their Metal1 between the rail and the channel.
+pub fn width_fits(template: &Template, nmos: bool, width: Coord, channel: (Coord, Coord)) -> Result<(), String> {
+    let kind = if nmos { "an NMOS" } else { "a PMOS" };
+    if let Some(rule) = broken_rule(template, nmos, width, channel) {
+        return Err(format!("{kind} {width} nm wide breaks {rule}"));
+    }
+    if width < CNT_A + 2 * CNT_C {
+        return Err(format!("{kind} {width} nm wide is too narrow for a contact in its Cnt.c enclosure ({} nm)", CNT_A + 2 * CNT_C));
+    }
+    let n_base = template.nmos_from_edge;
+    let p_top = template.row_height - template.pmos_from_middle;
+    let diffusion = if nmos { (n_base, n_base + width) } else { (p_top - width, p_top) };
+    let room = metal1_room(template, nmos, channel);
+    contact_stack(0, diffusion, room).map_err(|_| {
+        format!("{kind} {width} nm wide has no room for the Metal1 over its contacts, which M1.b keeps from {} to {} nm above the rail's middle", room.0, room.1)
+    })?;
+    Ok(())
+}
+
+/// Contacts down a node of diffusion from y0 to y1, and the Metal1 that leads from them. Leads that
+/// join nothing else span `room`, which keeps them clear of the rail and the channel, because a
+/// short piece of Metal1 falls under the least area. Returns the middle of the contacts.
+fn contact_column(slice: &mut Slice, half: Half, x: Coord, (y0, y1): (Coord, Coord), lead: Lead, nmos: bool, room: (Coord, Coord)) -> Result<Coord, String> {
+    let (first, count, stack) = contact_stack(x, (y0, y1), room)?;
     for n in 0..count {
         let y = first + n * (CNT_A + CNT_B);
         slice.rect(half, CONT, x - CNT_A / 2, y, x + CNT_A / 2, y + CNT_A);
     }
     let (low, high) = (first - M1_C1, first + stack + M1_C1);
-    if low < room.0 || high > room.1 {
-        return Err(format!("the contacts at x = {x} reach past the room for Metal1 ({} to {} nm)", room.0, room.1));
-    }
     let half_width = M1_A / 2;
     match (lead, nmos) {
         (Lead::Rail, true) => slice.net_rect("VSS", half, METAL1, x - half_width, 0, x + half_width, high),

@@ -1,9 +1,13 @@
-//! Transistor widths by logical effort. The unit NMOS is the least Activ width; the unit PMOS is
-//! wider by the P/N ratio; a device in a series stack of depth d is d units wide, so that every
-//! pull network drives like a unit inverter. Output inverters are three units wide.
+//! Transistor widths. FA_MIRROR is drawn from the widths of spec/sizes.toml. The unit rule of logical
+//! effort that gave its committed widths stays here: the unit NMOS is the least Activ width, the unit
+//! PMOS is wider by the P/N ratio, and a device in a series stack of depth d is d units wide, so that
+//! every pull network drives like a unit inverter. Output inverters are three units wide.
 
 use crate::tech::{ACT_A, GRID};
+use crate::template::length;
 use geom::Coord;
+use serde::Deserialize;
+use std::path::Path;
 
 /// P/N width ratio of a unit inverter, the square root of the measured mobility ratio (about 2),
 /// which gives the least mean of rise and fall delay.
@@ -12,17 +16,21 @@ pub const P_OVER_N: f64 = 1.4;
 /// Units of the inverters that drive the slice's outputs.
 pub const OUTPUT_UNITS: Coord = 3;
 
+// the unit rule stays for slices that are sized by units; FA_MIRROR reads spec/sizes.toml
+#[allow(dead_code)]
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Sizes {
     pub unit_n: Coord,
     pub unit_p: Coord,
 }
 
+#[allow(dead_code)]
 fn on_grid(value: f64) -> Coord {
     let nanometres = value.round() as Coord;
     nanometres - nanometres % GRID
 }
 
+#[allow(dead_code)]
 impl Sizes {
     pub fn derived() -> Sizes {
         Sizes { unit_n: ACT_A, unit_p: on_grid(ACT_A as f64 * P_OVER_N) }
@@ -38,9 +46,121 @@ impl Sizes {
     }
 }
 
+/// NMOS and PMOS widths of one device, or of one finger, in nm.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Pair {
+    pub nmos: Coord,
+    pub pmos: Coord,
+}
+
+/// FA_MIRROR's device groups, as spec/sizes.toml gives them.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct FaMirror {
+    pub carry: Pair,
+    pub co_inverter: Pair,
+    pub co_fingers: Coord,
+    pub sum_parallel: Pair,
+    pub sum_con: Pair,
+    pub sum_series: Pair,
+    pub s_inverter: Pair,
+}
+
+impl FaMirror {
+    /// Every group of equal devices with the key of its table, for errors.
+    pub fn groups(&self) -> [(&'static str, Pair); 6] {
+        [
+            ("FA_MIRROR.carry", self.carry),
+            ("FA_MIRROR.co_inverter", self.co_inverter),
+            ("FA_MIRROR.sum_parallel", self.sum_parallel),
+            ("FA_MIRROR.sum_con", self.sum_con),
+            ("FA_MIRROR.sum_series", self.sum_series),
+            ("FA_MIRROR.s_inverter", self.s_inverter),
+        ]
+    }
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Raw {
+    #[serde(rename = "FA_MIRROR")]
+    fa_mirror: RawFaMirror,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawFaMirror {
+    carry: RawPair,
+    co_inverter: RawFingered,
+    sum_parallel: RawPair,
+    sum_con: RawPair,
+    sum_series: RawPair,
+    s_inverter: RawPair,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawPair {
+    nmos: f64,
+    pmos: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawFingered {
+    nmos: f64,
+    pmos: f64,
+    fingers: i64,
+}
+
+/// A device width in nm, refused where it is off the grid or under the least Activ width.
+fn width(key: &str, microns: f64) -> Result<Coord, String> {
+    let nanometres = length(key, microns)?;
+    if nanometres < ACT_A {
+        return Err(format!("{key} = {} um is under Act.a ({} um)", geom::um(nanometres), geom::um(ACT_A)));
+    }
+    Ok(nanometres)
+}
+
+fn pair(table: &str, raw: &RawPair) -> Result<Pair, String> {
+    Ok(Pair { nmos: width(&format!("{table}.nmos"), raw.nmos)?, pmos: width(&format!("{table}.pmos"), raw.pmos)? })
+}
+
+pub fn parse(text: &str) -> Result<FaMirror, String> {
+    let raw: Raw = toml::from_str(text).map_err(|error| format!("the sizes do not parse: {}", error.to_string().trim()))?;
+    let raw = raw.fa_mirror;
+    let co = &raw.co_inverter;
+    if co.fingers < 1 {
+        return Err(format!("FA_MIRROR.co_inverter.fingers = {} must be at least 1", co.fingers));
+    }
+    Ok(FaMirror {
+        carry: pair("FA_MIRROR.carry", &raw.carry)?,
+        co_inverter: pair("FA_MIRROR.co_inverter", &RawPair { nmos: co.nmos, pmos: co.pmos })?,
+        co_fingers: co.fingers as Coord,
+        sum_parallel: pair("FA_MIRROR.sum_parallel", &raw.sum_parallel)?,
+        sum_con: pair("FA_MIRROR.sum_con", &raw.sum_con)?,
+        sum_series: pair("FA_MIRROR.sum_series", &raw.sum_series)?,
+        s_inverter: pair("FA_MIRROR.s_inverter", &raw.s_inverter)?,
+    })
+}
+
+pub fn read(path: &Path) -> Result<FaMirror, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("cannot read {}: {error}", path.display()))?;
+    parse(&text).map_err(|error| format!("{}: {error}", path.display()))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    const COMMITTED: &str = include_str!("../../../spec/sizes.toml");
+
+    /// The committed file with one line of a table replaced.
+    fn altered(table: &str, key: &str, line: &str) -> String {
+        let start = COMMITTED.find(&format!("[FA_MIRROR.{table}]")).expect("the committed sizes have the table");
+        let offset = COMMITTED[start..].find(&format!("\n{key} = ")).expect("the table has the key") + start + 1;
+        let end = COMMITTED[offset..].find('\n').map_or(COMMITTED.len(), |at| at + offset);
+        format!("{}{line}{}", &COMMITTED[..offset], &COMMITTED[end..])
+    }
 
     #[test]
     fn stacks_widen_by_their_depth() {
@@ -48,5 +168,64 @@ mod tests {
         assert_eq!(sizes.depth(1), (150, 210));
         assert_eq!(sizes.depth(2), (300, 420));
         assert_eq!(sizes.depth(3), (450, 630));
+    }
+
+    #[test]
+    fn the_committed_sizes_are_the_unit_rule() {
+        let units = Sizes::derived();
+        let pair = |(nmos, pmos): (Coord, Coord)| Pair { nmos, pmos };
+        let expected = FaMirror {
+            carry: pair(units.depth(2)),
+            co_inverter: pair(units.output()),
+            co_fingers: 1,
+            sum_parallel: pair(units.depth(2)),
+            sum_con: pair(units.depth(2)),
+            sum_series: pair(units.depth(3)),
+            s_inverter: pair(units.output()),
+        };
+        assert_eq!(parse(COMMITTED).unwrap(), expected);
+    }
+
+    #[test]
+    fn a_width_off_the_grid_or_under_act_a_is_refused_by_key() {
+        assert_eq!(parse(&altered("carry", "nmos", "nmos = 0.15")).unwrap().carry.nmos, 150);
+        let error = parse(&altered("carry", "nmos", "nmos = 0.145")).unwrap_err();
+        assert!(error.contains("FA_MIRROR.carry.nmos = 0.145 um is under Act.a"), "{error}");
+        let error = parse(&altered("sum_series", "pmos", "pmos = 0.632")).unwrap_err();
+        assert!(error.contains("FA_MIRROR.sum_series.pmos") && error.contains("5 nm"), "{error}");
+        let error = parse(&altered("co_inverter", "pmos", "pmos = 0")).unwrap_err();
+        assert!(error.contains("FA_MIRROR.co_inverter.pmos"), "{error}");
+    }
+
+    #[test]
+    fn fingers_under_one_are_refused_by_key() {
+        assert_eq!(parse(&altered("co_inverter", "fingers", "fingers = 1")).unwrap().co_fingers, 1);
+        let error = parse(&altered("co_inverter", "fingers", "fingers = 0")).unwrap_err();
+        assert!(error.contains("FA_MIRROR.co_inverter.fingers = 0"), "{error}");
+        let error = parse(&altered("co_inverter", "fingers", "fingers = 1.5")).unwrap_err();
+        assert!(error.contains("fingers"), "{error}");
+    }
+
+    #[test]
+    fn an_unknown_or_missing_key_is_named() {
+        let error = parse(&altered("carry", "nmos", "nmos = 0.3\nnmos_fingers = 2")).unwrap_err();
+        assert!(error.contains("unknown field `nmos_fingers`"), "{error}");
+        let error = parse(&format!("{COMMITTED}\n[FA_MIRROR.spare]\nnmos = 0.3\n")).unwrap_err();
+        assert!(error.contains("unknown field `spare`"), "{error}");
+        let error = parse(&format!("{COMMITTED}\n[PP_AND_FA.carry]\nnmos = 0.3\n")).unwrap_err();
+        assert!(error.contains("unknown field `PP_AND_FA`"), "{error}");
+        let error = parse(&altered("s_inverter", "pmos", "")).unwrap_err();
+        assert!(error.contains("missing field `pmos`"), "{error}");
+    }
+
+    #[test]
+    fn a_missing_or_garbled_file_is_refused() {
+        assert!(parse("").unwrap_err().contains("missing field `FA_MIRROR`"));
+        let error = parse(&altered("carry", "nmos", "nmos = 0.30 um")).unwrap_err();
+        assert!(error.contains("do not parse"), "{error}");
+        let error = parse(&altered("carry", "nmos", "nmos = \"0.30\"")).unwrap_err();
+        assert!(error.contains("nmos"), "{error}");
+        let error = read(Path::new("spec/no_such_sizes.toml")).unwrap_err();
+        assert!(error.contains("cannot read spec/no_such_sizes.toml"), "{error}");
     }
 }

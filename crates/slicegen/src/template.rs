@@ -118,7 +118,7 @@ impl Template {
 }
 
 /// A length in nm, refused with the key's name where it is not positive or not on the grid.
-fn length(key: &str, microns: f64) -> Result<Coord, String> {
+pub(crate) fn length(key: &str, microns: f64) -> Result<Coord, String> {
     if !microns.is_finite() || microns <= 0.0 {
         return Err(format!("{key} = {microns} must be a positive length in um"));
     }

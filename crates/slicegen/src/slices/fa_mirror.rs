@@ -1,13 +1,14 @@
 //! FA_MIRROR: the 28-transistor mirror adder as a ripple-carry slice.
 //!
 //! The bottom half holds the carry stage (CI, X', Y', Y, X) with the inverters that drive CO and S;
-//! the top half holds the sum stage. X, Y and CI enter on the template's tracks, CO and S leave on them,
-//! and A passes straight through.
+//! the top half holds the sum stage, and the CO inverter's further fingers left of it. X, Y and CI
+//! enter on the template's tracks, CO and S leave on them, and A passes straight through. The widths
+//! come from spec/sizes.toml.
 
 use crate::draw::{free_column, Column, Half, Slice};
 use crate::frame;
-use crate::mos::{self, Item, Lead};
-use crate::sizing::Sizes;
+use crate::mos::{self, Item, Lead, END};
+use crate::sizing::{FaMirror, Pair};
 use crate::tech::*;
 use crate::template::Template;
 use geom::lef::{Direction, Use};
@@ -20,6 +21,9 @@ const LANE_C: Coord = 1930;
 const LANE_D: Coord = 2320;
 const LANE: Coord = M1_AT_VIA;
 
+/// The left end of the sum stage's strip, which puts its Sn drain clear of the COn and Y columns.
+const SUM_LEFT: Coord = 1620;
+
 /// Metal3 jogs of Sn and Y, on the Metal3 grid. The Metal2 columns are chosen from the template's
 /// tracks and the strip placement.
 const SN_JOG_Y: Coord = 4200;
@@ -29,19 +33,24 @@ const Y_JOG_Y: Coord = 6300;
 const OVER_CONTACT: Coord = CNT_A / 2 + M1_C1;
 const OVER_VIA: Coord = V1_A / 2 + V1_C1;
 
-/// Draw the slice, or refuse the template. The driver checks its wiring.
-pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
-    let sizes = Sizes::derived();
-    let (carry, sum_parallel, sum_series, driver) = (sizes.depth(2), sizes.depth(2), sizes.depth(3), sizes.output());
+/// Draw the slice, or refuse the template or the sizes by key. The driver checks its wiring.
+pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, String> {
+    let channel = (LANE_A - LANE / 2, LANE_D + LANE / 2);
+    for (key, pair) in sizes.groups() {
+        for (side, nmos, width) in [("nmos", true, pair.nmos), ("pmos", false, pair.pmos)] {
+            mos::width_fits(template, nmos, width, channel).map_err(|error| format!("{key}.{side} = {} um: {error}", geom::um(width)))?;
+        }
+    }
+    let (carry, sum_parallel, sum_con, sum_series) = (sizes.carry, sizes.sum_parallel, sizes.sum_con, sizes.sum_series);
+    let (co_driver, s_driver) = (sizes.co_inverter, sizes.s_inverter);
     let width = template.arithmetic_width;
     let height = template.height;
     let mut slice = Slice::new("FA_MIRROR", template, width);
     slice.ripple_tracks();
-    let channel = (LANE_A - LANE / 2, LANE_D + LANE / 2);
-    let gate = |size: (Coord, Coord)| Item::Gate(size.0, size.1);
+    let gate = |size: Pair| Item::Gate(size.nmos, size.pmos);
 
     // bottom half: CO inverter, then carry stage and S inverter
-    let co_inverter = [Item::Node(Lead::Via("CO"), Lead::Via("CO")), gate(driver), Item::Node(Lead::Rail, Lead::Rail)];
+    let co_inverter = [Item::Node(Lead::Via("CO"), Lead::Via("CO")), gate(co_driver), Item::Node(Lead::Rail, Lead::Rail)];
     let jumper = Item::Node(Lead::Lane(LANE_A, "N1"), Lead::Lane(LANE_D, "P1"));
     let carry_items = [
         jumper,
@@ -55,7 +64,7 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
         jumper,
         gate(carry), // X
         Item::Node(Lead::Rail, Lead::Rail),
-        gate(driver), // Sn into the S inverter
+        gate(s_driver), // Sn into the S inverter
         Item::Node(Lead::Via("S"), Lead::Via("S")),
     ];
     // the S drain sits on tS, so that S runs straight down to its pin
@@ -70,13 +79,21 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
     let [ci, x_prime, y_prime, y, x, sn_gate] = stage.gates[..] else { return Err("the carry strip has six gates".into()) };
     let (n1_first, con_x, y_bridge_node, n1_second, s_node) = (stage.nodes[0], stage.nodes[1], stage.nodes[2], stage.nodes[3], stage.nodes[5]);
 
-    // top half: sum stage, placed so that its Sn drain clears the COn and Y columns
+    // top half: the CO inverter's further fingers, which share the sum stage's first rail node and
+    // alternate rail and CO drains leftward, then the sum stage
+    let fingers = sizes.co_fingers;
+    let mut sum_items = Vec::new();
+    for finger in 1..fingers {
+        let drain = if finger % 2 == 1 { Item::Node(Lead::Lane(LANE_A, "CO"), Lead::Lane(LANE_D, "CO")) } else { Item::Node(Lead::Rail, Lead::Rail) };
+        sum_items.splice(0..0, [drain, gate(co_driver)]);
+    }
+    let co_items = sum_items.len();
     let jumper = Item::Node(Lead::Lane(LANE_A, "N3"), Lead::Lane(LANE_D, "P3"));
-    let sum_items = [
+    sum_items.extend([
         Item::Node(Lead::Rail, Lead::Rail),
         gate(sum_parallel), // CI of the parallel group
         jumper,
-        gate(sum_parallel), // COn
+        gate(sum_con), // COn
         Item::Node(Lead::Via("SN"), Lead::Via("SN")),
         gate(sum_series), // CI of the series chain
         Item::Shared(480),
@@ -88,13 +105,24 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
         jumper,
         gate(sum_parallel), // X of the parallel group
         Item::Node(Lead::Rail, Lead::Rail),
-    ];
+    ]);
     let top = Half::Top;
-    let sum = mos::draw(&mut slice, top, 1620, &sum_items, channel)?;
-    let [ci_parallel, con, ci_series, x_series, y_series, y_parallel, x_parallel] = sum.gates[..] else {
+    // the sum stage's first node stands where it stands without further fingers
+    let first_node = mos::place(0, &sum_items)?.nodes[co_items / 2];
+    let sum = mos::draw(&mut slice, top, SUM_LEFT + END - first_node, &sum_items, channel).map_err(|error| {
+        if fingers > 1 {
+            format!("FA_MIRROR.co_inverter.fingers = {fingers}: {} fingers stand in the top half left of the sum stage: {error}", fingers - 1)
+        } else {
+            error
+        }
+    })?;
+    let top_co_gates = &sum.gates[..co_items / 2];
+    let top_co_drains: Vec<Coord> = (0..co_items / 2).filter(|node| (co_items / 2 - node) % 2 == 1).map(|node| sum.nodes[node]).collect();
+    let (sum_gates, sum_nodes) = (&sum.gates[co_items / 2..], &sum.nodes[co_items / 2..]);
+    let [ci_parallel, con, ci_series, x_series, y_series, y_parallel, x_parallel] = sum_gates[..] else {
         return Err("the sum strip has seven gates".into());
     };
-    let (n3_first, sn_node, vss_middle, n3_second) = (sum.nodes[1], sum.nodes[2], sum.nodes[3], sum.nodes[4]);
+    let (n3_first, sn_node, vss_middle, n3_second) = (sum_nodes[1], sum_nodes[2], sum_nodes[3], sum_nodes[4]);
 
     // Metal2 columns: the tracks and the drains that carry vias are taken first, then CI, Y and Sn
     // come down on free pitch columns clear of the lanes' other lines
@@ -158,8 +186,21 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
     slice.metal1_line("P3", top, LANE_D, n3_first - M1_A / 2, n3_second + M1_A / 2, LANE);
     lane(&mut slice, "CI", top, LANE_B, &[ci_x], &[ci_parallel, ci_series]);
     lane(&mut slice, "Y", top, LANE_B, &[template.t_s], &[vss_middle]);
-    lane(&mut slice, "CON", top, LANE_C, &[con_x], &[con]);
+    let con_contacts: Vec<Coord> = std::iter::once(con).chain(top_co_gates.iter().copied()).collect();
+    lane(&mut slice, "CON", top, LANE_C, &[con_x], &con_contacts);
     lane(&mut slice, "X", top, LANE_C, &[template.t_c], &[x_series, x_parallel]);
+
+    // top half: the further CO fingers, their gates on the COn lane and their drains joined to the
+    // CO column along the outer lanes
+    for &x in top_co_gates {
+        slice.poly_contact("CON", top, x, LANE_C);
+    }
+    if let Some(&last) = top_co_drains.iter().max() {
+        for y in [LANE_A, LANE_D] {
+            slice.metal1_line("CO", top, y, co_x - OVER_VIA, last + M1_A / 2, LANE);
+            slice.via1("CO", top, co_x, y, true, false);
+        }
+    }
 
     // Metal2 columns and Metal3 jogs, in slice coordinates
     let reach = V1_A / 2 + M2_C1;
@@ -170,8 +211,9 @@ pub fn draw(template: &Template) -> Result<Slice<'_>, String> {
     let (co_n, co_p) = via_at(&inverter, 0)?;
     let (con_n, _) = via_at(&stage, 1)?;
     let (_, s_p) = via_at(&stage, 5)?;
-    let (sn_n, _) = via_at(&sum, 2)?;
-    slice.metal2_wire("CO", co_x, co_n - reach, co_p + reach);
+    let (sn_n, _) = via_at(&sum, co_items / 2 + 2)?;
+    let co_top = if top_co_drains.is_empty() { co_p + reach } else { slice.y(top, LANE_A) + reach };
+    slice.metal2_wire("CO", co_x, co_n - reach, co_top);
     slice.metal2_wire("CI", ci_x, slice.y(bottom, LANE_B) - reach, slice.y(top, LANE_B) + reach);
     slice.metal2_wire("CON", con_x, con_n - reach, slice.y(top, LANE_C) + reach);
     slice.metal2_wire("Y", y_down_x, slice.y(bottom, LANE_C) - reach, Y_JOG_Y + reach);
@@ -228,19 +270,137 @@ fn bridge(slice: &mut Slice, net: &'static str, half: Half, left_gate: Coord, ri
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::template;
+    use crate::{sizing, template};
 
     const COMMITTED: &str = include_str!("../../../../spec/template.toml");
+    const SIZES: &str = include_str!("../../../../spec/sizes.toml");
 
     fn with(key: &str, value: Coord) -> String {
         let line = COMMITTED.lines().find(|line| line.starts_with(&format!("{key} = "))).expect("the committed template has the key");
         COMMITTED.replace(line, &format!("{key} = {}", geom::um(value)))
     }
 
+    fn sizes() -> FaMirror {
+        sizing::parse(SIZES).unwrap()
+    }
+
     fn checked(template: &Template) -> Result<Slice<'_>, String> {
-        let slice = draw(template)?;
+        checked_with(template, &sizes())
+    }
+
+    fn checked_with<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, String> {
+        let slice = draw(template, sizes)?;
         slice.check_wiring()?;
         Ok(slice)
+    }
+
+    fn pitches(count: Coord) -> Template {
+        let template = template::parse(COMMITTED).unwrap();
+        template::parse(&with("arithmetic", count * template.pitch)).unwrap()
+    }
+
+    /// The full-height gate columns: one for each pair of NMOS and PMOS devices.
+    fn gate_columns(slice: &Slice) -> usize {
+        let template = slice.template;
+        let span = template.row_height - template.pmos_from_middle - template.nmos_from_edge + 2 * GAT_C;
+        slice.cell.rects.iter().filter(|rect| rect.layer == GATPOLY && rect.x1 - rect.x0 == GAT_A && rect.y1 - rect.y0 == span).count()
+    }
+
+    fn group<'s>(sizes: &'s mut FaMirror, name: &str) -> &'s mut Pair {
+        match name {
+            "carry" => &mut sizes.carry,
+            "co_inverter" => &mut sizes.co_inverter,
+            "sum_parallel" => &mut sizes.sum_parallel,
+            "sum_con" => &mut sizes.sum_con,
+            "sum_series" => &mut sizes.sum_series,
+            "s_inverter" => &mut sizes.s_inverter,
+            other => panic!("no group {other}"),
+        }
+    }
+
+    #[test]
+    fn the_committed_sizes_give_the_committed_lef() {
+        let template = template::parse(COMMITTED).unwrap();
+        let slice = checked(&template).unwrap();
+        let text = geom::lef::to_text(&[crate::lefview::abstract_of(&slice)], "slicegen from spec/template.toml").unwrap();
+        assert!(text == include_str!("../../../../lef/FA_MIRROR.lef"), "the drawn LEF differs from lef/FA_MIRROR.lef");
+        assert_eq!(gate_columns(&slice), 14);
+    }
+
+    #[test]
+    fn each_width_one_grid_step_past_its_limit_on_each_side() {
+        // a contacted node needs Cnt.c around one contact (300 nm); the NMOS stops at Cnt.e from the
+        // lowest lane's poly contacts, the PMOS where a second contact would meet the lanes' Metal1
+        let template = pitches(12);
+        for name in ["carry", "co_inverter", "sum_parallel", "sum_con", "sum_series", "s_inverter"] {
+            for (side, low, high) in [("nmos", 300, 450), ("pmos", 300, 635)] {
+                for (value, draws) in [(low, true), (low - GRID, false), (high, true), (high + GRID, false)] {
+                    let mut sizes = sizes();
+                    let pair = group(&mut sizes, name);
+                    if side == "nmos" {
+                        pair.nmos = value;
+                    } else {
+                        pair.pmos = value;
+                    }
+                    let result = checked_with(&template, &sizes);
+                    let key = format!("FA_MIRROR.{name}.{side} = {} um", geom::um(value));
+                    match result {
+                        Ok(_) => assert!(draws, "{key} must be refused"),
+                        Err(error) => assert!(!draws && error.starts_with(&key), "{key}: {error}"),
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn one_to_three_co_fingers_draw_and_four_are_refused_by_key() {
+        for count in [12, 16] {
+            let template = pitches(count);
+            for fingers in 1..=3 {
+                let sizes = FaMirror { co_fingers: fingers, ..sizes() };
+                let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("{fingers} fingers at {count} pitches: {error}"));
+                assert_eq!(gate_columns(&slice), 13 + fingers as usize, "{fingers} fingers at {count} pitches");
+            }
+            let error = checked_with(&template, &FaMirror { co_fingers: 4, ..sizes() }).err().expect("4 fingers must be refused");
+            assert!(error.starts_with("FA_MIRROR.co_inverter.fingers = 4:"), "{error}");
+        }
+    }
+
+    /// The carry stage's NMOS width with its PMOS 1.4 times as wide, on the grid.
+    fn carry(nmos: Coord) -> Pair {
+        let pmos = (nmos as f64 * sizing::P_OVER_N).round() as Coord;
+        Pair { nmos, pmos: pmos - pmos % GRID }
+    }
+
+    #[test]
+    fn every_variant_of_the_sweep_list_draws_at_12_and_16_pitches() {
+        for count in [12, 16] {
+            let template = pitches(count);
+            for nmos in [300, 375, 450] {
+                for fingers in 1..=3 {
+                    let sizes = FaMirror { carry: carry(nmos), co_fingers: fingers, ..sizes() };
+                    if let Err(error) = checked_with(&template, &sizes) {
+                        panic!("carry {nmos} nm, {fingers} CO fingers, {count} pitches: {error}");
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn every_carry_width_and_finger_count_draws_at_12_to_17_pitches() {
+        for count in 12..=17 {
+            let template = pitches(count);
+            for nmos in (300..=450).step_by(GRID as usize) {
+                for fingers in 1..=3 {
+                    let sizes = FaMirror { carry: carry(nmos), co_fingers: fingers, ..sizes() };
+                    if let Err(error) = checked_with(&template, &sizes) {
+                        panic!("carry {nmos} nm, {fingers} CO fingers, {count} pitches: {error}");
+                    }
+                }
+            }
+        }
     }
 
     #[test]
@@ -271,11 +431,13 @@ mod tests {
             .collect();
         for (name, key, value) in positions {
             let Ok(template) = template::parse(&with(name, value)) else { continue };
-            match checked(&template) {
-                Ok(_) => drawn += 1,
-                Err(error) => {
-                    assert!(error.contains(&format!("{key} = {} um", geom::um(value))), "{key} = {}: {error}", geom::um(value));
-                    refused += 1;
+            for fingers in 1..=3 {
+                match checked_with(&template, &FaMirror { co_fingers: fingers, ..sizes() }) {
+                    Ok(_) => drawn += 1,
+                    Err(error) => {
+                        assert!(error.contains(&format!("{key} = {} um", geom::um(value))), "{key} = {}, {fingers} CO fingers: {error}", geom::um(value));
+                        refused += 1;
+                    }
                 }
             }
         }
@@ -285,7 +447,7 @@ mod tests {
     #[test]
     fn the_slice_without_its_vss_strap_is_refused() {
         let template = template::parse(COMMITTED).unwrap();
-        let mut slice = draw(&template).unwrap();
+        let mut slice = draw(&template, &sizes()).unwrap();
         let strap: Vec<Rect> = slice.wires.iter().filter(|wire| wire.net == "VSS" && wire.rect.layer == METAL2 && wire.rect.y1 - wire.rect.y0 > template.row_height).map(|wire| wire.rect).collect();
         assert_eq!(strap.len(), 1);
         slice.wires.retain(|wire| wire.rect != strap[0]);
