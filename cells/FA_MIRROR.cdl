@@ -5,17 +5,17 @@
 .SUBCKT FA_MIRROR A X Y CI S CO VDD VSS
 *.PININFO A:I X:I Y:I CI:I S:O CO:O VDD:B VSS:B
 * carry stage, pull-down
-MN_CARRY_CI COn CI n1 VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
-MN_CARRY_X n1 X VSS VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
-MN_CARRY_Y n1 Y VSS VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
-MN_CARRY_XS COn X n2 VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
-MN_CARRY_YS n2 Y VSS VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
+MN_CARRY_CI COn CI n1 VSS sg13_lv_nmos m=1 w=450n l=130n ng=1
+MN_CARRY_X n1 X VSS VSS sg13_lv_nmos m=1 w=450n l=130n ng=1
+MN_CARRY_Y n1 Y VSS VSS sg13_lv_nmos m=1 w=450n l=130n ng=1
+MN_CARRY_XS COn X n2 VSS sg13_lv_nmos m=1 w=450n l=130n ng=1
+MN_CARRY_YS n2 Y VSS VSS sg13_lv_nmos m=1 w=450n l=130n ng=1
 * carry stage, pull-up
-MP_CARRY_CI COn CI q1 VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
-MP_CARRY_X q1 X VDD VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
-MP_CARRY_Y q1 Y VDD VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
-MP_CARRY_XS COn X q2 VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
-MP_CARRY_YS q2 Y VDD VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
+MP_CARRY_CI COn CI q1 VDD sg13_lv_pmos m=1 w=630n l=130n ng=1
+MP_CARRY_X q1 X VDD VDD sg13_lv_pmos m=1 w=630n l=130n ng=1
+MP_CARRY_Y q1 Y VDD VDD sg13_lv_pmos m=1 w=630n l=130n ng=1
+MP_CARRY_XS COn X q2 VDD sg13_lv_pmos m=1 w=630n l=130n ng=1
+MP_CARRY_YS q2 Y VDD VDD sg13_lv_pmos m=1 w=630n l=130n ng=1
 * sum stage, pull-down: X, Y, CI in parallel under COn, and X, Y, CI in series
 MN_SUM_X n3 X VSS VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
 MN_SUM_Y n3 Y VSS VSS sg13_lv_nmos m=1 w=300n l=130n ng=1

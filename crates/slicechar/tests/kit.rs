@@ -44,7 +44,13 @@ fn a_garbled_or_missing_kit_size_fails() {
 fn the_drawn_slice_covers_its_lef_size() {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("../../lef/FA_MIRROR.lef");
     let area = lef::area(&std::fs::read_to_string(&path).unwrap(), "FA_MIRROR", &path).unwrap();
-    assert_eq!(format!("{area:.2}"), "43.55");
+    // the outline is the family width by two rows of the template
+    let template = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("../../spec/template.toml")).unwrap();
+    let value = |key: &str| -> f64 {
+        let line = template.lines().find(|line| line.starts_with(&format!("{key} = "))).unwrap();
+        line.split_whitespace().nth(2).unwrap().parse().unwrap()
+    };
+    assert_eq!(format!("{area:.4}"), format!("{:.4}", value("arithmetic") * 2.0 * value("row_height")));
 }
 
 const XOR: &str = "* sg13g2_xor2_1\n.subckt sg13g2_xor2_1 X A B VDD VSS\n.ends\n";

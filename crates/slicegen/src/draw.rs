@@ -246,10 +246,11 @@ impl<'a> Slice<'a> {
                 let at = format!("({}, {}) um", geom::um(first.rect.x0.max(second.rect.x0)), geom::um(first.rect.y0.max(second.rect.y0)));
                 let gap = if squared == 0.0 { "touch".to_string() } else { format!("come {} um apart", geom::um(squared.sqrt().floor() as Coord)) };
                 let what = format!("{} and {} {gap} on {name} near {at}, where {name}.b needs {} um", first.net, second.net, geom::um(least));
-                let mut keys: Vec<(&str, Coord)> = [first.key, second.key].into_iter().flatten().collect();
-                if keys.is_empty() {
-                    keys = [first, second].iter().flat_map(|wire| self.origins_of(&wire.rect)).collect();
-                }
+                // a shape on a track names its key, and one placed from a track names where it was placed from
+                let keys: Vec<(&str, Coord)> = [first, second].iter().flat_map(|wire| match wire.key {
+                    Some(key) => vec![key],
+                    None => self.origins_of(&wire.rect),
+                }).collect();
                 return Err(self.named(keys, &what));
             }
         }

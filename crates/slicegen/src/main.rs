@@ -1,4 +1,4 @@
-//! slicegen: draws the tunedslice slices from spec/template.toml into GDS and LEF.
+//! slicegen: draws the tunedslice slices from spec/template.toml and spec/sizes.toml into GDS and LEF.
 
 mod draw;
 mod frame;
@@ -13,11 +13,12 @@ use geom::{gds, lef, Library};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--out build]\n       slicegen widths [--template spec/template.toml]";
+const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--sizes spec/sizes.toml] [--out build]\n       slicegen widths [--template spec/template.toml]";
 
-fn views(template_path: &Path, out: &Path) -> Result<(), String> {
+fn views(template_path: &Path, sizes_path: &Path, out: &Path) -> Result<(), String> {
     let template = template::read(template_path)?;
-    let slices = [slices::fa_mirror::draw(&template)?];
+    let sizes = sizing::read(sizes_path)?;
+    let slices = [slices::fa_mirror::draw(&template, &sizes)?];
     for slice in &slices {
         slice.check_wiring()?;
         let name = &slice.cell.name;
@@ -42,6 +43,7 @@ fn widths(template_path: &Path) -> Result<(), String> {
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     let mut template = PathBuf::from("spec/template.toml");
+    let mut sizes = None;
     let mut out = None;
     let Some(command) = arguments.first() else {
         eprintln!("{USAGE}");
@@ -52,6 +54,7 @@ fn main() -> ExitCode {
         let value = rest.next();
         match (flag.as_str(), value) {
             ("--template", Some(value)) => template = PathBuf::from(value),
+            ("--sizes", Some(value)) => sizes = Some(PathBuf::from(value)),
             ("--out", Some(value)) => out = Some(PathBuf::from(value)),
             _ => {
                 eprintln!("{USAGE}");
@@ -60,8 +63,8 @@ fn main() -> ExitCode {
         }
     }
     let result = match command.as_str() {
-        "views" => views(&template, out.as_deref().unwrap_or(Path::new("build"))),
-        "widths" if out.is_none() => widths(&template),
+        "views" => views(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml")), out.as_deref().unwrap_or(Path::new("build"))),
+        "widths" if out.is_none() && sizes.is_none() => widths(&template),
         _ => Err(USAGE.to_string()),
     };
     match result {

@@ -118,7 +118,7 @@ impl Template {
 }
 
 /// A length in nm, refused with the key's name where it is not positive or not on the grid.
-fn length(key: &str, microns: f64) -> Result<Coord, String> {
+pub(crate) fn length(key: &str, microns: f64) -> Result<Coord, String> {
     if !microns.is_finite() || microns <= 0.0 {
         return Err(format!("{key} = {microns} must be a positive length in um"));
     }
@@ -329,7 +329,7 @@ mod tests {
     fn nonpositive_and_misplaced_values_are_refused() {
         assert!(parse(&altered("width = 0.44", "width = 0")).unwrap_err().contains("rails.width"));
         assert!(parse(&altered("width = 0.44", "width = -0.44")).unwrap_err().contains("rails.width"));
-        assert!(parse(&altered("tA = ", "tA = 5.76")).unwrap_err().contains("metal2.tA"));
+        assert!(parse(&altered("tA = ", "tA = 7.68")).unwrap_err().contains("metal2.tA"));
         assert!(parse(&altered("tA = ", "tA = 3.84")).unwrap_err().contains("different"));
         assert!(parse(&altered("yB = ", "yB = 7.56")).unwrap_err().contains("metal3.yB"));
         assert!(parse(&altered("row_height", "row_height = 3.5")).unwrap_err().contains("row_height"));

@@ -4,7 +4,7 @@
 
 use crate::draw::{Half, Slice};
 use crate::mos::{self, Item, Lead};
-use crate::sizing::Sizes;
+use crate::sizing::{FaMirror, Sizes};
 use crate::slices::fa_mirror;
 use crate::tech::*;
 use crate::template::Template;
@@ -294,13 +294,24 @@ pub fn widths(template: &Template, candidate: &Candidate, and: &AndSizes) -> Res
     })
 }
 
-/// FA_MIRROR's drawn width in pitches, and that less its devices-only width at the sizes it is
-/// drawn at: the allowance for the columns its wiring takes. The slice must draw and pass its wiring
-/// check, or there is no drawn width to measure.
+/// The least width in pitches at which FA_MIRROR draws at the unit-rule sizes, and that less its
+/// devices-only width: the allowance for the columns its wiring takes. It is measured at the least
+/// width rather than the drawn one, because the drawn width is the family width that this sets.
 pub fn allowance(template: &Template) -> Result<(Coord, Coord), String> {
-    let slice = fa_mirror::draw(template)?;
-    slice.check_wiring()?;
-    let drawn = slice.width / template.pitch;
+    let sizes = FaMirror::unit_rule();
+    let mut drawn = None;
+    for pitches in 1..=template.arithmetic_width / template.pitch {
+        let mut narrow = template.clone();
+        narrow.arithmetic_width = pitches * template.pitch;
+        let fits = fa_mirror::draw(&narrow, &sizes).and_then(|slice| slice.check_wiring());
+        if fits.is_ok() {
+            drawn = Some(pitches);
+            break;
+        }
+    }
+    let Some(drawn) = drawn else {
+        return Err(format!("FA_MIRROR does not draw at the unit-rule sizes in {} pitches or fewer", template.arithmetic_width / template.pitch));
+    };
     let devices = least(template, "FA_MIRROR", &adder(&Candidate::drawn())?, &[Vec::new()], true)?.pitches;
     if drawn < devices {
         return Err(format!("FA_MIRROR is drawn at {drawn} pitches, under its devices-only width of {devices}"));
@@ -437,7 +448,7 @@ mod tests {
     #[test]
     fn the_adder_strips_match_the_drawn_fa_mirror() {
         let template = committed();
-        let slice = fa_mirror::draw(&template).unwrap();
+        let slice = fa_mirror::draw(&template, &FaMirror::unit_rule()).unwrap();
         let drawn: Vec<(Half, Coord)> = slice.strips.iter().map(|(half, left, right)| (*half, right - left)).collect();
         let [bottom, top] = adder(&Candidate::drawn()).unwrap();
         let ours: Vec<(Half, Coord)> = bottom.iter().map(|strip| (Half::Bottom, strip)).chain(top.iter().map(|strip| (Half::Top, strip))).map(|(half, strip)| (half, mos::place(0, &strip.items).unwrap().right)).collect();
@@ -572,11 +583,16 @@ mod tests {
     }
 
     #[test]
-    fn the_allowance_needs_a_drawn_fa_mirror() {
+    fn the_allowance_is_taken_at_the_least_drawn_width() {
         assert_eq!(allowance(&committed()).unwrap(), (12, 1));
+        // a wider family leaves the allowance as it is
+        let mut wide = committed();
+        wide.arithmetic_width = 16 * wide.pitch;
+        assert_eq!(allowance(&wide).unwrap(), (12, 1));
         // at 11 pitches fa_mirror::draw refuses its sum stage, so there is no drawn width
-        let narrow = template::parse(&COMMITTED.replace("arithmetic = 5.76", "arithmetic = 5.28")).unwrap();
+        let mut narrow = committed();
+        narrow.arithmetic_width = 11 * narrow.pitch;
         let error = allowance(&narrow).unwrap_err();
-        assert!(error.contains("NW.c"), "{error}");
+        assert!(error.contains("in 11 pitches or fewer"), "{error}");
     }
 }
