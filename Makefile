@@ -9,7 +9,7 @@ SLICEGEN := target/release/slicegen
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views update-views test unit metal-joined metal-joined-test abutment sizing sweep signoff clean
+.PHONY: all views update-views test unit metal-joined metal-joined-test abutment sizing sweep kit-comparison signoff clean
 
 all: views
 
@@ -55,6 +55,10 @@ abutment: views
 sizing:
 	$(PYTHON) bench/sizing/sizing.py
 	@cat build/sizing/report.txt
+
+# the kit_comparison bench of the sign-off configuration at both corners, without a sign-off
+kit-comparison: views
+	signoff sim signoff/tunedslice.toml kit_comparison
 
 signoff: views
 	signoff run signoff/tunedslice.toml; status=$$?; \
