@@ -52,6 +52,9 @@ class Variant:
     carry_nmos: int
     carry_pmos: int
     co_fingers: int
+    co_bottom: int = 1
+    # nm by which the tC and tS tracks, and with tS both stages, stand right of the template's
+    track_shift: int = 0
 
 
 def carry_pmos(nmos):
@@ -60,8 +63,12 @@ def carry_pmos(nmos):
     return pmos - pmos % 5
 
 
+# the CO inverter's first finger in the bottom half and the others in the top half, then every
+# finger in the bottom half, with the carry stage one pitch further right for each finger past the first
 VARIANTS = [Variant(f"carry{nmos}_co{fingers}", nmos, carry_pmos(nmos), fingers)
             for nmos in (300, 375, 450) for fingers in (1, 2, 3)]
+VARIANTS += [Variant(f"carry{nmos}_co{fingers}_bottom", nmos, carry_pmos(nmos), fingers, fingers, 480 * (fingers - 1))
+             for nmos in (300, 375, 450) for fingers in (2, 3, 4, 5)]
 
 
 def relative(path):
@@ -91,14 +98,25 @@ def microns(nanometres):
 def sizes_text(committed, variant):
     text = replace_value(committed, "FA_MIRROR.carry", "nmos", microns(variant.carry_nmos))
     text = replace_value(text, "FA_MIRROR.carry", "pmos", microns(variant.carry_pmos))
-    return replace_value(text, "FA_MIRROR.co_inverter", "fingers", str(variant.co_fingers))
+    text = replace_value(text, "FA_MIRROR.co_inverter", "fingers", str(variant.co_fingers))
+    return replace_value(text, "FA_MIRROR.co_inverter", "bottom_fingers", str(variant.co_bottom))
 
 
-def template_text(committed, width_nm):
-    pitch = nanometres(tomllib.loads(committed).get("pitch"), "pitch")
+def template_text(committed, width_nm, track_shift=0):
+    """The template at a family width, with tC and tS moved right by track_shift nm."""
+    values = tomllib.loads(committed)
+    pitch = nanometres(values.get("pitch"), "pitch")
     if width_nm <= 0 or width_nm % pitch:
         raise Failure(f"a width of {microns(width_nm)} um is not a whole number of pitches ({microns(pitch)} um)")
-    return replace_value(committed, "widths", "arithmetic", microns(width_nm))
+    if track_shift < 0 or track_shift % pitch:
+        raise Failure(f"a track shift of {microns(track_shift)} um is not a whole number of pitches ({microns(pitch)} um)")
+    text = replace_value(committed, "widths", "arithmetic", microns(width_nm))
+    for key in ("tC", "tS"):
+        position = nanometres(values.get("metal2", {}).get(key), f"metal2.{key}") + track_shift
+        if position >= width_nm:
+            raise Failure(f"metal2.{key} moved to {microns(position)} um lies outside the width {microns(width_nm)} um")
+        text = replace_value(text, "metal2", key, microns(position))
+    return text
 
 
 def nanometres(value, key):
@@ -258,7 +276,7 @@ def prepare(variant, width_nm, build, tools, corners):
     template = folder / "template.toml"
     try:
         sizes.write_text(sizes_text(SIZES.read_text(), variant))
-        template.write_text(template_text(TEMPLATE.read_text(), width_nm))
+        template.write_text(template_text(TEMPLATE.read_text(), width_nm, variant.track_shift))
     except (Failure, OSError, tomllib.TOMLDecodeError) as error:
         raise Failure(f"{what}: {error}") from error
 
@@ -301,12 +319,14 @@ def compare(variant, corner, netlist, lef, build, tools, kit):
 
 def report_text(rows, width_nm, command, commit):
     best = least(rows)
-    columns = ["variant", "corner", "carry_nmos_nm", "carry_pmos_nm", "co_fingers", *FIGURES, "ripple_product_ps_fj"]
+    columns = ["variant", "corner", "carry_nmos_nm", "carry_pmos_nm", "co_fingers", "co_bottom", "track_shift_nm",
+               *FIGURES, "ripple_product_ps_fj"]
     table = [columns]
     for row in rows:
         variant = row["variant"]
         table.append([variant.name, row["corner"], str(variant.carry_nmos), str(variant.carry_pmos),
-                      str(variant.co_fingers), *(f"{row['values'][name]:.6g}" for name in FIGURES),
+                      str(variant.co_fingers), str(variant.co_bottom), str(variant.track_shift),
+                      *(f"{row['values'][name]:.6g}" for name in FIGURES),
                       f"{row['product']:.6g}"])
     widths = [max(len(line[index]) for line in table) for index in range(len(columns))]
     lines = [f"FA_MIRROR sizing sweep: {command}",

@@ -56,6 +56,8 @@ pub struct FaMirror {
     pub carry: Pair,
     pub co_inverter: Pair,
     pub co_fingers: Coord,
+    /// how many of the CO inverter's fingers stand in the bottom half, the first among them
+    pub co_bottom: Coord,
     pub sum_parallel: Pair,
     pub sum_con: Pair,
     pub sum_series: Pair,
@@ -72,6 +74,7 @@ impl FaMirror {
             carry: pair(sizes.depth(2)),
             co_inverter: pair(sizes.output()),
             co_fingers: 1,
+            co_bottom: 1,
             sum_parallel: pair(sizes.depth(2)),
             sum_con: pair(sizes.depth(2)),
             sum_series: pair(sizes.depth(3)),
@@ -123,6 +126,7 @@ struct RawFingered {
     nmos: f64,
     pmos: f64,
     fingers: i64,
+    bottom_fingers: i64,
 }
 
 /// A device width in nm, refused where it is off the grid or under the least Activ width.
@@ -145,10 +149,14 @@ pub fn parse(text: &str) -> Result<FaMirror, String> {
     if co.fingers < 1 {
         return Err(format!("FA_MIRROR.co_inverter.fingers = {} must be at least 1", co.fingers));
     }
+    if co.bottom_fingers < 1 || co.bottom_fingers > co.fingers {
+        return Err(format!("FA_MIRROR.co_inverter.bottom_fingers = {} must be from 1 to fingers = {}", co.bottom_fingers, co.fingers));
+    }
     Ok(FaMirror {
         carry: pair("FA_MIRROR.carry", &raw.carry)?,
         co_inverter: pair("FA_MIRROR.co_inverter", &RawPair { nmos: co.nmos, pmos: co.pmos })?,
         co_fingers: co.fingers as Coord,
+        co_bottom: co.bottom_fingers as Coord,
         sum_parallel: pair("FA_MIRROR.sum_parallel", &raw.sum_parallel)?,
         sum_con: pair("FA_MIRROR.sum_con", &raw.sum_con)?,
         sum_series: pair("FA_MIRROR.sum_series", &raw.sum_series)?,
@@ -209,6 +217,28 @@ mod tests {
         assert!(error.contains("FA_MIRROR.co_inverter.fingers = 0"), "{error}");
         let error = parse(&altered("co_inverter", "fingers", "fingers = 1.5")).unwrap_err();
         assert!(error.contains("fingers"), "{error}");
+    }
+
+    #[test]
+    fn bottom_fingers_outside_one_to_fingers_are_refused_by_key() {
+        let three = altered("co_inverter", "fingers", "fingers = 3");
+        let with = |line: &str| {
+            let offset = three.find("\nbottom_fingers = ").expect("the committed sizes have bottom_fingers") + 1;
+            let end = three[offset..].find('\n').map_or(three.len(), |at| at + offset);
+            parse(&format!("{}{line}{}", &three[..offset], &three[end..]))
+        };
+        for count in 1..=3 {
+            let sizes = with(&format!("bottom_fingers = {count}")).unwrap();
+            assert_eq!((sizes.co_fingers, sizes.co_bottom), (3, count));
+        }
+        for count in [0, 4] {
+            let error = with(&format!("bottom_fingers = {count}")).unwrap_err();
+            assert!(error.contains(&format!("FA_MIRROR.co_inverter.bottom_fingers = {count} must be from 1 to fingers = 3")), "{error}");
+        }
+        let error = with("bottom_fingers = 2.0").unwrap_err();
+        assert!(error.contains("bottom_fingers"), "{error}");
+        let error = with("").unwrap_err();
+        assert!(error.contains("missing field `bottom_fingers`"), "{error}");
     }
 
     #[test]

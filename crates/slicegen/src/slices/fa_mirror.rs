@@ -1,9 +1,9 @@
 //! FA_MIRROR: the 28-transistor mirror adder as a ripple-carry slice.
 //!
-//! The bottom half holds the carry stage (CI, X', Y', Y, X) with the inverters that drive CO and S;
-//! the top half holds the sum stage, and the CO inverter's further fingers left of it. X, Y and CI
-//! enter on the template's tracks, CO and S leave on them, and A passes straight through. The widths
-//! come from spec/sizes.toml.
+//! The bottom half holds the CO inverter's fingers, then the carry stage (CI, X', Y', Y, X) and the
+//! inverter that drives S; the top half holds the sum stage, and any further CO fingers left of it.
+//! Both stages are placed from the S drain on tS. X, Y and CI enter on the template's tracks, CO and S
+//! leave on them, and A passes straight through. The widths come from spec/sizes.toml.
 
 use crate::draw::{free_column, Column, Half, Slice};
 use crate::frame;
@@ -20,9 +20,6 @@ const LANE_B: Coord = 1540;
 const LANE_C: Coord = 1930;
 const LANE_D: Coord = 2320;
 const LANE: Coord = M1_AT_VIA;
-
-/// The left end of the sum stage's strip, which puts its Sn drain clear of the COn and Y columns.
-const SUM_LEFT: Coord = 1620;
 
 /// Metal3 jogs of Sn and Y, on the Metal3 grid. The Metal2 columns are chosen from the template's
 /// tracks and the strip placement.
@@ -49,8 +46,13 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
     slice.ripple_tracks();
     let gate = |size: Pair| Item::Gate(size.nmos, size.pmos);
 
-    // bottom half: CO inverter, then carry stage and S inverter
-    let co_inverter = [Item::Node(Lead::Via("CO"), Lead::Via("CO")), gate(co_driver), Item::Node(Lead::Rail, Lead::Rail)];
+    // bottom half: CO inverter, its drains alternating with rail nodes rightward, then carry stage and
+    // S inverter
+    let mut co_inverter = vec![Item::Node(Lead::Via("CO"), Lead::Via("CO"))];
+    for finger in 0..sizes.co_bottom {
+        let drain = if finger % 2 == 1 { Item::Node(Lead::Lane(LANE_A, "CO"), Lead::Lane(LANE_D, "CO")) } else { Item::Node(Lead::Rail, Lead::Rail) };
+        co_inverter.extend([gate(co_driver), drain]);
+    }
     let jumper = Item::Node(Lead::Lane(LANE_A, "N1"), Lead::Lane(LANE_D, "P1"));
     let carry_items = [
         jumper,
@@ -71,19 +73,27 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
     let stage_left = template.t_s - mos::place(0, &carry_items)?.nodes[5];
     let from_ts = format!("the carry stage is placed from metal2.tS = {} um", geom::um(template.t_s));
     let inverter = mos::draw(&mut slice, Half::Bottom, NW_C, &co_inverter, channel)?;
-    let stage = mos::draw(&mut slice, Half::Bottom, stage_left, &carry_items, channel).map_err(|error| format!("{error}; {from_ts}"))?;
+    let stage = mos::draw(&mut slice, Half::Bottom, stage_left, &carry_items, channel).map_err(|error| {
+        let bottom = sizes.co_bottom;
+        if bottom > 1 {
+            format!("FA_MIRROR.co_inverter.bottom_fingers = {bottom}: {bottom} fingers stand in the bottom half left of the carry stage: {error}; {from_ts}")
+        } else {
+            format!("{error}; {from_ts}")
+        }
+    })?;
     for &x in stage.gates.iter().chain(&stage.nodes) {
         slice.origins.push((x, "metal2.tS", template.t_s));
     }
-    let (co_x, con_gate) = (inverter.nodes[0], inverter.gates[0]);
+    let co_x = inverter.nodes[0];
+    let bottom_co_drains: Vec<Coord> = inverter.nodes.iter().zip(&inverter.leads).skip(1).filter(|(_, lead)| lead.0 != Lead::Rail).map(|(x, _)| *x).collect();
     let [ci, x_prime, y_prime, y, x, sn_gate] = stage.gates[..] else { return Err("the carry strip has six gates".into()) };
     let (n1_first, con_x, y_bridge_node, n1_second, s_node) = (stage.nodes[0], stage.nodes[1], stage.nodes[2], stage.nodes[3], stage.nodes[5]);
 
     // top half: the CO inverter's further fingers, which share the sum stage's first rail node and
     // alternate rail and CO drains leftward, then the sum stage
-    let fingers = sizes.co_fingers;
+    let fingers = sizes.co_fingers - sizes.co_bottom;
     let mut sum_items = Vec::new();
-    for finger in 1..fingers {
+    for finger in 1..=fingers {
         let drain = if finger % 2 == 1 { Item::Node(Lead::Lane(LANE_A, "CO"), Lead::Lane(LANE_D, "CO")) } else { Item::Node(Lead::Rail, Lead::Rail) };
         sum_items.splice(0..0, [drain, gate(co_driver)]);
     }
@@ -107,15 +117,20 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
         Item::Node(Lead::Rail, Lead::Rail),
     ]);
     let top = Half::Top;
-    // the sum stage's first node stands where it stands without further fingers
+    // the sum stage's strip starts where the carry stage's does, which puts its Sn drain clear of the
+    // COn and Y columns, and its first node stands there whatever fingers stand left of it
     let first_node = mos::place(0, &sum_items)?.nodes[co_items / 2];
-    let sum = mos::draw(&mut slice, top, SUM_LEFT + END - first_node, &sum_items, channel).map_err(|error| {
-        if fingers > 1 {
-            format!("FA_MIRROR.co_inverter.fingers = {fingers}: {} fingers stand in the top half left of the sum stage: {error}", fingers - 1)
+    let sum = mos::draw(&mut slice, top, stage_left + END - first_node, &sum_items, channel).map_err(|error| {
+        if fingers > 0 {
+            let total = sizes.co_fingers;
+            format!("FA_MIRROR.co_inverter.fingers = {total}: {fingers} fingers stand in the top half left of the sum stage: {error}; {from_ts}")
         } else {
-            error
+            format!("{error}; {from_ts}")
         }
     })?;
+    for &x in sum.gates.iter().chain(&sum.nodes) {
+        slice.origins.push((x, "metal2.tS", template.t_s));
+    }
     let top_co_gates = &sum.gates[..co_items / 2];
     let top_co_drains: Vec<Coord> = (0..co_items / 2).filter(|node| (co_items / 2 - node) % 2 == 1).map(|node| sum.nodes[node]).collect();
     let (sum_gates, sum_nodes) = (&sum.gates[co_items / 2..], &sum.nodes[co_items / 2..]);
@@ -158,7 +173,9 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
 
     // bottom half: gate contacts and lanes
     let bottom = Half::Bottom;
-    slice.poly_contact("CON", bottom, con_gate, LANE_C);
+    for &x in &inverter.gates {
+        slice.poly_contact("CON", bottom, x, LANE_C);
+    }
     slice.poly_contact("CI", bottom, ci, LANE_B);
     slice.poly_contact("X", bottom, x_prime, LANE_B);
     slice.poly_contact("X", bottom, x, LANE_B);
@@ -171,7 +188,13 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
     lane(&mut slice, "SN", bottom, LANE_A, &[sn_down_x], &[sn_gate]);
     lane(&mut slice, "CI", bottom, LANE_B, &[ci_x], &[ci]);
     lane(&mut slice, "X", bottom, LANE_B, &[template.t_c], &[x_prime, x]);
-    lane(&mut slice, "CON", bottom, LANE_C, &[con_x], &[con_gate]);
+    lane(&mut slice, "CON", bottom, LANE_C, &[con_x], &inverter.gates);
+    if let Some(&last) = bottom_co_drains.iter().max() {
+        for y in [LANE_A, LANE_D] {
+            slice.metal1_line("CO", bottom, y, co_x - OVER_VIA, last + M1_A / 2, LANE);
+            slice.via1("CO", bottom, co_x, y, true, false);
+        }
+    }
     lane(&mut slice, "Y", bottom, LANE_C, &[y_down_x], &[bridge_contact]);
 
     // top half: gate contacts and lanes
@@ -367,6 +390,47 @@ mod tests {
         }
     }
 
+    /// The template at a width of `count` pitches with tC and tS moved right by `shift`.
+    fn shifted(count: Coord, shift: Coord) -> Template {
+        let template = pitches(count);
+        let text = with("arithmetic", count * template.pitch);
+        let moved = |text: &str, key: &str, value: Coord| {
+            let line = text.lines().find(|line| line.starts_with(&format!("{key} = "))).unwrap().to_string();
+            text.replace(&line, &format!("{key} = {}", geom::um(value)))
+        };
+        let text = moved(&moved(&text, "tC", template.t_c + shift), "tS", template.t_s + shift);
+        template::parse(&text).unwrap()
+    }
+
+    #[test]
+    fn one_to_five_co_fingers_draw_in_the_bottom_half_and_six_are_refused_by_key() {
+        // each finger past the first takes 510 nm of the 500 nm gap left of the carry stage, which
+        // moves right with tS by whole pitches
+        let pitch = pitches(16).pitch;
+        for bottom in 1..=5 {
+            let shift = (bottom - 1) * pitch;
+            let template = shifted(16, shift);
+            for top in 0..=2 {
+                let sizes = FaMirror { co_fingers: bottom + top, co_bottom: bottom, ..sizes() };
+                let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("{bottom} + {top} fingers: {error}"));
+                assert_eq!(gate_columns(&slice), 13 + (bottom + top) as usize, "{bottom} + {top} fingers");
+            }
+            if bottom > 1 {
+                let sizes = FaMirror { co_fingers: bottom, co_bottom: bottom, ..sizes() };
+                let error = checked_with(&shifted(16, shift - pitch), &sizes).err().expect("one pitch less must be refused");
+                let key = format!("FA_MIRROR.co_inverter.bottom_fingers = {bottom}:");
+                assert!(error.starts_with(&key) && error.contains(&format!("metal2.tS = {} um", geom::um(4800 + shift - pitch))), "{error}");
+            }
+        }
+        let sizes = FaMirror { co_fingers: 6, co_bottom: 6, ..sizes() };
+        for step in 0..=4 {
+            let error = checked_with(&shifted(16, step * pitch), &sizes).err().expect("6 fingers must be refused");
+            assert!(error.starts_with("FA_MIRROR.co_inverter.bottom_fingers = 6:"), "{error}");
+        }
+        let error = checked_with(&shifted(16, 5 * pitch), &sizes).err().expect("tS = 7.2 um must be refused");
+        assert!(error.contains("metal2.tS = 7.2 um"), "{error}");
+    }
+
     /// The carry stage's NMOS width with its PMOS 1.4 times as wide, on the grid.
     fn carry(nmos: Coord) -> Pair {
         let pmos = (nmos as f64 * sizing::P_OVER_N).round() as Coord;
@@ -383,6 +447,15 @@ mod tests {
                     if let Err(error) = checked_with(&template, &sizes) {
                         panic!("carry {nmos} nm, {fingers} CO fingers, {count} pitches: {error}");
                     }
+                }
+            }
+        }
+        for nmos in [300, 375, 450] {
+            for fingers in 2..=5 {
+                let template = shifted(16, (fingers - 1) * 480);
+                let sizes = FaMirror { carry: carry(nmos), co_fingers: fingers, co_bottom: fingers, ..sizes() };
+                if let Err(error) = checked_with(&template, &sizes) {
+                    panic!("carry {nmos} nm, {fingers} CO fingers in the bottom half: {error}");
                 }
             }
         }
