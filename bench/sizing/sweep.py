@@ -40,6 +40,8 @@ DEVICE_GROUPS = {
     "CO": "co_inverter",
     "S": "s_inverter",
 }
+# the carry devices that FA_MIRROR.carry.ci_fingers repeats
+CI_STACK = ("CARRY_CI", "CARRY_X", "CARRY_Y")
 
 
 class Failure(Exception):
@@ -55,6 +57,7 @@ class Variant:
     co_bottom: int = 1
     # nm by which the tC and tS tracks, and with tS both stages, stand right of the template's
     track_shift: int = 0
+    ci_fingers: int = 1
 
 
 def carry_pmos(nmos):
@@ -64,11 +67,15 @@ def carry_pmos(nmos):
 
 
 # the CO inverter's first finger in the bottom half and the others in the top half, then every
-# finger in the bottom half, with the carry stage one pitch further right for each finger past the first
+# finger in the bottom half, with the carry stage one pitch further right for each finger past the
+# first, then two fingers of the CI stack, which move it three pitches more
 VARIANTS = [Variant(f"carry{nmos}_co{fingers}", nmos, carry_pmos(nmos), fingers)
             for nmos in (300, 375, 450) for fingers in (1, 2, 3)]
 VARIANTS += [Variant(f"carry{nmos}_co{fingers}_bottom", nmos, carry_pmos(nmos), fingers, fingers, 480 * (fingers - 1))
              for nmos in (300, 375, 450) for fingers in (2, 3, 4, 5)]
+VARIANTS += [Variant(f"carry{nmos}_ci2_co{fingers}" + ("_bottom" if fingers > 1 else ""), nmos, carry_pmos(nmos), fingers,
+                     fingers, 480 * (fingers + 2), 2)
+             for nmos in (300, 375, 450) for fingers in (1, 2, 3)]
 
 
 def relative(path):
@@ -98,6 +105,7 @@ def microns(nanometres):
 def sizes_text(committed, variant):
     text = replace_value(committed, "FA_MIRROR.carry", "nmos", microns(variant.carry_nmos))
     text = replace_value(text, "FA_MIRROR.carry", "pmos", microns(variant.carry_pmos))
+    text = replace_value(text, "FA_MIRROR.carry", "ci_fingers", str(variant.ci_fingers))
     text = replace_value(text, "FA_MIRROR.co_inverter", "fingers", str(variant.co_fingers))
     return replace_value(text, "FA_MIRROR.co_inverter", "bottom_fingers", str(variant.co_bottom))
 
@@ -147,9 +155,10 @@ def schematic_text(committed, sizes, source):
             raise Failure(f"{relative(SCHEMATIC)}:{number}: no size group for device {words[0]}")
         used.add(group)
         width = nanometres(groups[group].get(kind), f"FA_MIRROR.{group}.{kind}")
-        count = groups[group].get("fingers", 1)
+        key = "ci_fingers" if match.group(2) in CI_STACK else "fingers"
+        count = groups[group].get(key, 1)
         if not isinstance(count, int) or isinstance(count, bool) or count < 1:
-            raise Failure(f"FA_MIRROR.{group}.fingers = {count} is no count of fingers")
+            raise Failure(f"FA_MIRROR.{group}.{key} = {count} is no count of fingers")
         rewritten = []
         for word in words:
             key = word.split("=", 1)[0].lower()
@@ -319,13 +328,13 @@ def compare(variant, corner, netlist, lef, build, tools, kit):
 
 def report_text(rows, width_nm, command, commit):
     best = least(rows)
-    columns = ["variant", "corner", "carry_nmos_nm", "carry_pmos_nm", "co_fingers", "co_bottom", "track_shift_nm",
+    columns = ["variant", "corner", "carry_nmos_nm", "carry_pmos_nm", "ci_fingers", "co_fingers", "co_bottom", "track_shift_nm",
                *FIGURES, "ripple_product_ps_fj"]
     table = [columns]
     for row in rows:
         variant = row["variant"]
         table.append([variant.name, row["corner"], str(variant.carry_nmos), str(variant.carry_pmos),
-                      str(variant.co_fingers), str(variant.co_bottom), str(variant.track_shift),
+                      str(variant.ci_fingers), str(variant.co_fingers), str(variant.co_bottom), str(variant.track_shift),
                       *(f"{row['values'][name]:.6g}" for name in FIGURES),
                       f"{row['product']:.6g}"])
     widths = [max(len(line[index]) for line in table) for index in range(len(columns))]

@@ -80,7 +80,7 @@ class Files(unittest.TestCase):
 
     def test_a_variant_sets_the_carry_widths_and_fingers(self):
         sizes = tomllib.loads(sweep.sizes_text(sweep.SIZES.read_text(), Variant("v", 375, 525, 3)))["FA_MIRROR"]
-        self.assertEqual(sizes["carry"], {"nmos": 0.375, "pmos": 0.525})
+        self.assertEqual(sizes["carry"], {"nmos": 0.375, "pmos": 0.525, "ci_fingers": 1})
         self.assertEqual(sizes["co_inverter"]["fingers"], 3)
         self.assertEqual(sizes["sum_series"], tomllib.loads(sweep.SIZES.read_text())["FA_MIRROR"]["sum_series"])
 
@@ -99,8 +99,9 @@ class Files(unittest.TestCase):
         bottom = [variant for variant in sweep.VARIANTS if variant.co_bottom > 1]
         self.assertEqual(sorted({variant.co_bottom for variant in bottom}), [2, 3, 4, 5])
         for variant in sweep.VARIANTS:
-            self.assertEqual(variant.track_shift, 480 * (variant.co_bottom - 1), variant.name)
+            self.assertEqual(variant.track_shift, 480 * (variant.co_bottom - 1 + 3 * (variant.ci_fingers - 1)), variant.name)
             self.assertIn(variant.co_bottom, (1, variant.co_fingers), variant.name)
+        self.assertEqual(sorted(variant.co_fingers for variant in sweep.VARIANTS if variant.ci_fingers == 2), [1, 1, 1, 2, 2, 2, 3, 3, 3])
 
     def test_a_key_that_is_not_there_once_fails(self):
         with self.assertRaises(Failure):
@@ -155,6 +156,19 @@ class Files(unittest.TestCase):
                  if line.startswith("M")}
         self.assertIn(" m=4 w=450n ", lines["MN_CO"])
         self.assertIn(" m=4 w=630n ", lines["MP_CO"])
+        self.assertIn(" m=1 w=450n ", lines["MN_CARRY_CI"])
+        sizes = tomllib.loads(sweep.sizes_text(sweep.SIZES.read_text(), Variant("v", 375, 525, 2, 2, 1920, 2)))
+        self.assertEqual(sizes["FA_MIRROR"]["carry"]["ci_fingers"], 2)
+        lines = {line.split()[0]: line for line in sweep.schematic_text(sweep.SCHEMATIC.read_text(), sizes, "v").splitlines()
+                 if line.startswith("M")}
+        for name in ("MN_CARRY_CI", "MP_CARRY_CI", "MN_CARRY_X", "MP_CARRY_X", "MN_CARRY_Y", "MP_CARRY_Y"):
+            self.assertRegex(lines[name], r" m=2 w=(375|525)n ", name)
+        for name in ("MN_CARRY_XS", "MP_CARRY_XS", "MN_CARRY_YS", "MP_CARRY_YS", "MN_S"):
+            self.assertIn(" m=1 ", lines[name], name)
+        self.assertIn(" m=2 w=450n ", lines["MN_CO"])
+        sizes["FA_MIRROR"]["carry"]["ci_fingers"] = 0
+        with self.assertRaisesRegex(Failure, "FA_MIRROR.carry.ci_fingers = 0"):
+            sweep.schematic_text(sweep.SCHEMATIC.read_text(), sizes, "v")
 
     def test_a_device_without_a_group_or_a_group_without_a_device_fails(self):
         sizes = tomllib.loads(sweep.SIZES.read_text())

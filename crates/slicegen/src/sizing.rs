@@ -54,6 +54,8 @@ pub struct Pair {
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct FaMirror {
     pub carry: Pair,
+    /// fingers of the carry stage's CI stack: MN/MP_CARRY_CI and the X and Y devices under it
+    pub ci_fingers: Coord,
     pub co_inverter: Pair,
     pub co_fingers: Coord,
     /// how many of the CO inverter's fingers stand in the bottom half, the first among them
@@ -72,6 +74,7 @@ impl FaMirror {
         let pair = |(nmos, pmos): (Coord, Coord)| Pair { nmos, pmos };
         FaMirror {
             carry: pair(sizes.depth(2)),
+            ci_fingers: 1,
             co_inverter: pair(sizes.output()),
             co_fingers: 1,
             co_bottom: 1,
@@ -105,7 +108,7 @@ struct Raw {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RawFaMirror {
-    carry: RawPair,
+    carry: RawCarry,
     co_inverter: RawFingered,
     sum_parallel: RawPair,
     sum_con: RawPair,
@@ -118,6 +121,14 @@ struct RawFaMirror {
 struct RawPair {
     nmos: f64,
     pmos: f64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawCarry {
+    nmos: f64,
+    pmos: f64,
+    ci_fingers: i64,
 }
 
 #[derive(Deserialize)]
@@ -146,6 +157,10 @@ pub fn parse(text: &str) -> Result<FaMirror, String> {
     let raw: Raw = toml::from_str(text).map_err(|error| format!("the sizes do not parse: {}", error.to_string().trim()))?;
     let raw = raw.fa_mirror;
     let co = &raw.co_inverter;
+    let carry = &raw.carry;
+    if carry.ci_fingers < 1 {
+        return Err(format!("FA_MIRROR.carry.ci_fingers = {} must be at least 1", carry.ci_fingers));
+    }
     if co.fingers < 1 {
         return Err(format!("FA_MIRROR.co_inverter.fingers = {} must be at least 1", co.fingers));
     }
@@ -153,7 +168,8 @@ pub fn parse(text: &str) -> Result<FaMirror, String> {
         return Err(format!("FA_MIRROR.co_inverter.bottom_fingers = {} must be from 1 to fingers = {}", co.bottom_fingers, co.fingers));
     }
     Ok(FaMirror {
-        carry: pair("FA_MIRROR.carry", &raw.carry)?,
+        carry: pair("FA_MIRROR.carry", &RawPair { nmos: carry.nmos, pmos: carry.pmos })?,
+        ci_fingers: carry.ci_fingers as Coord,
         co_inverter: pair("FA_MIRROR.co_inverter", &RawPair { nmos: co.nmos, pmos: co.pmos })?,
         co_fingers: co.fingers as Coord,
         co_bottom: co.bottom_fingers as Coord,
@@ -217,6 +233,18 @@ mod tests {
         assert!(error.contains("FA_MIRROR.co_inverter.fingers = 0"), "{error}");
         let error = parse(&altered("co_inverter", "fingers", "fingers = 1.5")).unwrap_err();
         assert!(error.contains("fingers"), "{error}");
+    }
+
+    #[test]
+    fn ci_fingers_under_one_are_refused_by_key() {
+        assert_eq!(parse(&altered("carry", "ci_fingers", "ci_fingers = 1")).unwrap().ci_fingers, 1);
+        assert_eq!(parse(&altered("carry", "ci_fingers", "ci_fingers = 2")).unwrap().ci_fingers, 2);
+        let error = parse(&altered("carry", "ci_fingers", "ci_fingers = 0")).unwrap_err();
+        assert!(error.contains("FA_MIRROR.carry.ci_fingers = 0 must be at least 1"), "{error}");
+        let error = parse(&altered("carry", "ci_fingers", "ci_fingers = 2.0")).unwrap_err();
+        assert!(error.contains("ci_fingers"), "{error}");
+        let error = parse(&altered("carry", "ci_fingers", "")).unwrap_err();
+        assert!(error.contains("missing field `ci_fingers`"), "{error}");
     }
 
     #[test]

@@ -54,31 +54,57 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
         co_inverter.extend([gate(co_driver), drain]);
     }
     let jumper = Item::Node(Lead::Lane(LANE_A, "N1"), Lead::Lane(LANE_D, "P1"));
-    let carry_items = [
+    let rail = Item::Node(Lead::Rail, Lead::Rail);
+    let ci_fingers = sizes.ci_fingers;
+    if ci_fingers > 2 {
+        return Err(format!("FA_MIRROR.carry.ci_fingers = {ci_fingers}: the carry strip holds one or two fingers of the CI stack"));
+    }
+    let second = ci_fingers == 2;
+    // a second CI finger stands left of the first, from a second COn drain, and the second X and Y
+    // right of the first X, from a third N1 node
+    let mut carry_items = Vec::new();
+    if second {
+        carry_items.extend([Item::Node(Lead::Via("CON"), Lead::Via("CON")), gate(carry)]);
+    }
+    carry_items.extend([
         jumper,
         gate(carry), // CI
         Item::Node(Lead::Via("CON"), Lead::Via("CON")),
         gate(carry), // X'
         Item::Shared(480),
         gate(carry), // Y'
-        Item::Node(Lead::Rail, Lead::Rail),
+        rail,
         gate(carry), // Y
         jumper,
         gate(carry), // X
-        Item::Node(Lead::Rail, Lead::Rail),
+        rail,
+    ]);
+    if second {
+        carry_items.extend([gate(carry), jumper, gate(carry), rail]);
+    }
+    carry_items.extend([
         gate(s_driver), // Sn into the S inverter
         Item::Node(Lead::Via("S"), Lead::Via("S")),
-    ];
+    ]);
     // the S drain sits on tS, so that S runs straight down to its pin
-    let stage_left = template.t_s - mos::place(0, &carry_items)?.nodes[5];
+    let stage_left = template.t_s - *mos::place(0, &carry_items)?.nodes.last().unwrap();
     let from_ts = format!("the carry stage is placed from metal2.tS = {} um", geom::um(template.t_s));
     let inverter = mos::draw(&mut slice, Half::Bottom, NW_C, &co_inverter, channel)?;
     let stage = mos::draw(&mut slice, Half::Bottom, stage_left, &carry_items, channel).map_err(|error| {
         let bottom = sizes.co_bottom;
+        let mut keys = Vec::new();
+        if second {
+            keys.push(format!("FA_MIRROR.carry.ci_fingers = {ci_fingers}"));
+        }
         if bottom > 1 {
-            format!("FA_MIRROR.co_inverter.bottom_fingers = {bottom}: {bottom} fingers stand in the bottom half left of the carry stage: {error}; {from_ts}")
-        } else {
+            keys.push(format!("FA_MIRROR.co_inverter.bottom_fingers = {bottom}"));
+        }
+        if keys.is_empty() {
             format!("{error}; {from_ts}")
+        } else {
+            let plural = |count: Coord| if count == 1 { "finger" } else { "fingers" };
+            let what = format!("{bottom} CO {} stand in the bottom half left of a carry stage of {ci_fingers} CI {}", plural(bottom), plural(ci_fingers));
+            format!("{}: {what}: {error}; {from_ts}", keys.join(" and "))
         }
     })?;
     for &x in stage.gates.iter().chain(&stage.nodes) {
@@ -86,8 +112,12 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
     }
     let co_x = inverter.nodes[0];
     let bottom_co_drains: Vec<Coord> = inverter.nodes.iter().zip(&inverter.leads).skip(1).filter(|(_, lead)| lead.0 != Lead::Rail).map(|(x, _)| *x).collect();
-    let [ci, x_prime, y_prime, y, x, sn_gate] = stage.gates[..] else { return Err("the carry strip has six gates".into()) };
-    let (n1_first, con_x, y_bridge_node, n1_second, s_node) = (stage.nodes[0], stage.nodes[1], stage.nodes[2], stage.nodes[3], stage.nodes[5]);
+    let (gates, nodes) = if second { (&stage.gates[1..], &stage.nodes[1..]) } else { (&stage.gates[..], &stage.nodes[..]) };
+    let [ci, x_prime, y_prime, y, x] = gates[..5] else { return Err("the carry strip has five gates of the first finger".into()) };
+    let sn_gate = *gates.last().unwrap();
+    let (n1_first, con_x, y_bridge_node, s_node) = (nodes[0], nodes[1], nodes[2], *nodes.last().unwrap());
+    let n1_last = if second { nodes[5] } else { nodes[3] };
+    let (second_ci, second_con, second_x, second_y) = if second { (Some(stage.gates[0]), Some(stage.nodes[0]), Some(gates[5]), Some(gates[6])) } else { (None, None, None, None) };
 
     // top half: the CO inverter's further fingers, which share the sum stage's first rail node and
     // alternate rail and CO drains leftward, then the sum stage
@@ -117,10 +147,12 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
         Item::Node(Lead::Rail, Lead::Rail),
     ]);
     let top = Half::Top;
-    // the sum stage's strip starts where the carry stage's does, which puts its Sn drain clear of the
-    // COn and Y columns, and its first node stands there whatever fingers stand left of it
+    // the sum stage's strip starts where a carry stage of one CI finger starts, two contacted pitches
+    // left of the COn drain, which puts its Sn drain clear of the COn and Y columns; its first node
+    // stands there whatever fingers stand left of it
     let first_node = mos::place(0, &sum_items)?.nodes[co_items / 2];
-    let sum = mos::draw(&mut slice, top, stage_left + END - first_node, &sum_items, channel).map_err(|error| {
+    let sum_left = con_x - END - 2 * mos::GATE_TO_CONTACT;
+    let sum = mos::draw(&mut slice, top, sum_left + END - first_node, &sum_items, channel).map_err(|error| {
         if fingers > 0 {
             let total = sizes.co_fingers;
             format!("FA_MIRROR.co_inverter.fingers = {total}: {fingers} fingers stand in the top half left of the sum stage: {error}; {from_ts}")
@@ -153,12 +185,24 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
         Column { x: sn_node, name: format!("the Sn drain at {} um", geom::um(sn_node)) },
         Column { x: s_node, name: format!("the S drain at {} um", geom::um(s_node)) },
     ];
-    let ci_room = (co_end + M3_B + m3_reach, (x_prime - OVER_CONTACT).min(vss_middle - OVER_CONTACT) - M1_B - OVER_VIA);
-    let ci_x = free_column("CI", &from_ts, pitch, ci_room, false, &taken)?;
+    if let Some(x) = second_con {
+        taken.push(Column { x, name: format!("the second COn drain at {} um, placed from metal2.tS = {} um", geom::um(x), geom::um(template.t_s)) });
+    }
+    // with two CI fingers CI comes down over the N1 node between them
+    let ci_x = if second {
+        let clash = taken.iter().find(|column| (column.x - n1_first).abs() < M2_A + M2_B);
+        if let Some(column) = clash {
+            return Err(format!("FA_MIRROR.carry.ci_fingers = 2: the CI column over the N1 node at {} um meets {}; {from_ts}", geom::um(n1_first), column.name));
+        }
+        n1_first
+    } else {
+        let ci_room = (co_end + M3_B + m3_reach, (x_prime - OVER_CONTACT).min(vss_middle - OVER_CONTACT) - M1_B - OVER_VIA);
+        free_column("CI", &from_ts, pitch, ci_room, false, &taken)?
+    };
     taken.push(Column { x: ci_x, name: format!("the CI column at {} um", geom::um(ci_x)) });
     let y_down_x = free_column("Y", &from_ts, pitch, (con_x + 2 * OVER_VIA + M1_B, template.t_s), true, &taken)?;
     taken.push(Column { x: y_down_x, name: format!("the Y column at {} um", geom::um(y_down_x)) });
-    let sn_down_x = free_column("Sn", &from_ts, pitch, (n1_second + M1_A / 2 + M1_B + OVER_VIA, width - pitch), true, &taken)?;
+    let sn_down_x = free_column("Sn", &from_ts, pitch, (n1_last + M1_A / 2 + M1_B + OVER_VIA, width - pitch), true, &taken)?;
     taken.push(Column { x: sn_down_x, name: format!("the Sn column at {} um", geom::um(sn_down_x)) });
     // the strap's Metal1 tabs reach the VSS rails, where they must keep clear of every NMOS lead
     // that does not go to the rail
@@ -183,11 +227,21 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
     // the bridge's contact stands left of the node, clear of the Via1 of the Y column beside it
     let bridge_contact = y_bridge_node - 130;
     bridge(&mut slice, "Y", bottom, y_prime, y, LANE_C, bridge_contact);
-    slice.metal1_line("N1", bottom, LANE_A, n1_first - M1_A / 2, n1_second + M1_A / 2, LANE);
-    slice.metal1_line("P1", bottom, LANE_D, n1_first - M1_A / 2, n1_second + M1_A / 2, LANE);
+    slice.metal1_line("N1", bottom, LANE_A, n1_first - M1_A / 2, n1_last + M1_A / 2, LANE);
+    slice.metal1_line("P1", bottom, LANE_D, n1_first - M1_A / 2, n1_last + M1_A / 2, LANE);
     lane(&mut slice, "SN", bottom, LANE_A, &[sn_down_x], &[sn_gate]);
-    lane(&mut slice, "CI", bottom, LANE_B, &[ci_x], &[ci]);
-    lane(&mut slice, "X", bottom, LANE_B, &[template.t_c], &[x_prime, x]);
+    let ci_contacts: Vec<Coord> = second_ci.into_iter().chain([ci]).collect();
+    let x_contacts: Vec<Coord> = [x_prime, x].into_iter().chain(second_x).collect();
+    let y_contacts: Vec<Coord> = [bridge_contact].into_iter().chain(second_y).collect();
+    if let Some(gate) = second_ci {
+        slice.poly_contact("CI", bottom, gate, LANE_B);
+    }
+    if let (Some(x), Some(y)) = (second_x, second_y) {
+        slice.poly_contact("X", bottom, x, LANE_B);
+        slice.poly_contact("Y", bottom, y, LANE_C);
+    }
+    lane(&mut slice, "CI", bottom, LANE_B, &[ci_x], &ci_contacts);
+    lane(&mut slice, "X", bottom, LANE_B, &[template.t_c], &x_contacts);
     lane(&mut slice, "CON", bottom, LANE_C, &[con_x], &inverter.gates);
     if let Some(&last) = bottom_co_drains.iter().max() {
         for y in [LANE_A, LANE_D] {
@@ -195,7 +249,7 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
             slice.via1("CO", bottom, co_x, y, true, false);
         }
     }
-    lane(&mut slice, "Y", bottom, LANE_C, &[y_down_x], &[bridge_contact]);
+    lane(&mut slice, "Y", bottom, LANE_C, &[y_down_x], &y_contacts);
 
     // top half: gate contacts and lanes
     let top = Half::Top;
@@ -239,6 +293,12 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
     slice.metal2_wire("CO", co_x, co_n - reach, co_top);
     slice.metal2_wire("CI", ci_x, slice.y(bottom, LANE_B) - reach, slice.y(top, LANE_B) + reach);
     slice.metal2_wire("CON", con_x, con_n - reach, slice.y(top, LANE_C) + reach);
+    if let Some(x) = second_con {
+        // the second COn drain joins the COn lane, which passes over it to the CO gates
+        let (n, p) = via_at(&stage, 0)?;
+        slice.metal2_wire("CON", x, n - reach, p + reach);
+        slice.via1("CON", bottom, x, LANE_C, true, false);
+    }
     slice.metal2_wire("Y", y_down_x, slice.y(bottom, LANE_C) - reach, Y_JOG_Y + reach);
     slice.metal2_wire("SN", sn_down_x, slice.y(bottom, LANE_A) - reach, SN_JOG_Y + reach);
     slice.metal2_wire("SN", sn_node, SN_JOG_Y - reach, slice.y(top, sn_n) + reach);
@@ -431,6 +491,34 @@ mod tests {
         assert!(error.contains("metal2.tS = 7.2 um"), "{error}");
     }
 
+    #[test]
+    fn two_ci_fingers_draw_beside_one_to_three_co_fingers_and_three_are_refused_by_key() {
+        // the second finger widens the carry strip by 1530 nm, which moves it right with tS by three
+        // pitches beside one CO finger and one more for each further CO finger
+        let pitch = pitches(16).pitch;
+        for bottom in 1..=4 {
+            let shift = (bottom + 2) * pitch;
+            let sizes = FaMirror { ci_fingers: 2, co_fingers: bottom, co_bottom: bottom, ..sizes() };
+            let key = if bottom == 1 { "FA_MIRROR.carry.ci_fingers = 2:".to_string() } else { format!("FA_MIRROR.carry.ci_fingers = 2 and FA_MIRROR.co_inverter.bottom_fingers = {bottom}:") };
+            if bottom < 4 {
+                let template = shifted(16, shift);
+                let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("2 CI fingers, {bottom} CO fingers: {error}"));
+                assert_eq!(gate_columns(&slice), 16 + bottom as usize, "2 CI fingers, {bottom} CO fingers");
+                let error = checked_with(&shifted(16, shift - pitch), &sizes).err().expect("one pitch less must be refused");
+                assert!(error.starts_with(&key) && error.contains(&format!("metal2.tS = {} um", geom::um(4800 + shift - pitch))), "{error}");
+            } else {
+                for step in 0..=5 {
+                    let error = checked_with(&shifted(16, step * pitch), &sizes).err().expect("2 CI fingers and 4 CO fingers must be refused");
+                    assert!(error.starts_with(&key), "{error}");
+                }
+            }
+        }
+        for step in 0..=5 {
+            let error = checked_with(&shifted(16, step * pitch), &FaMirror { ci_fingers: 3, ..sizes() }).err().expect("3 CI fingers must be refused");
+            assert!(error.starts_with("FA_MIRROR.carry.ci_fingers = 3:"), "{error}");
+        }
+    }
+
     /// The carry stage's NMOS width with its PMOS 1.4 times as wide, on the grid.
     fn carry(nmos: Coord) -> Pair {
         let pmos = (nmos as f64 * sizing::P_OVER_N).round() as Coord;
@@ -451,11 +539,13 @@ mod tests {
             }
         }
         for nmos in [300, 375, 450] {
-            for fingers in 2..=5 {
-                let template = shifted(16, (fingers - 1) * 480);
-                let sizes = FaMirror { carry: carry(nmos), co_fingers: fingers, co_bottom: fingers, ..sizes() };
-                if let Err(error) = checked_with(&template, &sizes) {
-                    panic!("carry {nmos} nm, {fingers} CO fingers in the bottom half: {error}");
+            for (ci_fingers, co_fingers) in [(1, 2..=5), (2, 1..=3)] {
+                for fingers in co_fingers {
+                    let template = shifted(16, (fingers - 1 + 3 * (ci_fingers - 1)) * 480);
+                    let sizes = FaMirror { carry: carry(nmos), ci_fingers, co_fingers: fingers, co_bottom: fingers, ..sizes() };
+                    if let Err(error) = checked_with(&template, &sizes) {
+                        panic!("carry {nmos} nm, {ci_fingers} CI fingers, {fingers} CO fingers in the bottom half: {error}");
+                    }
                 }
             }
         }
