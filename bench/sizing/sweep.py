@@ -55,8 +55,6 @@ class Variant:
     carry_pmos: int
     co_fingers: int
     co_bottom: int = 1
-    # nm by which the tC and tS tracks, and with tS both stages, stand right of the template's
-    track_shift: int = 0
     ci_fingers: int = 1
 
 
@@ -66,16 +64,13 @@ def carry_pmos(nmos):
     return pmos - pmos % 5
 
 
-# the CO inverter's first finger in the bottom half and the others in the top half, then every
-# finger in the bottom half, with the carry stage one pitch further right for each finger past the
-# first, then two fingers of the CI stack, which move it three pitches more
+# the CO inverter's first finger in the bottom half and the others in the top half, then both
+# fingers in the bottom half, then two fingers of the CI stack; the last two move the carry stage
+# right of tS, which slicegen does by itself
 VARIANTS = [Variant(f"carry{nmos}_co{fingers}", nmos, carry_pmos(nmos), fingers)
             for nmos in (300, 375, 450) for fingers in (1, 2, 3)]
-VARIANTS += [Variant(f"carry{nmos}_co{fingers}_bottom", nmos, carry_pmos(nmos), fingers, fingers, 480 * (fingers - 1))
-             for nmos in (300, 375, 450) for fingers in (2, 3, 4, 5)]
-VARIANTS += [Variant(f"carry{nmos}_ci2_co{fingers}" + ("_bottom" if fingers > 1 else ""), nmos, carry_pmos(nmos), fingers,
-                     fingers, 480 * (fingers + 2), 2)
-             for nmos in (300, 375, 450) for fingers in (1, 2, 3)]
+VARIANTS += [Variant(f"carry{nmos}_co2_bottom", nmos, carry_pmos(nmos), 2, co_bottom=2) for nmos in (300, 375, 450)]
+VARIANTS += [Variant(f"carry{nmos}_ci2_co1", nmos, carry_pmos(nmos), 1, ci_fingers=2) for nmos in (300, 375, 450)]
 
 
 def relative(path):
@@ -110,21 +105,11 @@ def sizes_text(committed, variant):
     return replace_value(text, "FA_MIRROR.co_inverter", "bottom_fingers", str(variant.co_bottom))
 
 
-def template_text(committed, width_nm, track_shift=0):
-    """The template at a family width, with tC and tS moved right by track_shift nm."""
-    values = tomllib.loads(committed)
-    pitch = nanometres(values.get("pitch"), "pitch")
+def template_text(committed, width_nm):
+    pitch = nanometres(tomllib.loads(committed).get("pitch"), "pitch")
     if width_nm <= 0 or width_nm % pitch:
         raise Failure(f"a width of {microns(width_nm)} um is not a whole number of pitches ({microns(pitch)} um)")
-    if track_shift < 0 or track_shift % pitch:
-        raise Failure(f"a track shift of {microns(track_shift)} um is not a whole number of pitches ({microns(pitch)} um)")
-    text = replace_value(committed, "widths", "arithmetic", microns(width_nm))
-    for key in ("tC", "tS"):
-        position = nanometres(values.get("metal2", {}).get(key), f"metal2.{key}") + track_shift
-        if position >= width_nm:
-            raise Failure(f"metal2.{key} moved to {microns(position)} um lies outside the width {microns(width_nm)} um")
-        text = replace_value(text, "metal2", key, microns(position))
-    return text
+    return replace_value(committed, "widths", "arithmetic", microns(width_nm))
 
 
 def nanometres(value, key):
@@ -285,7 +270,7 @@ def prepare(variant, width_nm, build, tools, corners):
     template = folder / "template.toml"
     try:
         sizes.write_text(sizes_text(SIZES.read_text(), variant))
-        template.write_text(template_text(TEMPLATE.read_text(), width_nm, variant.track_shift))
+        template.write_text(template_text(TEMPLATE.read_text(), width_nm))
     except (Failure, OSError, tomllib.TOMLDecodeError) as error:
         raise Failure(f"{what}: {error}") from error
 
@@ -328,13 +313,13 @@ def compare(variant, corner, netlist, lef, build, tools, kit):
 
 def report_text(rows, width_nm, command, commit):
     best = least(rows)
-    columns = ["variant", "corner", "carry_nmos_nm", "carry_pmos_nm", "ci_fingers", "co_fingers", "co_bottom", "track_shift_nm",
-               *FIGURES, "ripple_product_ps_fj"]
+    columns = ["variant", "corner", "carry_nmos_nm", "carry_pmos_nm", "ci_fingers", "co_fingers", "co_bottom", *FIGURES,
+               "ripple_product_ps_fj"]
     table = [columns]
     for row in rows:
         variant = row["variant"]
         table.append([variant.name, row["corner"], str(variant.carry_nmos), str(variant.carry_pmos),
-                      str(variant.ci_fingers), str(variant.co_fingers), str(variant.co_bottom), str(variant.track_shift),
+                      str(variant.ci_fingers), str(variant.co_fingers), str(variant.co_bottom),
                       *(f"{row['values'][name]:.6g}" for name in FIGURES),
                       f"{row['product']:.6g}"])
     widths = [max(len(line[index]) for line in table) for index in range(len(columns))]

@@ -87,21 +87,20 @@ class Files(unittest.TestCase):
     def test_a_variant_sets_the_bottom_fingers(self):
         committed = sweep.SIZES.read_text()
         self.assertEqual(tomllib.loads(committed)["FA_MIRROR"]["co_inverter"]["bottom_fingers"], 1)
-        sizes = tomllib.loads(sweep.sizes_text(committed, Variant("v", 450, 630, 4, 3, 960)))["FA_MIRROR"]
+        sizes = tomllib.loads(sweep.sizes_text(committed, Variant("v", 450, 630, 4, 3)))["FA_MIRROR"]
         self.assertEqual((sizes["co_inverter"]["fingers"], sizes["co_inverter"]["bottom_fingers"]), (4, 3))
         without = committed.replace("bottom_fingers = 1", "")
         with self.assertRaisesRegex(Failure, "bottom_fingers"):
-            sweep.sizes_text(without, Variant("v", 450, 630, 2, 2, 480))
+            sweep.sizes_text(without, Variant("v", 450, 630, 2, 2))
 
-    def test_every_bottom_variant_moves_the_tracks_one_pitch_for_each_finger_past_the_first(self):
+    def test_the_list_keeps_the_top_finger_variants_and_adds_bottom_and_ci_fingers(self):
         names = [variant.name for variant in sweep.VARIANTS]
         self.assertEqual(len(names), len(set(names)))
-        bottom = [variant for variant in sweep.VARIANTS if variant.co_bottom > 1]
-        self.assertEqual(sorted({variant.co_bottom for variant in bottom}), [2, 3, 4, 5])
+        self.assertEqual(names[:9], [f"carry{nmos}_co{fingers}" for nmos in (300, 375, 450) for fingers in (1, 2, 3)])
         for variant in sweep.VARIANTS:
-            self.assertEqual(variant.track_shift, 480 * (variant.co_bottom - 1 + 3 * (variant.ci_fingers - 1)), variant.name)
-            self.assertIn(variant.co_bottom, (1, variant.co_fingers), variant.name)
-        self.assertEqual(sorted(variant.co_fingers for variant in sweep.VARIANTS if variant.ci_fingers == 2), [1, 1, 1, 2, 2, 2, 3, 3, 3])
+            self.assertIn((variant.ci_fingers, variant.co_fingers, variant.co_bottom), [(1, 1, 1), (1, 2, 1), (1, 3, 1), (1, 2, 2), (2, 1, 1)])
+        self.assertEqual(len([variant for variant in sweep.VARIANTS if variant.co_bottom == 2]), 3)
+        self.assertEqual(len([variant for variant in sweep.VARIANTS if variant.ci_fingers == 2]), 3)
 
     def test_a_key_that_is_not_there_once_fails(self):
         with self.assertRaises(Failure):
@@ -117,21 +116,6 @@ class Files(unittest.TestCase):
         for width in (7685, 7675, 0):
             with self.subTest(width=width), self.assertRaises(Failure):
                 sweep.template_text(committed, width)
-
-    def test_the_tracks_move_by_whole_pitches_inside_the_width(self):
-        committed = sweep.TEMPLATE.read_text()
-        for shift, (t_c, t_s) in ((0, (3.84, 4.8)), (480, (4.32, 5.28)), (2400, (6.24, 7.2))):
-            metal2 = tomllib.loads(sweep.template_text(committed, 7680, shift))["metal2"]
-            self.assertEqual((metal2["tA"], metal2["tC"], metal2["tS"]), (0.96, t_c, t_s), shift)
-        for shift in (475, 485, -480):
-            with self.subTest(shift=shift), self.assertRaisesRegex(Failure, "whole number of pitches"):
-                sweep.template_text(committed, 7680, shift)
-        with self.assertRaisesRegex(Failure, "metal2.tS moved to 7.68 um"):
-            sweep.template_text(committed, 7680, 2880)
-        with self.assertRaisesRegex(Failure, "metal2.tS moved to 5.76 um"):
-            sweep.template_text(committed, 5760, 960)
-        with self.assertRaisesRegex(Failure, "metal2.tC is not a number"):
-            sweep.template_text(committed.replace("tC = 3.84", "tC = \"3.84\""), 7680, 480)
 
     def test_the_schematic_at_the_committed_sizes_is_the_committed_one(self):
         committed = sweep.SCHEMATIC.read_text()
@@ -151,13 +135,13 @@ class Files(unittest.TestCase):
         self.assertIn(" m=2 w=630n ", lines["MP_CO"])
         self.assertIn(" m=1 w=450n ", lines["MN_S"])
         self.assertIn(" m=1 w=300n ", lines["MN_SUM_CON"])
-        sizes = tomllib.loads(sweep.sizes_text(sweep.SIZES.read_text(), Variant("v", 450, 630, 4, 4, 1440)))
+        sizes = tomllib.loads(sweep.sizes_text(sweep.SIZES.read_text(), Variant("v", 450, 630, 4, 4)))
         lines = {line.split()[0]: line for line in sweep.schematic_text(sweep.SCHEMATIC.read_text(), sizes, "v").splitlines()
                  if line.startswith("M")}
         self.assertIn(" m=4 w=450n ", lines["MN_CO"])
         self.assertIn(" m=4 w=630n ", lines["MP_CO"])
         self.assertIn(" m=1 w=450n ", lines["MN_CARRY_CI"])
-        sizes = tomllib.loads(sweep.sizes_text(sweep.SIZES.read_text(), Variant("v", 375, 525, 2, 2, 1920, 2)))
+        sizes = tomllib.loads(sweep.sizes_text(sweep.SIZES.read_text(), Variant("v", 375, 525, 2, 2, 2)))
         self.assertEqual(sizes["FA_MIRROR"]["carry"]["ci_fingers"], 2)
         lines = {line.split()[0]: line for line in sweep.schematic_text(sweep.SCHEMATIC.read_text(), sizes, "v").splitlines()
                  if line.startswith("M")}

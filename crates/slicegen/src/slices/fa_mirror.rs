@@ -25,13 +25,40 @@ const LANE: Coord = M1_AT_VIA;
 /// tracks and the strip placement.
 const SN_JOG_Y: Coord = 4200;
 const Y_JOG_Y: Coord = 6300;
+/// S's Metal3 jog, where the S drain stands off tS: one Metal3 pitch up, below the S drain's Via1.
+const S_JOG_Y: Coord = 420;
 
 /// Half the length of Metal1 that covers a poly contact or a Via1 beyond its centre, along a lane.
 const OVER_CONTACT: Coord = CNT_A / 2 + M1_C1;
 const OVER_VIA: Coord = V1_A / 2 + V1_C1;
 
-/// Draw the slice, or refuse the template or the sizes by key. The driver checks its wiring.
+/// Draw the slice, or refuse the template or the sizes by key. The driver checks its wiring where
+/// the S drain stands on tS; where the sizes move it off tS, the wiring is checked here, so that an
+/// error names the keys that moved it.
 pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, String> {
+    let keys = sizing_keys(sizes);
+    let keyed = |error: String| if error.starts_with(&keys) { error } else { format!("{keys}{error}") };
+    let (slice, off_ts) = placed(template, sizes).map_err(keyed)?;
+    if off_ts {
+        slice.check_wiring().map_err(keyed)?;
+    }
+    Ok(slice)
+}
+
+/// The keys of spec/sizes.toml that move the carry stage off tS, for an error.
+fn sizing_keys(sizes: &FaMirror) -> String {
+    let mut keys = Vec::new();
+    if sizes.ci_fingers > 1 {
+        keys.push(format!("FA_MIRROR.carry.ci_fingers = {}", sizes.ci_fingers));
+    }
+    if sizes.co_bottom > 1 {
+        keys.push(format!("FA_MIRROR.co_inverter.bottom_fingers = {}", sizes.co_bottom));
+    }
+    if keys.is_empty() { String::new() } else { format!("{}: ", keys.join(" and ")) }
+}
+
+/// The slice, and whether its S drain stands off tS.
+fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bool), String> {
     let channel = (LANE_A - LANE / 2, LANE_D + LANE / 2);
     for (key, pair) in sizes.groups() {
         for (side, nmos, width) in [("nmos", true, pair.nmos), ("pmos", false, pair.pmos)] {
@@ -86,10 +113,17 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
         gate(s_driver), // Sn into the S inverter
         Item::Node(Lead::Via("S"), Lead::Via("S")),
     ]);
-    // the S drain sits on tS, so that S runs straight down to its pin
-    let stage_left = template.t_s - *mos::place(0, &carry_items)?.nodes.last().unwrap();
-    let from_ts = format!("the carry stage is placed from metal2.tS = {} um", geom::um(template.t_s));
+    // the S drain sits on tS, so that S runs straight down to its pin, unless the CO fingers and the
+    // CI stack leave the carry stage no room there; then it stands as near right of them as Act.b
+    // allows and S jogs back to tS on Metal3
     let inverter = mos::draw(&mut slice, Half::Bottom, NW_C, &co_inverter, channel)?;
+    let s_offset = *mos::place(0, &carry_items)?.nodes.last().unwrap();
+    let stage_left = (template.t_s - s_offset).max(inverter.right + ACT_B);
+    let from_ts = if stage_left + s_offset == template.t_s {
+        format!("the carry stage is placed from metal2.tS = {} um", geom::um(template.t_s))
+    } else {
+        format!("the carry stage is placed right of the CO inverter, {} um past metal2.tS = {} um", geom::um(stage_left + s_offset - template.t_s), geom::um(template.t_s))
+    };
     let stage = mos::draw(&mut slice, Half::Bottom, stage_left, &carry_items, channel).map_err(|error| {
         let bottom = sizes.co_bottom;
         let mut keys = Vec::new();
@@ -200,7 +234,7 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
         free_column("CI", &from_ts, pitch, ci_room, false, &taken)?
     };
     taken.push(Column { x: ci_x, name: format!("the CI column at {} um", geom::um(ci_x)) });
-    let y_down_x = free_column("Y", &from_ts, pitch, (con_x + 2 * OVER_VIA + M1_B, template.t_s), true, &taken)?;
+    let y_down_x = free_column("Y", &from_ts, pitch, (con_x + 2 * OVER_VIA + M1_B, width - pitch), true, &taken)?;
     taken.push(Column { x: y_down_x, name: format!("the Y column at {} um", geom::um(y_down_x)) });
     let sn_down_x = free_column("Sn", &from_ts, pitch, (n1_last + M1_A / 2 + M1_B + OVER_VIA, width - pitch), true, &taken)?;
     taken.push(Column { x: sn_down_x, name: format!("the Sn column at {} um", geom::um(sn_down_x)) });
@@ -302,7 +336,20 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
     slice.metal2_wire("Y", y_down_x, slice.y(bottom, LANE_C) - reach, Y_JOG_Y + reach);
     slice.metal2_wire("SN", sn_down_x, slice.y(bottom, LANE_A) - reach, SN_JOG_Y + reach);
     slice.metal2_wire("SN", sn_node, SN_JOG_Y - reach, slice.y(top, sn_n) + reach);
-    slice.metal2_wire("S", s_node, 0, s_p + reach);
+    if s_node == template.t_s {
+        slice.metal2_wire("S", s_node, 0, s_p + reach);
+    } else {
+        // the jog's Metal3 is drawn out to the least area where the two columns stand near
+        let (left, right) = (template.t_s.min(s_node) - m3_reach, template.t_s.max(s_node) + m3_reach);
+        let short = (M3_D / M3_A - (right - left)).max(0);
+        let each_side = (short + 2 * GRID - 1) / (2 * GRID) * GRID;
+        let (left, right) = (left - each_side, right + each_side);
+        slice.metal2_wire("S", template.t_s, 0, S_JOG_Y + reach);
+        slice.metal2_wire("S", s_node, S_JOG_Y - reach, s_p + reach);
+        slice.via2("S", template.t_s, S_JOG_Y);
+        slice.via2("S", s_node, S_JOG_Y);
+        slice.metal3_wire("S", S_JOG_Y, left, right);
+    }
     slice.metal2_wire("Y", template.t_s, slice.y(top, LANE_B) - reach, height);
     slice.metal2_wire("A", template.t_a, 0, height);
     slice.metal2_wire("X", template.t_c, 0, height);
@@ -330,7 +377,7 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
 
     frame::draw(&mut slice);
     frame::vss_strap(&mut slice, strap_x);
-    Ok(slice)
+    Ok((slice, s_node != template.t_s))
 }
 
 /// A Metal1 line of a net along a lane, over its Via1s (drawn here) and its poly contacts.
@@ -450,73 +497,55 @@ mod tests {
         }
     }
 
-    /// The template at a width of `count` pitches with tC and tS moved right by `shift`.
-    fn shifted(count: Coord, shift: Coord) -> Template {
-        let template = pitches(count);
-        let text = with("arithmetic", count * template.pitch);
-        let moved = |text: &str, key: &str, value: Coord| {
-            let line = text.lines().find(|line| line.starts_with(&format!("{key} = "))).unwrap().to_string();
-            text.replace(&line, &format!("{key} = {}", geom::um(value)))
-        };
-        let text = moved(&moved(&text, "tC", template.t_c + shift), "tS", template.t_s + shift);
-        template::parse(&text).unwrap()
+    /// The S drain's x, and whether S jogs on Metal3 from it to tS.
+    fn s_drain(slice: &Slice) -> (Coord, bool) {
+        let jog = slice.wires.iter().any(|wire| wire.net == "S" && wire.rect.layer == METAL3);
+        let drain = slice.wires.iter().filter(|wire| wire.net == "S" && wire.rect.layer == VIA1).map(|wire| (wire.rect.x0 + wire.rect.x1) / 2).next().unwrap();
+        (drain, jog)
     }
 
     #[test]
-    fn one_to_five_co_fingers_draw_in_the_bottom_half_and_six_are_refused_by_key() {
-        // each finger past the first takes 510 nm of the 500 nm gap left of the carry stage, which
-        // moves right with tS by whole pitches
-        let pitch = pitches(16).pitch;
-        for bottom in 1..=5 {
-            let shift = (bottom - 1) * pitch;
-            let template = shifted(16, shift);
+    fn one_or_two_co_fingers_draw_in_the_bottom_half_and_three_are_refused_by_key() {
+        // each finger past the first takes 510 nm of the 500 nm between the CO inverter and the
+        // carry stage, which then stands right of tS, and S jogs back to it on Metal3
+        let template = pitches(16);
+        for bottom in 1..=2 {
             for top in 0..=2 {
                 let sizes = FaMirror { co_fingers: bottom + top, co_bottom: bottom, ..sizes() };
                 let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("{bottom} + {top} fingers: {error}"));
                 assert_eq!(gate_columns(&slice), 13 + (bottom + top) as usize, "{bottom} + {top} fingers");
-            }
-            if bottom > 1 {
-                let sizes = FaMirror { co_fingers: bottom, co_bottom: bottom, ..sizes() };
-                let error = checked_with(&shifted(16, shift - pitch), &sizes).err().expect("one pitch less must be refused");
-                let key = format!("FA_MIRROR.co_inverter.bottom_fingers = {bottom}:");
-                assert!(error.starts_with(&key) && error.contains(&format!("metal2.tS = {} um", geom::um(4800 + shift - pitch))), "{error}");
+                let (drain, jog) = s_drain(&slice);
+                assert_eq!((drain == template.t_s, jog), (bottom == 1, bottom > 1), "{bottom} + {top} fingers");
             }
         }
-        let sizes = FaMirror { co_fingers: 6, co_bottom: 6, ..sizes() };
-        for step in 0..=4 {
-            let error = checked_with(&shifted(16, step * pitch), &sizes).err().expect("6 fingers must be refused");
-            assert!(error.starts_with("FA_MIRROR.co_inverter.bottom_fingers = 6:"), "{error}");
+        for bottom in 3..=6 {
+            let sizes = FaMirror { co_fingers: bottom, co_bottom: bottom, ..sizes() };
+            let error = checked_with(&template, &sizes).err().expect("three or more bottom fingers must be refused");
+            assert!(error.starts_with(&format!("FA_MIRROR.co_inverter.bottom_fingers = {bottom}: ")), "{error}");
         }
-        let error = checked_with(&shifted(16, 5 * pitch), &sizes).err().expect("tS = 7.2 um must be refused");
-        assert!(error.contains("metal2.tS = 7.2 um"), "{error}");
+        // at 12 pitches the sum stage, placed with the carry stage, meets the right side
+        let error = checked_with(&pitches(12), &FaMirror { co_fingers: 2, co_bottom: 2, ..sizes() }).err().expect("2 bottom fingers at 12 pitches");
+        assert!(error.starts_with("FA_MIRROR.co_inverter.bottom_fingers = 2: "), "{error}");
     }
 
     #[test]
-    fn two_ci_fingers_draw_beside_one_to_three_co_fingers_and_three_are_refused_by_key() {
-        // the second finger widens the carry strip by 1530 nm, which moves it right with tS by three
-        // pitches beside one CO finger and one more for each further CO finger
-        let pitch = pitches(16).pitch;
-        for bottom in 1..=4 {
-            let shift = (bottom + 2) * pitch;
-            let sizes = FaMirror { ci_fingers: 2, co_fingers: bottom, co_bottom: bottom, ..sizes() };
-            let key = if bottom == 1 { "FA_MIRROR.carry.ci_fingers = 2:".to_string() } else { format!("FA_MIRROR.carry.ci_fingers = 2 and FA_MIRROR.co_inverter.bottom_fingers = {bottom}:") };
-            if bottom < 4 {
-                let template = shifted(16, shift);
-                let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("2 CI fingers, {bottom} CO fingers: {error}"));
-                assert_eq!(gate_columns(&slice), 16 + bottom as usize, "2 CI fingers, {bottom} CO fingers");
-                let error = checked_with(&shifted(16, shift - pitch), &sizes).err().expect("one pitch less must be refused");
-                assert!(error.starts_with(&key) && error.contains(&format!("metal2.tS = {} um", geom::um(4800 + shift - pitch))), "{error}");
-            } else {
-                for step in 0..=5 {
-                    let error = checked_with(&shifted(16, step * pitch), &sizes).err().expect("2 CI fingers and 4 CO fingers must be refused");
-                    assert!(error.starts_with(&key), "{error}");
-                }
-            }
+    fn two_ci_fingers_draw_beside_one_co_finger_and_three_are_refused_by_key() {
+        let template = pitches(16);
+        let slice = checked_with(&template, &FaMirror { ci_fingers: 2, ..sizes() }).unwrap();
+        assert_eq!(gate_columns(&slice), 17);
+        let (drain, jog) = s_drain(&slice);
+        assert!(drain > template.t_s && jog, "the S drain at {drain} nm");
+        let error = checked_with(&template, &FaMirror { ci_fingers: 2, co_fingers: 2, co_bottom: 2, ..sizes() }).err().expect("2 CI and 2 bottom CO fingers");
+        assert!(error.starts_with("FA_MIRROR.carry.ci_fingers = 2 and FA_MIRROR.co_inverter.bottom_fingers = 2: "), "{error}");
+        for top in 1..=2 {
+            let sizes = FaMirror { ci_fingers: 2, co_fingers: 1 + top, ..sizes() };
+            let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("2 CI fingers and {top} top CO fingers: {error}"));
+            assert_eq!(gate_columns(&slice), 17 + top as usize);
         }
-        for step in 0..=5 {
-            let error = checked_with(&shifted(16, step * pitch), &FaMirror { ci_fingers: 3, ..sizes() }).err().expect("3 CI fingers must be refused");
-            assert!(error.starts_with("FA_MIRROR.carry.ci_fingers = 3:"), "{error}");
-        }
+        let error = checked_with(&pitches(15), &FaMirror { ci_fingers: 2, ..sizes() }).err().expect("2 CI fingers at 15 pitches");
+        assert!(error.starts_with("FA_MIRROR.carry.ci_fingers = 2: "), "{error}");
+        let error = checked_with(&template, &FaMirror { ci_fingers: 3, ..sizes() }).err().expect("3 CI fingers must be refused");
+        assert!(error.starts_with("FA_MIRROR.carry.ci_fingers = 3: "), "{error}");
     }
 
     /// The carry stage's NMOS width with its PMOS 1.4 times as wide, on the grid.
@@ -538,14 +567,12 @@ mod tests {
                 }
             }
         }
+        let template = pitches(16);
         for nmos in [300, 375, 450] {
-            for (ci_fingers, co_fingers) in [(1, 2..=5), (2, 1..=3)] {
-                for fingers in co_fingers {
-                    let template = shifted(16, (fingers - 1 + 3 * (ci_fingers - 1)) * 480);
-                    let sizes = FaMirror { carry: carry(nmos), ci_fingers, co_fingers: fingers, co_bottom: fingers, ..sizes() };
-                    if let Err(error) = checked_with(&template, &sizes) {
-                        panic!("carry {nmos} nm, {ci_fingers} CI fingers, {fingers} CO fingers in the bottom half: {error}");
-                    }
+            for (ci_fingers, fingers) in [(1, 2), (2, 1)] {
+                let sizes = FaMirror { carry: carry(nmos), ci_fingers, co_fingers: fingers, co_bottom: fingers, ..sizes() };
+                if let Err(error) = checked_with(&template, &sizes) {
+                    panic!("carry {nmos} nm, {ci_fingers} CI fingers, {fingers} CO fingers in the bottom half: {error}");
                 }
             }
         }
