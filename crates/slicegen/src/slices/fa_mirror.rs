@@ -414,6 +414,12 @@ mod tests {
         sizing::parse(SIZES).unwrap()
     }
 
+    /// The committed widths with one finger of the CI stack and of the CO inverter, the layout
+    /// whose limits the tests below probe.
+    fn one_finger() -> FaMirror {
+        FaMirror { ci_fingers: 1, co_fingers: 1, co_bottom: 1, ..sizes() }
+    }
+
     fn checked(template: &Template) -> Result<Slice<'_>, String> {
         checked_with(template, &sizes())
     }
@@ -465,7 +471,7 @@ mod tests {
         for name in ["carry", "co_inverter", "sum_parallel", "sum_con", "sum_series", "s_inverter"] {
             for (side, low, high) in [("nmos", 300, 450), ("pmos", 300, 635)] {
                 for (value, draws) in [(low, true), (low - GRID, false), (high, true), (high + GRID, false)] {
-                    let mut sizes = sizes();
+                    let mut sizes = one_finger();
                     let pair = group(&mut sizes, name);
                     if side == "nmos" {
                         pair.nmos = value;
@@ -488,11 +494,11 @@ mod tests {
         for count in [12, 16] {
             let template = pitches(count);
             for fingers in 1..=3 {
-                let sizes = FaMirror { co_fingers: fingers, ..sizes() };
+                let sizes = FaMirror { co_fingers: fingers, ..one_finger() };
                 let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("{fingers} fingers at {count} pitches: {error}"));
                 assert_eq!(gate_columns(&slice), 13 + fingers as usize, "{fingers} fingers at {count} pitches");
             }
-            let error = checked_with(&template, &FaMirror { co_fingers: 4, ..sizes() }).err().expect("4 fingers must be refused");
+            let error = checked_with(&template, &FaMirror { co_fingers: 4, ..one_finger() }).err().expect("4 fingers must be refused");
             assert!(error.starts_with("FA_MIRROR.co_inverter.fingers = 4:"), "{error}");
         }
     }
@@ -511,7 +517,7 @@ mod tests {
         let template = pitches(16);
         for bottom in 1..=2 {
             for top in 0..=2 {
-                let sizes = FaMirror { co_fingers: bottom + top, co_bottom: bottom, ..sizes() };
+                let sizes = FaMirror { co_fingers: bottom + top, co_bottom: bottom, ..one_finger() };
                 let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("{bottom} + {top} fingers: {error}"));
                 assert_eq!(gate_columns(&slice), 13 + (bottom + top) as usize, "{bottom} + {top} fingers");
                 let (drain, jog) = s_drain(&slice);
@@ -519,32 +525,32 @@ mod tests {
             }
         }
         for bottom in 3..=6 {
-            let sizes = FaMirror { co_fingers: bottom, co_bottom: bottom, ..sizes() };
+            let sizes = FaMirror { co_fingers: bottom, co_bottom: bottom, ..one_finger() };
             let error = checked_with(&template, &sizes).err().expect("three or more bottom fingers must be refused");
             assert!(error.starts_with(&format!("FA_MIRROR.co_inverter.bottom_fingers = {bottom}: ")), "{error}");
         }
         // at 12 pitches the sum stage, placed with the carry stage, meets the right side
-        let error = checked_with(&pitches(12), &FaMirror { co_fingers: 2, co_bottom: 2, ..sizes() }).err().expect("2 bottom fingers at 12 pitches");
+        let error = checked_with(&pitches(12), &FaMirror { co_fingers: 2, co_bottom: 2, ..one_finger() }).err().expect("2 bottom fingers at 12 pitches");
         assert!(error.starts_with("FA_MIRROR.co_inverter.bottom_fingers = 2: "), "{error}");
     }
 
     #[test]
     fn two_ci_fingers_draw_beside_one_co_finger_and_three_are_refused_by_key() {
         let template = pitches(16);
-        let slice = checked_with(&template, &FaMirror { ci_fingers: 2, ..sizes() }).unwrap();
+        let slice = checked_with(&template, &FaMirror { ci_fingers: 2, ..one_finger() }).unwrap();
         assert_eq!(gate_columns(&slice), 17);
         let (drain, jog) = s_drain(&slice);
         assert!(drain > template.t_s && jog, "the S drain at {drain} nm");
-        let error = checked_with(&template, &FaMirror { ci_fingers: 2, co_fingers: 2, co_bottom: 2, ..sizes() }).err().expect("2 CI and 2 bottom CO fingers");
+        let error = checked_with(&template, &FaMirror { ci_fingers: 2, co_fingers: 2, co_bottom: 2, ..one_finger() }).err().expect("2 CI and 2 bottom CO fingers");
         assert!(error.starts_with("FA_MIRROR.carry.ci_fingers = 2 and FA_MIRROR.co_inverter.bottom_fingers = 2: "), "{error}");
         for top in 1..=2 {
-            let sizes = FaMirror { ci_fingers: 2, co_fingers: 1 + top, ..sizes() };
+            let sizes = FaMirror { ci_fingers: 2, co_fingers: 1 + top, ..one_finger() };
             let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("2 CI fingers and {top} top CO fingers: {error}"));
             assert_eq!(gate_columns(&slice), 17 + top as usize);
         }
-        let error = checked_with(&pitches(15), &FaMirror { ci_fingers: 2, ..sizes() }).err().expect("2 CI fingers at 15 pitches");
+        let error = checked_with(&pitches(15), &FaMirror { ci_fingers: 2, ..one_finger() }).err().expect("2 CI fingers at 15 pitches");
         assert!(error.starts_with("FA_MIRROR.carry.ci_fingers = 2: "), "{error}");
-        let error = checked_with(&template, &FaMirror { ci_fingers: 3, ..sizes() }).err().expect("3 CI fingers must be refused");
+        let error = checked_with(&template, &FaMirror { ci_fingers: 3, ..one_finger() }).err().expect("3 CI fingers must be refused");
         assert!(error.starts_with("FA_MIRROR.carry.ci_fingers = 3: "), "{error}");
     }
 
@@ -560,7 +566,7 @@ mod tests {
             let template = pitches(count);
             for nmos in [300, 375, 450] {
                 for fingers in 1..=3 {
-                    let sizes = FaMirror { carry: carry(nmos), co_fingers: fingers, ..sizes() };
+                    let sizes = FaMirror { carry: carry(nmos), co_fingers: fingers, ..one_finger() };
                     if let Err(error) = checked_with(&template, &sizes) {
                         panic!("carry {nmos} nm, {fingers} CO fingers, {count} pitches: {error}");
                     }
@@ -570,7 +576,7 @@ mod tests {
         let template = pitches(16);
         for nmos in [300, 375, 450] {
             for (ci_fingers, fingers) in [(1, 2), (2, 1)] {
-                let sizes = FaMirror { carry: carry(nmos), ci_fingers, co_fingers: fingers, co_bottom: fingers, ..sizes() };
+                let sizes = FaMirror { carry: carry(nmos), ci_fingers, co_fingers: fingers, co_bottom: fingers, ..one_finger() };
                 if let Err(error) = checked_with(&template, &sizes) {
                     panic!("carry {nmos} nm, {ci_fingers} CI fingers, {fingers} CO fingers in the bottom half: {error}");
                 }
@@ -584,7 +590,7 @@ mod tests {
             let template = pitches(count);
             for nmos in (300..=450).step_by(GRID as usize) {
                 for fingers in 1..=3 {
-                    let sizes = FaMirror { carry: carry(nmos), co_fingers: fingers, ..sizes() };
+                    let sizes = FaMirror { carry: carry(nmos), co_fingers: fingers, ..one_finger() };
                     if let Err(error) = checked_with(&template, &sizes) {
                         panic!("carry {nmos} nm, {fingers} CO fingers, {count} pitches: {error}");
                     }
@@ -622,7 +628,7 @@ mod tests {
         for (name, key, value) in positions {
             let Ok(template) = template::parse(&with(name, value)) else { continue };
             for fingers in 1..=3 {
-                match checked_with(&template, &FaMirror { co_fingers: fingers, ..sizes() }) {
+                match checked_with(&template, &FaMirror { co_fingers: fingers, ..one_finger() }) {
                     Ok(_) => drawn += 1,
                     Err(error) => {
                         assert!(error.contains(&format!("{key} = {} um", geom::um(value))), "{key} = {}, {fingers} CO fingers: {error}", geom::um(value));
