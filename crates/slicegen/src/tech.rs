@@ -67,6 +67,7 @@ pub const M2_A: Coord = 200; // least width
 pub const M2_B: Coord = 210; // least space (Mn.b)
 pub const M2_C: Coord = 5; // enclosure of Via1
 pub const M2_C1: Coord = 50; // end-cap enclosure of Via1
+pub const M2_D: Coord = 144_000; // least area, nm2
 pub const V2_A: Coord = 190;
 pub const V2_C1: Coord = 50; // Metal2 end-cap enclosure of Via2
 pub const M3_A: Coord = 200;

@@ -338,13 +338,18 @@ fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bo
     slice.metal2_wire("SN", sn_node, SN_JOG_Y - reach, slice.y(top, sn_n) + reach);
     if s_node == template.t_s {
         slice.metal2_wire("S", s_node, 0, s_p + reach);
+    } else if (s_node - template.t_s).abs() < M2_A + M2_B {
+        // a drain nearer tS than the Metal2 space joins it in one piece, because the kit's decks
+        // hold a net's own Metal2 and Via2 to their least space too
+        let (left, right) = (template.t_s.min(s_node) - M2_A / 2, template.t_s.max(s_node) + M2_A / 2);
+        slice.net_rect("S", Half::Bottom, METAL2, left, 0, right, s_p + reach);
     } else {
-        // the jog's Metal3 is drawn out to the least area where the two columns stand near
+        // the jog's Metal3 is drawn out to its least area, and the stub on tS to Metal2's
         let (left, right) = (template.t_s.min(s_node) - m3_reach, template.t_s.max(s_node) + m3_reach);
         let short = (M3_D / M3_A - (right - left)).max(0);
         let each_side = (short + 2 * GRID - 1) / (2 * GRID) * GRID;
         let (left, right) = (left - each_side, right + each_side);
-        slice.metal2_wire("S", template.t_s, 0, S_JOG_Y + reach);
+        slice.metal2_wire("S", template.t_s, 0, (S_JOG_Y + reach).max(M2_D / M2_A));
         slice.metal2_wire("S", s_node, S_JOG_Y - reach, s_p + reach);
         slice.via2("S", template.t_s, S_JOG_Y);
         slice.via2("S", s_node, S_JOG_Y);
@@ -520,8 +525,17 @@ mod tests {
                 let sizes = FaMirror { co_fingers: bottom + top, co_bottom: bottom, ..one_finger() };
                 let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("{bottom} + {top} fingers: {error}"));
                 assert_eq!(gate_columns(&slice), 13 + (bottom + top) as usize, "{bottom} + {top} fingers");
+                // the second finger moves the S drain 220 nm past tS, nearer than the Metal2 space
                 let (drain, jog) = s_drain(&slice);
-                assert_eq!((drain == template.t_s, jog), (bottom == 1, bottom > 1), "{bottom} + {top} fingers");
+                assert_eq!((drain - template.t_s, jog), (220 * (bottom - 1), false), "{bottom} + {top} fingers");
+                let metal2: Vec<&Rect> = slice.wires.iter().filter(|wire| wire.net == "S" && wire.rect.layer == METAL2).map(|wire| &wire.rect).collect();
+                for (index, first) in metal2.iter().enumerate() {
+                    for second in &metal2[index + 1..] {
+                        let gap = (second.x0 - first.x1).max(first.x0 - second.x1);
+                        let apart = (second.y0 - first.y1).max(first.y0 - second.y1);
+                        assert!(gap <= 0 && apart <= 0 || gap >= M2_B || apart >= M2_B, "S Metal2 {first:?} and {second:?}");
+                    }
+                }
             }
         }
         for bottom in 3..=6 {
