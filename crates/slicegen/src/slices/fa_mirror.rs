@@ -2,8 +2,10 @@
 //!
 //! The bottom half holds the CO inverter's fingers, then the carry stage (CI, X', Y', Y, X) and the
 //! inverter that drives S; the top half holds the sum stage, and any further CO fingers left of it.
-//! Both stages are placed from the S drain on tS. X, Y and CI enter on the template's tracks, CO and S
-//! leave on them, and A passes straight through. The widths come from spec/sizes.toml.
+//! Both stages are placed from the S drain on tS, or, where the CO fingers and the CI stack leave no
+//! room for that, right of the CO inverter with S jogging back to tS. X, Y and CI enter on the
+//! template's tracks, CO and S leave on them, and A passes straight through. The widths and fingers
+//! come from spec/sizes.toml.
 
 use crate::draw::{free_column, Column, Half, Slice};
 use crate::frame;
