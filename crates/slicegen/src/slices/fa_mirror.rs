@@ -643,11 +643,11 @@ mod tests {
             .collect();
         for (name, key, value) in positions {
             let Ok(template) = template::parse(&with(name, value)) else { continue };
-            for fingers in 1..=3 {
-                match checked_with(&template, &FaMirror { co_fingers: fingers, ..one_finger() }) {
+            for (ci_fingers, fingers, co_bottom) in [(1, 1, 1), (1, 2, 1), (1, 3, 1), (1, 2, 2), (2, 1, 1)] {
+                match checked_with(&template, &FaMirror { ci_fingers, co_fingers: fingers, co_bottom, ..one_finger() }) {
                     Ok(_) => drawn += 1,
                     Err(error) => {
-                        assert!(error.contains(&format!("{key} = {} um", geom::um(value))), "{key} = {}, {fingers} CO fingers: {error}", geom::um(value));
+                        assert!(error.contains(&format!("{key} = {} um", geom::um(value))), "{key} = {}, {ci_fingers} CI and {fingers} CO fingers: {error}", geom::um(value));
                         refused += 1;
                     }
                 }
