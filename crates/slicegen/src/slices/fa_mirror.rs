@@ -277,6 +277,8 @@ fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bo
         slice.poly_contact("Y", bottom, y, LANE_C);
     }
     lane(&mut slice, "CI", bottom, LANE_B, &[ci_x], &ci_contacts);
+    // the X lanes end over tC, so that a lane that meets another names the track
+    slice.origins.push((template.t_c, "metal2.tC", template.t_c));
     lane(&mut slice, "X", bottom, LANE_B, &[template.t_c], &x_contacts);
     lane(&mut slice, "CON", bottom, LANE_C, &[con_x], &inverter.gates);
     if let Some(&last) = bottom_co_drains.iter().max() {
