@@ -40,6 +40,8 @@ DEVICE_GROUPS = {
     "CO": "co_inverter",
     "S": "s_inverter",
 }
+# the carry devices that FA_MIRROR.carry.ci_fingers repeats
+CI_STACK = ("CARRY_CI", "CARRY_X", "CARRY_Y")
 
 
 class Failure(Exception):
@@ -52,6 +54,8 @@ class Variant:
     carry_nmos: int
     carry_pmos: int
     co_fingers: int
+    co_bottom: int = 1
+    ci_fingers: int = 1
 
 
 def carry_pmos(nmos):
@@ -60,8 +64,13 @@ def carry_pmos(nmos):
     return pmos - pmos % 5
 
 
+# the CO inverter's first finger in the bottom half and the others in the top half, then both
+# fingers in the bottom half, then two fingers of the CI stack; the last two move the carry stage
+# right of tS, which slicegen does by itself
 VARIANTS = [Variant(f"carry{nmos}_co{fingers}", nmos, carry_pmos(nmos), fingers)
             for nmos in (300, 375, 450) for fingers in (1, 2, 3)]
+VARIANTS += [Variant(f"carry{nmos}_co2_bottom", nmos, carry_pmos(nmos), 2, co_bottom=2) for nmos in (300, 375, 450)]
+VARIANTS += [Variant(f"carry{nmos}_ci2_co1", nmos, carry_pmos(nmos), 1, ci_fingers=2) for nmos in (300, 375, 450)]
 
 
 def relative(path):
@@ -91,7 +100,9 @@ def microns(nanometres):
 def sizes_text(committed, variant):
     text = replace_value(committed, "FA_MIRROR.carry", "nmos", microns(variant.carry_nmos))
     text = replace_value(text, "FA_MIRROR.carry", "pmos", microns(variant.carry_pmos))
-    return replace_value(text, "FA_MIRROR.co_inverter", "fingers", str(variant.co_fingers))
+    text = replace_value(text, "FA_MIRROR.carry", "ci_fingers", str(variant.ci_fingers))
+    text = replace_value(text, "FA_MIRROR.co_inverter", "fingers", str(variant.co_fingers))
+    return replace_value(text, "FA_MIRROR.co_inverter", "bottom_fingers", str(variant.co_bottom))
 
 
 def template_text(committed, width_nm):
@@ -129,9 +140,10 @@ def schematic_text(committed, sizes, source):
             raise Failure(f"{relative(SCHEMATIC)}:{number}: no size group for device {words[0]}")
         used.add(group)
         width = nanometres(groups[group].get(kind), f"FA_MIRROR.{group}.{kind}")
-        count = groups[group].get("fingers", 1)
+        key = "ci_fingers" if match.group(2) in CI_STACK else "fingers"
+        count = groups[group].get(key, 1)
         if not isinstance(count, int) or isinstance(count, bool) or count < 1:
-            raise Failure(f"FA_MIRROR.{group}.fingers = {count} is no count of fingers")
+            raise Failure(f"FA_MIRROR.{group}.{key} = {count} is no count of fingers")
         rewritten = []
         for word in words:
             key = word.split("=", 1)[0].lower()
@@ -301,12 +313,14 @@ def compare(variant, corner, netlist, lef, build, tools, kit):
 
 def report_text(rows, width_nm, command, commit):
     best = least(rows)
-    columns = ["variant", "corner", "carry_nmos_nm", "carry_pmos_nm", "co_fingers", *FIGURES, "ripple_product_ps_fj"]
+    columns = ["variant", "corner", "carry_nmos_nm", "carry_pmos_nm", "ci_fingers", "co_fingers", "co_bottom", *FIGURES,
+               "ripple_product_ps_fj"]
     table = [columns]
     for row in rows:
         variant = row["variant"]
         table.append([variant.name, row["corner"], str(variant.carry_nmos), str(variant.carry_pmos),
-                      str(variant.co_fingers), *(f"{row['values'][name]:.6g}" for name in FIGURES),
+                      str(variant.ci_fingers), str(variant.co_fingers), str(variant.co_bottom),
+                      *(f"{row['values'][name]:.6g}" for name in FIGURES),
                       f"{row['product']:.6g}"])
     widths = [max(len(line[index]) for line in table) for index in range(len(columns))]
     lines = [f"FA_MIRROR sizing sweep: {command}",

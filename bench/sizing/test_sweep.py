@@ -80,9 +80,27 @@ class Files(unittest.TestCase):
 
     def test_a_variant_sets_the_carry_widths_and_fingers(self):
         sizes = tomllib.loads(sweep.sizes_text(sweep.SIZES.read_text(), Variant("v", 375, 525, 3)))["FA_MIRROR"]
-        self.assertEqual(sizes["carry"], {"nmos": 0.375, "pmos": 0.525})
+        self.assertEqual(sizes["carry"], {"nmos": 0.375, "pmos": 0.525, "ci_fingers": 1})
         self.assertEqual(sizes["co_inverter"]["fingers"], 3)
         self.assertEqual(sizes["sum_series"], tomllib.loads(sweep.SIZES.read_text())["FA_MIRROR"]["sum_series"])
+
+    def test_a_variant_sets_the_bottom_fingers(self):
+        committed = sweep.SIZES.read_text()
+        self.assertEqual(tomllib.loads(committed)["FA_MIRROR"]["co_inverter"]["bottom_fingers"], 1)
+        sizes = tomllib.loads(sweep.sizes_text(committed, Variant("v", 450, 630, 4, 3)))["FA_MIRROR"]
+        self.assertEqual((sizes["co_inverter"]["fingers"], sizes["co_inverter"]["bottom_fingers"]), (4, 3))
+        without = committed.replace("bottom_fingers = 1", "")
+        with self.assertRaisesRegex(Failure, "bottom_fingers"):
+            sweep.sizes_text(without, Variant("v", 450, 630, 2, 2))
+
+    def test_the_list_keeps_the_top_finger_variants_and_adds_bottom_and_ci_fingers(self):
+        names = [variant.name for variant in sweep.VARIANTS]
+        self.assertEqual(len(names), len(set(names)))
+        self.assertEqual(names[:9], [f"carry{nmos}_co{fingers}" for nmos in (300, 375, 450) for fingers in (1, 2, 3)])
+        for variant in sweep.VARIANTS:
+            self.assertIn((variant.ci_fingers, variant.co_fingers, variant.co_bottom), [(1, 1, 1), (1, 2, 1), (1, 3, 1), (1, 2, 2), (2, 1, 1)])
+        self.assertEqual(len([variant for variant in sweep.VARIANTS if variant.co_bottom == 2]), 3)
+        self.assertEqual(len([variant for variant in sweep.VARIANTS if variant.ci_fingers == 2]), 3)
 
     def test_a_key_that_is_not_there_once_fails(self):
         with self.assertRaises(Failure):
@@ -117,6 +135,24 @@ class Files(unittest.TestCase):
         self.assertIn(" m=2 w=630n ", lines["MP_CO"])
         self.assertIn(" m=1 w=450n ", lines["MN_S"])
         self.assertIn(" m=1 w=300n ", lines["MN_SUM_CON"])
+        sizes = tomllib.loads(sweep.sizes_text(sweep.SIZES.read_text(), Variant("v", 450, 630, 4, 4)))
+        lines = {line.split()[0]: line for line in sweep.schematic_text(sweep.SCHEMATIC.read_text(), sizes, "v").splitlines()
+                 if line.startswith("M")}
+        self.assertIn(" m=4 w=450n ", lines["MN_CO"])
+        self.assertIn(" m=4 w=630n ", lines["MP_CO"])
+        self.assertIn(" m=1 w=450n ", lines["MN_CARRY_CI"])
+        sizes = tomllib.loads(sweep.sizes_text(sweep.SIZES.read_text(), Variant("v", 375, 525, 2, 2, 2)))
+        self.assertEqual(sizes["FA_MIRROR"]["carry"]["ci_fingers"], 2)
+        lines = {line.split()[0]: line for line in sweep.schematic_text(sweep.SCHEMATIC.read_text(), sizes, "v").splitlines()
+                 if line.startswith("M")}
+        for name in ("MN_CARRY_CI", "MP_CARRY_CI", "MN_CARRY_X", "MP_CARRY_X", "MN_CARRY_Y", "MP_CARRY_Y"):
+            self.assertRegex(lines[name], r" m=2 w=(375|525)n ", name)
+        for name in ("MN_CARRY_XS", "MP_CARRY_XS", "MN_CARRY_YS", "MP_CARRY_YS", "MN_S"):
+            self.assertIn(" m=1 ", lines[name], name)
+        self.assertIn(" m=2 w=450n ", lines["MN_CO"])
+        sizes["FA_MIRROR"]["carry"]["ci_fingers"] = 0
+        with self.assertRaisesRegex(Failure, "FA_MIRROR.carry.ci_fingers = 0"):
+            sweep.schematic_text(sweep.SCHEMATIC.read_text(), sizes, "v")
 
     def test_a_device_without_a_group_or_a_group_without_a_device_fails(self):
         sizes = tomllib.loads(sweep.SIZES.read_text())

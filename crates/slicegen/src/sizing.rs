@@ -54,8 +54,12 @@ pub struct Pair {
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct FaMirror {
     pub carry: Pair,
+    /// fingers of the carry stage's CI stack: MN/MP_CARRY_CI and the X and Y devices under it
+    pub ci_fingers: Coord,
     pub co_inverter: Pair,
     pub co_fingers: Coord,
+    /// how many of the CO inverter's fingers stand in the bottom half, the first among them
+    pub co_bottom: Coord,
     pub sum_parallel: Pair,
     pub sum_con: Pair,
     pub sum_series: Pair,
@@ -70,8 +74,10 @@ impl FaMirror {
         let pair = |(nmos, pmos): (Coord, Coord)| Pair { nmos, pmos };
         FaMirror {
             carry: pair(sizes.depth(2)),
+            ci_fingers: 1,
             co_inverter: pair(sizes.output()),
             co_fingers: 1,
+            co_bottom: 1,
             sum_parallel: pair(sizes.depth(2)),
             sum_con: pair(sizes.depth(2)),
             sum_series: pair(sizes.depth(3)),
@@ -102,7 +108,7 @@ struct Raw {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RawFaMirror {
-    carry: RawPair,
+    carry: RawCarry,
     co_inverter: RawFingered,
     sum_parallel: RawPair,
     sum_con: RawPair,
@@ -119,10 +125,19 @@ struct RawPair {
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
+struct RawCarry {
+    nmos: f64,
+    pmos: f64,
+    ci_fingers: i64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
 struct RawFingered {
     nmos: f64,
     pmos: f64,
     fingers: i64,
+    bottom_fingers: i64,
 }
 
 /// A device width in nm, refused where it is off the grid or under the least Activ width.
@@ -142,13 +157,22 @@ pub fn parse(text: &str) -> Result<FaMirror, String> {
     let raw: Raw = toml::from_str(text).map_err(|error| format!("the sizes do not parse: {}", error.to_string().trim()))?;
     let raw = raw.fa_mirror;
     let co = &raw.co_inverter;
+    let carry = &raw.carry;
+    if carry.ci_fingers < 1 {
+        return Err(format!("FA_MIRROR.carry.ci_fingers = {} must be at least 1", carry.ci_fingers));
+    }
     if co.fingers < 1 {
         return Err(format!("FA_MIRROR.co_inverter.fingers = {} must be at least 1", co.fingers));
     }
+    if co.bottom_fingers < 1 || co.bottom_fingers > co.fingers {
+        return Err(format!("FA_MIRROR.co_inverter.bottom_fingers = {} must be from 1 to fingers = {}", co.bottom_fingers, co.fingers));
+    }
     Ok(FaMirror {
-        carry: pair("FA_MIRROR.carry", &raw.carry)?,
+        carry: pair("FA_MIRROR.carry", &RawPair { nmos: carry.nmos, pmos: carry.pmos })?,
+        ci_fingers: carry.ci_fingers as Coord,
         co_inverter: pair("FA_MIRROR.co_inverter", &RawPair { nmos: co.nmos, pmos: co.pmos })?,
         co_fingers: co.fingers as Coord,
+        co_bottom: co.bottom_fingers as Coord,
         sum_parallel: pair("FA_MIRROR.sum_parallel", &raw.sum_parallel)?,
         sum_con: pair("FA_MIRROR.sum_con", &raw.sum_con)?,
         sum_series: pair("FA_MIRROR.sum_series", &raw.sum_series)?,
@@ -209,6 +233,40 @@ mod tests {
         assert!(error.contains("FA_MIRROR.co_inverter.fingers = 0"), "{error}");
         let error = parse(&altered("co_inverter", "fingers", "fingers = 1.5")).unwrap_err();
         assert!(error.contains("fingers"), "{error}");
+    }
+
+    #[test]
+    fn ci_fingers_under_one_are_refused_by_key() {
+        assert_eq!(parse(&altered("carry", "ci_fingers", "ci_fingers = 1")).unwrap().ci_fingers, 1);
+        assert_eq!(parse(&altered("carry", "ci_fingers", "ci_fingers = 2")).unwrap().ci_fingers, 2);
+        let error = parse(&altered("carry", "ci_fingers", "ci_fingers = 0")).unwrap_err();
+        assert!(error.contains("FA_MIRROR.carry.ci_fingers = 0 must be at least 1"), "{error}");
+        let error = parse(&altered("carry", "ci_fingers", "ci_fingers = 2.0")).unwrap_err();
+        assert!(error.contains("ci_fingers"), "{error}");
+        let error = parse(&altered("carry", "ci_fingers", "")).unwrap_err();
+        assert!(error.contains("missing field `ci_fingers`"), "{error}");
+    }
+
+    #[test]
+    fn bottom_fingers_outside_one_to_fingers_are_refused_by_key() {
+        let three = altered("co_inverter", "fingers", "fingers = 3");
+        let with = |line: &str| {
+            let offset = three.find("\nbottom_fingers = ").expect("the committed sizes have bottom_fingers") + 1;
+            let end = three[offset..].find('\n').map_or(three.len(), |at| at + offset);
+            parse(&format!("{}{line}{}", &three[..offset], &three[end..]))
+        };
+        for count in 1..=3 {
+            let sizes = with(&format!("bottom_fingers = {count}")).unwrap();
+            assert_eq!((sizes.co_fingers, sizes.co_bottom), (3, count));
+        }
+        for count in [0, 4] {
+            let error = with(&format!("bottom_fingers = {count}")).unwrap_err();
+            assert!(error.contains(&format!("FA_MIRROR.co_inverter.bottom_fingers = {count} must be from 1 to fingers = 3")), "{error}");
+        }
+        let error = with("bottom_fingers = 2.0").unwrap_err();
+        assert!(error.contains("bottom_fingers"), "{error}");
+        let error = with("").unwrap_err();
+        assert!(error.contains("missing field `bottom_fingers`"), "{error}");
     }
 
     #[test]

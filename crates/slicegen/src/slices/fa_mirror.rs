@@ -1,8 +1,10 @@
 //! FA_MIRROR: the 28-transistor mirror adder as a ripple-carry slice.
 //!
-//! The bottom half holds the carry stage (CI, X', Y', Y, X) with the inverters that drive CO and S;
-//! the top half holds the sum stage, and the CO inverter's further fingers left of it. X, Y and CI
-//! enter on the template's tracks, CO and S leave on them, and A passes straight through. The widths
+//! The bottom half holds the CO inverter's fingers, then the carry stage (CI, X', Y', Y, X) and the
+//! inverter that drives S; the top half holds the sum stage, and any further CO fingers left of it.
+//! Both stages are placed from the S drain on tS, or, where the CO fingers and the CI stack leave no
+//! room for that, right of the CO inverter with S jogging back to tS. X, Y and CI enter on the
+//! template's tracks, CO and S leave on them, and A passes straight through. The widths and fingers
 //! come from spec/sizes.toml.
 
 use crate::draw::{free_column, Column, Half, Slice};
@@ -21,20 +23,44 @@ const LANE_C: Coord = 1930;
 const LANE_D: Coord = 2320;
 const LANE: Coord = M1_AT_VIA;
 
-/// The left end of the sum stage's strip, which puts its Sn drain clear of the COn and Y columns.
-const SUM_LEFT: Coord = 1620;
-
 /// Metal3 jogs of Sn and Y, on the Metal3 grid. The Metal2 columns are chosen from the template's
 /// tracks and the strip placement.
 const SN_JOG_Y: Coord = 4200;
 const Y_JOG_Y: Coord = 6300;
+/// S's Metal3 jog, where the S drain stands off tS: one Metal3 pitch up, below the S drain's Via1.
+const S_JOG_Y: Coord = 420;
 
 /// Half the length of Metal1 that covers a poly contact or a Via1 beyond its centre, along a lane.
 const OVER_CONTACT: Coord = CNT_A / 2 + M1_C1;
 const OVER_VIA: Coord = V1_A / 2 + V1_C1;
 
-/// Draw the slice, or refuse the template or the sizes by key. The driver checks its wiring.
+/// Draw the slice, or refuse the template or the sizes by key. The driver checks its wiring where
+/// the S drain stands on tS; where the sizes move it off tS, the wiring is checked here, so that an
+/// error names the keys that moved it.
 pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, String> {
+    let keys = sizing_keys(sizes);
+    let keyed = |error: String| if error.starts_with(&keys) { error } else { format!("{keys}{error}") };
+    let (slice, off_ts) = placed(template, sizes).map_err(keyed)?;
+    if off_ts {
+        slice.check_wiring().map_err(keyed)?;
+    }
+    Ok(slice)
+}
+
+/// The keys of spec/sizes.toml that move the carry stage off tS, for an error.
+fn sizing_keys(sizes: &FaMirror) -> String {
+    let mut keys = Vec::new();
+    if sizes.ci_fingers > 1 {
+        keys.push(format!("FA_MIRROR.carry.ci_fingers = {}", sizes.ci_fingers));
+    }
+    if sizes.co_bottom > 1 {
+        keys.push(format!("FA_MIRROR.co_inverter.bottom_fingers = {}", sizes.co_bottom));
+    }
+    if keys.is_empty() { String::new() } else { format!("{}: ", keys.join(" and ")) }
+}
+
+/// The slice, and whether its S drain stands off tS.
+fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bool), String> {
     let channel = (LANE_A - LANE / 2, LANE_D + LANE / 2);
     for (key, pair) in sizes.groups() {
         for (side, nmos, width) in [("nmos", true, pair.nmos), ("pmos", false, pair.pmos)] {
@@ -49,41 +75,91 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
     slice.ripple_tracks();
     let gate = |size: Pair| Item::Gate(size.nmos, size.pmos);
 
-    // bottom half: CO inverter, then carry stage and S inverter
-    let co_inverter = [Item::Node(Lead::Via("CO"), Lead::Via("CO")), gate(co_driver), Item::Node(Lead::Rail, Lead::Rail)];
+    // bottom half: CO inverter, its drains alternating with rail nodes rightward, then carry stage and
+    // S inverter
+    let mut co_inverter = vec![Item::Node(Lead::Via("CO"), Lead::Via("CO"))];
+    for finger in 0..sizes.co_bottom {
+        let drain = if finger % 2 == 1 { Item::Node(Lead::Lane(LANE_A, "CO"), Lead::Lane(LANE_D, "CO")) } else { Item::Node(Lead::Rail, Lead::Rail) };
+        co_inverter.extend([gate(co_driver), drain]);
+    }
     let jumper = Item::Node(Lead::Lane(LANE_A, "N1"), Lead::Lane(LANE_D, "P1"));
-    let carry_items = [
+    let rail = Item::Node(Lead::Rail, Lead::Rail);
+    let ci_fingers = sizes.ci_fingers;
+    if ci_fingers > 2 {
+        return Err(format!("FA_MIRROR.carry.ci_fingers = {ci_fingers}: the carry strip holds one or two fingers of the CI stack"));
+    }
+    let second = ci_fingers == 2;
+    // a second CI finger stands left of the first, from a second COn drain, and the second X and Y
+    // right of the first X, from a third N1 node
+    let mut carry_items = Vec::new();
+    if second {
+        carry_items.extend([Item::Node(Lead::Via("CON"), Lead::Via("CON")), gate(carry)]);
+    }
+    carry_items.extend([
         jumper,
         gate(carry), // CI
         Item::Node(Lead::Via("CON"), Lead::Via("CON")),
         gate(carry), // X'
         Item::Shared(480),
         gate(carry), // Y'
-        Item::Node(Lead::Rail, Lead::Rail),
+        rail,
         gate(carry), // Y
         jumper,
         gate(carry), // X
-        Item::Node(Lead::Rail, Lead::Rail),
+        rail,
+    ]);
+    if second {
+        carry_items.extend([gate(carry), jumper, gate(carry), rail]);
+    }
+    carry_items.extend([
         gate(s_driver), // Sn into the S inverter
         Item::Node(Lead::Via("S"), Lead::Via("S")),
-    ];
-    // the S drain sits on tS, so that S runs straight down to its pin
-    let stage_left = template.t_s - mos::place(0, &carry_items)?.nodes[5];
-    let from_ts = format!("the carry stage is placed from metal2.tS = {} um", geom::um(template.t_s));
+    ]);
+    // the S drain sits on tS, so that S runs straight down to its pin, unless the CO fingers and the
+    // CI stack leave the carry stage no room there; then it stands as near right of them as Act.b
+    // allows and S jogs back to tS on Metal3
     let inverter = mos::draw(&mut slice, Half::Bottom, NW_C, &co_inverter, channel)?;
-    let stage = mos::draw(&mut slice, Half::Bottom, stage_left, &carry_items, channel).map_err(|error| format!("{error}; {from_ts}"))?;
+    let s_offset = *mos::place(0, &carry_items)?.nodes.last().unwrap();
+    let stage_left = (template.t_s - s_offset).max(inverter.right + ACT_B);
+    let from_ts = if stage_left + s_offset == template.t_s {
+        format!("the carry stage is placed from metal2.tS = {} um", geom::um(template.t_s))
+    } else {
+        format!("the carry stage is placed right of the CO inverter, {} um past metal2.tS = {} um", geom::um(stage_left + s_offset - template.t_s), geom::um(template.t_s))
+    };
+    let stage = mos::draw(&mut slice, Half::Bottom, stage_left, &carry_items, channel).map_err(|error| {
+        let bottom = sizes.co_bottom;
+        let mut keys = Vec::new();
+        if second {
+            keys.push(format!("FA_MIRROR.carry.ci_fingers = {ci_fingers}"));
+        }
+        if bottom > 1 {
+            keys.push(format!("FA_MIRROR.co_inverter.bottom_fingers = {bottom}"));
+        }
+        if keys.is_empty() {
+            format!("{error}; {from_ts}")
+        } else {
+            let plural = |count: Coord| if count == 1 { "finger" } else { "fingers" };
+            let what = format!("{bottom} CO {} stand in the bottom half left of a carry stage of {ci_fingers} CI {}", plural(bottom), plural(ci_fingers));
+            format!("{}: {what}: {error}; {from_ts}", keys.join(" and "))
+        }
+    })?;
     for &x in stage.gates.iter().chain(&stage.nodes) {
         slice.origins.push((x, "metal2.tS", template.t_s));
     }
-    let (co_x, con_gate) = (inverter.nodes[0], inverter.gates[0]);
-    let [ci, x_prime, y_prime, y, x, sn_gate] = stage.gates[..] else { return Err("the carry strip has six gates".into()) };
-    let (n1_first, con_x, y_bridge_node, n1_second, s_node) = (stage.nodes[0], stage.nodes[1], stage.nodes[2], stage.nodes[3], stage.nodes[5]);
+    let co_x = inverter.nodes[0];
+    let bottom_co_drains: Vec<Coord> = inverter.nodes.iter().zip(&inverter.leads).skip(1).filter(|(_, lead)| lead.0 != Lead::Rail).map(|(x, _)| *x).collect();
+    let (gates, nodes) = if second { (&stage.gates[1..], &stage.nodes[1..]) } else { (&stage.gates[..], &stage.nodes[..]) };
+    let [ci, x_prime, y_prime, y, x] = gates[..5] else { return Err("the carry strip has five gates of the first finger".into()) };
+    let sn_gate = *gates.last().unwrap();
+    let (n1_first, con_x, y_bridge_node, s_node) = (nodes[0], nodes[1], nodes[2], *nodes.last().unwrap());
+    let n1_last = if second { nodes[5] } else { nodes[3] };
+    let (second_ci, second_con, second_x, second_y) = if second { (Some(stage.gates[0]), Some(stage.nodes[0]), Some(gates[5]), Some(gates[6])) } else { (None, None, None, None) };
 
     // top half: the CO inverter's further fingers, which share the sum stage's first rail node and
     // alternate rail and CO drains leftward, then the sum stage
-    let fingers = sizes.co_fingers;
+    let fingers = sizes.co_fingers - sizes.co_bottom;
     let mut sum_items = Vec::new();
-    for finger in 1..fingers {
+    for finger in 1..=fingers {
         let drain = if finger % 2 == 1 { Item::Node(Lead::Lane(LANE_A, "CO"), Lead::Lane(LANE_D, "CO")) } else { Item::Node(Lead::Rail, Lead::Rail) };
         sum_items.splice(0..0, [drain, gate(co_driver)]);
     }
@@ -107,15 +183,22 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
         Item::Node(Lead::Rail, Lead::Rail),
     ]);
     let top = Half::Top;
-    // the sum stage's first node stands where it stands without further fingers
+    // the sum stage's strip starts where a carry stage of one CI finger starts, two contacted pitches
+    // left of the COn drain, which puts its Sn drain clear of the COn and Y columns; its first node
+    // stands there whatever fingers stand left of it
     let first_node = mos::place(0, &sum_items)?.nodes[co_items / 2];
-    let sum = mos::draw(&mut slice, top, SUM_LEFT + END - first_node, &sum_items, channel).map_err(|error| {
-        if fingers > 1 {
-            format!("FA_MIRROR.co_inverter.fingers = {fingers}: {} fingers stand in the top half left of the sum stage: {error}", fingers - 1)
+    let sum_left = con_x - END - 2 * mos::GATE_TO_CONTACT;
+    let sum = mos::draw(&mut slice, top, sum_left + END - first_node, &sum_items, channel).map_err(|error| {
+        if fingers > 0 {
+            let total = sizes.co_fingers;
+            format!("FA_MIRROR.co_inverter.fingers = {total}: {fingers} fingers stand in the top half left of the sum stage: {error}; {from_ts}")
         } else {
-            error
+            format!("{error}; {from_ts}")
         }
     })?;
+    for &x in sum.gates.iter().chain(&sum.nodes) {
+        slice.origins.push((x, "metal2.tS", template.t_s));
+    }
     let top_co_gates = &sum.gates[..co_items / 2];
     let top_co_drains: Vec<Coord> = (0..co_items / 2).filter(|node| (co_items / 2 - node) % 2 == 1).map(|node| sum.nodes[node]).collect();
     let (sum_gates, sum_nodes) = (&sum.gates[co_items / 2..], &sum.nodes[co_items / 2..]);
@@ -138,12 +221,24 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
         Column { x: sn_node, name: format!("the Sn drain at {} um", geom::um(sn_node)) },
         Column { x: s_node, name: format!("the S drain at {} um", geom::um(s_node)) },
     ];
-    let ci_room = (co_end + M3_B + m3_reach, (x_prime - OVER_CONTACT).min(vss_middle - OVER_CONTACT) - M1_B - OVER_VIA);
-    let ci_x = free_column("CI", &from_ts, pitch, ci_room, false, &taken)?;
+    if let Some(x) = second_con {
+        taken.push(Column { x, name: format!("the second COn drain at {} um, placed from metal2.tS = {} um", geom::um(x), geom::um(template.t_s)) });
+    }
+    // with two CI fingers CI comes down over the N1 node between them
+    let ci_x = if second {
+        let clash = taken.iter().find(|column| (column.x - n1_first).abs() < M2_A + M2_B);
+        if let Some(column) = clash {
+            return Err(format!("FA_MIRROR.carry.ci_fingers = 2: the CI column over the N1 node at {} um meets {}; {from_ts}", geom::um(n1_first), column.name));
+        }
+        n1_first
+    } else {
+        let ci_room = (co_end + M3_B + m3_reach, (x_prime - OVER_CONTACT).min(vss_middle - OVER_CONTACT) - M1_B - OVER_VIA);
+        free_column("CI", &from_ts, pitch, ci_room, false, &taken)?
+    };
     taken.push(Column { x: ci_x, name: format!("the CI column at {} um", geom::um(ci_x)) });
-    let y_down_x = free_column("Y", &from_ts, pitch, (con_x + 2 * OVER_VIA + M1_B, template.t_s), true, &taken)?;
+    let y_down_x = free_column("Y", &from_ts, pitch, (con_x + 2 * OVER_VIA + M1_B, width - pitch), true, &taken)?;
     taken.push(Column { x: y_down_x, name: format!("the Y column at {} um", geom::um(y_down_x)) });
-    let sn_down_x = free_column("Sn", &from_ts, pitch, (n1_second + M1_A / 2 + M1_B + OVER_VIA, width - pitch), true, &taken)?;
+    let sn_down_x = free_column("Sn", &from_ts, pitch, (n1_last + M1_A / 2 + M1_B + OVER_VIA, width - pitch), true, &taken)?;
     taken.push(Column { x: sn_down_x, name: format!("the Sn column at {} um", geom::um(sn_down_x)) });
     // the strap's Metal1 tabs reach the VSS rails, where they must keep clear of every NMOS lead
     // that does not go to the rail
@@ -158,7 +253,9 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
 
     // bottom half: gate contacts and lanes
     let bottom = Half::Bottom;
-    slice.poly_contact("CON", bottom, con_gate, LANE_C);
+    for &x in &inverter.gates {
+        slice.poly_contact("CON", bottom, x, LANE_C);
+    }
     slice.poly_contact("CI", bottom, ci, LANE_B);
     slice.poly_contact("X", bottom, x_prime, LANE_B);
     slice.poly_contact("X", bottom, x, LANE_B);
@@ -166,13 +263,31 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
     // the bridge's contact stands left of the node, clear of the Via1 of the Y column beside it
     let bridge_contact = y_bridge_node - 130;
     bridge(&mut slice, "Y", bottom, y_prime, y, LANE_C, bridge_contact);
-    slice.metal1_line("N1", bottom, LANE_A, n1_first - M1_A / 2, n1_second + M1_A / 2, LANE);
-    slice.metal1_line("P1", bottom, LANE_D, n1_first - M1_A / 2, n1_second + M1_A / 2, LANE);
+    slice.metal1_line("N1", bottom, LANE_A, n1_first - M1_A / 2, n1_last + M1_A / 2, LANE);
+    slice.metal1_line("P1", bottom, LANE_D, n1_first - M1_A / 2, n1_last + M1_A / 2, LANE);
     lane(&mut slice, "SN", bottom, LANE_A, &[sn_down_x], &[sn_gate]);
-    lane(&mut slice, "CI", bottom, LANE_B, &[ci_x], &[ci]);
-    lane(&mut slice, "X", bottom, LANE_B, &[template.t_c], &[x_prime, x]);
-    lane(&mut slice, "CON", bottom, LANE_C, &[con_x], &[con_gate]);
-    lane(&mut slice, "Y", bottom, LANE_C, &[y_down_x], &[bridge_contact]);
+    let ci_contacts: Vec<Coord> = second_ci.into_iter().chain([ci]).collect();
+    let x_contacts: Vec<Coord> = [x_prime, x].into_iter().chain(second_x).collect();
+    let y_contacts: Vec<Coord> = [bridge_contact].into_iter().chain(second_y).collect();
+    if let Some(gate) = second_ci {
+        slice.poly_contact("CI", bottom, gate, LANE_B);
+    }
+    if let (Some(x), Some(y)) = (second_x, second_y) {
+        slice.poly_contact("X", bottom, x, LANE_B);
+        slice.poly_contact("Y", bottom, y, LANE_C);
+    }
+    lane(&mut slice, "CI", bottom, LANE_B, &[ci_x], &ci_contacts);
+    // the X lanes end over tC, so that a lane that meets another names the track
+    slice.origins.push((template.t_c, "metal2.tC", template.t_c));
+    lane(&mut slice, "X", bottom, LANE_B, &[template.t_c], &x_contacts);
+    lane(&mut slice, "CON", bottom, LANE_C, &[con_x], &inverter.gates);
+    if let Some(&last) = bottom_co_drains.iter().max() {
+        for y in [LANE_A, LANE_D] {
+            slice.metal1_line("CO", bottom, y, co_x - OVER_VIA, last + M1_A / 2, LANE);
+            slice.via1("CO", bottom, co_x, y, true, false);
+        }
+    }
+    lane(&mut slice, "Y", bottom, LANE_C, &[y_down_x], &y_contacts);
 
     // top half: gate contacts and lanes
     let top = Half::Top;
@@ -216,10 +331,34 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
     slice.metal2_wire("CO", co_x, co_n - reach, co_top);
     slice.metal2_wire("CI", ci_x, slice.y(bottom, LANE_B) - reach, slice.y(top, LANE_B) + reach);
     slice.metal2_wire("CON", con_x, con_n - reach, slice.y(top, LANE_C) + reach);
+    if let Some(x) = second_con {
+        // the second COn drain joins the COn lane, which passes over it to the CO gates
+        let (n, p) = via_at(&stage, 0)?;
+        slice.metal2_wire("CON", x, n - reach, p + reach);
+        slice.via1("CON", bottom, x, LANE_C, true, false);
+    }
     slice.metal2_wire("Y", y_down_x, slice.y(bottom, LANE_C) - reach, Y_JOG_Y + reach);
     slice.metal2_wire("SN", sn_down_x, slice.y(bottom, LANE_A) - reach, SN_JOG_Y + reach);
     slice.metal2_wire("SN", sn_node, SN_JOG_Y - reach, slice.y(top, sn_n) + reach);
-    slice.metal2_wire("S", s_node, 0, s_p + reach);
+    if s_node == template.t_s {
+        slice.metal2_wire("S", s_node, 0, s_p + reach);
+    } else if (s_node - template.t_s).abs() < M2_A + M2_B {
+        // a drain nearer tS than the Metal2 space joins it in one piece, because the kit's decks
+        // hold a net's own Metal2 and Via2 to their least space too
+        let (left, right) = (template.t_s.min(s_node) - M2_A / 2, template.t_s.max(s_node) + M2_A / 2);
+        slice.net_rect("S", Half::Bottom, METAL2, left, 0, right, s_p + reach);
+    } else {
+        // the jog's Metal3 is drawn out to its least area, and the stub on tS to Metal2's
+        let (left, right) = (template.t_s.min(s_node) - m3_reach, template.t_s.max(s_node) + m3_reach);
+        let short = (M3_D / M3_A - (right - left)).max(0);
+        let each_side = (short + 2 * GRID - 1) / (2 * GRID) * GRID;
+        let (left, right) = (left - each_side, right + each_side);
+        slice.metal2_wire("S", template.t_s, 0, (S_JOG_Y + reach).max(M2_D / M2_A));
+        slice.metal2_wire("S", s_node, S_JOG_Y - reach, s_p + reach);
+        slice.via2("S", template.t_s, S_JOG_Y);
+        slice.via2("S", s_node, S_JOG_Y);
+        slice.metal3_wire("S", S_JOG_Y, left, right);
+    }
     slice.metal2_wire("Y", template.t_s, slice.y(top, LANE_B) - reach, height);
     slice.metal2_wire("A", template.t_a, 0, height);
     slice.metal2_wire("X", template.t_c, 0, height);
@@ -247,7 +386,7 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, S
 
     frame::draw(&mut slice);
     frame::vss_strap(&mut slice, strap_x);
-    Ok(slice)
+    Ok((slice, s_node != template.t_s))
 }
 
 /// A Metal1 line of a net along a lane, over its Via1s (drawn here) and its poly contacts.
@@ -282,6 +421,12 @@ mod tests {
 
     fn sizes() -> FaMirror {
         sizing::parse(SIZES).unwrap()
+    }
+
+    /// The committed widths with one finger of the CI stack and of the CO inverter, the layout
+    /// whose limits the tests below probe.
+    fn one_finger() -> FaMirror {
+        FaMirror { ci_fingers: 1, co_fingers: 1, co_bottom: 1, ..sizes() }
     }
 
     fn checked(template: &Template) -> Result<Slice<'_>, String> {
@@ -335,7 +480,7 @@ mod tests {
         for name in ["carry", "co_inverter", "sum_parallel", "sum_con", "sum_series", "s_inverter"] {
             for (side, low, high) in [("nmos", 300, 450), ("pmos", 300, 635)] {
                 for (value, draws) in [(low, true), (low - GRID, false), (high, true), (high + GRID, false)] {
-                    let mut sizes = sizes();
+                    let mut sizes = one_finger();
                     let pair = group(&mut sizes, name);
                     if side == "nmos" {
                         pair.nmos = value;
@@ -358,13 +503,73 @@ mod tests {
         for count in [12, 16] {
             let template = pitches(count);
             for fingers in 1..=3 {
-                let sizes = FaMirror { co_fingers: fingers, ..sizes() };
+                let sizes = FaMirror { co_fingers: fingers, ..one_finger() };
                 let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("{fingers} fingers at {count} pitches: {error}"));
                 assert_eq!(gate_columns(&slice), 13 + fingers as usize, "{fingers} fingers at {count} pitches");
             }
-            let error = checked_with(&template, &FaMirror { co_fingers: 4, ..sizes() }).err().expect("4 fingers must be refused");
+            let error = checked_with(&template, &FaMirror { co_fingers: 4, ..one_finger() }).err().expect("4 fingers must be refused");
             assert!(error.starts_with("FA_MIRROR.co_inverter.fingers = 4:"), "{error}");
         }
+    }
+
+    /// The S drain's x, and whether S jogs on Metal3 from it to tS.
+    fn s_drain(slice: &Slice) -> (Coord, bool) {
+        let jog = slice.wires.iter().any(|wire| wire.net == "S" && wire.rect.layer == METAL3);
+        let drain = slice.wires.iter().filter(|wire| wire.net == "S" && wire.rect.layer == VIA1).map(|wire| (wire.rect.x0 + wire.rect.x1) / 2).next().unwrap();
+        (drain, jog)
+    }
+
+    #[test]
+    fn one_or_two_co_fingers_draw_in_the_bottom_half_and_three_are_refused_by_key() {
+        // each finger past the first takes 510 nm of the 500 nm between the CO inverter and the
+        // carry stage, which then stands right of tS, and S jogs back to it on Metal3
+        let template = pitches(16);
+        for bottom in 1..=2 {
+            for top in 0..=2 {
+                let sizes = FaMirror { co_fingers: bottom + top, co_bottom: bottom, ..one_finger() };
+                let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("{bottom} + {top} fingers: {error}"));
+                assert_eq!(gate_columns(&slice), 13 + (bottom + top) as usize, "{bottom} + {top} fingers");
+                // the second finger moves the S drain 220 nm past tS, nearer than the Metal2 space
+                let (drain, jog) = s_drain(&slice);
+                assert_eq!((drain - template.t_s, jog), (220 * (bottom - 1), false), "{bottom} + {top} fingers");
+                let metal2: Vec<&Rect> = slice.wires.iter().filter(|wire| wire.net == "S" && wire.rect.layer == METAL2).map(|wire| &wire.rect).collect();
+                for (index, first) in metal2.iter().enumerate() {
+                    for second in &metal2[index + 1..] {
+                        let gap = (second.x0 - first.x1).max(first.x0 - second.x1);
+                        let apart = (second.y0 - first.y1).max(first.y0 - second.y1);
+                        assert!(gap <= 0 && apart <= 0 || gap >= M2_B || apart >= M2_B, "S Metal2 {first:?} and {second:?}");
+                    }
+                }
+            }
+        }
+        for bottom in 3..=6 {
+            let sizes = FaMirror { co_fingers: bottom, co_bottom: bottom, ..one_finger() };
+            let error = checked_with(&template, &sizes).err().expect("three or more bottom fingers must be refused");
+            assert!(error.starts_with(&format!("FA_MIRROR.co_inverter.bottom_fingers = {bottom}: ")), "{error}");
+        }
+        // at 12 pitches the sum stage, placed with the carry stage, meets the right side
+        let error = checked_with(&pitches(12), &FaMirror { co_fingers: 2, co_bottom: 2, ..one_finger() }).err().expect("2 bottom fingers at 12 pitches");
+        assert!(error.starts_with("FA_MIRROR.co_inverter.bottom_fingers = 2: "), "{error}");
+    }
+
+    #[test]
+    fn two_ci_fingers_draw_beside_one_co_finger_and_three_are_refused_by_key() {
+        let template = pitches(16);
+        let slice = checked_with(&template, &FaMirror { ci_fingers: 2, ..one_finger() }).unwrap();
+        assert_eq!(gate_columns(&slice), 17);
+        let (drain, jog) = s_drain(&slice);
+        assert!(drain > template.t_s && jog, "the S drain at {drain} nm");
+        let error = checked_with(&template, &FaMirror { ci_fingers: 2, co_fingers: 2, co_bottom: 2, ..one_finger() }).err().expect("2 CI and 2 bottom CO fingers");
+        assert!(error.starts_with("FA_MIRROR.carry.ci_fingers = 2 and FA_MIRROR.co_inverter.bottom_fingers = 2: "), "{error}");
+        for top in 1..=2 {
+            let sizes = FaMirror { ci_fingers: 2, co_fingers: 1 + top, ..one_finger() };
+            let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("2 CI fingers and {top} top CO fingers: {error}"));
+            assert_eq!(gate_columns(&slice), 17 + top as usize);
+        }
+        let error = checked_with(&pitches(15), &FaMirror { ci_fingers: 2, ..one_finger() }).err().expect("2 CI fingers at 15 pitches");
+        assert!(error.starts_with("FA_MIRROR.carry.ci_fingers = 2: "), "{error}");
+        let error = checked_with(&template, &FaMirror { ci_fingers: 3, ..one_finger() }).err().expect("3 CI fingers must be refused");
+        assert!(error.starts_with("FA_MIRROR.carry.ci_fingers = 3: "), "{error}");
     }
 
     /// The carry stage's NMOS width with its PMOS 1.4 times as wide, on the grid.
@@ -379,10 +584,19 @@ mod tests {
             let template = pitches(count);
             for nmos in [300, 375, 450] {
                 for fingers in 1..=3 {
-                    let sizes = FaMirror { carry: carry(nmos), co_fingers: fingers, ..sizes() };
+                    let sizes = FaMirror { carry: carry(nmos), co_fingers: fingers, ..one_finger() };
                     if let Err(error) = checked_with(&template, &sizes) {
                         panic!("carry {nmos} nm, {fingers} CO fingers, {count} pitches: {error}");
                     }
+                }
+            }
+        }
+        let template = pitches(16);
+        for nmos in [300, 375, 450] {
+            for (ci_fingers, fingers) in [(1, 2), (2, 1)] {
+                let sizes = FaMirror { carry: carry(nmos), ci_fingers, co_fingers: fingers, co_bottom: fingers, ..one_finger() };
+                if let Err(error) = checked_with(&template, &sizes) {
+                    panic!("carry {nmos} nm, {ci_fingers} CI fingers, {fingers} CO fingers in the bottom half: {error}");
                 }
             }
         }
@@ -394,7 +608,7 @@ mod tests {
             let template = pitches(count);
             for nmos in (300..=450).step_by(GRID as usize) {
                 for fingers in 1..=3 {
-                    let sizes = FaMirror { carry: carry(nmos), co_fingers: fingers, ..sizes() };
+                    let sizes = FaMirror { carry: carry(nmos), co_fingers: fingers, ..one_finger() };
                     if let Err(error) = checked_with(&template, &sizes) {
                         panic!("carry {nmos} nm, {fingers} CO fingers, {count} pitches: {error}");
                     }
@@ -431,11 +645,11 @@ mod tests {
             .collect();
         for (name, key, value) in positions {
             let Ok(template) = template::parse(&with(name, value)) else { continue };
-            for fingers in 1..=3 {
-                match checked_with(&template, &FaMirror { co_fingers: fingers, ..sizes() }) {
+            for (ci_fingers, fingers, co_bottom) in [(1, 1, 1), (1, 2, 1), (1, 3, 1), (1, 2, 2), (2, 1, 1)] {
+                match checked_with(&template, &FaMirror { ci_fingers, co_fingers: fingers, co_bottom, ..one_finger() }) {
                     Ok(_) => drawn += 1,
                     Err(error) => {
-                        assert!(error.contains(&format!("{key} = {} um", geom::um(value))), "{key} = {}, {fingers} CO fingers: {error}", geom::um(value));
+                        assert!(error.contains(&format!("{key} = {} um", geom::um(value))), "{key} = {}, {ci_fingers} CI and {fingers} CO fingers: {error}", geom::um(value));
                         refused += 1;
                     }
                 }
