@@ -208,8 +208,8 @@ mod tests {
     }
 
     #[test]
-    fn the_committed_sizes_widen_the_carry_stage_alone() {
-        let expected = FaMirror { carry: Pair { nmos: 450, pmos: 630 }, ..FaMirror::unit_rule() };
+    fn the_committed_sizes_widen_the_carry_stage_and_finger_its_ci_stack() {
+        let expected = FaMirror { carry: Pair { nmos: 450, pmos: 630 }, ci_fingers: 2, ..FaMirror::unit_rule() };
         assert_eq!(parse(COMMITTED).unwrap(), expected);
         let units = Sizes::derived();
         assert_eq!(FaMirror::unit_rule().sum_series, Pair { nmos: units.depth(3).0, pmos: units.depth(3).1 });

@@ -469,7 +469,9 @@ mod tests {
         let slice = checked(&template).unwrap();
         let text = geom::lef::to_text(&[crate::lefview::abstract_of(&slice)], "slicegen from spec/template.toml").unwrap();
         assert!(text == include_str!("../../../../lef/FA_MIRROR.lef"), "the drawn LEF differs from lef/FA_MIRROR.lef");
-        assert_eq!(gate_columns(&slice), 14);
+        // 14 gate columns of the 28 devices, and one more for each further finger of CI, X, Y and CO
+        let sizes = sizes();
+        assert_eq!(gate_columns(&slice), 14 + 3 * (sizes.ci_fingers - 1) + (sizes.co_fingers - 1));
     }
 
     #[test]
