@@ -47,6 +47,7 @@ class Device:
     kind: str
     width: float
     length: float
+    multiplier: int = 1
 
 
 def spice_number(text):
@@ -76,17 +77,17 @@ def read_cell(path=CELL):
             params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
             if "w" not in params or "l" not in params:
                 raise Failure(f"{path}:{number}: device without w or l")
-            if params.get("m", "1") != "1" or params.get("ng", "1") != "1":
-                raise Failure(f"{path}:{number}: only single devices (m=1, ng=1) are counted")
+            if params.get("ng", "1") != "1" or not re.fullmatch(r"[1-9]\d*", params.get("m", "1")):
+                raise Failure(f"{path}:{number}: only devices of one gate each (ng=1) in whole copies (m) are counted")
             devices.append(Device(words[0], *words[1:5], MODELS[words[5]],
-                                  spice_number(params["w"]), spice_number(params["l"])))
+                                  spice_number(params["w"]), spice_number(params["l"]), int(params.get("m", "1"))))
     if not header or not devices:
         raise Failure(f"{path}: no subcircuit or no devices")
     return header, devices
 
 
 def units(device):
-    count = device.width / UNIT[device.kind]
+    count = device.width * device.multiplier / UNIT[device.kind]
     if abs(count - round(count)) > 1e-6:
         raise Failure(f"{device.name}: width {device.width * 1e9:.0f} nm is not a whole number of units")
     return round(count)
@@ -99,7 +100,8 @@ def output_inverter(devices, pin="CO"):
     return found
 
 
-def instance_line(device, width, multiplier="1"):
+def instance_line(device, width, copies=None):
+    multiplier = device.multiplier if copies is None else f"{{{copies}*{device.multiplier}}}"
     return (f"X{device.name} {device.drain} {device.gate} {device.source} {device.bulk} "
             f"{'sg13_lv_nmos' if device.kind == 'n' else 'sg13_lv_pmos'} "
             f"w={width} l={device.length * 1e9:.0f}n ng=1 m={multiplier}")
@@ -124,7 +126,7 @@ def spice_cell(header, devices):
     if not carry:
         raise Failure("no carry gate devices (names with _CARRY_) in the cell")
     lines.append(".subckt FA_CARRY X Y CI COn VDD VSS copies=1")
-    lines += [instance_line(d, f"{d.width * 1e9:.0f}n", "{copies}") for d in carry]
+    lines += [instance_line(d, f"{d.width * 1e9:.0f}n", "copies") for d in carry]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
@@ -318,7 +320,7 @@ def device_capacitance(per_um, kind, width):
 
 
 def pin_capacitance(per_um, devices):
-    return sum(device_capacitance(per_um, d.kind, d.width) for d in devices)
+    return sum(device_capacitance(per_um, d.kind, d.width) * d.multiplier for d in devices)
 
 
 def effort_figures(values):

@@ -42,6 +42,22 @@ class Parsing(unittest.TestCase):
         with self.assertRaises(Failure):
             sizing.sweep(values, ["ratio", "rise", "fall"], "pn_ratio")
 
+    def test_copies_count_as_units_and_garbled_copies_fail(self):
+        device = sizing.Device("MN_X", "d", "g", "s", "b", "n", 450e-9, 130e-9, 2)
+        self.assertEqual(sizing.units(device), 6)
+        self.assertIn("m={copies*2}", sizing.instance_line(device, "450n", "copies"))
+        with tempfile.TemporaryDirectory() as folder:
+            for copies, counted in (("2", 6), ("1", 3), ("0", None), ("2.5", None), ("x", None)):
+                path = Path(folder) / "cell.cdl"
+                path.write_text(".SUBCKT C A VSS\n"
+                                f"MN_X A A VSS VSS sg13_lv_nmos m={copies} w=450n l=130n ng=1\n.ENDS C\n")
+                with self.subTest(copies=copies):
+                    if counted is None:
+                        with self.assertRaises(Failure):
+                            sizing.read_cell(path)
+                    else:
+                        self.assertEqual(sizing.units(sizing.read_cell(path)[1][0]), counted)
+
     def test_widths_off_the_unit_fail(self):
         device = sizing.Device("MN_X", "d", "g", "s", "b", "n", 200e-9, 130e-9)
         with self.assertRaises(Failure):

@@ -471,7 +471,7 @@ mod tests {
         assert!(text == include_str!("../../../../lef/FA_MIRROR.lef"), "the drawn LEF differs from lef/FA_MIRROR.lef");
         // 14 gate columns of the 28 devices, and one more for each further finger of CI, X, Y and CO
         let sizes = sizes();
-        assert_eq!(gate_columns(&slice), 14 + 3 * (sizes.ci_fingers - 1) + (sizes.co_fingers - 1));
+        assert_eq!(gate_columns(&slice) as i64, 14 + 3 * (sizes.ci_fingers - 1) + (sizes.co_fingers - 1));
     }
 
     #[test]

@@ -314,7 +314,7 @@ pub fn allowance(template: &Template) -> Result<(Coord, Coord), String> {
     };
     let devices = least(template, "FA_MIRROR", &adder(&Candidate::drawn())?, &[Vec::new()], true)?.pitches;
     if drawn < devices {
-        return Err(format!("FA_MIRROR is drawn at {drawn} pitches, under its devices-only width of {devices}"));
+        return Err(format!("FA_MIRROR draws in {drawn} pitches, under its devices-only width of {devices}"));
     }
     Ok((drawn, drawn - devices))
 }
@@ -348,7 +348,7 @@ pub fn table(template: &Template) -> Result<String, String> {
 
     let mut text = String::new();
     let pitches = |count: Coord| format!("{count} {} ({} um)", if count == 1 { "pitch" } else { "pitches" }, um(count * pitch));
-    text += &format!("FA_MIRROR is drawn at {}, and its devices alone take {}, so the wiring allowance is {}.\n", pitches(drawn), pitches(drawn_devices), pitches(allowance));
+    text += &format!("At the unit-rule sizes FA_MIRROR draws in {} at the least, and its devices alone take {}, so the wiring allowance is {}.\n", pitches(drawn), pitches(drawn_devices), pitches(allowance));
     text += &format!(
         "The AND gate is a NAND2 of {} nm (the unit rule gives {} nm) and an inverter of {} nm. PP_AND_FA's port plan needs {EXTRA_METAL2_COLUMNS} Metal2 columns beyond FA_MIRROR's.\n",
         pair(and.nand),
