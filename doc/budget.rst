@@ -53,6 +53,16 @@ commit that they name.
      - ``/usr/bin/time -f "%e s %U user" signoff run signoff/tunedslice.toml``
      - 1
      - 53.0 s, 125 s of user time
+   * - The kit comparison at one corner: kit cells extracted, four decks in parallel with the time step
+       left free, typical corner (commit ceb34b6)
+     - ``farm-bench -n 5 -- target/release/slicechar compare ...`` on the netlist and header of
+       ``make kit-comparison``
+     - 5
+     - 4.3 s (4.0 to 4.6 s), 12.0 s of processor time
+   * - The same four decks with the step capped at 1 ps, each corner, ``--jobs 2`` (commit 9ab7ba3)
+     - ``slicechar timestep``
+     - 1
+     - 107 s and 111 s
 
 The model load is a small part of a run, so grouping the points of an arc into one process saves
 little time per point; it still bounds the process count.
@@ -102,3 +112,9 @@ so none of it is measured.
 
 The 0.60 V rows dominate. Their sequence length and step are the lever, and the Monte Carlo benches
 are to be timed on FA_MIRROR before the other slices get theirs (``library:bench:monte_carlo``).
+
+The walk of the kit comparison has the length of one Monte Carlo sample of an adder (24 single-input
+changes, 2 ns each). With the time step left free it took 2.3 s at the typical corner and 1.9 s at the
+slow corner on the re-sized FA_MIRROR, model load included (the walk deck's own time in ``slicechar
+timestep`` on commit 9ab7ba3). That is below the 3.5 s assumed above for 1.20 V and 1.08 V. The 0.60 V
+step has not been timed.

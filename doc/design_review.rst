@@ -181,8 +181,9 @@ the slice does now.
      - Magic and the kit's LVS join the two VSS rails of a slice through their label or the
        substrate, so every extracted netlist treats them as one net, while a block must reach each
        rail. A missed rail would return the sum stage's current through the substrate.
-     - Each slice joins its VSS rails with a Metal2 strap on Via1 and Metal1 tabs (FA_MIRROR at
-       x = 5.28 um), and the configuration no longer declares VSS joined.
+     - Each slice joins its VSS rails with a Metal2 strap on Via1 and Metal1 tabs (FA_MIRROR on
+       the free pitch column nearest its right edge), and the configuration no longer declares VSS
+       joined.
      - ``make metal-joined``: FA_MIRROR passes the metal-join deck, and ``make metal-joined-test``
        fails the case with the strap removed. The [[fault]] ``vss_strap_removed`` plants that case in
        ``signoff run``. signoff's lvs passes it, because Magic joins the rails through the substrate,
@@ -209,7 +210,8 @@ the slice does now.
      - minor
      - Each island took 0.98 um of an NMOS row, twice per slice.
      - As C2. The band costs 0.06 um of NMOS height instead.
-     - PP_AND_FA drawn at 12 pitches. Not built: ``library:cell:PP_AND_FA``.
+     - PP_AND_FA drawn in the family width of 16 pitches that ``slicegen widths`` sets from its
+       device strips. Not built: ``library:cell:PP_AND_FA``.
    * - C5
      - Metal3 jogs need obstructions and keep-outs at the edges
      - minor
@@ -392,3 +394,73 @@ and ran each case on copies of the tree. The table gives the findings and what w
 A probe of the repaired deck found one more way past it: a net that carries two label names is joined
 by name through only the name that the extractor keeps, so a pad that bears the other name alone went
 unjudged. The deck now stops on a net with two names, and a case in ``make metal-joined-test`` shows it.
+
+Third review of the plan, and the first slice against the kit
+-------------------------------------------------------------
+
+The first FA_MIRROR was measured against a full adder of kit cells (finding 13), and a fresh reading of
+the re-ordered plan gave five more findings (14 to 18). The table gives what the project did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 20 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - The least Activ width as the sizing unit makes the slices slow
+     - serious
+     - FA_MIRROR with 0.15 um NMOS units took 1.53 times the kit reference's slowest single-input change
+       and 2.0 and 2.2 times its four-bit ripple (rise, fall) at the typical corner, because the
+       extracted wiring on CI (3.5 fF) and COn (2.8 fF) outweighs the gates it drives.
+     - FA_MIRROR is re-sized against its extracted load (doc/sizing.rst), and ``slicechar compare``
+       runs the kit comparison as the ``kit_comparison`` bench of ``signoff run`` at both corners.
+     - The project's rows ``FA_MIRROR_*_vs_kit`` in ``signoff/tunedslice.toml`` and
+       doc/kit_comparison.rst. On commit 9ab7ba3 the ripple takes 1.50 and 1.51 times the kit's and
+       the slowest change 1.56 times, with 0.72 of its energy per change. The delay rows are missed and
+       listed with their values in ``signoff/pending``.
+   * - 14
+     - Scaling every gate by one factor cannot make the carry chain faster
+     - serious
+     - Without wiring, a uniform scale leaves 133.9 ps rising and 165.0 ps falling per slice, over the
+       kit's ripple whatever the unit.
+     - The carry gate and the CO inverter are sized apart from the sum stage, over a sweep of drawn and
+       extracted variants, and the misses are listed with their values.
+     - The sweep table of doc/sizing.rst (``make sweep``) and the comparison rows of ``signoff run``.
+   * - 15
+     - FA_MIRROR would be sized inside a width that the partial-product cells then change
+     - serious
+     - PP_AND_FA needs more pitches than the 12 of the first FA_MIRROR, so a width set by FA_MIRROR
+       alone would change once PP_AND_FA is drawn.
+     - ``slicegen widths`` places PP_AND_FA's device strips at each candidate size and sets the family
+       width (16 pitches); FA_MIRROR spends the spare pitches on its carry path.
+     - ``cargo test`` of ``slicegen widths``; PP_AND_FA drawn at that width. Not built:
+       ``library:cell:PP_AND_FA``.
+   * - 16
+     - The Monte Carlo walks grow with the input count and pass the CI limit
+     - serious
+     - An Euler walk has n x 2^n steps, 520 per sample set over all cells rather than 240.
+     - Each cell's budget is set by its input count after one sample of FA_MIRROR and PP_AND_FA is
+       timed in each condition, with the time step left free between edges.
+     - Not built: ``library:bench:monte_carlo``. The free step of ``slicechar`` holds every delay of
+       the comparison within 0.5 % of a run capped at 1 ps (doc/kit_comparison.rst).
+   * - 17
+     - A wrapper cannot make the kit deck's tie connections soft
+     - serious
+     - The kit's LVS connects the ties hard and compares in one script, so FA_MIRROR without its VSS
+       strap passes any wrapper just as it passes signoff's lvs.
+     - The metal-join deck extracts its own metal-only pass (C1 and M2 above).
+     - The [[fault]] ``vss_strap_removed`` on FA_MIRROR. The array half waits for
+       ``library:array:ARR4X4_FA_MIRROR``.
+   * - 18
+     - One transient cannot give each edge its own slowest side state
+     - serious
+     - With X to CO slowest at 01 for the fall and at 10 for the rise, one transient in 01 states the
+       rise 10 % fast against signoff's arcs check.
+     - Characterisation measures each edge in its own slowest state, and a conditional ``when`` is the
+       sense condition.
+     - Not built: ``library:liberty:side_states``.

@@ -22,7 +22,8 @@ Cnt.g1 between the PMOS pSD and the NWell tie, pSD.i above the PMOS gates).
    * - Item
      - Value
    * - Pitch
-     - 0.48 um; the partial-product and ripple-carry families are 12 pitches (5.76 um) wide
+     - 0.48 um; the partial-product and ripple-carry families are 16 pitches (7.68 um) wide, the width
+       that PP_AND_FA's devices need (doc/sizing.rst, section Family width)
    * - Height
      - 7.56 um, 18 Metal3 pitches of 0.42 um
    * - Rails
@@ -127,8 +128,10 @@ yields a drawn slice.
 FA_MIRROR
 ---------
 
-FA_MIRROR is the 28-transistor mirror adder. The bottom row holds the CO inverter and the carry stage
-with the S inverter at its end, and the top row holds the sum stage.
+FA_MIRROR is the 28-transistor mirror adder, with the CI, X and Y devices of its carry stage drawn as two
+fingers each (34 transistors). The bottom row holds the CO inverter and the carry stage with the S
+inverter at its end, and the top row holds the sum stage. The carry stage stands as near the CO
+inverter as Act.b allows, because its fingers leave it no room to put the S drain on tS.
 
 .. list-table:: FA_MIRROR strips
    :header-rows: 1
@@ -137,9 +140,9 @@ with the S inverter at its end, and the top row holds the sum stage.
      - Gates, left to right
    * - bottom, from 0.31 um
      - COn (CO inverter)
-   * - bottom, from 1.62 um
-     - CI, X, Y, Y, X (carry stage), Sn (S inverter)
-   * - top, from 1.62 um
+   * - bottom, from 1.33 um
+     - CI, CI, X, Y, Y, X, X, Y (carry stage), Sn (S inverter)
+   * - top, from 1.84 um
      - CI, COn, CI, X, Y (series chain), Y, X (sum stage)
 
 .. list-table:: FA_MIRROR inner Metal2 columns and Metal3 jogs
@@ -151,27 +154,31 @@ with the S inverter at its end, and the top row holds the sum stage.
    * - CO
      - 0.46 um
      - the CO inverter's drains and the via to Metal3 on yC
-   * - CI
-     - 1.44 um, the free pitch column nearest the carry stage's CI gate
-     - yC and the CI lanes of both rows
    * - COn
-     - 2.28 um, the carry stage's COn drain
-     - the carry stage's drains and the sum stage's COn gate
+     - 1.48 um and 2.50 um, the carry stage's two COn drains
+     - the carry stage's drains, and (from 2.50 um) the sum stage's COn gate
+   * - CI
+     - 1.99 um, over the node between the two CI fingers
+     - yC and the CI lanes of both rows
    * - Sn
-     - 2.79 um (the sum stage's drain) and 4.32 um (the free pitch column nearest the S inverter), jog on
+     - 3.01 um (the sum stage's drain) and 6.72 um (the free pitch column nearest the S inverter), jog on
        Metal3 at 4.20 um
      - the sum stage's drains and the S inverter's gate
    * - Y
-     - 4.80 um (tS) and 3.36 um (the free pitch column nearest the carry stage's Y bridge), jog on Metal3
+     - 4.80 um (tS) and 4.32 um (the free pitch column nearest the carry stage's Y bridge), jog on Metal3
        at 6.30 um
      - the top edge and the Y lanes of both rows
+   * - S
+     - 6.04 um (the S inverter's drain) and 4.80 um (tS), jog on Metal3 at 0.42 um
+     - the S inverter and the bottom edge
    * - VSS
-     - 5.28 um, the free pitch column nearest the right edge
+     - 7.20 um, the free pitch column nearest the right edge
      - the bottom and top rails
 
-Widths follow ``doc/sizing.rst``: carry stage 0.30 um NMOS and 0.42 um PMOS, the sum stage's parallel
-group and COn device the same, its series chain 0.45 um and 0.63 um, and the output inverters 0.45 um
-and 0.63 um. All devices are 0.13 um long.
+The widths are those of ``spec/sizes.toml`` (doc/sizing.rst): the carry stage 0.45 um NMOS and 0.63 um
+PMOS, its CI, X and Y devices in two fingers, the sum stage's parallel group and COn device 0.30 um and
+0.42 um, its series chain 0.45 um and 0.63 um, and the output inverters 0.45 um and 0.63 um in one
+finger. All devices are 0.13 um long.
 
 Metal-join check
 ----------------

@@ -4,28 +4,347 @@ FA_MIRROR sizing
 Design
 ------
 
-FA_MIRROR is a 28-transistor mirror adder. Its carry stage drives COn from X, Y and CI, its sum stage
-drives Sn from X, Y, CI and COn, and two inverters give CO and S. Every device has the kit's least gate
-length of 130 nm. Widths are counted in units: the unit NMOS is the least Activ width (Act.a, 150 nm),
-and the unit PMOS is 1.4 times that (210 nm). A device in a series stack of depth d is d units wide, so
-that every pull network drives like a unit inverter, and the CO and S inverters are 3 units wide. The
-widths are set in ``crates/slicegen/src/sizing.rs`` and written in ``cells/FA_MIRROR.cdl``.
-
-The slice is sized from the least width up because the loads on its critical path are the gates of the
-next slice. When every gate of a ripple chain grows by the same factor, its loads grow with it, so the
-delay stays nearly the same while area, input capacitance and switching energy grow. The least unit
-therefore gives the smallest slice for the delay that the topology allows. Note that no device is
-drawn one unit wide, because the least stack depth in the cell is 2 and the output inverters are 3
-units.
+FA_MIRROR is a 28-transistor mirror adder whose carry path is sized against its extracted load. The
+carry stage drives COn from X, Y and CI, the sum stage drives Sn from X, Y, CI and COn, and two
+inverters give CO and S. Every device has the kit's least gate length of 130 nm. The widths are given in
+``spec/sizes.toml``, which slicegen draws from, and written in ``cells/FA_MIRROR.cdl``.
 
 The critical path of a ripple adder is CI to COn (carry gate) to CO (inverter) to the CI pin of the
-next slice. The size of the CO inverter is the one free choice on that path, and it is set by logical
-effort from the figures below.
+next slice. In the slice, the wiring on that path weighs as much as the gates: the extracted wiring
+capacitance is 3.5 fF on CI and 2.8 fF on COn at the unit rule, against 3.9 fF and 2.8 fF of gates.
+A uniform scale of every device leaves the ratio of each load to its driver, and so the delay, nearly
+unchanged, because the loads grow with the drivers. The carry path is therefore sized apart from the
+sum stage, whose gates load CI and COn. The sum stage and the S inverter keep the unit rule described
+under `The unit rule`_, and the carry stage and the CO inverter are chosen by a sweep of drawn and
+extracted variants for the least delay-energy product of a four-bit ripple.
+
+.. list-table:: FA_MIRROR widths, L = 130 nm
+   :header-rows: 1
+
+   * - Devices
+     - NMOS
+     - PMOS
+     - Fingers
+   * - Carry stage, CI stack: MN/MP_CARRY_CI, _X, _Y
+     - 450 nm
+     - 630 nm
+     - 2
+   * - Carry stage, X-Y stack: MN/MP_CARRY_XS, _YS
+     - 450 nm
+     - 630 nm
+     - 1
+   * - Sum stage parallel group, MN/MP_SUM_X, _Y, _CI
+     - 300 nm
+     - 420 nm
+     - 1
+   * - Sum stage COn device, MN/MP_SUM_CON
+     - 300 nm
+     - 420 nm
+     - 1
+   * - Sum stage series chain, MN/MP_SUM_CIS, _XS, _YS
+     - 450 nm
+     - 630 nm
+     - 1
+   * - CO inverter, MN/MP_CO
+     - 450 nm
+     - 630 nm
+     - 1
+   * - S inverter, MN/MP_S
+     - 450 nm
+     - 630 nm
+     - 1
+
+The widths are those of one finger. 450 nm is the widest NMOS that one finger can have below the poly
+contacts of the channel's lowest Metal1 lane (Cnt.e), so the carry stage grows beyond it by fingers.
+
+Family width
+------------
+
+The partial-product and ripple-carry families share one width, and PP_AND_FA holds FA_MIRROR's devices
+and an AND gate, so its device placement sets the width. ``slicegen widths`` places PP_AND_FA's device
+strips without wiring at each candidate size, in the half and order that give the least width, and
+measures FA_MIRROR's the same way. FA_MIRROR at the unit rule draws in 12 pitches at the least, while
+its devices alone take 11, so one pitch is allowed for wiring. PP_AND_FA's port plan needs three Metal2
+columns beyond FA_MIRROR's: one for A.B, which must reach the X gates of both rows because tC carries
+CI and CO, one for B down from yB to the NAND2, and one for S, whose drain cannot stand on tS because
+tS carries SD. Each counts as a whole pitch.
+
+.. list-table:: Family width in pitches (``slicegen widths`` on commit ceb34b6)
+   :header-rows: 1
+
+   * - Carry stage
+     - CO fingers
+     - FA_MIRROR devices
+     - PP_AND_FA devices
+     - Allowance and columns
+     - Family width
+   * - 300/420, 375/525 or 450/630 nm
+     - 1
+     - 11
+     - 12
+     - 1 + 3
+     - 16 (7.68 um)
+   * - any of these
+     - 2
+     - 12
+     - 13
+     - 1 + 3
+     - 17
+   * - any of these
+     - 3
+     - 13
+     - 13
+     - 1 + 3
+     - 17
+
+The family is 16 pitches wide, from PP_AND_FA with its carry path at the unit rule and one CO finger,
+because the partial-product rows pass their carries down a column of the tile and are not its critical
+path. The AND gate is a NAND2 of 300/300 nm (the unit rule's 210 nm PMOS is narrower than a contact
+needs) and an inverter of 450/630 nm. At 12 pitches PP_AND_FA's strips are, left to right, the CO
+inverter and the AND inverter sharing a rail node (0.31 to 1.63 um) and the carry stage with the S
+inverter (1.84 to 5.17 um) in the bottom row, and the sum stage with the NAND2 sharing its right rail
+node (0.31 to 5.055 um) in the top row. FA_MIRROR has four spare pitches in the family width, which it
+spends on its carry path.
+
+Sweep
+-----
+
+``make sweep`` (``bench/sizing/sweep.py``) draws each variant of FA_MIRROR with slicegen at the family
+width, extracts it with ``signoff extract``, and runs ``slicechar compare`` on it at both corners (the
+benches are described in doc/kit_comparison.rst). The variants are the carry stage at 300/420, 375/525
+and 450/630 nm, the CO inverter in one to three fingers of 450/630 nm (further fingers in the top row,
+or a second one in the bottom row), and two fingers of the carry stage's CI stack. The figure of merit
+is the four-bit ripple's delay-energy product: the mean of the CI0 to CO3 rise and fall times the
+supply energy per CI0 edge. Delays in ps, energies in fJ, products in ps fJ, from ``make sweep`` on
+commit 9ab7ba3 (``build/sweep/report.txt``).
+
+.. list-table:: Sweep at typ_1p20V_25C
+   :header-rows: 1
+
+   * - Variant
+     - Carry NMOS
+     - CI fingers
+     - CO fingers (bottom)
+     - Ripple rise
+     - Ripple fall
+     - Energy per edge
+     - Product
+     - Slowest single change
+   * - carry300_co1
+     - 300
+     - 1
+     - 1 (1)
+     - 781.7
+     - 930.7
+     - 89.13
+     - 76,311
+     - 351.6
+   * - carry300_co2
+     - 300
+     - 1
+     - 2 (1)
+     - 813.8
+     - 1027.6
+     - 103.94
+     - 95,693
+     - 407.4
+   * - carry300_co3
+     - 300
+     - 1
+     - 3 (1)
+     - 857.9
+     - 1118.3
+     - 113.67
+     - 112,316
+     - 460.1
+   * - carry375_co1
+     - 375
+     - 1
+     - 1 (1)
+     - 715.9
+     - 830.3
+     - 90.44
+     - 69,915
+     - 322.9
+   * - carry375_co2
+     - 375
+     - 1
+     - 2 (1)
+     - 725.0
+     - 896.3
+     - 105.22
+     - 85,295
+     - 366.8
+   * - carry375_co3
+     - 375
+     - 1
+     - 3 (1)
+     - 753.3
+     - 964.1
+     - 114.77
+     - 98,553
+     - 410.3
+   * - carry450_co1
+     - 450
+     - 1
+     - 1 (1)
+     - 666.4
+     - 762.3
+     - 91.72
+     - 65,521
+     - 303.4
+   * - carry450_co2
+     - 450
+     - 1
+     - 2 (1)
+     - 658.5
+     - 807.0
+     - 106.56
+     - 78,079
+     - 339.3
+   * - carry450_co3
+     - 450
+     - 1
+     - 3 (1)
+     - 674.6
+     - 858.0
+     - 115.95
+     - 88,856
+     - 375.5
+   * - carry300_co2_bottom
+     - 300
+     - 1
+     - 2 (2)
+     - 805.7
+     - 1025.1
+     - 101.42
+     - 92,836
+     - 405.8
+   * - carry375_co2_bottom
+     - 375
+     - 1
+     - 2 (2)
+     - 717.1
+     - 892.9
+     - 102.69
+     - 82,666
+     - 366.4
+   * - carry450_co2_bottom
+     - 450
+     - 1
+     - 2 (2)
+     - 650.6
+     - 803.1
+     - 104.07
+     - 75,641
+     - 339.1
+   * - carry300_ci2_co1
+     - 300
+     - 2
+     - 1 (1)
+     - 656.0
+     - 734.9
+     - 99.25
+     - 69,024
+     - 424.3
+   * - carry375_ci2_co1
+     - 375
+     - 2
+     - 1 (1)
+     - 615.6
+     - 668.7
+     - 101.23
+     - 65,005
+     - 387.0
+   * - carry450_ci2_co1
+     - 450
+     - 2
+     - 1 (1)
+     - 586.6
+     - 625.2
+     - 103.27
+     - 62,571
+     - 362.2
+
+carry450_ci2_co1 has the least product at both corners (62,571 at the typical corner, 81,925 at
+slow_1p08V_125C), and it is drawn. Every extra CO finger loses: a finger in the top row takes CO and COn
+through longer wiring, and a second finger in the bottom row needs its own CO lane, which doubles the
+CO wiring (0.86 to 1.79 fF). The two CI-stack fingers move the carry stage off tS, so S returns to tS
+on a Metal3 jog and Sn runs 3.7 um on Metal3 to the S inverter. This is why the pick's slowest single
+change (362.2 ps, an S edge) is longer than that of carry450_co1 (303.4 ps), which keeps the S drain on
+tS. The sweep chooses by the ripple, because the ripple row is the multiplier's critical path.
+
+Effort with the wiring counted
+------------------------------
+
+In logical-effort terms each slice of the ripple is two stages. The carry gate drives COn, which
+carries the CO inverter, the sum stage's COn gate and the COn wiring. The CO inverter drives the next
+slice's CI pin: its carry gate, its sum stage's CI gates, and the CI and CO wiring. With loads in units
+of the unit inverter's input (0.550 fF, ``c_unit_inverter``) and each driver's strength in units of the
+unit inverter's drive, the stage efforts are f1 = C(COn) / d(carry) and f2 = C(CI) / d(CO). The
+extracted wiring is each net's total capacitance in the extracted netlist
+(``python3 bench/sizing/wiring.py NETLIST FA_MIRROR CI con CO``, coupling counted in full), and the
+gate capacitances are the per-um figures of ``gatecap.sp``.
+
+.. list-table:: Stage efforts with the extracted wiring
+   :header-rows: 1
+
+   * - Figure
+     - Unit rule (commit 4738452)
+     - Drawn (commit 9ab7ba3)
+   * - Carry gate drive, d(carry): two devices in series
+     - 300 nm: 1 unit
+     - 2 x 450 nm: 3 units
+   * - CO inverter drive, d(CO)
+     - 3 units
+     - 3 units
+   * - COn load: CO inverter, sum stage COn gates, wiring
+     - 1.66 + 1.10 + 2.80 = 5.56 fF (10.1 units)
+     - 1.66 + 1.10 + 4.09 = 6.85 fF (12.5 units)
+   * - CI load: carry gate, sum stage CI gates, CI and CO wiring
+     - 1.10 + 2.76 + 3.54 + 0.86 = 8.27 fF (15.0 units)
+     - 3.32 + 2.76 + 3.72 + 0.86 = 10.65 fF (19.4 units)
+   * - f1, f2
+     - 10.1, 5.0
+     - 4.2, 6.5
+   * - Predicted delay per slice, tau (f1 + f2 + p_carry + p_inv)
+     - 264 ps
+     - 203 ps
+   * - Ripple delay per slice in the sweep's benches, mean of rise and fall over four slices
+     - 213 ps
+     - 152 ps
+
+At the unit rule the carry gate drives one unit into ten, so most of the delay lies in the first
+stage. Widening the CI stack to 2 x 450 nm triples its drive and adds only 2.2 fF to CI, so f1 falls
+from 10.1 to 4.2 while f2 rises from 5.0 to 6.5. The model over-predicts both delays, by 24 % and 34 %,
+because it counts every coupling capacitance in full and takes p_carry from the unit-rule gate, so it is
+used for the direction of the sizing and the sweep for its figures. It shows where the next gain lies:
+at the pick f2 exceeds f1, so the CO inverter is now too small for its load, but in this floorplan each
+further CO finger adds more wiring than it drives away. A floorplan that places the CO fingers beside
+the CO pin without new lanes, or shorter CI and Sn wires, is the next step.
+
+The unit rule
+-------------
+
+The first FA_MIRROR was sized by a unit rule, which the sum stage and the S inverter keep. Widths are
+counted in units: the unit NMOS is the least Activ width (Act.a, 150 nm), and the unit PMOS is 1.4
+times that (210 nm). A device in a series stack of depth d is d units wide, so that every pull network
+drives like a unit inverter, and the CO and S inverters are 3 units wide. No device is one unit wide,
+because the least stack depth in the cell is 2 and the output inverters are 3 units. The rule sizes the
+slice from the least width up, for the loads of the next slice's gates alone, and its figures below
+leave the wiring out. With the extracted wiring the unit-rule slice took 2.0 and 2.2 times the kit's
+four-bit ripple (doc/kit_comparison.rst), which the sweep above corrects. ``make sizing`` reads
+``cells/FA_MIRROR.cdl`` as drawn; the figures of this section come from its run on the unit-rule
+schematic on commit b237484. On the drawn schematic, with the ripple deck swept on to 7.5 units, the
+same driver gives without wiring 111.8 ps rising and 118.3 ps falling per slice at the drawn CO
+inverter of 3 units, and its least delay, 104.4 ps, at 6.1 units (``make sizing`` on the tree of commit
+ceb34b6 with that deck change, run once outside CI). The sweep of drawn variants found that extra CO
+fingers lose once their wiring is extracted.
 
 Measured figures
-----------------
+~~~~~~~~~~~~~~~~
 
-Every figure in this document comes from one run of ``make sizing`` (``bench/sizing/sizing.py``) on commit
+Every figure of this section comes from one run of ``make sizing`` (``bench/sizing/sizing.py``) on commit
 b237484, with
 ngspice-45 and the kit models in ``/opt/pdk/ihp-sg13g2`` at the typical corner (``mos_tt``), 1.20 V and
 25 C. The driver runs each deck of ``bench/sizing`` in its own folder under ``build/sizing`` and writes
@@ -132,10 +451,10 @@ most 0.05 ps (``effort_fit_residual``). The carry gate is held with X high and Y
 switches COn.
 
 Derivation
-----------
+~~~~~~~~~~
 
 P/N ratio
-~~~~~~~~~
+^^^^^^^^^
 
 For an inverter chain with negligible wire load, the mean of rise and fall delay is least when the P/N
 width ratio is about the square root of the N/P current ratio, and equal delay needs a larger ratio. The
@@ -150,7 +469,7 @@ derivation, because no device of FA_MIRROR is one unit wide. At the drawn pairs 
 ratio is 1.84 and 1.80.
 
 Pin capacitances
-~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^
 
 The driver counts the gates on each node of the ripple path from ``cells/FA_MIRROR.cdl`` and adds up
 their capacitance from the measured per-um figures at each drawn width.
@@ -188,7 +507,7 @@ Every PMOS is 1.4 times its NMOS partner and the gate capacitance per um changes
 so the capacitances agree with the unit counts within 0.4 %.
 
 Output inverter size
-~~~~~~~~~~~~~~~~~~~~
+^^^^^^^^^^^^^^^^^^^^
 
 With the carry gate sized to drive like a unit inverter, its logical effort at CI is its input
 capacitance in units, 2. The stage efforts of the ripple path are then
@@ -226,11 +545,11 @@ stage efforts are not equal at the optimum, because the sum stage's COn input is
 ripple path whose load does not grow with k.
 
 Ripple check
-~~~~~~~~~~~~
+^^^^^^^^^^^^
 
 ``ripple.sp`` chains five FA_MIRROR slices with X high and Y low, so that CO follows CI, and measures
 the CI to CO delay of the third slice while the CO inverter of every slice is swept from 1.5 to 4.5
-units in steps of 0.5.
+units in steps of 0.5 (on commit b237484; the deck now sweeps on to 7.5 units).
 
 .. list-table:: Ripple delay per slice, mean of rise and fall (``make sizing``, ``ripple.sp``)
    :header-rows: 1
@@ -258,57 +577,18 @@ COn rises through two PMOS in series, and at a P/N ratio of 1.4 a 420 nm PMOS ca
 current of its 300 nm NMOS partner (``idsat.sp``). The delay predicted from the effort figures,
 tau (f1 + p_carry + f2 + p_inv) with the measured g, is 150.8 ps (``ripple_delay_drawn_predicted``).
 
-Widths
-------
-
-.. list-table:: FA_MIRROR widths, L = 130 nm
-   :header-rows: 1
-
-   * - Devices
-     - Stack depth
-     - Units
-     - NMOS
-     - PMOS
-   * - Carry stage, MN/MP_CARRY_CI, _X, _Y, _XS, _YS
-     - 2
-     - 2
-     - 300 nm
-     - 420 nm
-   * - Sum stage parallel group, MN/MP_SUM_X, _Y, _CI
-     - 2
-     - 2
-     - 300 nm
-     - 420 nm
-   * - Sum stage COn device, MN/MP_SUM_CON
-     - 2
-     - 2
-     - 300 nm
-     - 420 nm
-   * - Sum stage series chain, MN/MP_SUM_CIS, _XS, _YS
-     - 3
-     - 3
-     - 450 nm
-     - 630 nm
-   * - CO inverter, MN/MP_CO
-     - 1
-     - 3
-     - 450 nm
-     - 630 nm
-   * - S inverter, MN/MP_S
-     - 1
-     - 3
-     - 450 nm
-     - 630 nm
-
 Not measured
 ------------
 
-* Only the typical corner at 1.20 V and 25 C was simulated.
-* The benches use the netlist of ``cells/FA_MIRROR.cdl`` with the kit's pre-layout junction areas.
-  Wiring capacitance, in particular the CO to CI connection between slices, is not included.
+* The unit-rule figures come from the typical corner at 1.20 V and 25 C alone, on the netlist of
+  ``cells/FA_MIRROR.cdl`` with the kit's pre-layout junction areas and no wiring. The sweep and the
+  kit comparison use extracted netlists at both corners, with capacitance but no wire resistance.
 * The S pins carry no load in ``ripple.sp``. The size of the S inverter is not derived here, because
-  its load lies outside the slice. It is drawn at 3 units like the CO inverter.
-* The sum path, the efforts of the X and Y inputs and the switching energy were not measured.
+  its load lies outside the slice, and the sweep holds no S inverter fingers. It is drawn at 3 units
+  like the CO inverter.
+* The efforts of the X and Y inputs were not measured, and the sum stage was not swept.
+* PP_AND_FA's family width comes from device placement with a counted wiring allowance. The drawn
+  PP_AND_FA must confirm it.
 * The current ratio is a ratio of saturation currents, which includes velocity saturation, and not a
   measurement of carrier mobility.
 * The gate capacitance is taken with source and drain at their rail, so it holds no Miller charge. The

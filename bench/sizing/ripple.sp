@@ -24,7 +24,7 @@ XS5 0 vdd 0 c4 s5 c5 vdd 0 FA_MIRROR co_units={co}
 .control
 let start = 1.5
 let step = 0.5
-let points = 7
+let points = 13
 print points
 let i = 0
 while i < points

@@ -11,7 +11,7 @@ is copied, renamed or placed in a slice.
 
 | Cell | Circuit | Family | Width | State |
 |---|---|---|---|---|
-| FA_MIRROR | 28-transistor mirror adder | ripple carry | 12 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck |
+| FA_MIRROR | 28-transistor mirror adder, carry stage re-sized against its extracted load | ripple carry | 16 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck; against the kit's full adder it takes 0.72 of the energy per input change but 1.5 times the four-bit ripple delay (doc/kit_comparison.rst) |
 
 Everything the plan holds that is not built or not met yet is listed in `signoff/pending`.
 
@@ -23,16 +23,19 @@ On a fresh clone:
     make test
 
 `make` builds the generator and every view under `build/` (GDS and LEF). `make test` runs the unit tests,
-the project's own layout checks and one sign-off run, then prints `signoff/pending`.
+the project's own layout checks and one sign-off run, which also runs the kit comparison at both
+corners, then prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
-| `make unit` | Rust tests (template, GDS read-back, LEF, device placement, the generator's wiring check and every track position of the template) and the tests of `bench/sizing` |
+| `make unit` | Rust tests (template, sizes, GDS read-back, LEF, device placement, the family width, the generator's wiring check and every track position of the template; slicechar's runner, decks and measurements, some of them with ngspice) and the tests of `bench/sizing` |
 | `make metal-joined` | `decks/metal_joined.lvs` on every `[[cell]]` of `signoff/tunedslice.toml`: each net that the kit's LVS joins through diffusion, wells, ties or labels is one piece of metal |
 | `make metal-joined-test` | the cases of the metal-join deck, made from the drawn FA_MIRROR |
 | `make abutment` | FA_MIRROR tiled with itself and with kit rows, clean in the kit's main and maximal DRC decks |
 | `make signoff` | one `signoff run`, then the pending list |
-| `make sizing` | the ngspice figures behind `doc/sizing.rst` (not part of `make test`) |
+| `make sizing` | the ngspice figures of the unit rule in `doc/sizing.rst` (not part of `make test`) |
+| `make sweep` | FA_MIRROR's sizing variants drawn, extracted and compared with the kit's full adder, in `build/sweep/report.txt` (not part of `make test`) |
+| `make kit-comparison` | the kit comparison bench alone, at both corners (`signoff sim`; `make signoff` runs it too) |
 | `make update-views` | copies the rebuilt LEF views into `lef/` |
 
 ## Tools
@@ -53,15 +56,17 @@ specification and is never edited here.
 | Path | Contents |
 |---|---|
 | crates/geom | rectangles, paths, labels, instances and arrays; the GDS stream writer and the LEF writer |
-| crates/slicegen | SG13G2 layers and rule values, the template reader, device strips, one module per slice (binary `slicegen`) |
+| crates/slicegen | SG13G2 layers and rule values, the template and sizes readers, device strips, one module per slice, the family width from PP_AND_FA's device placement (binary `slicegen`: `views`, `widths`) |
+| crates/slicechar | the ngspice runner and the kit comparison (binary `slicechar`: `compare`, `timestep`) |
 | spec/template.toml | every number of the slice frame |
+| spec/sizes.toml | FA_MIRROR's transistor widths and fingers |
 | cells/ | CDL written from each circuit, and Verilog models |
 | lef/ | committed LEF abstracts, rebuilt by `make update-views` and compared in every sign-off run |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | decks/ | the project's own layout checks |
-| bench/ | ngspice benches: sizing, the review cases, the budget figures |
+| bench/ | ngspice benches: sizing and its sweep, the kit reference adder, the review cases, the budget figures |
 | tests/cases/ | test layouts made from the drawn slices at test time |
-| doc/ | the reference manual, sizing, the design review table, the budget |
+| doc/ | the reference manual, sizing, the kit comparison, the design review table, the budget |
 
 The GDS writer is tested by reading its streams back with the gds21 crate and comparing every cell,
 shape, label, instance and array (`cargo test -p geom`). gds21 reads every element kind that the writer
