@@ -97,9 +97,10 @@ tS carries SD. Each counts as a whole pitch.
      - 1 + 3
      - 17
 
-The family is 16 pitches wide, from PP_AND_FA with its carry path at the unit rule and one CO finger,
-because the partial-product rows pass their carries down a column of the tile and are not its critical
-path. The AND gate is a NAND2 of 300/300 nm (the unit rule's 210 nm PMOS is narrower than a contact
+The family is 16 pitches wide, from PP_AND_FA with one finger on its carry stage's CI stack and on its
+CO inverter. The partial-product cells keep those single fingers, because their rows pass the carries
+down a column of the tile and are not its critical path. With two CI fingers, as FA_MIRROR draws them,
+PP_AND_FA would need 18 pitches. The AND gate is a NAND2 of 300/300 nm (the unit rule's 210 nm PMOS is narrower than a contact
 needs) and an inverter of 450/630 nm. At 12 pitches PP_AND_FA's strips are, left to right, the CO
 inverter and the AND inverter sharing a rail node (0.31 to 1.63 um) and the carry stage with the S
 inverter (1.84 to 5.17 um) in the bottom row, and the sum stage with the NAND2 sharing its right rail
