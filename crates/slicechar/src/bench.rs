@@ -91,6 +91,7 @@ pub fn walk_deck(setup: &Setup) -> String {
             .collect();
         let node = name.to_lowercase();
         deck += &pwl(&format!("v{node}"), &node, (start >> input & 1) as f64, &edges, setup.vdd);
+        deck += &charge_meter(&node);
     }
     deck += &format!("x1 x y ci s co vdd 0 {SUBCIRCUIT}\ncs s 0 {LOAD_FF}f\ncco co 0 {LOAD_FF}f\n");
 
@@ -107,8 +108,38 @@ pub fn walk_deck(setup: &Setup) -> String {
             deck += &format!("meas tran t{:02}_{output} when v({output})={half} {sense}=last from={} to={}\n", index + 1, spice_time(from), spice_time(to));
         }
     }
+    for (index, step) in steps.iter().enumerate().filter(|(_, step)| step.rising()) {
+        deck += &charge_measures(&pin_charge(index, step), &input_node(step), edge_of(index, WALK_STEP_PS), edge_of(index + 1, WALK_STEP_PS));
+    }
     deck += &format!("meas tran q_supply integ i(vsupply) from={} to={}\nquit\n.endc\n.end\n", spice_time(edge_of(0, WALK_STEP_PS)), spice_time(stop));
     deck
+}
+
+/// The charge meter's capacitor: 1 V on it is 1 fC through the source.
+const METER_FF: f64 = 1.0;
+
+/// A meter of the charge through the source `v<node>`: its current, copied into a capacitor that
+/// ngspice integrates in the same time steps and by the same method as the pins' own charge. An
+/// integ measure of the current was tried first and gave 6.85 fC for the 7.20 fC of the stub's
+/// 6 fF CI0 pin with the free time step, since its trapezoids over the saved points need not
+/// match the solver's own integration over the few steps of a ramp. The meter gave 7.20 fC. The
+/// 1e15 ohm resistor gives its node a DC path and leaks under 1e-6 of its charge over a deck.
+fn charge_meter(node: &str) -> String {
+    format!("fq{node} 0 q{node} v{node} 1\ncq{node} q{node} 0 {METER_FF}f\nrq{node} q{node} 0 1e15\n")
+}
+
+/// The meter's reading at both ends of a span, as `<name>_start` and `<name>_end`.
+fn charge_measures(name: &str, node: &str, from_ps: u64, to_ps: u64) -> String {
+    format!("meas tran {name}_start find v(q{node}) at={}\nmeas tran {name}_end find v(q{node}) at={}\n", spice_time(from_ps), spice_time(to_ps))
+}
+
+fn input_node(step: &Step) -> String {
+    tour::INPUTS[step.input].to_lowercase()
+}
+
+/// The measure of the charge that a rising input's source gives over its step.
+fn pin_charge(index: usize, step: &Step) -> String {
+    format!("q{:02}_{}", index + 1, input_node(step))
 }
 
 /// The outputs that a step changes, each with its new level.
@@ -149,7 +180,10 @@ impl Change {
 #[derive(Clone, Debug)]
 pub struct Walk {
     pub changes: Vec<Change>,
-    pub energy_fj: f64,
+    /// per input change, from the adder's own supply
+    pub supply_energy_fj: f64,
+    /// per input change, VDD times the charge that the sources give the input pins on their rising steps
+    pub input_energy_fj: f64,
 }
 
 /// The index of the greatest value; the first of equal ones.
@@ -178,16 +212,30 @@ impl Walk {
     pub fn mean_ps(&self) -> f64 {
         self.delays().iter().sum::<f64>() / self.changes.len() as f64
     }
+
+    pub fn energy_fj(&self) -> f64 {
+        self.supply_energy_fj + self.input_energy_fj
+    }
 }
 
 /// Energy drawn from the supply, from the integral of its current (negative while it delivers).
-fn energy_fj(figures: &Figures, vdd: f64, events: usize) -> Result<f64, String> {
+fn supply_energy_fj(figures: &Figures, vdd: f64, events: usize) -> Result<f64, String> {
     let charge = figures.get("q_supply")?;
     let energy = -charge * vdd / events as f64 * 1e15;
     if energy <= 0.0 {
         return Err(format!("deck {}: the supply took in {:.3} fJ instead of giving energy", figures.deck, -energy * events as f64));
     }
     Ok(energy)
+}
+
+/// The charge that an input's source gives over a rising step, from its meter. A real driver pays this charge from its own supply, while the ideal source takes it back on
+/// the falling edge, so only rising steps are counted.
+fn pin_charge_given(figures: &Figures, measure: &str, during: &str) -> Result<f64, String> {
+    let given = -(figures.get(&format!("{measure}_end"))? - figures.get(&format!("{measure}_start"))?) * METER_FF * 1e-15;
+    if given < 0.0 {
+        return Err(format!("deck {}: {during}, the input source took in {:.4} fC instead of giving charge", figures.deck, -given * 1e15));
+    }
+    Ok(given)
 }
 
 /// The walk's outcome from its run. Where measures failed, the outputs' levels are read from
@@ -248,7 +296,11 @@ pub fn walk_result(figures: &Figures, vdd: f64) -> Result<Walk, String> {
             list.push(Change { step: index + 1, output, rising, delay_ps: (crossing - input_half) * 1e12 });
         }
     }
-    Ok(Walk { changes: list, energy_fj: energy_fj(figures, vdd, steps.len())? })
+    let mut given = 0.0;
+    for (index, step) in steps.iter().enumerate().filter(|(_, step)| step.rising()) {
+        given += pin_charge_given(figures, &pin_charge(index, step), &format!("step {} ({})", index + 1, step.describe()))?;
+    }
+    Ok(Walk { changes: list, supply_energy_fj: supply_energy_fj(figures, vdd, steps.len())?, input_energy_fj: given * vdd / steps.len() as f64 * 1e15 })
 }
 
 pub fn ripple_deck(setup: &Setup) -> String {
@@ -256,6 +308,7 @@ pub fn ripple_deck(setup: &Setup) -> String {
     let (mut deck, tran) = preamble(setup, RIPPLE_STEP_PS, stop);
     deck += &format!("vone one 0 {}\n", setup.vdd);
     deck += &pwl("vci", "c0", 0.0, &[(RIPPLE_STEP_PS, 1.0), (2 * RIPPLE_STEP_PS, 0.0)], setup.vdd);
+    deck += &charge_meter("ci");
     for bit in 0..4 {
         let carry_out = if bit == 3 { "co3".to_string() } else { format!("c{}", bit + 1) };
         deck += &format!("x{bit} one 0 c{bit} s{bit} {carry_out} vdd 0 {SUBCIRCUIT}\ncs{bit} s{bit} 0 {LOAD_FF}f\n");
@@ -277,6 +330,7 @@ pub fn ripple_deck(setup: &Setup) -> String {
         spice_time(2 * RIPPLE_STEP_PS),
         spice_time(stop)
     );
+    deck += &charge_measures("q_ci0", "ci", RIPPLE_STEP_PS, 2 * RIPPLE_STEP_PS);
     deck += &format!("meas tran q_supply integ i(vsupply) from={} to={}\nquit\n.endc\n.end\n", spice_time(RIPPLE_STEP_PS), spice_time(stop));
     deck
 }
@@ -288,7 +342,19 @@ pub struct Ripple {
     pub rise_ps: f64,
     pub fall_ps: f64,
     /// per CI0 edge, the mean of the two
-    pub energy_fj: f64,
+    pub supply_energy_fj: f64,
+    /// per CI0 edge, VDD times the charge that CI0's source gives on its rising edge, over two
+    pub input_energy_fj: f64,
+}
+
+impl Ripple {
+    pub fn mean_ps(&self) -> f64 {
+        (self.rise_ps + self.fall_ps) / 2.0
+    }
+
+    pub fn energy_fj(&self) -> f64 {
+        self.supply_energy_fj + self.input_energy_fj
+    }
 }
 
 fn ripple_levels(figures: &Figures, vdd: f64) -> Result<(), String> {
@@ -314,7 +380,8 @@ pub fn ripple_result(figures: &Figures, vdd: f64) -> Result<Ripple, String> {
     Ok(Ripple {
         rise_ps: (figures.get("t_rise")? - input_half(RIPPLE_STEP_PS)) * 1e12,
         fall_ps: (figures.get("t_fall")? - input_half(2 * RIPPLE_STEP_PS)) * 1e12,
-        energy_fj: energy_fj(figures, vdd, 2)?,
+        supply_energy_fj: supply_energy_fj(figures, vdd, 2)?,
+        input_energy_fj: pin_charge_given(figures, "q_ci0", "CI0 rising")? * vdd / 2.0 * 1e15,
     })
 }
 
@@ -363,5 +430,43 @@ mod tests {
         assert_eq!(edges, 24);
         assert!(deck.contains("meas tran t24_s when v(s)=0.6"));
         assert!(deck.starts_with("* probe\n"));
+    }
+
+    fn meter_log(start: f64, end: f64) -> Figures {
+        crate::log::parse("probe", &format!("q05_x_start = {start:e}\nq05_x_end = {end:e}\n")).unwrap()
+    }
+
+    #[test]
+    fn pin_charge_just_either_side_of_zero() {
+        assert_eq!(pin_charge_given(&meter_log(2.0, 2.0), "q05_x", "step 5").unwrap(), 0.0);
+        let given = pin_charge_given(&meter_log(2.0, 1.999999), "q05_x", "step 5").unwrap();
+        assert!((given - 1e-21).abs() < 1e-26, "{given}");
+        let error = pin_charge_given(&meter_log(2.0, 2.000001), "q05_x", "step 5").unwrap_err();
+        assert_eq!(error, "deck probe: step 5, the input source took in 0.0000 fC instead of giving charge");
+        let error = pin_charge_given(&meter_log(-4.0, 3.5), "q05_x", "step 5").unwrap_err();
+        assert_eq!(error, "deck probe: step 5, the input source took in 7.5000 fC instead of giving charge");
+    }
+
+    #[test]
+    fn a_missing_meter_reading_fails() {
+        let figures = crate::log::parse("probe", "q05_x_start = 0\n").unwrap();
+        assert_eq!(pin_charge_given(&figures, "q05_x", "step 5").unwrap_err(), "deck probe: the log holds no figure q05_x_end");
+        let figures = crate::log::parse("probe", "q05_x_end = 0\n").unwrap();
+        assert_eq!(pin_charge_given(&figures, "q05_x", "step 5").unwrap_err(), "deck probe: the log holds no figure q05_x_start");
+    }
+
+    #[test]
+    fn the_decks_meter_every_rising_input() {
+        let setup = Setup { title: "probe", header: Path::new("/h.spice"), adder: Path::new("/a.spice"), vdd: 1.2, timestep: Timestep::Free };
+        let walk = walk_deck(&setup);
+        for node in ["x", "y", "ci"] {
+            assert!(walk.contains(&format!("fq{node} 0 q{node} v{node} 1\n")), "{walk}");
+            assert_eq!(walk.matches(&format!("_start find v(q{node})")).count(), 4);
+            assert_eq!(walk.matches(&format!("_end find v(q{node})")).count(), 4);
+        }
+        assert!(walk.contains("meas tran q01_ci_start find v(qci) at=2000p\nmeas tran q01_ci_end find v(qci) at=4000p\n"), "{walk}");
+        let ripple = ripple_deck(&setup);
+        assert!(ripple.contains("fqci 0 qci vci 1\n"));
+        assert!(ripple.contains("meas tran q_ci0_start find v(qci) at=6000p\nmeas tran q_ci0_end find v(qci) at=12000p\n"), "{ripple}");
     }
 }

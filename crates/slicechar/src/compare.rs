@@ -199,11 +199,13 @@ pub fn measure(prepared: &Prepared, timestep: Timestep, folder: &Path, workers: 
     Ok((Measured { slice_walk, kit_walk, slice_ripple, kit_ripple }, seconds))
 }
 
-/// The printed figures, in their order.
+/// The printed figures, in their order. The energies are totals of the adder's supply and the
+/// charge that its input pins take from their drivers, each part printed too.
 pub fn figures(prepared: &Prepared, measured: &Measured) -> Vec<(&'static str, f64)> {
     let Measured { slice_walk, kit_walk, slice_ripple, kit_ripple } = measured;
     let slowest_ratio = slice_walk.slowest().delay_ps / kit_walk.slowest().delay_ps;
-    let energy_ratio = slice_walk.energy_fj / kit_walk.energy_fj;
+    let energy_ratio = slice_walk.energy_fj() / kit_walk.energy_fj();
+    let ripple_energy_ratio = slice_ripple.energy_fj() / kit_ripple.energy_fj();
     vec![
         ("slice_slowest_ps", slice_walk.slowest().delay_ps),
         ("kit_slowest_ps", kit_walk.slowest().delay_ps),
@@ -211,8 +213,12 @@ pub fn figures(prepared: &Prepared, measured: &Measured) -> Vec<(&'static str, f
         ("slice_mean_ps", slice_walk.mean_ps()),
         ("kit_mean_ps", kit_walk.mean_ps()),
         ("mean_ratio", slice_walk.mean_ps() / kit_walk.mean_ps()),
-        ("slice_energy_fj", slice_walk.energy_fj),
-        ("kit_energy_fj", kit_walk.energy_fj),
+        ("slice_supply_energy_fj", slice_walk.supply_energy_fj),
+        ("kit_supply_energy_fj", kit_walk.supply_energy_fj),
+        ("slice_input_energy_fj", slice_walk.input_energy_fj),
+        ("kit_input_energy_fj", kit_walk.input_energy_fj),
+        ("slice_energy_fj", slice_walk.energy_fj()),
+        ("kit_energy_fj", kit_walk.energy_fj()),
         ("energy_ratio", energy_ratio),
         ("slice_ripple_rise_ps", slice_ripple.rise_ps),
         ("kit_ripple_rise_ps", kit_ripple.rise_ps),
@@ -220,8 +226,14 @@ pub fn figures(prepared: &Prepared, measured: &Measured) -> Vec<(&'static str, f
         ("slice_ripple_fall_ps", slice_ripple.fall_ps),
         ("kit_ripple_fall_ps", kit_ripple.fall_ps),
         ("ripple_fall_ratio", slice_ripple.fall_ps / kit_ripple.fall_ps),
-        ("slice_ripple_energy_fj", slice_ripple.energy_fj),
-        ("kit_ripple_energy_fj", kit_ripple.energy_fj),
+        ("slice_ripple_supply_energy_fj", slice_ripple.supply_energy_fj),
+        ("kit_ripple_supply_energy_fj", kit_ripple.supply_energy_fj),
+        ("slice_ripple_input_energy_fj", slice_ripple.input_energy_fj),
+        ("kit_ripple_input_energy_fj", kit_ripple.input_energy_fj),
+        ("slice_ripple_energy_fj", slice_ripple.energy_fj()),
+        ("kit_ripple_energy_fj", kit_ripple.energy_fj()),
+        ("ripple_energy_ratio", ripple_energy_ratio),
+        ("ripple_delay_energy_ratio", slice_ripple.mean_ps() / kit_ripple.mean_ps() * ripple_energy_ratio),
         ("delay_energy_ratio", slowest_ratio * energy_ratio),
         ("slice_area_um2", prepared.slice_area),
         ("kit_area_um2", prepared.kit_area),
@@ -258,5 +270,55 @@ mod tests {
         assert!(KIT_ADDER.contains(&format!(".subckt {} X Y CI S CO VDD VSS", bench::SUBCIRCUIT)));
         assert_eq!(KIT_ADDER.matches(" sg13g2_xor2_1\n").count(), 2);
         assert_eq!(KIT_ADDER.matches(" sg13g2_nand2_1\n").count(), 3);
+    }
+
+    fn change(delay_ps: f64) -> bench::Change {
+        bench::Change { step: 1, output: "s", rising: true, delay_ps }
+    }
+
+    #[test]
+    fn energies_are_totals_of_supply_and_inputs() {
+        let prepared = Prepared {
+            cell: "FA_MIRROR".to_string(),
+            vdd: 1.2,
+            header: PathBuf::new(),
+            out: PathBuf::new(),
+            slice_adder: PathBuf::new(),
+            kit_adder: PathBuf::new(),
+            slice_area: 60.0,
+            kit_area: 50.0,
+        };
+        let measured = Measured {
+            slice_walk: Walk { changes: vec![change(300.0), change(100.0)], supply_energy_fj: 15.0, input_energy_fj: 5.0 },
+            kit_walk: Walk { changes: vec![change(200.0)], supply_energy_fj: 20.0, input_energy_fj: 5.0 },
+            slice_ripple: Ripple { rise_ps: 500.0, fall_ps: 700.0, supply_energy_fj: 100.0, input_energy_fj: 10.0 },
+            kit_ripple: Ripple { rise_ps: 400.0, fall_ps: 400.0, supply_energy_fj: 80.0, input_energy_fj: 8.0 },
+        };
+        let figures = figures(&prepared, &measured);
+        let value = |name: &str| figures.iter().find(|(figure, _)| *figure == name).unwrap_or_else(|| panic!("no figure {name}")).1;
+        assert_eq!(value("slice_supply_energy_fj"), 15.0);
+        assert_eq!(value("slice_input_energy_fj"), 5.0);
+        assert_eq!(value("slice_energy_fj"), 20.0);
+        assert_eq!(value("kit_energy_fj"), 25.0);
+        assert_eq!(value("energy_ratio"), 0.8);
+        assert_eq!(value("delay_energy_ratio"), 1.5 * 0.8);
+        assert_eq!(value("slice_ripple_supply_energy_fj"), 100.0);
+        assert_eq!(value("kit_ripple_input_energy_fj"), 8.0);
+        assert_eq!(value("slice_ripple_energy_fj"), 110.0);
+        assert_eq!(value("kit_ripple_energy_fj"), 88.0);
+        assert_eq!(value("ripple_energy_ratio"), 1.25);
+        assert_eq!(value("ripple_delay_energy_ratio"), 1.5 * 1.25);
+
+        // the names that signoff's rows and the sweep read, with the energies' parts among them
+        let names: Vec<&str> = figures.iter().map(|(name, _)| *name).collect();
+        let expected = [
+            "slice_slowest_ps", "kit_slowest_ps", "slowest_ratio", "slice_mean_ps", "kit_mean_ps", "mean_ratio",
+            "slice_supply_energy_fj", "kit_supply_energy_fj", "slice_input_energy_fj", "kit_input_energy_fj", "slice_energy_fj", "kit_energy_fj", "energy_ratio",
+            "slice_ripple_rise_ps", "kit_ripple_rise_ps", "ripple_rise_ratio", "slice_ripple_fall_ps", "kit_ripple_fall_ps", "ripple_fall_ratio",
+            "slice_ripple_supply_energy_fj", "kit_ripple_supply_energy_fj", "slice_ripple_input_energy_fj", "kit_ripple_input_energy_fj",
+            "slice_ripple_energy_fj", "kit_ripple_energy_fj", "ripple_energy_ratio", "ripple_delay_energy_ratio", "delay_energy_ratio",
+            "slice_area_um2", "kit_area_um2", "area_ratio",
+        ];
+        assert_eq!(names, expected);
     }
 }

@@ -85,8 +85,13 @@ fn timestep(options: &Options) -> Result<(), String> {
             worst = worst.max(off.abs());
             println!("walk {adder} {}: free {:.2} ps, capped {:.2} ps, {off:+.2} %", one.describe(), one.delay_ps, other.delay_ps);
         }
-        let off = deviation(free_walk.energy_fj, capped_walk.energy_fj);
-        println!("walk {adder} energy: free {:.3} fJ, capped {:.3} fJ, {off:+.2} %", free_walk.energy_fj, capped_walk.energy_fj);
+        for (part, one, other) in [
+            ("supply energy", free_walk.supply_energy_fj, capped_walk.supply_energy_fj),
+            ("input energy", free_walk.input_energy_fj, capped_walk.input_energy_fj),
+            ("energy", free_walk.energy_fj(), capped_walk.energy_fj()),
+        ] {
+            println!("walk {adder} {part}: free {one:.3} fJ, capped {other:.3} fJ, {:+.2} %", deviation(one, other));
+        }
     }
     for (adder, free_ripple, capped_ripple) in [("slice", &free.slice_ripple, &capped.slice_ripple), ("kit", &free.kit_ripple, &capped.kit_ripple)] {
         for (edge, one, other) in [("rise", free_ripple.rise_ps, capped_ripple.rise_ps), ("fall", free_ripple.fall_ps, capped_ripple.fall_ps)] {
@@ -94,8 +99,13 @@ fn timestep(options: &Options) -> Result<(), String> {
             worst = worst.max(off.abs());
             println!("ripple {adder} {edge}: free {one:.2} ps, capped {other:.2} ps, {off:+.2} %");
         }
-        let off = deviation(free_ripple.energy_fj, capped_ripple.energy_fj);
-        println!("ripple {adder} energy: free {:.3} fJ, capped {:.3} fJ, {off:+.2} %", free_ripple.energy_fj, capped_ripple.energy_fj);
+        for (part, one, other) in [
+            ("supply energy", free_ripple.supply_energy_fj, capped_ripple.supply_energy_fj),
+            ("input energy", free_ripple.input_energy_fj, capped_ripple.input_energy_fj),
+            ("energy", free_ripple.energy_fj(), capped_ripple.energy_fj()),
+        ] {
+            println!("ripple {adder} {part}: free {one:.3} fJ, capped {other:.3} fJ, {:+.2} %", deviation(one, other));
+        }
     }
     println!("largest delay deviation: {worst:.2} % (options {}, walk step {} ps, ripple step {} ps)", bench::OPTIONS, bench::WALK_STEP_PS, bench::RIPPLE_STEP_PS);
     Ok(())
