@@ -116,8 +116,9 @@ benches are described in doc/kit_comparison.rst). The variants are the carry sta
 and 450/630 nm, the CO inverter in one to three fingers of 450/630 nm (further fingers in the top row,
 or a second one in the bottom row), and two fingers of the carry stage's CI stack. The figure of merit
 is the four-bit ripple's delay-energy product: the mean of the CI0 to CO3 rise and fall times the
-supply energy per CI0 edge. Delays in ps, energies in fJ, products in ps fJ, from ``make sweep`` on
-commit 9ab7ba3 (``build/sweep/report.txt``).
+energy per CI0 edge, from the supply and into CI0's pin. Delays in ps, energies in fJ, products in ps
+fJ, from ``make sweep`` on commit 94aec02 (``build/sweep/report.txt``; the tree's uncommitted changes
+were documents and the sign-off configuration).
 
 .. list-table:: Sweep at typ_1p20V_25C
    :header-rows: 1
@@ -137,8 +138,8 @@ commit 9ab7ba3 (``build/sweep/report.txt``).
      - 1 (1)
      - 781.7
      - 930.7
-     - 89.13
-     - 76,311
+     - 93.83
+     - 80,335
      - 351.6
    * - carry300_co2
      - 300
@@ -146,8 +147,8 @@ commit 9ab7ba3 (``build/sweep/report.txt``).
      - 2 (1)
      - 813.8
      - 1027.6
-     - 103.94
-     - 95,693
+     - 108.95
+     - 100,313
      - 407.4
    * - carry300_co3
      - 300
@@ -155,17 +156,17 @@ commit 9ab7ba3 (``build/sweep/report.txt``).
      - 3 (1)
      - 857.9
      - 1118.3
-     - 113.67
-     - 112,316
+     - 118.72
+     - 117,309
      - 460.1
    * - carry375_co1
      - 375
      - 1
      - 1 (1)
      - 715.9
-     - 830.3
-     - 90.44
-     - 69,915
+     - 830.2
+     - 95.31
+     - 73,686
      - 322.9
    * - carry375_co2
      - 375
@@ -173,8 +174,8 @@ commit 9ab7ba3 (``build/sweep/report.txt``).
      - 2 (1)
      - 725.0
      - 896.3
-     - 105.22
-     - 85,295
+     - 110.41
+     - 89,502
      - 366.8
    * - carry375_co3
      - 375
@@ -182,17 +183,17 @@ commit 9ab7ba3 (``build/sweep/report.txt``).
      - 3 (1)
      - 753.3
      - 964.1
-     - 114.77
-     - 98,553
-     - 410.3
+     - 119.99
+     - 103,040
+     - 410.2
    * - carry450_co1
      - 450
      - 1
      - 1 (1)
      - 666.4
      - 762.3
-     - 91.72
-     - 65,521
+     - 96.78
+     - 69,130
      - 303.4
    * - carry450_co2
      - 450
@@ -200,8 +201,8 @@ commit 9ab7ba3 (``build/sweep/report.txt``).
      - 2 (1)
      - 658.5
      - 807.0
-     - 106.56
-     - 78,079
+     - 111.93
+     - 82,014
      - 339.3
    * - carry450_co3
      - 450
@@ -209,8 +210,8 @@ commit 9ab7ba3 (``build/sweep/report.txt``).
      - 3 (1)
      - 674.6
      - 858.0
-     - 115.95
-     - 88,856
+     - 121.36
+     - 92,999
      - 375.5
    * - carry300_co2_bottom
      - 300
@@ -218,8 +219,8 @@ commit 9ab7ba3 (``build/sweep/report.txt``).
      - 2 (2)
      - 805.7
      - 1025.1
-     - 101.42
-     - 92,836
+     - 105.93
+     - 96,966
      - 405.8
    * - carry375_co2_bottom
      - 375
@@ -227,8 +228,8 @@ commit 9ab7ba3 (``build/sweep/report.txt``).
      - 2 (2)
      - 717.1
      - 892.9
-     - 102.69
-     - 82,666
+     - 107.38
+     - 86,438
      - 366.4
    * - carry450_co2_bottom
      - 450
@@ -236,8 +237,8 @@ commit 9ab7ba3 (``build/sweep/report.txt``).
      - 2 (2)
      - 650.6
      - 803.1
-     - 104.07
-     - 75,641
+     - 108.93
+     - 79,178
      - 339.1
    * - carry300_ci2_co1
      - 300
@@ -245,8 +246,8 @@ commit 9ab7ba3 (``build/sweep/report.txt``).
      - 1 (1)
      - 656.0
      - 734.9
-     - 99.25
-     - 69,024
+     - 105.17
+     - 73,147
      - 424.3
    * - carry375_ci2_co1
      - 375
@@ -254,21 +255,22 @@ commit 9ab7ba3 (``build/sweep/report.txt``).
      - 1 (1)
      - 615.6
      - 668.7
-     - 101.23
-     - 65,005
-     - 387.0
+     - 107.50
+     - 69,036
+     - 387.5
    * - carry450_ci2_co1
      - 450
      - 2
      - 1 (1)
      - 586.6
      - 625.2
-     - 103.27
-     - 62,571
+     - 109.90
+     - 66,588
      - 362.2
 
-carry450_ci2_co1 has the least product at both corners (62,571 at the typical corner, 81,925 at
-slow_1p08V_125C), and it is drawn. Every extra CO finger loses: a finger in the top row takes CO and COn
+carry450_ci2_co1 has the least product at both corners (66,588 at the typical corner, 87,078 at
+slow_1p08V_125C), and it is drawn. Counted from the supply alone, as on commit 9ab7ba3, it was the
+least too (62,571 and 81,925). Every extra CO finger loses: a finger in the top row takes CO and COn
 through longer wiring, and a second finger in the bottom row needs its own CO lane, which doubles the
 CO wiring (0.86 to 1.79 fF). The two CI-stack fingers move the carry stage off tS, so S returns to tS
 on a Metal3 jog and Sn runs 3.7 um on Metal3 to the S inverter. This is why the pick's slowest single
