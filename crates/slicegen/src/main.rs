@@ -13,7 +13,7 @@ use geom::{gds, lef, Library};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--sizes spec/sizes.toml] [--out build]\n       slicegen widths [--template spec/template.toml]";
+const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--sizes spec/sizes.toml] [--out build]\n       slicegen widths [--template spec/template.toml] [--sizes spec/sizes.toml]";
 
 fn views(template_path: &Path, sizes_path: &Path, out: &Path) -> Result<(), String> {
     let template = template::read(template_path)?;
@@ -34,9 +34,10 @@ fn views(template_path: &Path, sizes_path: &Path, out: &Path) -> Result<(), Stri
     Ok(())
 }
 
-fn widths(template_path: &Path) -> Result<(), String> {
+fn widths(template_path: &Path, sizes_path: &Path) -> Result<(), String> {
     let template = template::read(template_path)?;
-    print!("{}", slices::pp_and_fa::table(&template)?);
+    let sizes = sizing::read(sizes_path)?;
+    print!("{}", slices::pp_and_fa::table(&template, &sizes)?);
     Ok(())
 }
 
@@ -64,7 +65,7 @@ fn main() -> ExitCode {
     }
     let result = match command.as_str() {
         "views" => views(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml")), out.as_deref().unwrap_or(Path::new("build"))),
-        "widths" if out.is_none() && sizes.is_none() => widths(&template),
+        "widths" if out.is_none() => widths(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml"))),
         _ => Err(USAGE.to_string()),
     };
     match result {

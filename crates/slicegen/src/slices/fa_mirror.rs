@@ -17,11 +17,13 @@ use geom::lef::{Direction, Use};
 use geom::{Coord, Rect};
 
 /// Metal1 lanes of the channel between NMOS and PMOS, in row coordinates, from the NMOS side.
-const LANE_A: Coord = 1150;
+pub const LANE_A: Coord = 1150;
 const LANE_B: Coord = 1540;
 const LANE_C: Coord = 1930;
-const LANE_D: Coord = 2320;
+pub const LANE_D: Coord = 2320;
 const LANE: Coord = M1_AT_VIA;
+/// The channel's Metal1, from the bottom of lane A to the top of lane D.
+pub const CHANNEL: (Coord, Coord) = (LANE_A - LANE / 2, LANE_D + LANE / 2);
 
 /// Metal3 jogs of Sn and Y, on the Metal3 grid. The Metal2 columns are chosen from the template's
 /// tracks and the strip placement.
@@ -59,21 +61,31 @@ fn sizing_keys(sizes: &FaMirror) -> String {
     if keys.is_empty() { String::new() } else { format!("{}: ", keys.join(" and ")) }
 }
 
-/// The slice, and whether its S drain stands off tS.
-fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bool), String> {
-    let channel = (LANE_A - LANE / 2, LANE_D + LANE / 2);
-    for (key, pair) in sizes.groups() {
-        for (side, nmos, width) in [("nmos", true, pair.nmos), ("pmos", false, pair.pmos)] {
-            mos::width_fits(template, nmos, width, channel).map_err(|error| format!("{key}.{side} = {} um: {error}", geom::um(width)))?;
-        }
-    }
+/// FA_MIRROR's device strips, as `placed` draws them and PP_AND_FA measures them.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Strips {
+    /// the bottom half's CO inverter fingers, from the CO drain rightward
+    pub co_inverter: Vec<Item>,
+    /// the carry stage and the S inverter, right of the CO inverter
+    pub carry: Vec<Item>,
+    /// the top half's further CO fingers, then the sum stage
+    pub sum: Vec<Item>,
+    /// how many items of `sum` the further CO fingers take
+    pub top_co_items: usize,
+}
+
+/// The strips of the given sizes, CI fingers and CO fingers, or the key that cannot be drawn.
+pub fn strips(sizes: &FaMirror) -> Result<Strips, String> {
     let (carry, sum_parallel, sum_con, sum_series) = (sizes.carry, sizes.sum_parallel, sizes.sum_con, sizes.sum_series);
     let (co_driver, s_driver) = (sizes.co_inverter, sizes.s_inverter);
-    let width = template.arithmetic_width;
-    let height = template.height;
-    let mut slice = Slice::new("FA_MIRROR", template, width);
-    slice.ripple_tracks();
     let gate = |size: Pair| Item::Gate(size.nmos, size.pmos);
+    let ci_fingers = sizes.ci_fingers;
+    if !(1..=2).contains(&ci_fingers) {
+        return Err(format!("FA_MIRROR.carry.ci_fingers = {ci_fingers}: the carry strip holds one or two fingers of the CI stack"));
+    }
+    if sizes.co_bottom < 1 || sizes.co_bottom > sizes.co_fingers {
+        return Err(format!("FA_MIRROR.co_inverter.bottom_fingers = {} must be from 1 to fingers = {}", sizes.co_bottom, sizes.co_fingers));
+    }
 
     // bottom half: CO inverter, its drains alternating with rail nodes rightward, then carry stage and
     // S inverter
@@ -84,10 +96,6 @@ fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bo
     }
     let jumper = Item::Node(Lead::Lane(LANE_A, "N1"), Lead::Lane(LANE_D, "P1"));
     let rail = Item::Node(Lead::Rail, Lead::Rail);
-    let ci_fingers = sizes.ci_fingers;
-    if ci_fingers > 2 {
-        return Err(format!("FA_MIRROR.carry.ci_fingers = {ci_fingers}: the carry strip holds one or two fingers of the CI stack"));
-    }
     let second = ci_fingers == 2;
     // a second CI finger stands left of the first, from a second COn drain, and the second X and Y
     // right of the first X, from a third N1 node
@@ -115,6 +123,52 @@ fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bo
         gate(s_driver), // Sn into the S inverter
         Item::Node(Lead::Via("S"), Lead::Via("S")),
     ]);
+
+    // top half: the CO inverter's further fingers, which share the sum stage's first rail node and
+    // alternate rail and CO drains leftward, then the sum stage
+    let fingers = sizes.co_fingers - sizes.co_bottom;
+    let mut sum_items = Vec::new();
+    for finger in 1..=fingers {
+        let drain = if finger % 2 == 1 { Item::Node(Lead::Lane(LANE_A, "CO"), Lead::Lane(LANE_D, "CO")) } else { Item::Node(Lead::Rail, Lead::Rail) };
+        sum_items.splice(0..0, [drain, gate(co_driver)]);
+    }
+    let top_co_items = sum_items.len();
+    let jumper = Item::Node(Lead::Lane(LANE_A, "N3"), Lead::Lane(LANE_D, "P3"));
+    sum_items.extend([
+        Item::Node(Lead::Rail, Lead::Rail),
+        gate(sum_parallel), // CI of the parallel group
+        jumper,
+        gate(sum_con), // COn
+        Item::Node(Lead::Via("SN"), Lead::Via("SN")),
+        gate(sum_series), // CI of the series chain
+        Item::Shared(480),
+        gate(sum_series), // X of the series chain
+        Item::Shared(395),
+        gate(sum_series), // Y of the series chain
+        Item::Node(Lead::Rail, Lead::Rail),
+        gate(sum_parallel), // Y of the parallel group
+        jumper,
+        gate(sum_parallel), // X of the parallel group
+        Item::Node(Lead::Rail, Lead::Rail),
+    ]);
+    Ok(Strips { co_inverter, carry: carry_items, sum: sum_items, top_co_items })
+}
+
+/// The slice, and whether its S drain stands off tS.
+fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bool), String> {
+    let channel = CHANNEL;
+    for (key, pair) in sizes.groups() {
+        for (side, nmos, width) in [("nmos", true, pair.nmos), ("pmos", false, pair.pmos)] {
+            mos::width_fits(template, nmos, width, channel).map_err(|error| format!("{key}.{side} = {} um: {error}", geom::um(width)))?;
+        }
+    }
+    let width = template.arithmetic_width;
+    let height = template.height;
+    let mut slice = Slice::new("FA_MIRROR", template, width);
+    slice.ripple_tracks();
+    let Strips { co_inverter, carry: carry_items, sum: sum_items, top_co_items: co_items } = strips(sizes)?;
+    let ci_fingers = sizes.ci_fingers;
+    let second = ci_fingers == 2;
     // the S drain sits on tS, so that S runs straight down to its pin, unless the CO fingers and the
     // CI stack leave the carry stage no room there; then it stands as near right of them as Act.b
     // allows and S jogs back to tS on Metal3
@@ -155,33 +209,7 @@ fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bo
     let n1_last = if second { nodes[5] } else { nodes[3] };
     let (second_ci, second_con, second_x, second_y) = if second { (Some(stage.gates[0]), Some(stage.nodes[0]), Some(gates[5]), Some(gates[6])) } else { (None, None, None, None) };
 
-    // top half: the CO inverter's further fingers, which share the sum stage's first rail node and
-    // alternate rail and CO drains leftward, then the sum stage
     let fingers = sizes.co_fingers - sizes.co_bottom;
-    let mut sum_items = Vec::new();
-    for finger in 1..=fingers {
-        let drain = if finger % 2 == 1 { Item::Node(Lead::Lane(LANE_A, "CO"), Lead::Lane(LANE_D, "CO")) } else { Item::Node(Lead::Rail, Lead::Rail) };
-        sum_items.splice(0..0, [drain, gate(co_driver)]);
-    }
-    let co_items = sum_items.len();
-    let jumper = Item::Node(Lead::Lane(LANE_A, "N3"), Lead::Lane(LANE_D, "P3"));
-    sum_items.extend([
-        Item::Node(Lead::Rail, Lead::Rail),
-        gate(sum_parallel), // CI of the parallel group
-        jumper,
-        gate(sum_con), // COn
-        Item::Node(Lead::Via("SN"), Lead::Via("SN")),
-        gate(sum_series), // CI of the series chain
-        Item::Shared(480),
-        gate(sum_series), // X of the series chain
-        Item::Shared(395),
-        gate(sum_series), // Y of the series chain
-        Item::Node(Lead::Rail, Lead::Rail),
-        gate(sum_parallel), // Y of the parallel group
-        jumper,
-        gate(sum_parallel), // X of the parallel group
-        Item::Node(Lead::Rail, Lead::Rail),
-    ]);
     let top = Half::Top;
     // the sum stage's strip starts where a carry stage of one CI finger starts, two contacted pitches
     // left of the COn drain, which puts its Sn drain clear of the COn and Y columns; its first node

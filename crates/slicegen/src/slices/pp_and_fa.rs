@@ -4,22 +4,18 @@
 
 use crate::draw::{Half, Slice};
 use crate::mos::{self, Item, Lead};
-use crate::sizing::{FaMirror, Sizes};
-use crate::slices::fa_mirror;
+use crate::sizing::{FaMirror, Pair, Sizes};
+use crate::slices::fa_mirror::{self, CHANNEL, LANE_A};
 use crate::tech::*;
 use crate::template::Template;
 use geom::{um, Coord};
-
-/// FA_MIRROR's Metal1 lanes A and D, and the channel from the bottom of A to the top of D.
-const LANE_A: Coord = 1150;
-const LANE_D: Coord = 2320;
-const CHANNEL: (Coord, Coord) = (LANE_A - M1_AT_VIA / 2, LANE_D + M1_AT_VIA / 2);
 
 const HALVES: [Half; 2] = [Half::Bottom, Half::Top];
 
 /// The re-sizing sweep: carry-stage widths (NMOS, PMOS) and CO inverter fingers of the output size.
 pub const CARRY_SWEEP: [(Coord, Coord); 3] = [(300, 420), (375, 525), (450, 630)];
-pub const CO_FINGER_SWEEP: [usize; 3] = [1, 2, 3];
+pub const CI_FINGER_SWEEP: [Coord; 2] = [1, 2];
+pub const CO_FINGER_SWEEP: [Coord; 3] = [1, 2, 3];
 
 /// Metal2 columns that PP_AND_FA's port plan needs beyond FA_MIRROR's, each counted as one pitch.
 /// AB must reach the X gates of both halves, which FA_MIRROR feeds from tC, and tC carries CI in and
@@ -30,21 +26,32 @@ pub const EXTRA_METAL2_COLUMNS: Coord = 3;
 /// The least Activ that holds a contact: Cnt.a with Cnt.c on each side.
 const LEAST_CONTACTED: Coord = CNT_A + 2 * CNT_C;
 
+/// A carry stage, its CI fingers and CO fingers, every CO finger in the bottom half, and the rest
+/// of the adder at the unit rule.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub struct Candidate {
     pub carry: (Coord, Coord),
-    pub co_fingers: usize,
+    pub ci_fingers: Coord,
+    pub co_fingers: Coord,
 }
 
 impl Candidate {
-    /// The sizes that fa_mirror::draw uses.
-    pub fn drawn() -> Candidate {
-        Candidate { carry: Sizes::derived().depth(2), co_fingers: 1 }
+    pub fn sizes(&self) -> FaMirror {
+        let carry = Pair { nmos: self.carry.0, pmos: self.carry.1 };
+        FaMirror { carry, ci_fingers: self.ci_fingers, co_fingers: self.co_fingers, co_bottom: self.co_fingers, ..FaMirror::unit_rule() }
     }
 }
 
 pub fn sweep() -> Vec<Candidate> {
-    CARRY_SWEEP.iter().flat_map(|&carry| CO_FINGER_SWEEP.iter().map(move |&co_fingers| Candidate { carry, co_fingers })).collect()
+    let mut all = Vec::new();
+    for &carry in &CARRY_SWEEP {
+        for &ci_fingers in &CI_FINGER_SWEEP {
+            for &co_fingers in &CO_FINGER_SWEEP {
+                all.push(Candidate { carry, ci_fingers, co_fingers });
+            }
+        }
+    }
+    all
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -85,63 +92,11 @@ impl Strip {
     }
 }
 
-/// FA_MIRROR's strips, bottom half and top half, as fa_mirror::draw lays them out, with the
-/// candidate's carry stage and CO inverter.
-pub fn adder(candidate: &Candidate) -> Result<[Vec<Strip>; 2], String> {
-    if candidate.co_fingers == 0 {
-        return Err("the CO inverter needs at least one finger".to_string());
-    }
-    let sizes = Sizes::derived();
-    let (carry, driver, sum_parallel, sum_series) = (candidate.carry, sizes.output(), sizes.depth(2), sizes.depth(3));
-    let gate = |size: (Coord, Coord)| Item::Gate(size.0, size.1);
-    let rail = Item::Node(Lead::Rail, Lead::Rail);
-    let co = Item::Node(Lead::Via("CO"), Lead::Via("CO"));
-
-    // fingers alternate between a CO drain and a rail source
-    let mut co_inverter = vec![co];
-    for finger in 0..candidate.co_fingers {
-        co_inverter.push(gate(driver));
-        co_inverter.push(if finger % 2 == 0 { rail } else { co });
-    }
-
-    let jumper = Item::Node(Lead::Lane(LANE_A, "N1"), Lead::Lane(LANE_D, "P1"));
-    let carry_stage = vec![
-        jumper,
-        gate(carry),
-        Item::Node(Lead::Via("CON"), Lead::Via("CON")),
-        gate(carry),
-        Item::Shared(480),
-        gate(carry),
-        rail,
-        gate(carry),
-        jumper,
-        gate(carry),
-        rail,
-        gate(driver),
-        Item::Node(Lead::Via("S"), Lead::Via("S")),
-    ];
-    let jumper = Item::Node(Lead::Lane(LANE_A, "N3"), Lead::Lane(LANE_D, "P3"));
-    let sum_stage = vec![
-        rail,
-        gate(sum_parallel),
-        jumper,
-        gate(sum_parallel),
-        Item::Node(Lead::Via("SN"), Lead::Via("SN")),
-        gate(sum_series),
-        Item::Shared(480),
-        gate(sum_series),
-        Item::Shared(395),
-        gate(sum_series),
-        rail,
-        gate(sum_parallel),
-        jumper,
-        gate(sum_parallel),
-        rail,
-    ];
-    Ok([
-        vec![Strip::new("CO inverter", co_inverter), Strip::new("carry stage and S inverter", carry_stage)],
-        vec![Strip::new("sum stage", sum_stage)],
-    ])
+/// FA_MIRROR's strips, bottom half and top half, as fa_mirror::draw lays them out at these sizes.
+pub fn adder(sizes: &FaMirror) -> Result<[Vec<Strip>; 2], String> {
+    let strips = fa_mirror::strips(sizes)?;
+    let sum = if strips.top_co_items > 0 { "CO fingers and sum stage" } else { "sum stage" };
+    Ok([vec![Strip::new("CO inverter", strips.co_inverter), Strip::new("carry stage and S inverter", strips.carry)], vec![Strip::new(sum, strips.sum)]])
 }
 
 /// The AND gate's alternatives: one strip whose NAND2 and inverter share a rail node, or the two
@@ -283,9 +238,9 @@ pub struct Widths {
     pub pp_and_fa_apart: Packing,
 }
 
-/// The devices-only widths of FA_MIRROR and PP_AND_FA at one candidate.
-pub fn widths(template: &Template, candidate: &Candidate, and: &AndSizes) -> Result<Widths, String> {
-    let fixed = adder(candidate)?;
+/// The devices-only widths of FA_MIRROR and PP_AND_FA at FA_MIRROR's sizes.
+pub fn widths(template: &Template, sizes: &FaMirror, and: &AndSizes) -> Result<Widths, String> {
+    let fixed = adder(sizes)?;
     let gate = and_gate(and);
     Ok(Widths {
         fa_mirror: least(template, "FA_MIRROR", &fixed, &[Vec::new()], true)?,
@@ -294,25 +249,28 @@ pub fn widths(template: &Template, candidate: &Candidate, and: &AndSizes) -> Res
     })
 }
 
-/// The least width in pitches at which FA_MIRROR draws at the unit-rule sizes, and that less its
-/// devices-only width: the allowance for the columns its wiring takes. It is measured at the least
-/// width rather than the drawn one, because the drawn width is the family width that this sets.
-pub fn allowance(template: &Template) -> Result<(Coord, Coord), String> {
-    let sizes = FaMirror::unit_rule();
-    let mut drawn = None;
-    for pitches in 1..=template.arithmetic_width / template.pitch {
+/// The least width in pitches, up to the template's, at which fa_mirror::draw draws these sizes
+/// and its wiring passes the check.
+pub fn least_drawn(template: &Template, sizes: &FaMirror) -> Result<Coord, String> {
+    let most = template.arithmetic_width / template.pitch;
+    for pitches in 1..=most {
         let mut narrow = template.clone();
         narrow.arithmetic_width = pitches * template.pitch;
-        let fits = fa_mirror::draw(&narrow, &sizes).and_then(|slice| slice.check_wiring());
-        if fits.is_ok() {
-            drawn = Some(pitches);
-            break;
+        if fa_mirror::draw(&narrow, sizes).and_then(|slice| slice.check_wiring()).is_ok() {
+            return Ok(pitches);
         }
     }
-    let Some(drawn) = drawn else {
-        return Err(format!("FA_MIRROR does not draw at the unit-rule sizes in {} pitches or fewer", template.arithmetic_width / template.pitch));
-    };
-    let devices = least(template, "FA_MIRROR", &adder(&Candidate::drawn())?, &[Vec::new()], true)?.pitches;
+    let error = fa_mirror::draw(template, sizes).and_then(|slice| slice.check_wiring()).err().unwrap_or_default();
+    Err(format!("FA_MIRROR does not draw at these sizes in {most} pitches or fewer: {error}"))
+}
+
+/// The least width in pitches at which FA_MIRROR draws at the unit-rule sizes, and that less its
+/// devices-only width: the allowance for the columns its wiring takes. It is measured at the least
+/// width rather than at the family width, because the family width is what it sets.
+pub fn allowance(template: &Template) -> Result<(Coord, Coord), String> {
+    let sizes = FaMirror::unit_rule();
+    let drawn = least_drawn(template, &sizes).map_err(|error| format!("at the unit-rule sizes: {error}"))?;
+    let devices = least(template, "FA_MIRROR", &adder(&sizes)?, &[Vec::new()], true)?.pitches;
     if drawn < devices {
         return Err(format!("FA_MIRROR draws in {drawn} pitches, under its devices-only width of {devices}"));
     }
@@ -336,8 +294,15 @@ pub fn family(fa_devices: Coord, pp_devices: Coord, allowance: Coord) -> Family 
     Family { fa_mirror, pp_and_fa, width, spare: width - fa_mirror }
 }
 
-/// The report of `slicegen widths`.
-pub fn table(template: &Template) -> Result<String, String> {
+/// PP_AND_FA's sizes: FA_MIRROR's committed ones with one CI finger, because the partial-product
+/// rows pass their carries down a column of the tile, off the critical path.
+pub fn pp_and_fa_sizes(committed: &FaMirror) -> FaMirror {
+    FaMirror { ci_fingers: 1, ..committed.clone() }
+}
+
+/// The report of `slicegen widths`: the candidate table, then FA_MIRROR and PP_AND_FA at the
+/// committed sizes.
+pub fn table(template: &Template, committed: &FaMirror) -> Result<String, String> {
     let pitch = template.pitch;
     let in_pitches = |count: Coord| format!("{count} ({})", um(count * pitch));
     let pair = |(n, p): (Coord, Coord)| format!("{n}/{p}");
@@ -348,22 +313,27 @@ pub fn table(template: &Template) -> Result<String, String> {
 
     let mut text = String::new();
     let pitches = |count: Coord| format!("{count} {} ({} um)", if count == 1 { "pitch" } else { "pitches" }, um(count * pitch));
-    text += &format!("At the unit-rule sizes FA_MIRROR draws in {} at the least, and its devices alone take {}, so the wiring allowance is {}.\n", pitches(drawn), pitches(drawn_devices), pitches(allowance));
+    text += &format!(
+        "At the unit-rule sizes FA_MIRROR draws in {} at the least, and its devices alone take {}, so the wiring allowance is {}. Every width with wiring below adds this allowance.\n",
+        pitches(drawn),
+        pitches(drawn_devices),
+        pitches(allowance)
+    );
     text += &format!(
         "The AND gate is a NAND2 of {} nm (the unit rule gives {} nm) and an inverter of {} nm. PP_AND_FA's port plan needs {EXTRA_METAL2_COLUMNS} Metal2 columns beyond FA_MIRROR's.\n",
         pair(and.nand),
         pair(AndSizes::unit_rule(&sizes).nand),
         pair(and.inverter)
     );
-    text += "Widths in pitches (um). \"AND apart\" lets no strip share a rail node with another.\n\n";
-    let header = ["carry nm", "CO fingers", "FA_MIRROR devices", "PP_AND_FA devices", "AND apart", "allowance", "extra Metal2", "PP_AND_FA needs", "family width", "FA_MIRROR spare"];
+    text += "Candidates: every CO finger in the bottom half, the sum stage and S inverter at the unit rule. Widths in pitches (um). \"AND apart\" lets no strip share a rail node with another.\n\n";
+    let header = ["carry nm", "CI fingers", "CO fingers", "FA_MIRROR devices", "PP_AND_FA devices", "AND apart", "allowance", "extra Metal2", "PP_AND_FA needs", "family width", "FA_MIRROR spare"];
     let mut lines = vec![header.iter().map(|text| text.to_string()).collect::<Vec<_>>()];
-    let mut committed = None;
     for candidate in sweep() {
-        let widths = widths(template, &candidate, &and)?;
+        let widths = widths(template, &candidate.sizes(), &and)?;
         let family = family(widths.fa_mirror.pitches, widths.pp_and_fa.pitches, allowance);
         lines.push(vec![
             pair(candidate.carry),
+            candidate.ci_fingers.to_string(),
             candidate.co_fingers.to_string(),
             in_pitches(widths.fa_mirror.pitches),
             in_pitches(widths.pp_and_fa.pitches),
@@ -374,9 +344,6 @@ pub fn table(template: &Template) -> Result<String, String> {
             in_pitches(family.width),
             in_pitches(family.spare),
         ]);
-        if candidate == Candidate::drawn() {
-            committed = Some(widths);
-        }
     }
     let columns: Vec<usize> = (0..header.len()).map(|column| lines.iter().map(|line| line[column].len()).max().unwrap_or(0)).collect();
     for line in &lines {
@@ -385,19 +352,43 @@ pub fn table(template: &Template) -> Result<String, String> {
         text += "\n";
     }
 
-    let drawn_sizes = Candidate::drawn();
-    let Some(committed) = committed else { return Err(format!("the sweep holds no candidate at the drawn sizes {drawn_sizes:?}")) };
-    let co = sizes.output();
+    // the committed sizes: FA_MIRROR as drawn, PP_AND_FA with one CI finger and, for comparison, two
+    let fingers = |count: Coord| format!("{count} {}", if count == 1 { "finger" } else { "fingers" });
+    let carry = (committed.carry.nmos, committed.carry.pmos);
+    let co = (committed.co_inverter.nmos, committed.co_inverter.pmos);
+    let fa_devices = widths(template, committed, &and)?.fa_mirror.pitches;
+    let fa_drawn = least_drawn(template, committed).map_err(|error| format!("at the committed sizes: {error}"))?;
     text += &format!(
-        "\nPP_AND_FA's strips at carry {} nm and {} CO finger of {} nm, {}. The bottom half needs {} um and the top half {} um. Activ from left to right:\n",
-        pair(drawn_sizes.carry),
-        drawn_sizes.co_fingers,
+        "\nAt the committed sizes (carry {} nm in {} of the CI stack, CO inverter {} nm in {}, {} in the bottom half) FA_MIRROR's devices alone take {}, and it draws in {} at the least.\n",
+        pair(carry),
+        fingers(committed.ci_fingers),
         pair(co),
-        pitches(committed.pp_and_fa.pitches),
-        um(committed.pp_and_fa.halves[0]),
-        um(committed.pp_and_fa.halves[1])
+        fingers(committed.co_fingers),
+        committed.co_bottom,
+        pitches(fa_devices),
+        pitches(fa_drawn)
     );
-    for strip in &committed.pp_and_fa.strips {
+    let pp_sizes = pp_and_fa_sizes(committed);
+    let pp = widths(template, &pp_sizes, &and)?;
+    let width = family(fa_devices, pp.pp_and_fa.pitches, allowance).pp_and_fa;
+    let two = widths(template, &FaMirror { ci_fingers: 2, ..pp_sizes.clone() }, &and)?;
+    let two_width = family(fa_devices, two.pp_and_fa.pitches, allowance).pp_and_fa;
+    let fits = if fa_drawn <= width { "FA_MIRROR draws in that width".to_string() } else { format!("FA_MIRROR needs {} more", pitches(fa_drawn - width)) };
+    text += &format!(
+        "PP_AND_FA keeps one CI finger. Its devices take {} at these sizes, so with the allowance and its Metal2 columns it needs {}, the family width; {fits}, and the template gives {}. With two CI fingers PP_AND_FA's devices would take {} and it would need {}.\n",
+        pitches(pp.pp_and_fa.pitches),
+        pitches(width),
+        pitches(template.arithmetic_width / pitch),
+        pitches(two.pp_and_fa.pitches),
+        pitches(two_width)
+    );
+    text += &format!(
+        "\nPP_AND_FA's strips with one CI finger, {}. The bottom half needs {} um and the top half {} um. Activ from left to right:\n",
+        pitches(pp.pp_and_fa.pitches),
+        um(pp.pp_and_fa.halves[0]),
+        um(pp.pp_and_fa.halves[1])
+    );
+    for strip in &pp.pp_and_fa.strips {
         let half = if strip.half == Half::Bottom { "bottom" } else { "top" };
         text += &format!("  {half:<6}  {:<40}  {} to {} um\n", strip.names.join(" + "), um(strip.left), um(strip.right));
     }
@@ -407,9 +398,10 @@ pub fn table(template: &Template) -> Result<String, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::template;
+    use crate::{sizing, template};
 
     const COMMITTED: &str = include_str!("../../../../spec/template.toml");
+    const SIZES: &str = include_str!("../../../../spec/sizes.toml");
 
     fn committed() -> Template {
         template::parse(COMMITTED).unwrap()
@@ -438,21 +430,70 @@ mod tests {
         // bottom: 310 + 810 + 210 + 3330 + 310 = 4970 nm, 10.35 pitches; sum stage: 150 + 10 x 255 +
         // 480 + 395 + 150 = 3725, top: 310 + 3725 + 310 = 4345 nm
         let template = committed();
-        let widths = widths(&template, &Candidate::drawn(), &AndSizes::drawable(&Sizes::derived())).unwrap();
+        let widths = widths(&template, &FaMirror::unit_rule(), &AndSizes::drawable(&Sizes::derived())).unwrap();
         assert_eq!(widths.fa_mirror.halves, [4970, 4345]);
         assert_eq!(widths.fa_mirror.pitches, 11);
         let spans: Vec<(Half, Coord, Coord)> = widths.fa_mirror.strips.iter().map(|strip| (strip.half, strip.left, strip.right)).collect();
         assert_eq!(spans, vec![(Half::Bottom, 310, 1120), (Half::Bottom, 1330, 4660), (Half::Top, 310, 4035)]);
     }
 
+    /// The x of each full-height gate column of a half from `left` to `right`.
+    fn drawn_gates(slice: &Slice, half: Half, left: Coord, right: Coord) -> Vec<Coord> {
+        let template = slice.template;
+        let span = template.row_height - template.pmos_from_middle - template.nmos_from_edge + 2 * GAT_C;
+        let mut gates: Vec<Coord> = slice
+            .cell
+            .rects
+            .iter()
+            .filter(|rect| rect.layer == GATPOLY && rect.x1 - rect.x0 == GAT_A && rect.y1 - rect.y0 == span)
+            .filter(|rect| (rect.y0 >= template.row_height) == (half == Half::Top) && rect.x0 > left && rect.x1 < right)
+            .map(|rect| (rect.x0 + rect.x1) / 2)
+            .collect();
+        gates.sort();
+        gates
+    }
+
     #[test]
-    fn the_adder_strips_match_the_drawn_fa_mirror() {
+    fn the_adder_strips_are_those_fa_mirror_draws() {
         let template = committed();
-        let slice = fa_mirror::draw(&template, &FaMirror::unit_rule()).unwrap();
-        let drawn: Vec<(Half, Coord)> = slice.strips.iter().map(|(half, left, right)| (*half, right - left)).collect();
-        let [bottom, top] = adder(&Candidate::drawn()).unwrap();
-        let ours: Vec<(Half, Coord)> = bottom.iter().map(|strip| (Half::Bottom, strip)).chain(top.iter().map(|strip| (Half::Top, strip))).map(|(half, strip)| (half, mos::place(0, &strip.items).unwrap().right)).collect();
-        assert_eq!(drawn, ours);
+        let spec = sizing::parse(SIZES).unwrap();
+        let variants = [
+            FaMirror::unit_rule(),
+            spec.clone(),
+            pp_and_fa_sizes(&spec),
+            FaMirror { co_fingers: 3, ..spec.clone() },
+            FaMirror { co_fingers: 2, co_bottom: 2, ..pp_and_fa_sizes(&spec) },
+        ];
+        for sizes in variants {
+            let slice = fa_mirror::draw(&template, &sizes).unwrap_or_else(|error| panic!("{sizes:?}: {error}"));
+            let [bottom, top] = adder(&sizes).unwrap();
+            let ours: Vec<(Half, &Strip)> = bottom.iter().map(|strip| (Half::Bottom, strip)).chain(top.iter().map(|strip| (Half::Top, strip))).collect();
+            assert_eq!(slice.strips.len(), ours.len(), "{sizes:?}");
+            for (&(half, left, right), (our_half, strip)) in slice.strips.iter().zip(ours) {
+                let placed = mos::place(left, &strip.items).unwrap();
+                assert_eq!((half, placed.right), (our_half, right), "{}, {sizes:?}", strip.name);
+                assert_eq!(placed.gates, drawn_gates(&slice, half, left, right), "{}, {sizes:?}", strip.name);
+            }
+        }
+    }
+
+    #[test]
+    fn pp_and_fa_fits_the_family_width_with_one_ci_finger_and_not_with_two() {
+        // the committed carry stage in one CI finger needs 12 + 1 + 3 = 16 pitches, the family
+        // width; in two it needs 14 + 1 + 3 = 18
+        let template = committed();
+        let spec = sizing::parse(SIZES).unwrap();
+        assert_eq!((spec.carry, spec.ci_fingers), (Pair { nmos: 450, pmos: 630 }, 2));
+        let (_, allowance) = allowance(&template).unwrap();
+        let family_width = template.arithmetic_width / template.pitch;
+        let devices_room = (family_width - allowance - EXTRA_METAL2_COLUMNS) * template.pitch;
+        let and = AndSizes::drawable(&Sizes::derived());
+        let one = widths(&template, &pp_and_fa_sizes(&spec), &and).unwrap().pp_and_fa;
+        let two = widths(&template, &FaMirror { ci_fingers: 2, ..pp_and_fa_sizes(&spec) }, &and).unwrap().pp_and_fa;
+        assert_eq!(family(0, one.pitches, allowance).pp_and_fa, family_width);
+        assert!(one.halves.iter().all(|half| *half <= devices_room), "{:?} in {devices_room} nm", one.halves);
+        assert_eq!(family(0, two.pitches, allowance).pp_and_fa, 18);
+        assert!(two.halves[0] > devices_room, "{:?} in {devices_room} nm", two.halves);
     }
 
     #[test]
@@ -460,7 +501,7 @@ mod tests {
         // the AND inverter shares the CO inverter's rail node (+510) and the NAND2 the sum stage's
         // right one (+1020): bottom 310 + 1320 + 210 + 3330 + 310 = 5480, top 310 + 4745 + 310 = 5365
         let template = committed();
-        let widths = widths(&template, &Candidate::drawn(), &AndSizes::drawable(&Sizes::derived())).unwrap();
+        let widths = widths(&template, &FaMirror::unit_rule(), &AndSizes::drawable(&Sizes::derived())).unwrap();
         assert_eq!(widths.pp_and_fa.halves, [5480, 5365]);
         assert_eq!(widths.pp_and_fa.pitches, 12);
         // apart: the NAND2 in the top half and the inverter in the bottom half,
@@ -493,14 +534,14 @@ mod tests {
             assert_eq!((base.pitches, more.pitches), (before, after), "gap {gap}");
         }
         // FA_MIRROR's bottom half has 310 nm to spare in 11 pitches, so a second CO finger takes a twelfth
-        let widths = widths(&template, &Candidate { carry: (300, 420), co_fingers: 2 }, &AndSizes::drawable(&Sizes::derived())).unwrap();
+        let widths = widths(&template, &Candidate { carry: (300, 420), ci_fingers: 1, co_fingers: 2 }.sizes(), &AndSizes::drawable(&Sizes::derived())).unwrap();
         assert_eq!((widths.fa_mirror.halves[0], widths.fa_mirror.pitches), (5480, 12));
     }
 
     #[test]
     fn the_count_is_the_least_that_draws() {
         let template = committed();
-        let fixed = adder(&Candidate::drawn()).unwrap();
+        let fixed = adder(&FaMirror::unit_rule()).unwrap();
         let rows = [join(&fixed[0], true), join(&fixed[1], true)];
         assert!(drawn(&template, "TEST", 11, &rows).is_ok());
         let error = drawn(&template, "TEST", 10, &rows).unwrap_err();
@@ -511,14 +552,18 @@ mod tests {
     fn strips_that_cannot_be_drawn_are_refused_with_the_rule() {
         let template = committed();
         let sizes = Sizes::derived();
-        let wide = Candidate { carry: (600, 840), co_fingers: 1 };
+        let wide = Candidate { carry: (600, 840), ci_fingers: 1, co_fingers: 1 }.sizes();
         let error = widths(&template, &wide, &AndSizes::drawable(&sizes)).err().expect("a 600 nm carry stage must be refused");
         assert!(error.contains("FA_MIRROR") && error.contains("breaks Cnt.e"), "{error}");
         // the unit rule's 210 nm PMOS takes no contact
-        let error = widths(&template, &Candidate::drawn(), &AndSizes::unit_rule(&sizes)).err().expect("a 210 nm PMOS must be refused");
+        let error = widths(&template, &FaMirror::unit_rule(), &AndSizes::unit_rule(&sizes)).err().expect("a 210 nm PMOS must be refused");
         assert!(error.contains("PP_AND_FA") && error.contains("too narrow for a contact"), "{error}");
-        let error = widths(&template, &Candidate { carry: (300, 420), co_fingers: 0 }, &AndSizes::drawable(&sizes)).err().expect("no fingers");
-        assert!(error.contains("at least one finger"), "{error}");
+        let error = widths(&template, &Candidate { carry: (300, 420), ci_fingers: 1, co_fingers: 0 }.sizes(), &AndSizes::drawable(&sizes)).err().expect("no fingers");
+        assert!(error.contains("bottom_fingers = 0 must be from 1"), "{error}");
+        for ci_fingers in [0, 3] {
+            let error = widths(&template, &Candidate { carry: (300, 420), ci_fingers, co_fingers: 1 }.sizes(), &AndSizes::drawable(&sizes)).err().expect("no CI fingers or three");
+            assert!(error.contains(&format!("ci_fingers = {ci_fingers}: the carry strip holds one or two")), "{error}");
+        }
     }
 
     #[test]
@@ -556,7 +601,7 @@ mod tests {
         // the AND gate as one strip (1830 nm) or as a NAND2 (1320) and an inverter (810) apart
         let template = committed();
         let gate = and_gate(&AndSizes::drawable(&Sizes::derived()));
-        let fixed = adder(&Candidate::drawn()).unwrap();
+        let fixed = adder(&FaMirror::unit_rule()).unwrap();
         let reversed: Vec<Vec<Strip>> = gate.iter().rev().cloned().collect();
         for alternatives in [gate, reversed] {
             let packing = least(&template, "TEST", &fixed, &alternatives, false).unwrap();
