@@ -78,6 +78,67 @@ fn spacing_rule(layer: Layer) -> (&'static str, Coord) {
     }
 }
 
+/// The layer's name and the kit's least area of a piece of metal on it (M1.d, Mn.d), in nm2.
+fn area_rule(layer: Layer) -> (&'static str, Coord) {
+    match layer {
+        METAL1 => ("M1", M1_D),
+        METAL2 => ("M2", M2_D),
+        _ => ("M3", M3_D),
+    }
+}
+
+/// The area that rectangles cover, overlaps counted once, in nm2: the covered length of each
+/// vertical band between the rectangles' x edges, times its width.
+fn covered_area(rects: &[&Rect]) -> Coord {
+    let mut xs: Vec<Coord> = rects.iter().flat_map(|rect| [rect.x0, rect.x1]).collect();
+    xs.sort();
+    xs.dedup();
+    let mut area = 0;
+    for band in xs.windows(2) {
+        let mut spans: Vec<(Coord, Coord)> = rects.iter().filter(|rect| rect.x0 <= band[0] && rect.x1 >= band[1]).map(|rect| (rect.y0, rect.y1)).collect();
+        spans.sort();
+        let mut reach = Coord::MIN;
+        for (y0, y1) in spans {
+            let start = y0.max(reach);
+            if y1 > start {
+                area += (y1 - start) * (band[1] - band[0]);
+            }
+            reach = reach.max(y1);
+        }
+    }
+    area
+}
+
+fn root(piece: &mut [usize], mut index: usize) -> usize {
+    while piece[index] != index {
+        piece[index] = piece[piece[index]];
+        index = piece[index];
+    }
+    index
+}
+
+/// The shapes grouped into pieces that join, each piece a list of indices.
+fn pieces(shapes: &[&Rect]) -> Vec<Vec<usize>> {
+    let mut piece: Vec<usize> = (0..shapes.len()).collect();
+    for first in 0..shapes.len() {
+        for second in first + 1..shapes.len() {
+            if joined(shapes[first], shapes[second]) {
+                let (a, b) = (root(&mut piece, first), root(&mut piece, second));
+                piece[a] = b;
+            }
+        }
+    }
+    let mut groups: Vec<(usize, Vec<usize>)> = Vec::new();
+    for index in 0..shapes.len() {
+        let top = root(&mut piece, index);
+        match groups.iter_mut().find(|(at, _)| *at == top) {
+            Some((_, members)) => members.push(index),
+            None => groups.push((top, vec![index])),
+        }
+    }
+    groups.into_iter().map(|(_, members)| members).collect()
+}
+
 /// Whether two shapes of a net join: on one layer where they overlap or share a piece of edge, and
 /// across a via where the via overlaps the metal below or above it.
 fn joined(a: &Rect, b: &Rect) -> bool {
@@ -90,6 +151,11 @@ fn joined(a: &Rect, b: &Rect) -> bool {
         (a.layer == via && (b.layer == below || b.layer == above)) || (b.layer == via && (a.layer == below || a.layer == above))
     };
     (stacked(VIA1, METAL1, METAL2) || stacked(VIA2, METAL2, METAL3)) && across_x > 0 && across_y > 0
+}
+
+/// An area in nm2 written in um2.
+fn square_um(area: Coord) -> String {
+    format!("{}", area as f64 / 1e6)
 }
 
 /// The square of the least distance between two rectangles, in nm2: 0 where they touch or overlap.
@@ -219,7 +285,9 @@ impl<'a> Slice<'a> {
     }
 
     /// Refuse wiring of two nets that touches or comes nearer than the kit's least space on its
-    /// layer, a net whose wiring falls into pieces, and a pin that is not inside its own net's metal.
+    /// layer, a net whose wiring falls into pieces, a pin that is not inside its own net's metal, a
+    /// piece of metal under the least area, two pieces of one net nearer than the least space, and
+    /// vias nearer than theirs.
     /// Where a shape lies on an edge track, or was placed from a template key, the error names the
     /// key, so that a template whose track meets a slice's own wiring is refused by name.
     pub fn check_wiring(&self) -> Result<(), String> {
@@ -255,7 +323,8 @@ impl<'a> Slice<'a> {
             }
         }
         self.check_pins()?;
-        self.check_joined()
+        self.check_joined()?;
+        self.check_pieces()
     }
 
     /// The keys of the origins that a shape's left or right end stands on, within the reach of a via
@@ -304,30 +373,79 @@ impl<'a> Slice<'a> {
         nets.dedup();
         for net in nets {
             let shapes: Vec<&Rect> = self.wires.iter().filter(|wire| wire.net == net).map(|wire| &wire.rect).collect();
-            let mut piece: Vec<usize> = (0..shapes.len()).collect();
-            fn root(piece: &mut [usize], mut index: usize) -> usize {
-                while piece[index] != index {
-                    piece[index] = piece[piece[index]];
-                    index = piece[index];
-                }
-                index
+            let pieces = pieces(&shapes);
+            if pieces.len() > 1 {
+                let near: Vec<String> = pieces.iter().take(2).map(|piece| format!("({}, {}) um", geom::um(shapes[piece[0]].x0), geom::um(shapes[piece[0]].y0))).collect();
+                let keys = self.wires.iter().filter(|wire| wire.net == net).filter_map(|wire| wire.key).collect();
+                let what = format!("the wiring of {net} falls into {} pieces, one near {}", pieces.len(), near.join(" and one near "));
+                return Err(self.named(keys, &what));
             }
-            for first in 0..shapes.len() {
-                for second in first + 1..shapes.len() {
-                    if joined(shapes[first], shapes[second]) {
-                        let (a, b) = (root(&mut piece, first), root(&mut piece, second));
-                        piece[a] = b;
+        }
+        Ok(())
+    }
+
+    /// The keys of the tracks that wires lie on, or of the origins they were placed from.
+    fn keys_of(&self, wires: &[&Wire]) -> Vec<(&'static str, Coord)> {
+        wires
+            .iter()
+            .flat_map(|wire| match wire.key {
+                Some(key) => vec![key],
+                None => self.origins_of(&wire.rect),
+            })
+            .collect()
+    }
+
+    /// Every piece of a net's metal on one layer holds the kit's least area (M1.d, Mn.d), two
+    /// pieces of one net on a layer keep its least space, because the kit's decks measure merged
+    /// metal whatever its net, and so do any two vias (V1.b, Vn.b).
+    fn check_pieces(&self) -> Result<(), String> {
+        let mut nets: Vec<&str> = self.wires.iter().map(|wire| wire.net).collect();
+        nets.sort();
+        nets.dedup();
+        for layer in [METAL1, METAL2, METAL3] {
+            let (name, least_area) = area_rule(layer);
+            let (_, least_space) = spacing_rule(layer);
+            for &net in &nets {
+                let wires: Vec<&Wire> = self.wires.iter().filter(|wire| wire.net == net && wire.rect.layer == layer).collect();
+                let shapes: Vec<&Rect> = wires.iter().map(|wire| &wire.rect).collect();
+                let pieces = pieces(&shapes);
+                for piece in &pieces {
+                    let rects: Vec<&Rect> = piece.iter().map(|&index| shapes[index]).collect();
+                    let area = covered_area(&rects);
+                    if area < least_area {
+                        let members: Vec<&Wire> = piece.iter().map(|&index| wires[index]).collect();
+                        let (x, y) = (rects.iter().map(|rect| rect.x0).min().unwrap(), rects.iter().map(|rect| rect.y0).min().unwrap());
+                        let what = format!("a piece of {net} on {name} near ({}, {}) um covers {} um2, where {name}.d needs {} um2", geom::um(x), geom::um(y), square_um(area), square_um(least_area));
+                        return Err(self.named(self.keys_of(&members), &what));
+                    }
+                }
+                for (index, first) in pieces.iter().enumerate() {
+                    for second in &pieces[index + 1..] {
+                        let pairs = first.iter().flat_map(|&a| second.iter().map(move |&b| (a, b)));
+                        let Some((a, b)) = pairs.min_by(|x, y| distance(shapes[x.0], shapes[x.1]).total_cmp(&distance(shapes[y.0], shapes[y.1]))) else { continue };
+                        let squared = distance(shapes[a], shapes[b]);
+                        if squared >= (least_space * least_space) as f64 {
+                            continue;
+                        }
+                        let at = format!("({}, {}) um", geom::um(shapes[a].x0.max(shapes[b].x0)), geom::um(shapes[a].y0.max(shapes[b].y0)));
+                        let what = format!("two pieces of {net} come {} um apart on {name} near {at}, where {name}.b needs {} um", geom::um(squared.sqrt().floor() as Coord), geom::um(least_space));
+                        return Err(self.named(self.keys_of(&[wires[a], wires[b]]), &what));
                     }
                 }
             }
-            let mut roots: Vec<usize> = (0..shapes.len()).map(|index| root(&mut piece, index)).collect();
-            roots.sort();
-            roots.dedup();
-            if roots.len() > 1 {
-                let near: Vec<String> = roots.iter().take(2).map(|&index| format!("({}, {}) um", geom::um(shapes[index].x0), geom::um(shapes[index].y0))).collect();
-                let keys = self.wires.iter().filter(|wire| wire.net == net).filter_map(|wire| wire.key).collect();
-                let what = format!("the wiring of {net} falls into {} pieces, one near {}", roots.len(), near.join(" and one near "));
-                return Err(self.named(keys, &what));
+        }
+        for (layer, name, least) in [(VIA1, "V1", V1_B), (VIA2, "Vn", V2_B)] {
+            let vias: Vec<&Wire> = self.wires.iter().filter(|wire| wire.rect.layer == layer).collect();
+            for (index, first) in vias.iter().enumerate() {
+                for second in &vias[index + 1..] {
+                    let squared = distance(&first.rect, &second.rect);
+                    if first.rect == second.rect || squared >= (least * least) as f64 {
+                        continue;
+                    }
+                    let at = format!("({}, {}) um", geom::um(first.rect.x0.max(second.rect.x0)), geom::um(first.rect.y0.max(second.rect.y0)));
+                    let what = format!("vias of {} and {} come {} um apart on {layer} near {at}, where {name}.b needs {} um", first.net, second.net, geom::um(squared.sqrt().floor() as Coord), geom::um(least));
+                    return Err(self.named(self.keys_of(&[first, second]), &what));
+                }
             }
         }
         Ok(())
@@ -424,6 +542,7 @@ mod tests {
         slice.ripple_tracks();
         slice.metal2_wire("X", template.t_c, 0, template.height);
         slice.via2("X", template.t_c, 3000);
+        slice.metal3_wire("X", 3000, template.t_c, template.t_c + 1000);
         assert!(slice.check_wiring().is_ok());
         slice.metal2_wire("CI", template.t_c + M2_A, 1000, 2000);
         let error = slice.check_wiring().unwrap_err();
@@ -459,7 +578,7 @@ mod tests {
         let pin = |x0: Coord, x1: Coord| {
             let mut slice = Slice::new("TEST", &template, template.arithmetic_width);
             slice.metal3_wire("CO", template.y_c, 0, 720);
-            slice.metal3_wire("CI", template.y_c, 1295, 2000);
+            slice.metal3_wire("CI", template.y_c, 1295, 2015);
             let shape = Rect::new(METAL3, x0, template.y_c - 100, x1, template.y_c + 100);
             slice.pin("CO", Direction::Output, Use::Signal, METAL3, &[shape]);
             slice.check_wiring()
@@ -523,6 +642,103 @@ mod tests {
         slice.metal2_wire("P", 1000, 0, 1000);
         slice.net_rect("P", Half::Bottom, METAL2, 1100, 1000, 1300, 2000);
         assert!(slice.check_wiring().unwrap_err().contains("2 pieces"), "shapes that meet at a corner only are two pieces");
+    }
+
+    #[test]
+    fn a_piece_at_the_least_area_passes_and_one_step_under_fails_on_each_metal() {
+        let template = template();
+        // 200 nm wide: 450 nm long is 0.09 um2, 720 nm is 0.144 um2
+        for (layer, name, length) in [(METAL1, "M1", 450), (METAL2, "M2", 720), (METAL3, "M3", 720)] {
+            for (long, passes) in [(length, true), (length - GRID, false)] {
+                let mut slice = Slice::new("TEST", &template, template.arithmetic_width);
+                slice.net_rect("P", Half::Bottom, layer, 1000, 1000, 1200, 1000 + long);
+                match slice.check_wiring() {
+                    Ok(()) => assert!(passes, "{name} of {long} nm must be refused"),
+                    Err(error) => assert!(!passes && error.starts_with(&format!("TEST: a piece of P on {name}")) && error.contains(&format!("{name}.d needs")), "{name} of {long} nm: {error}"),
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn overlapping_shapes_count_their_overlap_once_in_both_orders() {
+        // two 200 x 400 nm shapes overlapping by 80 nm cover 200 x 720 nm; by 85 nm, 200 x 715
+        let template = template();
+        for (overlap, passes) in [(80, true), (85, false)] {
+            for lower_first in [true, false] {
+                let mut slice = Slice::new("TEST", &template, template.arithmetic_width);
+                let (lower, upper) = ((1000, 1400), (1400 - overlap, 1800 - overlap));
+                let order = if lower_first { [lower, upper] } else { [upper, lower] };
+                for (y0, y1) in order {
+                    slice.metal2_wire("P", 1000, y0, y1);
+                }
+                assert_eq!(slice.check_wiring().is_ok(), passes, "overlap {overlap} nm");
+            }
+        }
+        let square = Rect::new(METAL2, 0, 0, 400, 400);
+        let inside = Rect::new(METAL2, 100, 100, 300, 300);
+        assert_eq!(covered_area(&[&square, &inside]), 160_000);
+        assert_eq!(covered_area(&[&inside, &square]), 160_000);
+        assert_eq!(covered_area(&[&square, &Rect::new(METAL2, 400, 0, 800, 200)]), 240_000);
+        assert_eq!(covered_area(&[]), 0);
+    }
+
+    #[test]
+    fn a_small_piece_on_a_track_names_the_key() {
+        let template = template();
+        let mut slice = Slice::new("TEST", &template, template.arithmetic_width);
+        slice.ripple_tracks();
+        slice.metal2_wire("Y", template.t_s, 0, 700);
+        let error = slice.check_wiring().unwrap_err();
+        assert!(error.starts_with("metal2.tS = 4.8 um: a piece of Y on M2 near (4.7, 0) um covers 0.14 um2"), "{error}");
+    }
+
+    /// Two Metal2 wires of net P whose facing edges stand `gap` apart, joined through Metal1.
+    fn own_metal2_pair(template: &Template, gap: Coord, left_first: bool) -> Result<(), String> {
+        let mut slice = Slice::new("TEST", template, template.arithmetic_width);
+        let (left, right) = (1000, 1000 + M2_A + gap);
+        let order = if left_first { [(left, 300), (right, 700)] } else { [(right, 700), (left, 300)] };
+        for (x, y) in order {
+            slice.metal2_wire("P", x, 0, 1000);
+            slice.via1("P", Half::Bottom, x, y, true, false);
+        }
+        slice.net_rect("P", Half::Bottom, METAL1, 800, 100, 2000, 900);
+        slice.check_wiring()
+    }
+
+    #[test]
+    fn two_pieces_of_one_net_keep_the_least_space() {
+        let template = template();
+        for left_first in [true, false] {
+            assert!(own_metal2_pair(&template, M2_B, left_first).is_ok());
+            let error = own_metal2_pair(&template, M2_B - GRID, left_first).unwrap_err();
+            assert!(error.contains("two pieces of P come 0.205 um apart on M2") && error.contains("M2.b needs 0.21 um"), "{error}");
+        }
+    }
+
+    #[test]
+    fn vias_keep_the_least_space_whatever_their_net() {
+        let template = template();
+        for (layer, least) in [(VIA1, V1_B), (VIA2, V2_B)] {
+            for (gap, passes) in [(least, true), (least - GRID, false)] {
+                let mut slice = Slice::new("TEST", &template, template.arithmetic_width);
+                let (below, above) = if layer == VIA1 { (METAL1, METAL2) } else { (METAL2, METAL3) };
+                for metal in [below, above] {
+                    slice.net_rect("P", Half::Bottom, metal, 500, 500, 2500, 1500);
+                }
+                for x in [1000, 1000 + V1_A + gap] {
+                    if layer == VIA1 {
+                        slice.via1("P", Half::Bottom, x, 1000, true, false);
+                    } else {
+                        slice.via2("P", x, 1000);
+                    }
+                }
+                match slice.check_wiring() {
+                    Ok(()) => assert!(passes, "{layer} {gap} nm apart must be refused"),
+                    Err(error) => assert!(!passes && error.contains(&format!("vias of P and P come {} um apart on {layer}", geom::um(gap))), "{layer} {gap} nm: {error}"),
+                }
+            }
+        }
     }
 
     fn columns(xs: &[Coord]) -> Vec<Column> {

@@ -1,5 +1,6 @@
 //! SG13G2 layers (the kit's sg13g2.map) and the rule values the slices are drawn to, each named after
 //! the kit rule it meets (SG13G2 layout rules, as the kit's KLayout deck prints them). Lengths in nm.
+//! The least areas (M1.d, Mn.d) are checked by the kit's maximal rule deck only, not by its main one.
 
 use geom::{Coord, Layer};
 
@@ -58,22 +59,25 @@ pub const NW_E: Coord = 240; // enclosure of an NWell tie
 pub const M1_A: Coord = 160; // least width
 pub const M1_B: Coord = 180; // least space
 pub const M1_C1: Coord = 50; // end-cap enclosure of Cont
+pub const M1_D: Coord = 90_000; // least area, nm2
 
 /// Via1, Metal2, Via2, Metal3
 pub const V1_A: Coord = 190; // width, fixed
+pub const V1_B: Coord = 220; // least space
 pub const V1_C: Coord = 10; // Metal1 enclosure
 pub const V1_C1: Coord = 50; // Metal1 end-cap enclosure
 pub const M2_A: Coord = 200; // least width
 pub const M2_B: Coord = 210; // least space (Mn.b)
 pub const M2_C: Coord = 5; // enclosure of Via1
 pub const M2_C1: Coord = 50; // end-cap enclosure of Via1
-pub const M2_D: Coord = 144_000; // least area, nm2
+pub const M2_D: Coord = 144_000; // least area, nm2 (M2.d)
 pub const V2_A: Coord = 190;
+pub const V2_B: Coord = 220; // least space (Vn.b)
 pub const V2_C1: Coord = 50; // Metal2 end-cap enclosure of Via2
 pub const M3_A: Coord = 200;
 pub const M3_B: Coord = 210; // least space (Mn.b)
 pub const M3_C1: Coord = 50; // end-cap enclosure of Via2
-pub const M3_D: Coord = 144_000; // least area, nm2
+pub const M3_D: Coord = 144_000; // least area, nm2 (M3.d)
 
 /// The width of a Metal1 line that carries a Via1: the via and its side enclosure.
 pub const M1_AT_VIA: Coord = V1_A + 2 * V1_C;
@@ -88,7 +92,7 @@ mod tests {
 
     #[test]
     fn rule_values_lie_on_the_grid() {
-        for value in [ACT_A, ACT_B, ACT_C, GAT_A, GAT_B, GAT_C, CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, CNT_F, CNT_G1, PSD_C1, PSD_D1, PSD_I, PSD_J, NW_C, NW_D, NW_E, M1_A, M1_B, M1_C1, V1_A, V1_C, V1_C1, M2_A, M2_B, M2_C, M2_C1, V2_A, V2_C1, M3_A, M3_B, M3_C1] {
+        for value in [ACT_A, ACT_B, ACT_C, GAT_A, GAT_B, GAT_C, CNT_A, CNT_B, CNT_C, CNT_D, CNT_E, CNT_F, CNT_G1, PSD_C1, PSD_D1, PSD_I, PSD_J, NW_C, NW_D, NW_E, M1_A, M1_B, M1_C1, V1_A, V1_C, V1_C1, M2_A, M2_B, M2_C, M2_C1, V2_A, V2_C1, M3_A, M3_B, M3_C1, V1_B, V2_B] {
             assert!(on_grid(value), "{value}");
         }
     }

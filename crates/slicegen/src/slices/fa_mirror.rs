@@ -663,6 +663,14 @@ mod tests {
     }
 
     #[test]
+    fn a_y_lane_under_the_least_metal1_area_is_refused_by_key() {
+        // at tS = 4.32 um the top half's Y lane runs only from its bridge contact to tS
+        let template = template::parse(&with("tS", 4320)).unwrap();
+        let error = checked(&template).err().expect("tS = 4.32 um must be refused");
+        assert!(error.contains("metal2.tS = 4.32 um: a piece of Y on M1") && error.contains("covers 0.0735 um2, where M1.d needs 0.09 um2"), "{error}");
+    }
+
+    #[test]
     fn every_track_position_draws_or_is_refused_by_name() {
         let committed = template::parse(COMMITTED).unwrap();
         let mut drawn = 0;
