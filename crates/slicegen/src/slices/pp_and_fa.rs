@@ -359,7 +359,7 @@ pub fn table(template: &Template, committed: &FaMirror) -> Result<String, String
     let fa_devices = widths(template, committed, &and)?.fa_mirror.pitches;
     let fa_drawn = least_drawn(template, committed).map_err(|error| format!("at the committed sizes: {error}"))?;
     text += &format!(
-        "\nAt the committed sizes (carry {} nm in {} of the CI stack, CO inverter {} nm in {}, {} in the bottom half) FA_MIRROR's devices alone take {}, and it draws in {} at the least.\n",
+        "\nAt the committed sizes (carry {} nm with {} of the CI stack, CO inverter {} nm in {} with {} in the bottom half) FA_MIRROR's devices alone take {}, and it draws in {} at the least.\n",
         pair(carry),
         fingers(committed.ci_fingers),
         pair(co),
