@@ -464,3 +464,82 @@ the re-ordered plan gave five more findings (14 to 18). The table gives what the
      - Characterisation measures each edge in its own slowest state, and a conditional ``when`` is the
        sense condition.
      - Not built: ``library:liberty:side_states``.
+
+Review of the sizing step
+-------------------------
+
+The sizing step changed the plan in four places: the device widths come from ``spec/sizes.toml``, the
+family width of 16 pitches comes from ``slicegen widths``, FA_MIRROR spends the spare pitches on two
+fingers of its carry stage's CI stack, and the kit comparison is the project's own bench and rows. A
+fresh reviewer read the requirements, the plan and the change at commit 9ab7ba3, and ran each case on
+copies. The table gives the findings and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 30 20 20
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - A clean clone failed ``make unit``
+     - serious
+     - A test of commit 9ab7ba3 compared a ``usize`` with a Coord and did not compile, so ``make test``
+       stopped before sign-off. signoff's fault build runs ``make views`` only and did not show it.
+     - The count is compared as a Coord (commit ceb34b6).
+     - ``.ci/run`` on a clean clone, which runs ``make unit``.
+   * - W2
+     - The energy row passed because the input pins' charge was not counted
+     - serious
+     - The ideal input sources of the walk take back on a falling edge what they give on the rising
+       one, so the charge that a driver pays into the pins was missing. FA_MIRROR's pins take 10.1, 9.5
+       and 8.5 fF per rise on X, Y and CI against 7.2, 7.0 and 7.1 fF for the kit adder, and counted as
+       V Q per rising edge they move the energy ratio from 0.72 to 0.82. In the ripple, where real gates
+       drive the CI pins, the slice took 1.27 times the kit's energy, printed but judged by no row.
+     - The walk and the ripple meter the charge that each input source gives over its rising steps and
+       count it as VDD times that charge, beside the supply's part (commit e4382ce). The energy row now
+       judges the total and misses at 0.82, listed in ``signoff/pending``. A stretch row judges the
+       ripple's delay-energy product, which the sweep minimises (1.89 against at most 0.45).
+     - ``cargo test -p slicechar``: a stub with 3, 4 and 6 fF input pins gives the input energy of a
+       hand calculation within 2 %, and a pin that gives charge back on a rising step fails.
+   * - W3
+     - The family width held only for one CI finger
+     - serious
+     - ``slicegen widths`` swept the carry width and the CO fingers but not the CI-stack fingers that
+       FA_MIRROR draws. With two CI fingers PP_AND_FA would need 18 pitches.
+     - The partial-product cells keep one CI finger, because their carries pass down a column of the
+       tile. ``slicegen widths`` reads ``spec/sizes.toml``, adds rows of two CI fingers, and measures
+       FA_MIRROR's own strips, which pp_and_fa.rs no longer copies (commit 80a22a5).
+     - ``cargo test``: PP_AND_FA with one CI finger needs exactly 16 pitches, and with two it needs 18;
+       the strips measured are those drawn at five sizes. Not built: ``library:cell:PP_AND_FA``.
+   * - W4
+     - slicegen drew a template that fails the kit's DRC
+     - minor
+     - At tS = 4.32 um the top row's Y lane is a piece of Metal1 of 0.0735 um2, under M1.d (0.09 um2).
+       ``check_wiring`` held no least-area rule, and the test of every track position runs slicegen's
+       own check only.
+     - ``check_wiring`` refuses a joined piece of one net under M1.d, M2.d or M3.d, two pieces of one
+       net nearer than the metal spacing, and vias nearer than V1.b or Vn.b, by template key. The kit's
+       main deck holds no least-area rule, so the 17 track positions that still draw at the committed
+       sizes were run in the main and the maximal deck once outside CI, and all were clean.
+     - ``cargo test``: a piece one grid step under each least area fails and one at it passes; tS =
+       4.32 um is refused by key.
+   * - W5
+     - The kit reference is unrouted
+     - minor
+     - Its five cells are joined by ideal nodes. With 1 fF and 2 fF added on each of its three inner
+       nets, its ripple rise went from 392.2 ps to 421.7 and 450.3 ps, so the slice's ratio would fall
+       from 1.50 to 1.39 and 1.30.
+     - The bias is stated in doc/kit_comparison.rst and in the pending rows of the delay ratios. No
+       routed reference is built.
+     - Not built. The ratios stay against the unrouted reference, which favours the kit.
+   * - W6
+     - Deliverables were missing at the reviewed commit
+     - minor
+     - doc/kit_comparison.rst and the sweep section of doc/sizing.rst did not exist, and README and the
+       manual still gave 12 pitches, while the pending row of the comparison was already deleted.
+     - Written in commit 6b3f4bf.
+     - The documents themselves.

@@ -69,10 +69,11 @@ columns beyond FA_MIRROR's: one for A.B, which must reach the X gates of both ro
 CI and CO, one for B down from yB to the NAND2, and one for S, whose drain cannot stand on tS because
 tS carries SD. Each counts as a whole pitch.
 
-.. list-table:: Family width in pitches (``slicegen widths`` on commit ceb34b6)
+.. list-table:: Family width in pitches (``slicegen widths`` on commit 80a22a5)
    :header-rows: 1
 
    * - Carry stage
+     - CI fingers
      - CO fingers
      - FA_MIRROR devices
      - PP_AND_FA devices
@@ -80,32 +81,53 @@ tS carries SD. Each counts as a whole pitch.
      - Family width
    * - 300/420, 375/525 or 450/630 nm
      - 1
+     - 1
      - 11
      - 12
      - 1 + 3
      - 16 (7.68 um)
    * - any of these
+     - 1
      - 2
      - 12
      - 13
      - 1 + 3
      - 17
    * - any of these
+     - 1
      - 3
      - 13
      - 13
      - 1 + 3
      - 17
+   * - any of these
+     - 2
+     - 1
+     - 14
+     - 14
+     - 1 + 3
+     - 18
+   * - any of these
+     - 2
+     - 2 or 3
+     - 15 or 16
+     - 15 or 16
+     - 1 + 3
+     - 19 or 20
+
+The carry width does not move any strip, because a strip's length is set by its gate and contact pitch
+alone. The candidates place every CO finger in the bottom row. At the committed sizes FA_MIRROR's
+devices take 14 pitches, and it draws in 16 pitches at the least, so it has no spare pitch left.
 
 The family is 16 pitches wide, from PP_AND_FA with one finger on its carry stage's CI stack and on its
 CO inverter. The partial-product cells keep those single fingers, because their rows pass the carries
 down a column of the tile and are not its critical path. With two CI fingers, as FA_MIRROR draws them,
-PP_AND_FA would need 18 pitches. The AND gate is a NAND2 of 300/300 nm (the unit rule's 210 nm PMOS is narrower than a contact
+PP_AND_FA would need 18 pitches, as the table shows. The AND gate is a NAND2 of 300/300 nm (the unit rule's 210 nm PMOS is narrower than a contact
 needs) and an inverter of 450/630 nm. At 12 pitches PP_AND_FA's strips are, left to right, the CO
 inverter and the AND inverter sharing a rail node (0.31 to 1.63 um) and the carry stage with the S
 inverter (1.84 to 5.17 um) in the bottom row, and the sum stage with the NAND2 sharing its right rail
-node (0.31 to 5.055 um) in the top row. FA_MIRROR has four spare pitches in the family width, which it
-spends on its carry path.
+node (0.31 to 5.055 um) in the top row. FA_MIRROR at the unit rule would have four spare pitches in the
+family width, and it spends them on its carry path.
 
 Sweep
 -----
