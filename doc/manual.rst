@@ -119,8 +119,10 @@ Mn.b) from every taken column. The VSS strap also keeps that distance from every
 go to the rail, because its Metal1 tabs reach the rails.
 
 slicegen records the net of every piece of Metal1, Metal2 and Metal3 that it draws and refuses a slice
-in which two nets touch or come nearer than M1.b or Mn.b, or in which one net falls into pieces, or in
-which two strips of one row come nearer than Act.b. The error names the template key of the track that
+in which two nets touch or come nearer than M1.b or Mn.b, in which two pieces of one net come nearer
+than that without touching, in which a joined piece of one net is smaller than M1.d, M2.d or M3.d, in
+which two vias come nearer than V1.b or Vn.b, in which one net falls into pieces, or in which two strips
+of one row come nearer than Act.b. The error names the template key of the track that
 a conflicting shape lies on (for example ``metal2.tC = 1.44 um``), or the key from which the conflicting
 strip or column was placed. A template whose edge track meets a slice's own wiring therefore never
 yields a drawn slice.
