@@ -83,6 +83,9 @@ CI wall time
    * - The metal-join deck with its cases, slicegen's wiring check and the strap fault (commit
        e42587d)
      - 217 s (585 s of user time)
+   * - The kit comparison at both corners in the sign-off run, slicechar's tests with ngspice, the
+       re-sized FA_MIRROR in 16 pitches (commit 7b060f0)
+     - 211 s (622 s of user time)
 
 Core-minutes of the planned work
 --------------------------------

@@ -1,5 +1,6 @@
 //! The walk and ripple decks on stub adders of ideal switches and known capacitors, whose supply
-//! and input energies and delays are worked out by hand. These tests run ngspice.
+//! and input energies and delays follow from their capacitors and resistances. These tests run
+//! ngspice.
 
 use slicechar::bench::{self, Setup, Timestep};
 use slicechar::runner::{self, Deck, Job};
@@ -52,7 +53,7 @@ fn walk_energy_equals_the_charged_capacitors() {
     // each input rises 4 times (10, 20 and 40 fF), S rises 12 times and CO 6 times (5 + 5 fF each)
     let charged_ff = 4.0 * (10.0 + 20.0 + 40.0) + 12.0 * 10.0 + 6.0 * 10.0;
     let expected = charged_ff * VDD * VDD / 24.0;
-    assert!(near(walk.supply_energy_fj, expected, 0.02), "{} fJ per change, {expected} fJ by hand", walk.supply_energy_fj);
+    assert!(near(walk.supply_energy_fj, expected, 0.02), "{} fJ per change, {expected} fJ calculated", walk.supply_energy_fj);
 }
 
 #[test]
@@ -62,7 +63,7 @@ fn walk_delays_equal_the_rc_of_each_direction() {
     assert_eq!(walk.changes.len(), 36);
     for change in &walk.changes {
         let expected = if change.rising { RISE_PS } else { FALL_PS };
-        assert!(near(change.delay_ps, expected, 0.02), "{}: {} ps, {expected} ps by hand", change.describe(), change.delay_ps);
+        assert!(near(change.delay_ps, expected, 0.02), "{}: {} ps, {expected} ps calculated", change.describe(), change.delay_ps);
     }
     assert!(near(walk.slowest().delay_ps, RISE_PS, 0.02) && walk.slowest().rising);
     assert!(near(walk.fastest().delay_ps, FALL_PS, 0.02) && !walk.fastest().rising);
@@ -98,12 +99,12 @@ fn ripple_delays_and_energy() {
     // three carries with the stub's 5 fF, and CO3 with 5 fF more
     let stages = 3.0 * 5.0 + 10.0;
     let (rise, fall) = (std::f64::consts::LN_2 * 20e3 * stages * 1e-3, std::f64::consts::LN_2 * 10e3 * stages * 1e-3);
-    assert!(near(ripple.rise_ps, rise, 0.02), "rise {} ps, {rise} ps by hand", ripple.rise_ps);
-    assert!(near(ripple.fall_ps, fall, 0.02), "fall {} ps, {fall} ps by hand", ripple.fall_ps);
+    assert!(near(ripple.rise_ps, rise, 0.02), "rise {} ps, {rise} ps calculated", ripple.rise_ps);
+    assert!(near(ripple.fall_ps, fall, 0.02), "fall {} ps, {fall} ps calculated", ripple.fall_ps);
 
     // the rising edge charges four 40 fF CI capacitors and the carries, the falling one the four sums
     let expected = (4.0 * 40.0 + stages + 4.0 * 10.0) * VDD * VDD / 2.0;
-    assert!(near(ripple.supply_energy_fj, expected, 0.02), "{} fJ per edge, {expected} fJ by hand", ripple.supply_energy_fj);
+    assert!(near(ripple.supply_energy_fj, expected, 0.02), "{} fJ per edge, {expected} fJ calculated", ripple.supply_energy_fj);
 }
 
 /// Input changes of the walk that charge each pin: X, Y and CI each rise 4 times.
@@ -115,11 +116,11 @@ fn walk_input_energy_equals_the_pin_capacitors() {
     let pins = walk("walk_pins", "stub_adder_pins.spice", Timestep::Free).unwrap();
 
     let input = PINS_FF * VDD * VDD / 24.0;
-    assert!(near(pins.input_energy_fj, input, 0.02), "{} fJ per change from the inputs, {input} fJ by hand", pins.input_energy_fj);
+    assert!(near(pins.input_energy_fj, input, 0.02), "{} fJ per change from the inputs, {input} fJ calculated", pins.input_energy_fj);
 
     // the ideal sources charge the pins, so the supply's share is that of the stub without pins
     let supply = (4.0 * (10.0 + 20.0 + 40.0) + 12.0 * 10.0 + 6.0 * 10.0) * VDD * VDD / 24.0;
-    assert!(near(pins.supply_energy_fj, supply, 0.02), "{} fJ per change from the supply, {supply} fJ by hand", pins.supply_energy_fj);
+    assert!(near(pins.supply_energy_fj, supply, 0.02), "{} fJ per change from the supply, {supply} fJ calculated", pins.supply_energy_fj);
     assert_eq!(pins.energy_fj(), pins.supply_energy_fj + pins.input_energy_fj);
 
     let without = walk("walk_no_pins", "stub_adder.spice", Timestep::Free).unwrap();
@@ -135,15 +136,15 @@ fn ripple_counts_the_charge_of_ci0() {
 
     // CI0's 6 fF pin once per two edges; the pins of CI1 to CI3 load the carries, which the supply charges
     let input = 6.0 * VDD * VDD / 2.0;
-    assert!(near(ripple.input_energy_fj, input, 0.02), "{} fJ per edge from CI0, {input} fJ by hand", ripple.input_energy_fj);
+    assert!(near(ripple.input_energy_fj, input, 0.02), "{} fJ per edge from CI0, {input} fJ calculated", ripple.input_energy_fj);
     let stages = 3.0 * (5.0 + 6.0) + 10.0;
     let supply = (4.0 * 40.0 + stages + 4.0 * 10.0) * VDD * VDD / 2.0;
-    assert!(near(ripple.supply_energy_fj, supply, 0.02), "{} fJ per edge from the supply, {supply} fJ by hand", ripple.supply_energy_fj);
+    assert!(near(ripple.supply_energy_fj, supply, 0.02), "{} fJ per edge from the supply, {supply} fJ calculated", ripple.supply_energy_fj);
     assert_eq!(ripple.energy_fj(), ripple.supply_energy_fj + ripple.input_energy_fj);
 
     let (rise, fall) = (std::f64::consts::LN_2 * 20e3 * stages * 1e-3, std::f64::consts::LN_2 * 10e3 * stages * 1e-3);
-    assert!(near(ripple.rise_ps, rise, 0.02), "rise {} ps, {rise} ps by hand", ripple.rise_ps);
-    assert!(near(ripple.fall_ps, fall, 0.02), "fall {} ps, {fall} ps by hand", ripple.fall_ps);
+    assert!(near(ripple.rise_ps, rise, 0.02), "rise {} ps, {rise} ps calculated", ripple.rise_ps);
+    assert!(near(ripple.fall_ps, fall, 0.02), "fall {} ps, {fall} ps calculated", ripple.fall_ps);
 }
 
 #[test]
