@@ -241,19 +241,23 @@ fn pin_charge_given(figures: &Figures, measure: &str, during: &str) -> Result<f6
 /// The walk's outcome from its run. Where measures failed, the outputs' levels are read from
 /// the log all the same, to name the steps that went wrong.
 pub fn walk_outcome(job: &Job, run: Result<Figures, String>, vdd: f64) -> Result<Walk, String> {
-    match run {
-        Ok(figures) => walk_result(&figures, vdd),
-        Err(error) => Err(match lenient(job).map(|figures| walk_levels(&figures, vdd)) {
-            Some(Err(wrong)) => format!("{wrong}\n{error}"),
-            _ => error,
-        }),
-    }
+    outcome(job, run, vdd, walk_result, walk_levels)
 }
 
 pub fn ripple_outcome(job: &Job, run: Result<Figures, String>, vdd: f64) -> Result<Ripple, String> {
+    outcome(job, run, vdd, ripple_result, ripple_levels)
+}
+
+fn outcome<T>(
+    job: &Job,
+    run: Result<Figures, String>,
+    vdd: f64,
+    result: fn(&Figures, f64) -> Result<T, String>,
+    levels: fn(&Figures, f64) -> Result<(), String>,
+) -> Result<T, String> {
     match run {
-        Ok(figures) => ripple_result(&figures, vdd),
-        Err(error) => Err(match lenient(job).map(|figures| ripple_levels(&figures, vdd)) {
+        Ok(figures) => result(&figures, vdd),
+        Err(error) => Err(match lenient(job).map(|figures| levels(&figures, vdd)) {
             Some(Err(wrong)) => format!("{wrong}\n{error}"),
             _ => error,
         }),

@@ -1,5 +1,5 @@
 * Stub adder for the slicechar tests: ideal switches and known capacitors, so that its supply energy
-* and delays can be worked out by hand. Each input charges its own capacitor from VDD through a
+* and delays follow from its parts. Each input charges its own capacitor from VDD through a
 * switch while it is high and empties it into VSS while it is low. S and CO are pulled to their
 * full adder levels through 20 kohm up and 10 kohm down, into 5 fF of their own.
 .model stub_switch sw vt={vdd/2} vh=0 ron=1 roff=1e12
