@@ -1,6 +1,8 @@
 //! The two comparison decks, written alike for every adder: the walk over the input cube and the
-//! four-bit ripple chain. An adder is any subcircuit `adder_under_test X Y CI S CO VDD VSS`.
+//! four-bit ripple chain. An adder is any subcircuit `adder_under_test` with the ports of its
+//! function's interface; the ripple chain takes the full adders' `X Y CI S CO VDD VSS`.
 
+use crate::function::Function;
 use crate::log::Figures;
 use crate::runner::{self, Job};
 use crate::tour::{self, Step};
@@ -37,6 +39,8 @@ pub struct Setup<'a> {
     pub title: &'a str,
     pub header: &'a Path,
     pub adder: &'a Path,
+    /// what the walk expects of the adder; the ripple chain is for full adders only
+    pub function: &'a Function,
     pub vdd: f64,
     pub timestep: Timestep,
 }
@@ -77,39 +81,58 @@ fn edge_of(step: usize, length: u64) -> u64 {
     (step as u64 + 1) * length
 }
 
+/// The node of a port in the decks: the port's name in lower case, with VDD on the supply and VSS on ground.
+fn node(port: &str) -> String {
+    match port {
+        "VDD" => "vdd".to_string(),
+        "VSS" => "0".to_string(),
+        _ => port.to_lowercase(),
+    }
+}
+
 pub fn walk_deck(setup: &Setup) -> String {
-    let steps = tour::tour();
+    let interface = setup.function.interface;
+    let steps = tour::tour(interface.inputs.len());
     let stop = edge_of(steps.len(), WALK_STEP_PS);
     let (mut deck, tran) = preamble(setup, WALK_STEP_PS, stop);
     let start = steps[0].from;
-    for (input, name) in tour::INPUTS.iter().enumerate() {
+    for (input, name) in interface.inputs.iter().enumerate() {
         let edges: Vec<(u64, f64)> = steps
             .iter()
             .enumerate()
             .filter(|(_, step)| step.input == input)
             .map(|(index, step)| (edge_of(index, WALK_STEP_PS), if step.rising() { 1.0 } else { 0.0 }))
             .collect();
-        let node = name.to_lowercase();
+        let node = node(name);
         deck += &pwl(&format!("v{node}"), &node, (start >> input & 1) as f64, &edges, setup.vdd);
         deck += &charge_meter(&node);
     }
-    deck += &format!("x1 x y ci s co vdd 0 {SUBCIRCUIT}\ncs s 0 {LOAD_FF}f\ncco co 0 {LOAD_FF}f\n");
+    let nodes: Vec<String> = interface.ports.iter().map(|port| node(port)).collect();
+    deck += &format!("x1 {} {SUBCIRCUIT}\n", nodes.join(" "));
+    for output in interface.outputs {
+        let node = node(output);
+        deck += &format!("c{node} {node} 0 {LOAD_FF}f\n");
+    }
 
     let half = setup.vdd / 2.0;
     deck += &format!(".control\n{tran}\n");
     for settled in 0..=steps.len() {
-        let at = edge_of(settled, WALK_STEP_PS) - 10;
-        deck += &format!("meas tran l{settled:02}_s find v(s) at={}\nmeas tran l{settled:02}_co find v(co) at={}\n", spice_time(at), spice_time(at));
+        let at = spice_time(edge_of(settled, WALK_STEP_PS) - 10);
+        for output in interface.outputs {
+            let node = node(output);
+            deck += &format!("meas tran l{settled:02}_{node} find v({node}) at={at}\n");
+        }
     }
     for (index, step) in steps.iter().enumerate() {
         let (from, to) = (edge_of(index, WALK_STEP_PS), edge_of(index + 1, WALK_STEP_PS));
-        for (output, change) in changes(step) {
-            let sense = if change { "rise" } else { "fall" };
-            deck += &format!("meas tran t{:02}_{output} when v({output})={half} {sense}=last from={} to={}\n", index + 1, spice_time(from), spice_time(to));
+        for (output, change) in changes(setup.function, step) {
+            let (node, sense) = (node(output), if change { "rise" } else { "fall" });
+            deck += &format!("meas tran t{:02}_{node} when v({node})={half} {sense}=last from={} to={}\n", index + 1, spice_time(from), spice_time(to));
         }
     }
     for (index, step) in steps.iter().enumerate().filter(|(_, step)| step.rising()) {
-        deck += &charge_measures(&pin_charge(index, step), &input_node(step), edge_of(index, WALK_STEP_PS), edge_of(index + 1, WALK_STEP_PS));
+        let input = input_node(setup.function, step);
+        deck += &charge_measures(&pin_charge(index, &input), &input, edge_of(index, WALK_STEP_PS), edge_of(index + 1, WALK_STEP_PS));
     }
     deck += &format!("meas tran q_supply integ i(vsupply) from={} to={}\nquit\n.endc\n.end\n", spice_time(edge_of(0, WALK_STEP_PS)), spice_time(stop));
     deck
@@ -133,26 +156,19 @@ fn charge_measures(name: &str, node: &str, from_ps: u64, to_ps: u64) -> String {
     format!("meas tran {name}_start find v(q{node}) at={}\nmeas tran {name}_end find v(q{node}) at={}\n", spice_time(from_ps), spice_time(to_ps))
 }
 
-fn input_node(step: &Step) -> String {
-    tour::INPUTS[step.input].to_lowercase()
+fn input_node(function: &Function, step: &Step) -> String {
+    node(function.interface.inputs[step.input])
 }
 
 /// The measure of the charge that a rising input's source gives over its step.
-fn pin_charge(index: usize, step: &Step) -> String {
-    format!("q{:02}_{}", index + 1, input_node(step))
+fn pin_charge(index: usize, input: &str) -> String {
+    format!("q{:02}_{input}", index + 1)
 }
 
 /// The outputs that a step changes, each with its new level.
-fn changes(step: &Step) -> Vec<(&'static str, bool)> {
-    let (before, after) = (tour::full_adder(step.from), tour::full_adder(step.to()));
-    let mut list = Vec::new();
-    if before.0 != after.0 {
-        list.push(("s", after.0));
-    }
-    if before.1 != after.1 {
-        list.push(("co", after.1));
-    }
-    list
+fn changes(function: &Function, step: &Step) -> Vec<(&'static str, bool)> {
+    let (before, after) = ((function.outputs)(step.from), (function.outputs)(step.to()));
+    (0..2).filter(|&output| before[output] != after[output]).map(|output| (function.interface.outputs[output], after[output])).collect()
 }
 
 /// None where a level lies within the tolerance of the rail that it should be at.
@@ -165,6 +181,8 @@ pub fn level_fault(expected: bool, volts: f64, vdd: f64) -> Option<String> {
 pub struct Change {
     /// from 1, as in the deck's measure names
     pub step: usize,
+    /// the input change of the step, as the tour describes it
+    pub input: String,
     pub output: &'static str,
     pub rising: bool,
     pub delay_ps: f64,
@@ -172,8 +190,7 @@ pub struct Change {
 
 impl Change {
     pub fn describe(&self) -> String {
-        let step = tour::tour()[self.step - 1];
-        format!("step {} ({}), {} {}", self.step, step.describe(), self.output.to_uppercase(), if self.rising { "rising" } else { "falling" })
+        format!("step {} ({}), {} {}", self.step, self.input, self.output, if self.rising { "rising" } else { "falling" })
     }
 }
 
@@ -238,26 +255,25 @@ fn pin_charge_given(figures: &Figures, measure: &str, during: &str) -> Result<f6
     Ok(given)
 }
 
-/// The walk's outcome from its run. Where measures failed, the outputs' levels are read from
-/// the log all the same, to name the steps that went wrong.
-pub fn walk_outcome(job: &Job, run: Result<Figures, String>, vdd: f64) -> Result<Walk, String> {
-    outcome(job, run, vdd, walk_result, walk_levels)
+/// The walk's outcome from its run, its outputs checked against `function`. Where measures
+/// failed, the outputs' levels are read from the log all the same, to name the steps that went wrong.
+pub fn walk_outcome(job: &Job, run: Result<Figures, String>, vdd: f64, function: &Function) -> Result<Walk, String> {
+    outcome(job, run, |figures| walk_result(figures, vdd, function), |figures| walk_levels(figures, vdd, function))
 }
 
 pub fn ripple_outcome(job: &Job, run: Result<Figures, String>, vdd: f64) -> Result<Ripple, String> {
-    outcome(job, run, vdd, ripple_result, ripple_levels)
+    outcome(job, run, |figures| ripple_result(figures, vdd), |figures| ripple_levels(figures, vdd))
 }
 
 fn outcome<T>(
     job: &Job,
     run: Result<Figures, String>,
-    vdd: f64,
-    result: fn(&Figures, f64) -> Result<T, String>,
-    levels: fn(&Figures, f64) -> Result<(), String>,
+    result: impl Fn(&Figures) -> Result<T, String>,
+    levels: impl Fn(&Figures) -> Result<(), String>,
 ) -> Result<T, String> {
     match run {
-        Ok(figures) => result(&figures, vdd),
-        Err(error) => Err(match lenient(job).map(|figures| levels(&figures, vdd)) {
+        Ok(figures) => result(&figures),
+        Err(error) => Err(match lenient(job).map(|figures| levels(&figures)) {
             Some(Err(wrong)) => format!("{wrong}\n{error}"),
             _ => error,
         }),
@@ -269,40 +285,44 @@ fn lenient(job: &Job) -> Option<Figures> {
     crate::log::parse_past_failed_measures(&job.name, &text).ok()
 }
 
-fn walk_levels(figures: &Figures, vdd: f64) -> Result<(), String> {
-    let steps = tour::tour();
+fn walk_levels(figures: &Figures, vdd: f64, function: &Function) -> Result<(), String> {
+    let inputs = function.interface.inputs;
+    let steps = tour::tour(inputs.len());
     let mut faults = Vec::new();
     for settled in 0..=steps.len() {
         let state = if settled == 0 { steps[0].from } else { steps[settled - 1].to() };
-        let (sum, carry) = tour::full_adder(state);
-        for (output, expected) in [("s", sum), ("co", carry)] {
-            let volts = figures.get(&format!("l{settled:02}_{output}"))?;
+        for (output, expected) in function.interface.outputs.iter().zip((function.outputs)(state)) {
+            let volts = figures.get(&format!("l{settled:02}_{}", node(output)))?;
             if let Some(fault) = level_fault(expected, volts, vdd) {
-                let when = if settled == 0 { "before the first step".to_string() } else { format!("after step {settled} ({})", steps[settled - 1].describe()) };
-                faults.push(format!("{when}, {} is {fault}", output.to_uppercase()));
+                let when = if settled == 0 { "before the first step".to_string() } else { format!("after step {settled} ({})", steps[settled - 1].describe(inputs)) };
+                faults.push(format!("{when}, {output} is {fault}"));
             }
         }
     }
     if !faults.is_empty() {
-        return Err(format!("deck {}: wrong outputs: {}", figures.deck, faults.join("; ")));
+        return Err(format!("deck {}: wrong outputs of the {}: {}", figures.deck, function.name, faults.join("; ")));
     }
     Ok(())
 }
 
-pub fn walk_result(figures: &Figures, vdd: f64) -> Result<Walk, String> {
-    walk_levels(figures, vdd)?;
-    let steps = tour::tour();
+pub fn walk_result(figures: &Figures, vdd: f64, function: &Function) -> Result<Walk, String> {
+    walk_levels(figures, vdd, function)?;
+    let inputs = function.interface.inputs;
+    let steps = tour::tour(inputs.len());
     let mut list = Vec::new();
     for (index, step) in steps.iter().enumerate() {
         let input_half = (edge_of(index, WALK_STEP_PS) as f64 + RAMP_PS as f64 / 2.0) * 1e-12;
-        for (output, rising) in changes(step) {
-            let crossing = figures.get(&format!("t{:02}_{output}", index + 1))?;
-            list.push(Change { step: index + 1, output, rising, delay_ps: (crossing - input_half) * 1e12 });
+        for (output, rising) in changes(function, step) {
+            let crossing = figures.get(&format!("t{:02}_{}", index + 1, node(output)))?;
+            list.push(Change { step: index + 1, input: step.describe(inputs), output, rising, delay_ps: (crossing - input_half) * 1e12 });
         }
+    }
+    if list.is_empty() {
+        return Err(format!("deck {}: the {} changes no output over the walk", figures.deck, function.name));
     }
     let mut given = 0.0;
     for (index, step) in steps.iter().enumerate().filter(|(_, step)| step.rising()) {
-        given += pin_charge_given(figures, &pin_charge(index, step), &format!("step {} ({})", index + 1, step.describe()))?;
+        given += pin_charge_given(figures, &pin_charge(index, &input_node(function, step)), &format!("step {} ({})", index + 1, step.describe(inputs)))?;
     }
     Ok(Walk { changes: list, supply_energy_fj: supply_energy_fj(figures, vdd, steps.len())?, input_energy_fj: given * vdd / steps.len() as f64 * 1e15 })
 }
@@ -392,6 +412,22 @@ pub fn ripple_result(figures: &Figures, vdd: f64) -> Result<Ripple, String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::function::{AMA2, AND_FULL_ADDER, FULL_ADDER, NAND_FULL_ADDER};
+
+    fn change(delay_ps: f64, rising: bool) -> Change {
+        Change { step: 1, input: "X rising from X=0 Y=0 CI=0".to_string(), output: "S", rising, delay_ps }
+    }
+
+    #[test]
+    fn the_slowest_and_fastest_change_in_both_orders() {
+        for (first, second) in [(100.0, 200.0), (200.0, 100.0)] {
+            let walk = Walk { changes: vec![change(first, first > second), change(second, second > first)], supply_energy_fj: 1.0, input_energy_fj: 0.0 };
+            assert_eq!(walk.slowest().delay_ps, 200.0);
+            assert!(walk.slowest().rising);
+            assert_eq!(walk.fastest().delay_ps, 100.0);
+            assert_eq!(walk.mean_ps(), 150.0);
+        }
+    }
 
     #[test]
     fn greatest_and_least_in_both_orders() {
@@ -415,25 +451,62 @@ mod tests {
         assert!(level_fault(true, f64::NAN, vdd).is_some());
     }
 
+    /// The rises and falls of each output over the walk.
+    fn output_changes(function: &Function) -> Vec<(&'static str, usize, usize)> {
+        let steps = tour::tour(function.interface.inputs.len());
+        let all: Vec<(&str, bool)> = steps.iter().flat_map(|step| changes(function, step)).collect();
+        let count = |output: &str, rising: bool| all.iter().filter(|(name, up)| *name == output && *up == rising).count();
+        function.interface.outputs.iter().map(|output| (*output, count(output, true), count(output, false))).collect()
+    }
+
     #[test]
     fn each_step_measures_the_outputs_it_changes() {
-        let steps = tour::tour();
-        let sums = steps.iter().filter(|step| changes(step).iter().any(|(output, _)| *output == "s")).count();
-        let carries: Vec<bool> = steps.iter().flat_map(changes).filter(|(output, _)| *output == "co").map(|(_, rising)| rising).collect();
-        assert_eq!(sums, 24);
-        assert_eq!(carries.len(), 12);
-        assert_eq!(carries.iter().filter(|rising| **rising).count(), 6);
+        // S changes with every input change, and CO on half the edges of the cube
+        assert_eq!(output_changes(&FULL_ADDER), [("S", 12, 12), ("CO", 6, 6)]);
+        // CO follows X; S changes on the edges 000-001, 010-011, 110-111 (CI), 101-111 (Y) and 001-101 (X)
+        assert_eq!(output_changes(&AMA2), [("S", 5, 5), ("CO", 4, 4)]);
+        // SO: every SI and CI edge, and the A and B edges with the other at 1 (8 + 8 + 4 + 4); CO: 4 + 4 + 2 + 2
+        assert_eq!(output_changes(&AND_FULL_ADDER), [("SO", 24, 24), ("CO", 12, 12)]);
+        assert_eq!(output_changes(&NAND_FULL_ADDER), [("SO", 24, 24), ("CO", 12, 12)]);
+    }
+
+    fn setup(function: &Function) -> Setup<'_> {
+        Setup { title: "probe", header: Path::new("/h.spice"), adder: Path::new("/a.spice"), function, vdd: 1.2, timestep: Timestep::Free }
+    }
+
+    /// The edges of the sources of the named inputs.
+    fn source_edges(deck: &str, inputs: &[&str]) -> usize {
+        let sources: Vec<&str> = deck.lines().filter(|line| inputs.iter().any(|input| line.starts_with(&format!("v{input} ")))).collect();
+        assert_eq!(sources.len(), inputs.len(), "{deck}");
+        sources.iter().map(|line| (line.split_whitespace().count() - 5) / 4).sum()
     }
 
     #[test]
     fn the_walk_deck_flips_one_input_per_step() {
-        let setup = Setup { title: "probe", header: Path::new("/h.spice"), adder: Path::new("/a.spice"), vdd: 1.2, timestep: Timestep::Free };
-        let deck = walk_deck(&setup);
-        let sources: Vec<&str> = deck.lines().filter(|line| line.starts_with("vx ") || line.starts_with("vy ") || line.starts_with("vci ")).collect();
-        let edges: usize = sources.iter().map(|line| (line.split_whitespace().count() - 5) / 4).sum();
-        assert_eq!(edges, 24);
+        let deck = walk_deck(&setup(&FULL_ADDER));
+        assert_eq!(source_edges(&deck, &["x", "y", "ci"]), 24);
+        assert!(deck.contains("\nx1 x y ci s co vdd 0 adder_under_test\ncs s 0 5f\ncco co 0 5f\n"), "{deck}");
         assert!(deck.contains("meas tran t24_s when v(s)=0.6"));
         assert!(deck.starts_with("* probe\n"));
+
+        let deck = walk_deck(&setup(&AND_FULL_ADDER));
+        assert_eq!(source_edges(&deck, &["a", "b", "si", "ci"]), 64);
+        assert!(deck.contains("\nx1 a b si ci so co vdd 0 adder_under_test\ncso so 0 5f\ncco co 0 5f\n"), "{deck}");
+        assert!(deck.contains("meas tran l64_so find v(so) at=129990p\nmeas tran l64_co find v(co) at=129990p\n"), "{deck}");
+        assert!(!deck.contains("l65_"));
+        assert_eq!(deck.matches(" when v(so)=").count(), 48);
+        assert_eq!(deck.matches(" when v(co)=").count(), 24);
+    }
+
+    #[test]
+    fn the_ama2_walk_measures_its_own_changes() {
+        let exact = walk_deck(&setup(&FULL_ADDER));
+        let ama2 = walk_deck(&setup(&AMA2));
+        assert_eq!(exact.matches(" when v(s)=").count(), 24);
+        assert_eq!(ama2.matches(" when v(s)=").count(), 10);
+        assert_eq!(ama2.matches(" when v(co)=").count(), 8);
+        // the first step raises CI from 000, which sets S in both
+        assert!(ama2.contains("meas tran t01_s when v(s)=0.6 rise=last from=2000p to=4000p\n"), "{ama2}");
     }
 
     fn meter_log(start: f64, end: f64) -> Figures {
@@ -461,7 +534,7 @@ mod tests {
 
     #[test]
     fn the_decks_meter_every_rising_input() {
-        let setup = Setup { title: "probe", header: Path::new("/h.spice"), adder: Path::new("/a.spice"), vdd: 1.2, timestep: Timestep::Free };
+        let setup = setup(&FULL_ADDER);
         let walk = walk_deck(&setup);
         for node in ["x", "y", "ci"] {
             assert!(walk.contains(&format!("fq{node} 0 q{node} v{node} 1\n")), "{walk}");

@@ -32,11 +32,12 @@ pub fn area(text: &str, name: &str, path: &Path) -> Result<f64, String> {
     size(text, name, path).map(|(width, height)| width * height)
 }
 
-/// The kit reference adder: two sg13g2_xor2_1 and three sg13g2_nand2_1.
-pub const KIT_CELLS: [(&str, usize); 2] = [("sg13g2_xor2_1", 2), ("sg13g2_nand2_1", 3)];
-
-pub fn kit_area(text: &str, path: &Path) -> Result<f64, String> {
-    KIT_CELLS.iter().map(|(cell, count)| area(text, cell, path).map(|area| area * *count as f64)).sum()
+/// The summed outline of `count` instances of each macro, as (macro, count).
+pub fn total_area(text: &str, cells: &[(&str, usize)], path: &Path) -> Result<f64, String> {
+    if cells.is_empty() {
+        return Err(format!("{}: no macros to add up", path.display()));
+    }
+    cells.iter().map(|(cell, count)| area(text, cell, path).map(|area| area * *count as f64)).sum()
 }
 
 #[cfg(test)]
@@ -51,6 +52,15 @@ mod tests {
         assert_eq!(size(TEXT, "one", path).unwrap(), (1.92, 3.78));
         assert_eq!(size(TEXT, "two", path).unwrap(), (3.84, 3.78));
         assert_eq!(size(TEXT, "three", path).unwrap_err(), "cells.lef: no SIZE line for macro three");
+    }
+
+    #[test]
+    fn areas_add_up_by_count() {
+        let path = Path::new("cells.lef");
+        let total = total_area(TEXT, &[("one", 3), ("two", 1)], path).unwrap();
+        assert!((total - (3.0 * 1.92 + 3.84) * 3.78).abs() < 1e-12, "{total}");
+        assert_eq!(total_area(TEXT, &[("one", 1), ("three", 1)], path).unwrap_err(), "cells.lef: no SIZE line for macro three");
+        assert_eq!(total_area(TEXT, &[], path).unwrap_err(), "cells.lef: no macros to add up");
     }
 
     #[test]

@@ -2,6 +2,7 @@
 
 pub mod bench;
 pub mod compare;
+pub mod function;
 pub mod lef;
 pub mod log;
 pub mod runner;

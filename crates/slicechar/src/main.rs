@@ -1,4 +1,4 @@
-//! slicechar: the comparison of a slice with the kit reference adder, and the study of its time step.
+//! slicechar: the comparison of a slice with its kit reference, and the study of its time step.
 
 use slicechar::bench::{self, Timestep};
 use slicechar::compare::{self, Options};
@@ -7,8 +7,11 @@ use std::path::PathBuf;
 use std::process::ExitCode;
 use std::time::Instant;
 
-const USAGE: &str = "usage: slicechar compare|timestep [--cell NAME] [--netlist FILE] [--header FILE] [--out DIR] [--lef FILE] [--kit DIR] [--jobs N]
-  --netlist, --header and --out default to $SIGNOFF_NETLIST, $SIGNOFF_HEADER and $SIGNOFF_DIR";
+const USAGE: &str = "usage: slicechar compare|timestep [--cell NAME] [--netlist FILE] [--header FILE] [--out DIR] [--lef FILE] [--kit DIR]
+       [--mirror FILE] [--mirror-lef FILE] [--jobs N]
+  NAME is FA_MIRROR, FA_AMA2, PP_AND_FA or PP_NAND_FA, by default the netlist's one subcircuit
+  --netlist, --header and --out default to $SIGNOFF_NETLIST, $SIGNOFF_HEADER and $SIGNOFF_DIR
+  --mirror and --mirror-lef give FA_MIRROR's netlist and LEF for FA_AMA2 (default: signoff extract, lef/FA_MIRROR.lef)";
 
 fn from_environment(flag: Option<PathBuf>, variable: &str, name: &str) -> Result<PathBuf, String> {
     match flag {
@@ -19,6 +22,7 @@ fn from_environment(flag: Option<PathBuf>, variable: &str, name: &str) -> Result
 
 fn options(arguments: &[String]) -> Result<Options, String> {
     let (mut cell, mut netlist, mut header, mut out, mut lef, mut kit, mut workers) = (None, None, None, None, None, None, None);
+    let (mut mirror, mut mirror_lef) = (None, None);
     let mut rest = arguments.iter();
     while let Some(flag) = rest.next() {
         let Some(value) = rest.next() else { return Err(format!("{flag} needs a value\n{USAGE}")) };
@@ -29,6 +33,8 @@ fn options(arguments: &[String]) -> Result<Options, String> {
             "--out" => out = Some(PathBuf::from(value)),
             "--lef" => lef = Some(PathBuf::from(value)),
             "--kit" => kit = Some(PathBuf::from(value)),
+            "--mirror" => mirror = Some(PathBuf::from(value)),
+            "--mirror-lef" => mirror_lef = Some(PathBuf::from(value)),
             "--jobs" => match value.parse::<usize>() {
                 Ok(count) if count > 0 => workers = Some(count),
                 _ => return Err(format!("--jobs takes a count of 1 or more, not '{value}'")),
@@ -45,6 +51,8 @@ fn options(arguments: &[String]) -> Result<Options, String> {
         lef,
         kit,
         kit_lef: PathBuf::from(pdk).join("ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"),
+        mirror,
+        mirror_lef,
         workers: workers.unwrap_or_else(runner::default_workers),
     })
 }
@@ -53,9 +61,12 @@ fn options(arguments: &[String]) -> Result<Options, String> {
 fn compare(options: &Options) -> Result<(), String> {
     let prepared = compare::prepare(options)?;
     let (measured, _) = compare::measure(&prepared, Timestep::Free, &prepared.out, options.workers)?;
-    for (adder, walk) in [("slice", &measured.slice_walk), ("kit", &measured.kit_walk)] {
+    for (adder, walk) in prepared.adders.iter().zip(&measured.walks) {
         let (slowest, fastest) = (walk.slowest(), walk.fastest());
-        eprintln!("slicechar: {adder} slowest {:.1} ps at {}; fastest {:.1} ps at {}", slowest.delay_ps, slowest.describe(), fastest.delay_ps, fastest.describe());
+        eprintln!("slicechar: {} slowest {:.1} ps at {}; fastest {:.1} ps at {}", adder.name, slowest.delay_ps, slowest.describe(), fastest.delay_ps, fastest.describe());
+    }
+    if !prepared.kind.ripple() {
+        eprintln!("slicechar: no ripple for {}, whose {}", prepared.cell, if prepared.kind.against_mirror() { "CO does not depend on CI" } else { "carry goes down to the next row" });
     }
     for (name, value) in compare::figures(&prepared, &measured) {
         println!("{name} = {value:.4}");
@@ -67,19 +78,21 @@ fn deviation(free: f64, capped: f64) -> f64 {
     (free - capped) / capped * 100.0
 }
 
-/// Every delay of the four decks with the free time step against the same decks capped at 1 ps.
+/// Every delay of the comparison's decks with the free time step against the same decks capped at 1 ps.
 fn timestep(options: &Options) -> Result<(), String> {
     let prepared = compare::prepare(options)?;
     let mut runs = Vec::new();
     for (timestep, name) in [(Timestep::Free, "free"), (Timestep::Capped, "capped")] {
         let started = Instant::now();
         let (measured, seconds) = compare::measure(&prepared, timestep, &prepared.out.join(name), options.workers)?;
-        println!("{name}: {:.1} s wall for the four decks; walk slice {:.1} s, walk kit {:.1} s, ripple slice {:.1} s, ripple kit {:.1} s", started.elapsed().as_secs_f64(), seconds[0], seconds[1], seconds[2], seconds[3]);
+        let each: Vec<String> = seconds.iter().map(|(deck, seconds)| format!("{} {seconds:.1} s", deck.replace('_', " "))).collect();
+        println!("{name}: {:.1} s wall for the {} decks; {}", started.elapsed().as_secs_f64(), seconds.len(), each.join(", "));
         runs.push(measured);
     }
     let (free, capped) = (&runs[0], &runs[1]);
     let mut worst: f64 = 0.0;
-    for (adder, free_walk, capped_walk) in [("slice", &free.slice_walk, &capped.slice_walk), ("kit", &free.kit_walk, &capped.kit_walk)] {
+    for ((adder, free_walk), capped_walk) in prepared.adders.iter().zip(&free.walks).zip(&capped.walks) {
+        let adder = adder.name;
         for (one, other) in free_walk.changes.iter().zip(&capped_walk.changes) {
             let off = deviation(one.delay_ps, other.delay_ps);
             worst = worst.max(off.abs());
@@ -93,7 +106,8 @@ fn timestep(options: &Options) -> Result<(), String> {
             println!("walk {adder} {part}: free {one:.3} fJ, capped {other:.3} fJ, {:+.2} %", deviation(one, other));
         }
     }
-    for (adder, free_ripple, capped_ripple) in [("slice", &free.slice_ripple, &capped.slice_ripple), ("kit", &free.kit_ripple, &capped.kit_ripple)] {
+    for ((adder, free_ripple), capped_ripple) in prepared.adders.iter().zip(&free.ripples).zip(&capped.ripples) {
+        let adder = adder.name;
         for (edge, one, other) in [("rise", free_ripple.rise_ps, capped_ripple.rise_ps), ("fall", free_ripple.fall_ps, capped_ripple.fall_ps)] {
             let off = deviation(one, other);
             worst = worst.max(off.abs());
