@@ -63,6 +63,22 @@ commit that they name.
      - ``slicechar timestep``
      - 1
      - 107 s and 111 s
+   * - The kit comparison of a partial-product cell at one corner: kit cells extracted, the two
+       64-step walks with ``--jobs 2``, typical corner, on the stand-in of PP_AND_FA (slicechar built
+       from commit edd15e9)
+     - ``farm-bench -n 5 -- target/release/slicechar compare --cell PP_AND_FA ... --jobs 2``
+     - 5
+     - 4.8 s (4.1 to 5.7 s), 8.2 s of processor time
+   * - The kit comparison of FA_AMA2 at one corner: kit cells and FA_MIRROR extracted, the three
+       walks with ``--jobs 2``, typical corner, on the stand-in of FA_AMA2 (the same build)
+     - ``farm-bench -n 5 -- target/release/slicechar compare --cell FA_AMA2 ... --jobs 2``
+     - 5
+     - 5.0 s (4.1 to 5.9 s), 7.9 s of processor time
+   * - The two 64-step walks of the PP_AND_FA stand-in with the step capped at 1 ps, typical corner,
+       ``--jobs 2`` (the same build)
+     - ``slicechar timestep``
+     - 1
+     - 64 s; the free walks took 3.1 and 3.4 s
 
 The model load is a small part of a run, so grouping the points of an arc into one process saves
 little time per point; it still bounds the process count.
@@ -121,3 +137,13 @@ changes, 2 ns each). With the time step left free it took 2.3 s at the typical c
 slow corner on the re-sized FA_MIRROR, model load included (the walk deck's own time in ``slicechar
 timestep`` on commit 9ab7ba3). That is below the 3.5 s assumed above for 1.20 V and 1.08 V. The 0.60 V
 step has not been timed.
+
+A cell with four inputs, such as the partial-product cells, needs a walk of 64 single-input changes.
+The free 64-step walk of the PP_AND_FA stand-in took 3.1 to 3.4 s at the typical corner (the
+``slicechar timestep`` row above), so the Monte Carlo rows above, which count 24 vectors for every
+cell, are low for the partial-product cells.
+
+The kit comparisons of FA_AMA2, PP_AND_FA and PP_NAND_FA add three benches of two corners each to the
+sign-off run, about 5 s of wall time each with two workers by the stand-in rows above. That is computed,
+not measured on the drawn cells. The comparison of FA_MIRROR writes the same decks as before the kinds
+were added (``make kit-comparison`` on commit edd15e9), so its times above still hold.

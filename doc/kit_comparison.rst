@@ -1,17 +1,51 @@
-FA_MIRROR against the kit
-=========================
+The slices against the kit
+==========================
 
-FA_MIRROR is compared with a full adder built from the kit's standard cells: two sg13g2_xor2_1 and
-three sg13g2_nand2_1, with S = (X ^ Y) ^ CI and CO = NAND(NAND(X, Y), NAND(X ^ Y, CI)). Both adders
-are simulated on netlists extracted by ``signoff extract`` (Magic, capacitance only), in the same decks,
-at both corners of the specification. The comparison is the ``kit_comparison`` bench of
+Each slice is compared with a circuit of the kit's standard cells that does the same work. The
+reference of the adders is a full adder of two sg13g2_xor2_1 and three sg13g2_nand2_1, with
+S = (X ^ Y) ^ CI and CO = NAND(NAND(X, Y), NAND(X ^ Y, CI)). The reference of the partial-product cells
+is the same adder with one sg13g2_and2_1 or sg13g2_nand2_1 whose output P feeds its X input. Slice and
+reference are simulated on netlists extracted by ``signoff extract`` (Magic, capacitance only), in the
+same decks, at both corners of the specification. Each comparison is a bench of
 ``signoff/tunedslice.toml``, so every ``signoff run`` repeats it, and the project's rows
-``FA_MIRROR_*_vs_kit`` judge its ratios.
+``CELL_*_vs_kit`` judge its ratios.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Bench
+     - Function checked in the walk
+     - References
+     - Decks
+   * - FA_MIRROR
+     - ``kit_comparison``
+     - full adder of X, Y and CI
+     - kit adder
+     - walk and four-bit ripple
+   * - FA_AMA2
+     - ``kit_comparison_FA_AMA2``
+     - approximate mirror adder 2: CO = X, S = CI AND (NOT X OR Y)
+     - kit adder, and FA_MIRROR
+     - walk
+   * - PP_AND_FA
+     - ``kit_comparison_PP_AND_FA``
+     - full adder of P = A AND B, SI and CI
+     - kit adder with sg13g2_and2_1
+     - walk over four inputs
+   * - PP_NAND_FA
+     - ``kit_comparison_PP_NAND_FA``
+     - full adder of P = NAND(A, B), SI and CI
+     - kit adder with sg13g2_nand2_1
+     - walk over four inputs
+
+``slicechar compare`` takes the kind of comparison from this table by the cell's name (``--cell``, or
+the netlist's one subcircuit), and fails on any other name.
 
 Benches
 -------
 
-``slicechar compare`` writes two decks for each adder, runs the four decks of a corner in parallel,
+For FA_MIRROR, ``slicechar compare`` writes two decks for each adder, runs the four decks of a corner in parallel,
 one ngspice process and run folder each, and prints the figures below. The adder under test is a
 subcircuit with the ports X, Y, CI, S and CO. FA_MIRROR's A input is tied to VSS. The reference adder is
 ``bench/kit_comparison/kit_adder.spice``, whose five instances are joined by ideal nodes.
@@ -36,7 +70,8 @@ subcircuit with the ports X, Y, CI, S and CO. FA_MIRROR's A input is tied to VSS
        CI0's pin on its rising edge)
 
 After every step of the walk and of the ripple, each output is read and must lie within 10 % of the
-supply from the rail that the full adder's truth table gives, or the bench stops with the step named.
+supply from the rail that the adder's own function gives, or the bench stops with the step named. The
+function is that of the table above for the slice, and the exact one for every reference.
 The input drivers are ideal sources, which take back on a falling edge the charge that they give on a
 rising one. A real driver draws the charge of a rising edge from its supply and dumps it into VSS on the
 falling one, so the benches meter the charge that each source gives over each step in which its input
@@ -45,8 +80,12 @@ a 1 fF capacitor, read at the start and end of the step, because the plain integ
 the step left free read a 7.20 fC pin as 6.85 fC. The supply part is the integral of the adder's own
 supply current. The walk starts and ends at X = Y = CI = 0, so its energy covers a closed cycle.
 
-The outline areas come from the SIZE lines of the LEF views, FA_MIRROR's own and the kit's
-``sg13g2_stdcell.lef`` for the five cells (2 x 3.84 x 3.78 + 3 x 1.92 x 3.78 = 50.80 um2).
+The outline areas come from the SIZE lines of the LEF views, the slice's own and the kit's
+``sg13g2_stdcell.lef`` for the cells of the reference. ``slicechar`` adds up the kit cells' sizes itself
+and fails on a missing or garbled SIZE line. The kit adder covers 2 x 3.84 x 3.78 + 3 x 1.92 x 3.78 =
+50.80 um2, with sg13g2_and2_1 (2.4 x 3.78 um) 59.88 um2, and with a fourth sg13g2_nand2_1 58.06 um2. The
+areas leave out the wiring between the kit cells. Every kind prints ``area_ratio``, the slice's area over
+its reference's, and the rows ``CELL_area_vs_kit`` require at most 1.0.
 
 Results
 -------
@@ -183,10 +222,18 @@ The project's rows and their verdicts at both corners:
      - energy_ratio
      - at most 0.8
      - missed (0.82, 0.82), listed
+   * - FA_MIRROR_area_vs_kit
+     - area_ratio
+     - at most 1.0
+     - missed (1.14, 1.14), listed
    * - stretch rows ``*_goal``
      - the three delay ratios, delay_energy_ratio and ripple_delay_energy_ratio
      - at most 0.6, and at most 0.45
      - missed, listed
+
+The area row was added with the kinds of the next sections. ``make kit-comparison`` on commit edd15e9,
+which holds them, wrote the same four decks byte for byte as on its parent 3a27996 and printed the same
+figures at both corners, and the area row missed at 1.1429 (58.06 against 50.80 um2).
 
 The first FA_MIRROR, drawn at the unit rule in 12 pitches (commit 4738452), gave in the same decks
 (``slicechar compare`` on commit 211852b, outside CI) a ripple of 777.6 and 927.1 ps at the typical
@@ -194,6 +241,106 @@ corner (2.0 and 2.2 times the kit's), a slowest change of 354.8 ps (1.53 times),
 from the supply (0.67 times; the input pins were not counted then) and 43.55 um2. The re-sized slice is a quarter to a third faster on the ripple. Its slowest
 single change is slower, because the carry stage no longer stands on tS and the Sn and S wires are
 longer, and its outline is the family width of 16 pitches (doc/sizing.rst).
+
+FA_AMA2
+-------
+
+FA_AMA2 is the approximate mirror adder 2 (Exploring Techniques for Optimizing the Energy Efficiency of
+Multiplier Circuits, section 4.1) with the adder's A, B and Cin on X, Y and CI, so CO = X and
+S = CI AND (NOT X OR Y). Its ports are those of FA_MIRROR, and its A input is tied to VSS in the same
+way. It runs through the walk deck of FA_MIRROR, and its outputs are checked after every step against
+the function of AMA2. It has two references in the same decks. The kit adder gives the ratios that its
+rows judge, and FA_MIRROR shows what the approximation saves against the exact slice of the same
+family. FA_MIRROR is extracted by ``signoff extract`` as the kit cells are, or its netlist is given with
+``--mirror``, and its area is read from ``lef/FA_MIRROR.lef`` (``--mirror-lef``). Its walk is checked
+against the exact function.
+
+The four-bit ripple does not apply to FA_AMA2, because its CO does not depend on CI. A chain of
+FA_AMA2 in the propagate state does not pass CI0 on to CO3, so ``slicechar compare`` writes no ripple
+decks for it and prints no ripple figures.
+
+.. list-table:: Figures of FA_AMA2
+   :header-rows: 1
+
+   * - Figure
+     - Against the kit adder
+     - Against FA_MIRROR
+   * - Slowest of the 24 single-input changes
+     - ``slowest_ratio``
+     - ``slowest_mirror_ratio``
+   * - Mean of the output changes
+     - ``mean_ratio``
+     - ``mean_mirror_ratio``
+   * - Energy per input change, supply and input pins
+     - ``energy_ratio``
+     - ``energy_mirror_ratio``
+   * - Slowest change times energy per change
+     - ``delay_energy_ratio``
+     - ``delay_energy_mirror_ratio``
+   * - Outline area
+     - ``area_ratio``
+     - ``area_mirror_ratio``
+
+The values behind each ratio are printed too, as ``slice_*``, ``kit_*`` and ``mirror_*`` (for example
+``mirror_slowest_ps``). The rows are FA_AMA2_slowest_vs_kit (at most 1.0), FA_AMA2_energy_vs_kit (at
+most 0.8) and FA_AMA2_area_vs_kit (at most 1.0, the kit adder's 50.80 um2), and the stretch rows
+FA_AMA2_slowest_vs_kit_goal (at most 0.6) and FA_AMA2_delay_energy_vs_kit_goal (at most 0.45).
+
+FA_AMA2 is not yet measured, because the slice is not drawn yet. Its rows are listed in
+``signoff/pending``.
+
+Partial-product cells
+---------------------
+
+PP_AND_FA and PP_NAND_FA add a partial product P of A and B to SI and CI: (CO, SO) is the full adder
+of P, SI and CI, with P = A AND B or P = NAND(A, B). Their SD port is a through wire that joins no
+device, and it is tied to VSS. The reference is ``bench/kit_comparison/kit_pp_adder.spice``, which
+places one sg13g2_and2_1 (``kit_and_adder``) or one sg13g2_nand2_1 (``kit_nand_adder``) before the kit
+adder, with P on X and SI on Y. Its six instances are joined by ideal nodes, as in the kit adder.
+
+The walk is an Euler tour of the 4-cube of A, B, SI and CI: 64 steps of 2 ns from A = B = SI = CI = 0
+back to it, which hold every single-input change of the four inputs once in each direction. Each input
+rises 8 times. Loads, ramps, the level check after every step, the charge meters of the input pins and
+the supply energy are those of the three-input walk, and the energy per input change is divided by 64.
+There is no ripple, because the carry of a partial-product cell goes down to the next row, not along it.
+
+.. list-table:: Figures of PP_AND_FA and PP_NAND_FA
+   :header-rows: 1
+
+   * - Figure
+     - Ratio to the kit reference
+   * - Slowest of the 64 single-input changes
+     - ``slowest_ratio``
+   * - Mean of the output changes
+     - ``mean_ratio``
+   * - Energy per input change, supply and input pins
+     - ``energy_ratio``
+   * - Slowest change times energy per change
+     - ``delay_energy_ratio``
+   * - Outline area
+     - ``area_ratio``
+
+The rows of each cell are CELL_slowest_vs_kit (at most 1.0), CELL_energy_vs_kit (at most 0.8) and
+CELL_area_vs_kit (at most 1.0, 59.88 um2 for PP_AND_FA and 58.06 um2 for PP_NAND_FA), and the stretch
+rows CELL_slowest_vs_kit_goal (at most 0.6) and CELL_delay_energy_vs_kit_goal (at most 0.45). Note that
+58.06 um2 is also the outline of 16 pitches by two rows, so a PP_NAND_FA of that outline stands exactly
+at its area limit.
+
+The partial-product cells are not yet measured, because they are not drawn yet. Their rows are listed
+in ``signoff/pending``.
+
+The benches of both kinds were run once outside CI on stand-ins, with ``slicechar compare`` on commit
+edd15e9 at both corners and the headers of ``make kit-comparison``. The stand-ins are
+``tests/cases/slicechar/standin_pp_and_fa.spice`` and ``standin_pp_nand_fa.spice``, which place the kit
+reference itself behind the slice's ports, and ``standin_fa_ama2.spice``, which builds the function of
+AMA2 from sg13g2_inv_1, sg13g2_nand2_1, sg13g2_and2_1 and sg13g2_buf_1. Each was run with the extracted
+kit cells and, for the first two, ``kit_pp_adder.spice`` put before it. The kit cells, and FA_MIRROR for
+FA_AMA2, were extracted by ``slicechar`` itself. Every ratio of the two partial-product stand-ins came
+out at 1.0000, so the slice and kit sides of the 64-step walk are written and read alike. The slowest
+change of the AND reference was 325.5 ps (typical) and 517.4 ps (slow), B rising into SO, and that of the
+NAND reference 282.9 ps and 449.4 ps. The FA_MIRROR walk inside the FA_AMA2 run gave 362.2 ps slowest,
+17.82 fJ from the supply and 6.94 fJ into the pins at the typical corner, the figures of its own bench.
+The stand-ins' own figures say nothing of the drawn slices.
 
 Accuracy
 --------
@@ -210,6 +357,11 @@ the netlist and header of ``make kit-comparison``, run once outside CI). On comm
 energies of the free and capped runs agreed exactly at the typical corner, and the totals within
 0.14 %.
 
+The 64-step walk was checked in the same way on the stand-in of PP_AND_FA at the typical corner
+(``slicechar timestep`` built from commit edd15e9, ``--jobs 2``, run once outside CI). Its 72 delays lay
+within 0.42 % of the capped run, the supply energy within 0.17 %, and the input energy agreed exactly.
+The free walk deck took 3.1 to 3.4 s and the capped one 64 s.
+
 The measurement code is compared with figures worked out from first principles in ``cargo test -p
 slicechar``. A stub adder of ideal switches and known capacitors runs through the same walk and ripple
 code. Its energy per change must equal C V^2 times the number of charging events over 24, and its delays
@@ -220,17 +372,31 @@ unchanged; the ripple's CI0 term must equal 6 fF times V^2 over 2. The free-step
 with the capped one within 2 %. A stub whose carry is wrong fails at the step that shows it, and a stub
 whose input pin gives charge back on a rising step fails in both decks.
 
+Two stub partial-product cells of the same make, with 10, 20, 30 and 40 fF behind A, B, SI and CI and
+pins of 3, 4, 5 and 6 fF, run through the 64-step walk. The AND stub's supply energy per change must
+equal (8 x 100 fF + 24 x 10 fF + 12 x 10 fF) V^2 / 64, from the 8 rises of each input and the 24 rises
+of SO and 12 of CO, and its input energy 8 x 18 fF x V^2 / 64. Both hold within 2 %, and every one of the
+72 output changes of each stub lies within 2 % of its RC delay. The level check is tried both ways on
+each kind: a stub of AMA2 passes as AMA2 and fails as the exact adder at X = 0, Y = 1, CI = 0, the exact
+stub fails as AMA2 there, and each partial-product stub passes with its own gate and fails with the
+other before the first step, where SO must be 0 with AND and 1 with NAND.
+
 Not included
 ------------
 
-* Wire resistance. Both adders are extracted with capacitance only.
-* Wiring between the five kit cells. A placed reference adder would add capacitance on X ^ Y, on the
-  two NAND outputs and on CO, so the kit's figures are a lower bound. In the review of this step, 1 fF
+* Wire resistance. Slices and kit cells are extracted with capacitance only.
+* Wiring between the kit cells. A placed reference adder would add capacitance on X ^ Y, on the
+  two NAND outputs and on CO, and the partial-product reference on P too, so the kit's figures are a
+  lower bound. In the review of this step, 1 fF
   and 2 fF added on each of the three inner nets moved the kit's ripple rise from 392.2 ps to 421.7 and
   450.3 ps, which would bring the slice's ratio from 1.50 to 1.39 and 1.30 (doc/design_review.rst,
   W5).
 * Charge into inputs that are held high while another input changes (0.04 fJ per change on FA_MIRROR,
   measured once outside CI), and the fixed X source of the ripple.
 * The 0.60 V supply. The comparison runs at the two corners of the specification only.
+* The error of FA_AMA2. The walk checks that FA_AMA2 computes the function of AMA2, not how far that
+  function lies from the sum; the tiles' error distance is bwmodel's.
+* A chain of partial-product cells down a column, and the timing of P with A and B arriving at
+  different times. The walk changes one input at a time.
 * The slowest side state of each edge for the Liberty tables. The walk enters each input vector from
   every neighbour once, so it holds the slowest single change, but not every arc at every load.
