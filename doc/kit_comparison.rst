@@ -232,8 +232,8 @@ The project's rows and their verdicts at both corners:
      - missed, listed
 
 The area row was added with the kinds of the next sections. ``make kit-comparison`` on commit edd15e9,
-which holds them, wrote the same four decks byte for byte as on its parent 3a27996 and printed the same
-figures at both corners, and the area row missed at 1.1429 (58.06 against 50.80 um2).
+which holds them, wrote the same four decks byte for byte as on commit 3a27996, before them, and printed
+the same figures at both corners. The area row missed at 1.1429 (58.06 against 50.80 um2).
 
 The first FA_MIRROR, drawn at the unit rule in 12 pitches (commit 4738452), gave in the same decks
 (``slicechar compare`` on commit 211852b, outside CI) a ripple of 777.6 and 927.1 ps at the typical
@@ -329,8 +329,8 @@ at its area limit.
 The partial-product cells are not yet measured, because they are not drawn yet. Their rows are listed
 in ``signoff/pending``.
 
-The benches of both kinds were run once outside CI on stand-ins, with ``slicechar compare`` on commit
-edd15e9 at both corners and the headers of ``make kit-comparison``. The stand-ins are
+The benches of both kinds were run once outside CI on stand-ins, with ``slicechar compare`` built from
+commit edd15e9, at both corners and with the headers of ``make kit-comparison``. The stand-ins are
 ``tests/cases/slicechar/standin_pp_and_fa.spice`` and ``standin_pp_nand_fa.spice``, which place the kit
 reference itself behind the slice's ports, and ``standin_fa_ama2.spice``, which builds the function of
 AMA2 from sg13g2_inv_1, sg13g2_nand2_1, sg13g2_and2_1 and sg13g2_buf_1. Each was run with the extracted

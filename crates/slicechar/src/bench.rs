@@ -509,6 +509,14 @@ mod tests {
         assert!(ama2.contains("meas tran t01_s when v(s)=0.6 rise=last from=2000p to=4000p\n"), "{ama2}");
     }
 
+    #[test]
+    fn a_function_that_changes_no_output_fails() {
+        let constant = Function { name: "constant", interface: &crate::function::ADDER, outputs: |_| [false, false] };
+        let levels: String = (0..=24).map(|settled| format!("l{settled:02}_s = 0\nl{settled:02}_co = 0\n")).collect();
+        let figures = crate::log::parse("probe", &format!("{levels}q_supply = -1e-14\n")).unwrap();
+        assert_eq!(walk_result(&figures, 1.2, &constant).unwrap_err(), "deck probe: the constant changes no output over the walk");
+    }
+
     fn meter_log(start: f64, end: f64) -> Figures {
         crate::log::parse("probe", &format!("q05_x_start = {start:e}\nq05_x_end = {end:e}\n")).unwrap()
     }
