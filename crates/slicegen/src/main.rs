@@ -18,7 +18,8 @@ const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--si
 fn views(template_path: &Path, sizes_path: &Path, out: &Path) -> Result<(), String> {
     let template = template::read(template_path)?;
     let sizes = sizing::read(sizes_path)?;
-    let slices = [slices::fa_mirror::draw(&template, &sizes)?];
+    let ama2_sizes = sizing::read_fa_ama2(sizes_path)?;
+    let slices = [slices::fa_mirror::draw(&template, &sizes)?, slices::fa_ama2::draw(&template, &ama2_sizes)?];
     for slice in &slices {
         slice.check_wiring()?;
         let name = &slice.cell.name;

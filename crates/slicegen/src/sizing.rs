@@ -98,11 +98,56 @@ impl FaMirror {
     }
 }
 
+/// FA_AMA2's device groups, as spec/sizes.toml gives them.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct FaAma2 {
+    pub x_inverter: Pair,
+    pub x_fingers: Coord,
+    pub co_inverter: Pair,
+    pub co_fingers: Coord,
+    pub sum_ci: Pair,
+    pub sum_con_y: Pair,
+    pub s_inverter: Pair,
+}
+
+impl FaAma2 {
+    /// Every group of equal devices with the key of its table, for errors.
+    pub fn groups(&self) -> [(&'static str, Pair); 5] {
+        [
+            ("FA_AMA2.x_inverter", self.x_inverter),
+            ("FA_AMA2.co_inverter", self.co_inverter),
+            ("FA_AMA2.sum_ci", self.sum_ci),
+            ("FA_AMA2.sum_con_y", self.sum_con_y),
+            ("FA_AMA2.s_inverter", self.s_inverter),
+        ]
+    }
+}
+
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct Raw {
     #[serde(rename = "FA_MIRROR")]
     fa_mirror: RawFaMirror,
+    #[serde(rename = "FA_AMA2")]
+    fa_ama2: RawFaAma2,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawFaAma2 {
+    x_inverter: RawInverter,
+    co_inverter: RawInverter,
+    sum_ci: RawPair,
+    sum_con_y: RawPair,
+    s_inverter: RawPair,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawInverter {
+    nmos: f64,
+    pmos: f64,
+    fingers: i64,
 }
 
 #[derive(Deserialize)]
@@ -153,9 +198,42 @@ fn pair(table: &str, raw: &RawPair) -> Result<Pair, String> {
     Ok(Pair { nmos: width(&format!("{table}.nmos"), raw.nmos)?, pmos: width(&format!("{table}.pmos"), raw.pmos)? })
 }
 
+/// FA_MIRROR's sizes; the file's other tables are checked too.
 pub fn parse(text: &str) -> Result<FaMirror, String> {
+    parse_all(text).map(|(fa_mirror, _)| fa_mirror)
+}
+
+/// FA_AMA2's sizes; the file's other tables are checked too.
+pub fn parse_fa_ama2(text: &str) -> Result<FaAma2, String> {
+    parse_all(text).map(|(_, fa_ama2)| fa_ama2)
+}
+
+fn parse_all(text: &str) -> Result<(FaMirror, FaAma2), String> {
     let raw: Raw = toml::from_str(text).map_err(|error| format!("the sizes do not parse: {}", error.to_string().trim()))?;
-    let raw = raw.fa_mirror;
+    Ok((fa_mirror(&raw.fa_mirror)?, fa_ama2(&raw.fa_ama2)?))
+}
+
+fn fa_ama2(raw: &RawFaAma2) -> Result<FaAma2, String> {
+    let inverter = |table: &str, raw: &RawInverter| -> Result<(Pair, Coord), String> {
+        if raw.fingers < 1 {
+            return Err(format!("{table}.fingers = {} must be at least 1", raw.fingers));
+        }
+        Ok((pair(table, &RawPair { nmos: raw.nmos, pmos: raw.pmos })?, raw.fingers as Coord))
+    };
+    let (x_inverter, x_fingers) = inverter("FA_AMA2.x_inverter", &raw.x_inverter)?;
+    let (co_inverter, co_fingers) = inverter("FA_AMA2.co_inverter", &raw.co_inverter)?;
+    Ok(FaAma2 {
+        x_inverter,
+        x_fingers,
+        co_inverter,
+        co_fingers,
+        sum_ci: pair("FA_AMA2.sum_ci", &raw.sum_ci)?,
+        sum_con_y: pair("FA_AMA2.sum_con_y", &raw.sum_con_y)?,
+        s_inverter: pair("FA_AMA2.s_inverter", &raw.s_inverter)?,
+    })
+}
+
+fn fa_mirror(raw: &RawFaMirror) -> Result<FaMirror, String> {
     let co = &raw.co_inverter;
     let carry = &raw.carry;
     if carry.ci_fingers < 1 {
@@ -183,6 +261,11 @@ pub fn parse(text: &str) -> Result<FaMirror, String> {
 pub fn read(path: &Path) -> Result<FaMirror, String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("cannot read {}: {error}", path.display()))?;
     parse(&text).map_err(|error| format!("{}: {error}", path.display()))
+}
+
+pub fn read_fa_ama2(path: &Path) -> Result<FaAma2, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("cannot read {}: {error}", path.display()))?;
+    parse_fa_ama2(&text).map_err(|error| format!("{}: {error}", path.display()))
 }
 
 #[cfg(test)]

@@ -18,8 +18,8 @@ use geom::{Coord, Rect};
 
 /// Metal1 lanes of the channel between NMOS and PMOS, in row coordinates, from the NMOS side.
 pub const LANE_A: Coord = 1150;
-const LANE_B: Coord = 1540;
-const LANE_C: Coord = 1930;
+pub const LANE_B: Coord = 1540;
+pub const LANE_C: Coord = 1930;
 pub const LANE_D: Coord = 2320;
 const LANE: Coord = M1_AT_VIA;
 /// The channel's Metal1, from the bottom of lane A to the top of lane D.
@@ -418,7 +418,7 @@ fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bo
 }
 
 /// A Metal1 line of a net along a lane, over its Via1s (drawn here) and its poly contacts.
-fn lane(slice: &mut Slice, net: &'static str, half: Half, y: Coord, vias: &[Coord], contacts: &[Coord]) {
+pub fn lane(slice: &mut Slice, net: &'static str, half: Half, y: Coord, vias: &[Coord], contacts: &[Coord]) {
     let ends = vias.iter().map(|x| (x - OVER_VIA, x + OVER_VIA)).chain(contacts.iter().map(|x| (x - OVER_CONTACT, x + OVER_CONTACT)));
     let (x0, x1) = ends.fold((Coord::MAX, Coord::MIN), |(low, high), (a, b)| (low.min(a), high.max(b)));
     slice.metal1_line(net, half, y, x0, x1, LANE);

@@ -1,2 +1,3 @@
+pub mod fa_ama2;
 pub mod fa_mirror;
 pub mod pp_and_fa;

@@ -1,0 +1,372 @@
+//! FA_AMA2: the approximate mirror adder 2 as a ripple-carry slice, with CO = X and
+//! S = CI.(X' + Y).
+//!
+//! The bottom half holds the CO inverter's fingers from the left edge, where CO leaves, and the S and
+//! X inverters placed from the S drain on tS. The sum stage stands in the top half above the X
+//! inverter, so that COn, Sn and CI reach it on short columns and CI enters near the right edge.
+
+use crate::draw::{free_column, Column, Half, Slice};
+use crate::frame;
+use crate::mos::{self, Item, Lead, END};
+use crate::sizing::{FaAma2, Pair};
+use crate::slices::fa_mirror::{lane, CHANNEL, LANE_A, LANE_B, LANE_C, LANE_D};
+use crate::tech::*;
+use crate::template::Template;
+use geom::lef::{Direction, Use};
+use geom::{Coord, Rect};
+
+const LANE: Coord = M1_AT_VIA;
+const OVER_VIA: Coord = V1_A / 2 + V1_C1;
+
+/// The sum stage's PMOS node between its Y and COn devices joins nothing. Its Metal1 covers the
+/// contacts and ends M1.b above the channel, because the Sn lane passes under it.
+const STUB: Coord = CHANNEL.1 + M1_B;
+
+/// Draw the slice, or refuse the template or the sizes by key. The driver checks its wiring.
+pub fn draw<'a>(template: &'a Template, sizes: &FaAma2) -> Result<Slice<'a>, String> {
+    for (key, pair) in sizes.groups() {
+        for (side, nmos, width) in [("nmos", true, pair.nmos), ("pmos", false, pair.pmos)] {
+            mos::width_fits(template, nmos, width, CHANNEL).map_err(|error| format!("{key}.{side} = {} um: {error}", geom::um(width)))?;
+        }
+    }
+    if !(1..=2).contains(&sizes.x_fingers) {
+        return Err(format!("FA_AMA2.x_inverter.fingers = {}: the X inverter stands in one or two fingers right of the S inverter", sizes.x_fingers));
+    }
+    let width = template.arithmetic_width;
+    let height = template.height;
+    let pitch = template.pitch;
+    let (bottom, top) = (Half::Bottom, Half::Top);
+    let mut slice = Slice::new("FA_AMA2", template, width);
+    slice.ripple_tracks();
+    let gate = |size: Pair| Item::Gate(size.nmos, size.pmos);
+    let rail = Item::Node(Lead::Rail, Lead::Rail);
+
+    // bottom half: the CO inverter, its drains alternating with rail nodes rightward
+    let mut co_items = vec![Item::Node(Lead::Via("CO"), Lead::Via("CO"))];
+    for finger in 0..sizes.co_fingers {
+        let drain = if finger % 2 == 1 { Item::Node(Lead::Lane(LANE_A, "CO"), Lead::Lane(LANE_D, "CO")) } else { rail };
+        co_items.extend([gate(sizes.co_inverter), drain]);
+    }
+    let fingers_key = format!("FA_AMA2.co_inverter.fingers = {}", sizes.co_fingers);
+    let inverter = mos::draw(&mut slice, bottom, NW_C, &co_items, CHANNEL).map_err(|error| format!("{fingers_key}: {error}"))?;
+
+    // bottom half: the S inverter from its drain on tS, then the X inverter on the shared rail node
+    let from_ts = format!("placed from metal2.tS = {} um", geom::um(template.t_s));
+    let mut stage_items = vec![Item::Node(Lead::Via("S"), Lead::Via("S")), gate(sizes.s_inverter), rail, gate(sizes.x_inverter), Item::Node(Lead::Via("CON"), Lead::Via("CON"))];
+    if sizes.x_fingers == 2 {
+        stage_items.extend([gate(sizes.x_inverter), rail]);
+    }
+    let stage = mos::draw(&mut slice, bottom, template.t_s - END, &stage_items, CHANNEL)
+        .map_err(|error| format!("{fingers_key} and FA_AMA2.x_inverter.fingers = {}: {error}; the S and X inverters are {from_ts}", sizes.x_fingers))?;
+    for &x in stage.gates.iter().chain(&stage.nodes) {
+        slice.origins.push((x, "metal2.tS", template.t_s));
+    }
+    let (s_x, sn_gate, con_x) = (stage.nodes[0], stage.gates[0], stage.nodes[2]);
+    let x_gates = stage.gates[1..].to_vec();
+    let co_x = inverter.nodes[0];
+    let co_drains: Vec<Coord> = inverter.nodes.iter().zip(&inverter.leads).skip(1).filter(|(_, lead)| lead.0 != Lead::Rail).map(|(x, _)| *x).collect();
+
+    // the columns that tracks and drains take, then Sn and CI on the first free pitch columns right
+    // of COn
+    let clear = M2_A + M2_B;
+    let mut taken = vec![
+        Column { x: template.t_a, name: format!("metal2.tA = {} um", geom::um(template.t_a)) },
+        Column { x: template.t_c, name: format!("metal2.tC = {} um", geom::um(template.t_c)) },
+        Column { x: template.t_s, name: format!("metal2.tS = {} um", geom::um(template.t_s)) },
+        Column { x: co_x, name: format!("the CO drain at {} um", geom::um(co_x)) },
+        Column { x: con_x, name: format!("the COn drain at {} um, {from_ts}", geom::um(con_x)) },
+    ];
+    let sn_x = free_column("Sn", &from_ts, pitch, (con_x + clear, width - pitch), true, &taken)?;
+    taken.push(Column { x: sn_x, name: format!("the Sn column at {} um", geom::um(sn_x)) });
+    let ci_x = free_column("CI", &from_ts, pitch, (sn_x + clear, width - pitch), true, &taken)?;
+    taken.push(Column { x: ci_x, name: format!("the CI column at {} um", geom::um(ci_x)) });
+    // a track that moves the Sn column moves the sum stage, so its errors name that track too
+    let tracks = [("metal2.tA", template.t_a), ("metal2.tC", template.t_c)];
+    let pushed: Vec<(&'static str, Coord)> = tracks.into_iter().filter(|(_, track)| *track > con_x && *track < sn_x + clear).collect();
+    let pushed_text: String = pushed.iter().map(|(key, value)| format!(", right of {key} = {} um", geom::um(*value))).collect();
+
+    // top half: the sum stage, CI in series with COn and Y in parallel below Sn, and CI in parallel
+    // with COn and Y in series above it, its Sn drain on the Sn column
+    let sum_items = [
+        Item::Node(Lead::Lane(LANE_A, "N1"), Lead::Lane(LANE_D, "SN")),
+        gate(sizes.sum_con_y), // Y
+        Item::Node(Lead::Rail, Lead::Lane(STUB, "P1")),
+        gate(sizes.sum_con_y), // COn
+        Item::Node(Lead::Lane(LANE_A, "N1"), Lead::Rail),
+        gate(sizes.sum_ci), // CI
+        Item::Node(Lead::Via("SN"), Lead::Via("SN")),
+    ];
+    let sn_offset = *mos::place(0, &sum_items)?.nodes.last().unwrap();
+    let sum = mos::draw(&mut slice, top, sn_x - sn_offset, &sum_items, CHANNEL).map_err(|error| format!("{error}; the sum stage stands on the Sn column at {} um, {from_ts}{pushed_text}", geom::um(sn_x)))?;
+    for &x in sum.gates.iter().chain(&sum.nodes).chain([&sn_x, &ci_x]) {
+        slice.origins.push((x, "metal2.tS", template.t_s));
+        for &(key, value) in &pushed {
+            slice.origins.push((x, key, value));
+        }
+    }
+    let [y_gate, con_gate, ci_gate] = sum.gates[..] else { return Err("the sum strip has three gates".into()) };
+
+    // the VSS strap's Metal1 tabs reach the rails, clear of every NMOS lead that does not
+    for placed in [&inverter, &stage, &sum] {
+        for (&x, lead) in placed.nodes.iter().zip(&placed.leads) {
+            if lead.0 != Lead::Rail {
+                taken.push(Column { x, name: format!("the NMOS lead at {} um", geom::um(x)) });
+            }
+        }
+    }
+    let strap_x = free_column("the VSS strap", "the pitch columns inside the outline", pitch, (pitch, width - pitch), false, &taken)?;
+
+    // bottom half: gate contacts and lanes; the X lane ends over tC, so that a lane that meets
+    // another names the track
+    for &x in &inverter.gates {
+        slice.poly_contact("CON", bottom, x, LANE_C);
+    }
+    for &x in &x_gates {
+        slice.poly_contact("X", bottom, x, LANE_B);
+    }
+    slice.poly_contact("SN", bottom, sn_gate, LANE_A);
+    slice.origins.push((template.t_c, "metal2.tC", template.t_c));
+    lane(&mut slice, "X", bottom, LANE_B, &[template.t_c], &x_gates);
+    lane(&mut slice, "CON", bottom, LANE_C, &[con_x], &inverter.gates);
+    lane(&mut slice, "SN", bottom, LANE_A, &[sn_x], &[sn_gate]);
+    if let Some(&last) = co_drains.iter().max() {
+        for y in [LANE_A, LANE_D] {
+            slice.metal1_line("CO", bottom, y, co_x - OVER_VIA, last + M1_A / 2, LANE);
+            slice.via1("CO", bottom, co_x, y, true, false);
+        }
+    }
+
+    // top half: gate contacts, lanes, and the N1 and Sn lines along the outer lanes
+    slice.poly_contact("Y", top, y_gate, LANE_B);
+    slice.poly_contact("CON", top, con_gate, LANE_C);
+    slice.poly_contact("CI", top, ci_gate, LANE_B);
+    lane(&mut slice, "Y", top, LANE_B, &[template.t_s], &[y_gate]);
+    lane(&mut slice, "CON", top, LANE_C, &[con_x], &[con_gate]);
+    lane(&mut slice, "CI", top, LANE_B, &[ci_x], &[ci_gate]);
+    let (first, n1_last) = (sum.nodes[0], sum.nodes[2]);
+    slice.metal1_line("N1", top, LANE_A, first - M1_A / 2, n1_last + M1_A / 2, LANE);
+    slice.metal1_line("SN", top, LANE_D, first - M1_A / 2, sn_x + OVER_VIA, LANE);
+    slice.via1("SN", top, sn_x, LANE_D, true, false);
+
+    // Metal2 columns and the Metal3 of CO and CI, in slice coordinates
+    let reach = V1_A / 2 + M2_C1;
+    let via_at = |placed: &mos::Placed, node: usize| match placed.contacts[node] {
+        (Some(n), Some(p)) => Ok((n, p)),
+        _ => Err(format!("the node at {} has no contact on NMOS or PMOS", placed.nodes[node])),
+    };
+    let (co_n, co_p) = via_at(&inverter, 0)?;
+    let (s_n, s_p) = via_at(&stage, 0)?;
+    let (con_n, _) = via_at(&stage, 2)?;
+    let (sn_n, _) = via_at(&sum, 3)?;
+    let y_c = template.y_c;
+    slice.metal2_wire("CO", co_x, (co_n - reach).min(y_c), (co_p + reach).max(y_c));
+    slice.metal2_wire("CON", con_x, con_n - reach, slice.y(top, LANE_C) + reach);
+    slice.metal2_wire("SN", sn_x, slice.y(bottom, LANE_A) - reach, slice.y(top, sn_n) + reach);
+    // a CI track near the top lane leaves a short column, which is drawn down to Metal2's least area
+    let ci_top = (slice.y(top, LANE_B) + reach).max(y_c + V2_A / 2 + V2_C1);
+    slice.metal2_wire("CI", ci_x, y_c.min(slice.y(top, LANE_B) - reach).min(ci_top - M2_D / M2_A), ci_top);
+    slice.metal2_wire("S", s_x, 0, s_p.max(s_n) + reach);
+    slice.metal2_wire("Y", template.t_s, slice.y(top, LANE_B) - reach, height);
+    slice.metal2_wire("A", template.t_a, 0, height);
+    slice.metal2_wire("X", template.t_c, 0, height);
+    slice.via2("CO", co_x, y_c);
+    slice.via2("CI", ci_x, y_c);
+    let m3_reach = V2_A / 2 + M3_C1;
+    let least = M3_D / M3_A;
+    slice.metal3_wire("CO", y_c, 0, (co_x + m3_reach).max(least));
+    slice.metal3_wire("CI", y_c, (ci_x - m3_reach).min(width - least), width);
+
+    // pins
+    let depth2 = template.metal2_pin_depth;
+    let column = |x: Coord, y0: Coord, y1: Coord| Rect::new(METAL2, x - template.metal2_pin_width / 2, y0, x + template.metal2_pin_width / 2, y1);
+    let row3 = |x0: Coord, x1: Coord| Rect::new(METAL3, x0, y_c - template.metal3_pin_width / 2, x1, y_c + template.metal3_pin_width / 2);
+    slice.pin("A", Direction::Input, Use::Signal, METAL2, &[column(template.t_a, 0, depth2), column(template.t_a, height - depth2, height)]);
+    slice.pin("X", Direction::Input, Use::Signal, METAL2, &[column(template.t_c, 0, depth2), column(template.t_c, height - depth2, height)]);
+    slice.pin("Y", Direction::Input, Use::Signal, METAL2, &[column(template.t_s, height - depth2, height)]);
+    slice.pin("CI", Direction::Input, Use::Signal, METAL3, &[row3(width - template.metal3_pin_depth, width)]);
+    slice.pin("S", Direction::Output, Use::Signal, METAL2, &[column(template.t_s, 0, depth2)]);
+    slice.pin("CO", Direction::Output, Use::Signal, METAL3, &[row3(0, template.metal3_pin_depth)]);
+
+    frame::draw(&mut slice);
+    frame::vss_strap(&mut slice, strap_x);
+    Ok(slice)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::{sizing, template};
+
+    const COMMITTED: &str = include_str!("../../../../spec/template.toml");
+    const SIZES: &str = include_str!("../../../../spec/sizes.toml");
+
+    fn with(key: &str, value: Coord) -> String {
+        let line = COMMITTED.lines().find(|line| line.starts_with(&format!("{key} = "))).expect("the committed template has the key");
+        COMMITTED.replace(line, &format!("{key} = {}", geom::um(value)))
+    }
+
+    fn sizes() -> FaAma2 {
+        sizing::parse_fa_ama2(SIZES).unwrap()
+    }
+
+    fn checked_with<'a>(template: &'a Template, sizes: &FaAma2) -> Result<Slice<'a>, String> {
+        let slice = draw(template, sizes)?;
+        slice.check_wiring()?;
+        Ok(slice)
+    }
+
+    /// The full-height gate columns: one for each pair of NMOS and PMOS devices.
+    fn gate_columns(slice: &Slice) -> usize {
+        let template = slice.template;
+        let span = template.row_height - template.pmos_from_middle - template.nmos_from_edge + 2 * GAT_C;
+        slice.cell.rects.iter().filter(|rect| rect.layer == GATPOLY && rect.x1 - rect.x0 == GAT_A && rect.y1 - rect.y0 == span).count()
+    }
+
+    fn group<'s>(sizes: &'s mut FaAma2, name: &str) -> &'s mut Pair {
+        match name {
+            "x_inverter" => &mut sizes.x_inverter,
+            "co_inverter" => &mut sizes.co_inverter,
+            "sum_ci" => &mut sizes.sum_ci,
+            "sum_con_y" => &mut sizes.sum_con_y,
+            "s_inverter" => &mut sizes.s_inverter,
+            other => panic!("no group {other}"),
+        }
+    }
+
+    #[test]
+    fn the_committed_sizes_give_the_committed_lef() {
+        let template = template::parse(COMMITTED).unwrap();
+        let sizes = sizes();
+        let slice = checked_with(&template, &sizes).unwrap();
+        let text = geom::lef::to_text(&[crate::lefview::abstract_of(&slice)], "slicegen from spec/template.toml").unwrap();
+        assert!(text == include_str!("../../../../lef/FA_AMA2.lef"), "the drawn LEF differs from lef/FA_AMA2.lef");
+        // 6 gate columns of the 12 devices, and one more for each further finger
+        assert_eq!(gate_columns(&slice) as i64, 6 + (sizes.x_fingers - 1) + (sizes.co_fingers - 1));
+        assert_eq!(slice.width, 16 * template.pitch);
+    }
+
+    /// Each pin's shapes, as (layer, centre x, centre y, touches the left, right, bottom, top edge).
+    fn pin_places(slice: &Slice, name: &str) -> Vec<(geom::Layer, Coord, Coord, [bool; 4])> {
+        let pin = slice.pins.iter().find(|pin| pin.name == name).unwrap_or_else(|| panic!("no pin {name}"));
+        let (width, height) = (slice.width, slice.template.height);
+        pin.shapes.iter().map(|shape| (shape.layer, (shape.x0 + shape.x1) / 2, (shape.y0 + shape.y1) / 2, [shape.x0 == 0, shape.x1 == width, shape.y0 == 0, shape.y1 == height])).collect()
+    }
+
+    fn ports_follow(template: &Template) {
+        let slice = checked_with(template, &sizes()).unwrap();
+        let (t, depth) = (template, template.metal2_pin_depth);
+        let (low, high) = (depth / 2, t.height - depth / 2);
+        let left = t.metal3_pin_depth / 2;
+        let right = slice.width - left;
+        let none = [false, false, false, false];
+        let bottom = [false, false, true, false];
+        let top = [false, false, false, true];
+        assert_eq!(pin_places(&slice, "A"), vec![(METAL2, t.t_a, low, bottom), (METAL2, t.t_a, high, top)]);
+        assert_eq!(pin_places(&slice, "X"), vec![(METAL2, t.t_c, low, bottom), (METAL2, t.t_c, high, top)]);
+        assert_eq!(pin_places(&slice, "Y"), vec![(METAL2, t.t_s, high, top)]);
+        assert_eq!(pin_places(&slice, "S"), vec![(METAL2, t.t_s, low, bottom)]);
+        assert_eq!(pin_places(&slice, "CI"), vec![(METAL3, right, t.y_c, [false, true, false, false])]);
+        assert_eq!(pin_places(&slice, "CO"), vec![(METAL3, left, t.y_c, [true, false, false, false])]);
+        let rails = pin_places(&slice, "VSS");
+        assert_eq!(rails.iter().map(|place| (place.0, place.2)).collect::<Vec<_>>(), vec![(METAL1, 0), (METAL1, t.height)]);
+        assert_eq!(pin_places(&slice, "VDD").iter().map(|place| (place.0, place.2, place.3)).collect::<Vec<_>>(), vec![(METAL1, t.middle(), [true, true, false, false])]);
+        assert!(rails.iter().all(|place| place.3[0] && place.3[1]));
+        let _ = none;
+        let names: Vec<&str> = slice.pins.iter().map(|pin| pin.name.as_str()).collect();
+        assert_eq!(names, ["A", "X", "Y", "CI", "S", "CO", "VDD", "VSS"]);
+    }
+
+    #[test]
+    fn the_ports_lie_on_the_template_tracks() {
+        ports_follow(&template::parse(COMMITTED).unwrap());
+        // moved tracks move the pins
+        ports_follow(&template::parse(&with("tA", 1440)).unwrap());
+        ports_follow(&template::parse(&with("tC", 3360)).unwrap());
+        ports_follow(&template::parse(&with("tS", 4320)).unwrap());
+        ports_follow(&template::parse(&with("yC", 2940)).unwrap());
+    }
+
+    #[test]
+    fn each_width_one_grid_step_past_its_limit_is_refused_by_key() {
+        // a contacted node needs Cnt.c around one contact (300 nm); the NMOS stops at Cnt.e from the
+        // lowest lane's poly contacts, the PMOS where a second contact would meet the lanes' Metal1
+        let template = template::parse(COMMITTED).unwrap();
+        for name in ["x_inverter", "co_inverter", "sum_ci", "sum_con_y", "s_inverter"] {
+            for (side, low, high) in [("nmos", 300, 450), ("pmos", 300, 635)] {
+                for (value, draws) in [(low, true), (low - GRID, false), (high, true), (high + GRID, false)] {
+                    let mut sizes = sizes();
+                    let pair = group(&mut sizes, name);
+                    if side == "nmos" {
+                        pair.nmos = value;
+                    } else {
+                        pair.pmos = value;
+                    }
+                    let key = format!("FA_AMA2.{name}.{side} = {} um", geom::um(value));
+                    match checked_with(&template, &sizes) {
+                        Ok(_) => assert!(draws, "{key} must be refused"),
+                        Err(error) => assert!(!draws && error.starts_with(&key), "{key}: {error}"),
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn one_to_seven_co_fingers_draw_and_eight_are_refused_by_key() {
+        let template = template::parse(COMMITTED).unwrap();
+        for x_fingers in 1..=2 {
+            for fingers in 1..=7 {
+                let sizes = FaAma2 { co_fingers: fingers, x_fingers, ..sizes() };
+                let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("{fingers} CO and {x_fingers} X fingers: {error}"));
+                assert_eq!(gate_columns(&slice), 4 + (fingers + x_fingers) as usize);
+            }
+            let error = checked_with(&template, &FaAma2 { co_fingers: 8, x_fingers, ..sizes() }).err().expect("8 CO fingers must be refused");
+            assert!(error.starts_with("FA_AMA2.co_inverter.fingers = 8"), "{error}");
+        }
+    }
+
+    #[test]
+    fn three_x_fingers_are_refused_by_key() {
+        let template = template::parse(COMMITTED).unwrap();
+        let error = checked_with(&template, &FaAma2 { x_fingers: 3, ..sizes() }).err().expect("3 X fingers must be refused");
+        assert!(error.starts_with("FA_AMA2.x_inverter.fingers = 3:"), "{error}");
+        let error = checked_with(&template, &FaAma2 { x_fingers: 0, ..sizes() }).err().expect("no X finger must be refused");
+        assert!(error.starts_with("FA_AMA2.x_inverter.fingers = 0:"), "{error}");
+    }
+
+    #[test]
+    fn every_track_position_draws_or_is_refused_by_name() {
+        let committed = template::parse(COMMITTED).unwrap();
+        let (mut drawn, mut refused) = (0, 0);
+        let metal2 = (1..committed.arithmetic_width / committed.pitch).map(|step| step * committed.pitch);
+        let positions: Vec<(&str, &str, Coord)> = metal2
+            .flat_map(|x| [("tA", "metal2.tA", x), ("tC", "metal2.tC", x), ("tS", "metal2.tS", x)])
+            .chain((1..committed.height / committed.metal3_pitch).map(|step| ("yC", "metal3.yC", step * committed.metal3_pitch)))
+            .collect();
+        for (name, key, value) in positions {
+            let Ok(template) = template::parse(&with(name, value)) else { continue };
+            for (co_fingers, x_fingers) in [(1, 1), (2, 1), (3, 2)] {
+                match checked_with(&template, &FaAma2 { co_fingers, x_fingers, ..sizes() }) {
+                    Ok(_) => drawn += 1,
+                    Err(error) => {
+                        assert!(error.contains(&format!("{key} = {} um", geom::um(value))), "{key} = {}, {co_fingers} CO and {x_fingers} X fingers: {error}", geom::um(value));
+                        refused += 1;
+                    }
+                }
+            }
+        }
+        assert!(drawn > 0 && refused > 0, "{drawn} drawn, {refused} refused");
+    }
+
+    #[test]
+    fn the_slice_without_its_vss_strap_is_refused() {
+        let template = template::parse(COMMITTED).unwrap();
+        let mut slice = draw(&template, &sizes()).unwrap();
+        let strap: Vec<Rect> = slice.wires.iter().filter(|wire| wire.net == "VSS" && wire.rect.layer == METAL2 && wire.rect.y1 - wire.rect.y0 > template.row_height).map(|wire| wire.rect).collect();
+        assert_eq!(strap.len(), 1);
+        slice.wires.retain(|wire| wire.rect != strap[0]);
+        slice.cell.rects.retain(|rect| *rect != strap[0]);
+        let error = slice.check_wiring().unwrap_err();
+        assert!(error.starts_with("FA_AMA2: the wiring of VSS falls into 2 pieces"), "{error}");
+    }
+}
