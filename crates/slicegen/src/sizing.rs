@@ -364,6 +364,63 @@ mod tests {
         assert!(error.contains("missing field `pmos`"), "{error}");
     }
 
+    /// The committed file with one line of an FA_AMA2 table replaced.
+    fn altered_ama2(table: &str, key: &str, line: &str) -> String {
+        let start = COMMITTED.find(&format!("[FA_AMA2.{table}]")).expect("the committed sizes have the table");
+        let offset = COMMITTED[start..].find(&format!("\n{key} = ")).expect("the table has the key") + start + 1;
+        let end = COMMITTED[offset..].find('\n').map_or(COMMITTED.len(), |at| at + offset);
+        format!("{}{line}{}", &COMMITTED[..offset], &COMMITTED[end..])
+    }
+
+    #[test]
+    fn the_committed_fa_ama2_sizes() {
+        let sizes = parse_fa_ama2(COMMITTED).unwrap();
+        let output = Pair { nmos: 450, pmos: 630 };
+        assert_eq!((sizes.x_inverter, sizes.co_inverter, sizes.s_inverter), (output, output, output));
+        assert_eq!(sizes.sum_con_y, Pair { nmos: 300, pmos: 420 });
+        assert_eq!(sizes.sum_ci, Pair { nmos: 300, pmos: 300 });
+        assert!(sizes.x_fingers >= 1 && sizes.co_fingers >= 1);
+        assert_eq!(parse(COMMITTED).unwrap(), parse(COMMITTED).unwrap());
+    }
+
+    #[test]
+    fn fa_ama2_widths_and_fingers_are_refused_by_key() {
+        for table in ["x_inverter", "co_inverter", "sum_ci", "sum_con_y", "s_inverter"] {
+            assert_eq!(parse_fa_ama2(&altered_ama2(table, "nmos", "nmos = 0.15")).unwrap().groups().iter().filter(|(_, pair)| pair.nmos == 150).count(), 1);
+            let error = parse_fa_ama2(&altered_ama2(table, "nmos", "nmos = 0.145")).unwrap_err();
+            assert!(error.contains(&format!("FA_AMA2.{table}.nmos = 0.145 um is under Act.a")), "{error}");
+            let error = parse_fa_ama2(&altered_ama2(table, "pmos", "pmos = 0.632")).unwrap_err();
+            assert!(error.contains(&format!("FA_AMA2.{table}.pmos")) && error.contains("5 nm"), "{error}");
+        }
+        for table in ["x_inverter", "co_inverter"] {
+            assert!(parse_fa_ama2(&altered_ama2(table, "fingers", "fingers = 1")).is_ok());
+            let error = parse_fa_ama2(&altered_ama2(table, "fingers", "fingers = 0")).unwrap_err();
+            assert!(error.contains(&format!("FA_AMA2.{table}.fingers = 0 must be at least 1")), "{error}");
+            let error = parse_fa_ama2(&altered_ama2(table, "fingers", "fingers = 1.5")).unwrap_err();
+            assert!(error.contains("fingers"), "{error}");
+            let error = parse_fa_ama2(&altered_ama2(table, "fingers", "")).unwrap_err();
+            assert!(error.contains("missing field `fingers`"), "{error}");
+        }
+        // FA_MIRROR's sizes are refused too where FA_AMA2's are wrong, and the other way round
+        assert!(parse(&altered_ama2("sum_ci", "nmos", "nmos = 0.145")).unwrap_err().contains("FA_AMA2.sum_ci.nmos"));
+        assert!(parse_fa_ama2(&altered("carry", "nmos", "nmos = 0.145")).unwrap_err().contains("FA_MIRROR.carry.nmos"));
+    }
+
+    #[test]
+    fn an_unknown_or_missing_fa_ama2_key_is_named() {
+        let error = parse_fa_ama2(&altered_ama2("sum_ci", "nmos", "nmos = 0.3\nfingers = 2")).unwrap_err();
+        assert!(error.contains("unknown field `fingers`"), "{error}");
+        let error = parse_fa_ama2(&format!("{COMMITTED}\n[FA_AMA2.carry]\nnmos = 0.3\n")).unwrap_err();
+        assert!(error.contains("unknown field `carry`"), "{error}");
+        let error = parse_fa_ama2(&altered_ama2("s_inverter", "pmos", "")).unwrap_err();
+        assert!(error.contains("missing field `pmos`"), "{error}");
+        let start = COMMITTED.find("[FA_AMA2.").unwrap();
+        let error = parse(&COMMITTED[..start]).unwrap_err();
+        assert!(error.contains("missing field `FA_AMA2`"), "{error}");
+        let error = read_fa_ama2(Path::new("spec/no_such_sizes.toml")).unwrap_err();
+        assert!(error.contains("cannot read spec/no_such_sizes.toml"), "{error}");
+    }
+
     #[test]
     fn a_missing_or_garbled_file_is_refused() {
         assert!(parse("").unwrap_err().contains("missing field `FA_MIRROR`"));

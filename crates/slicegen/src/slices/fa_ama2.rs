@@ -370,3 +370,188 @@ mod tests {
         assert!(error.starts_with("FA_AMA2: the wiring of VSS falls into 2 pieces"), "{error}");
     }
 }
+
+/// cells/FA_AMA2.cdl evaluated at switch level against the adder's truth table.
+#[cfg(test)]
+mod function {
+    const CDL: &str = include_str!("../../../../cells/FA_AMA2.cdl");
+
+    /// The truth table of the approximate mirror adder 2 (Exploring Techniques for Optimizing the
+    /// Energy Efficiency of Multiplier Circuits, section 4.1): Cout = A, and Sum is 1 only for
+    /// A B Cin = 001, 011 and 111.
+    fn ama2(a: bool, b: bool, cin: bool) -> (bool, bool) {
+        let sum = matches!((a, b, cin), (false, false, true) | (false, true, true) | (true, true, true));
+        (sum, a)
+    }
+
+    struct Device {
+        nmos: bool,
+        drain: String,
+        gate: String,
+        source: String,
+    }
+
+    /// The devices and ports of the subcircuit, or the first line that does not parse.
+    fn read(text: &str, cell: &str) -> Result<(Vec<String>, Vec<Device>), String> {
+        let (mut ports, mut devices, mut inside, mut ended) = (None, Vec::new(), false, false);
+        for (number, line) in text.lines().enumerate() {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            let Some(first) = words.first() else { continue };
+            let what = || format!("line {}: {line:?}", number + 1);
+            if first.starts_with('*') {
+                continue;
+            }
+            match first.to_ascii_uppercase().as_str() {
+                ".SUBCKT" if words.get(1) == Some(&cell) && ports.is_none() => {
+                    ports = Some(words[2..].iter().map(|word| word.to_string()).collect::<Vec<_>>());
+                    inside = true;
+                }
+                ".ENDS" if inside => {
+                    inside = false;
+                    ended = true;
+                }
+                word if inside && word.starts_with('M') && words.len() >= 6 => {
+                    let nmos = match words[5] {
+                        "sg13_lv_nmos" => true,
+                        "sg13_lv_pmos" => false,
+                        other => return Err(format!("{}: no model {other}", what())),
+                    };
+                    if !words[6..].iter().all(|word| word.contains('=')) {
+                        return Err(format!("{}: a parameter does not parse", what()));
+                    }
+                    devices.push(Device { nmos, drain: words[1].to_string(), gate: words[2].to_string(), source: words[3].to_string() });
+                }
+                _ => return Err(format!("{}: does not parse", what())),
+            }
+        }
+        match ports {
+            Some(ports) if ended => Ok((ports, devices)),
+            Some(_) => Err(format!("{cell} has no .ENDS")),
+            None => Err(format!("no subcircuit {cell}")),
+        }
+    }
+
+    /// Every net's level with the given inputs, found by joining the nets that conducting devices
+    /// join until nothing changes. A group that reaches both rails is a short.
+    fn evaluate(devices: &[Device], inputs: &[(&str, bool)]) -> Result<std::collections::HashMap<String, bool>, String> {
+        let mut level: std::collections::HashMap<String, bool> = inputs.iter().map(|(net, value)| (net.to_string(), *value)).collect();
+        level.insert("VDD".into(), true);
+        level.insert("VSS".into(), false);
+        loop {
+            let on: Vec<&Device> = devices.iter().filter(|device| level.get(&device.gate) == Some(&device.nmos)).collect();
+            let mut changed = false;
+            for device in &on {
+                let mut group = vec![device.drain.clone(), device.source.clone()];
+                let mut index = 0;
+                while index < group.len() {
+                    for other in &on {
+                        for (a, b) in [(&other.drain, &other.source), (&other.source, &other.drain)] {
+                            if *a == group[index] && !group.contains(b) {
+                                group.push(b.clone());
+                            }
+                        }
+                    }
+                    index += 1;
+                }
+                let (high, low) = (group.iter().any(|net| net == "VDD"), group.iter().any(|net| net == "VSS"));
+                if high && low {
+                    return Err(format!("{} join VDD and VSS", group.join(", ")));
+                }
+                if high || low {
+                    for net in group {
+                        if level.insert(net.clone(), high).is_none() {
+                            changed = true;
+                        }
+                    }
+                }
+            }
+            if !changed {
+                return Ok(level);
+            }
+        }
+    }
+
+    /// The CDL's S and CO over every input state, against the truth table with X, Y and CI as the
+    /// adder's A, B and Cin.
+    fn check(text: &str) -> Result<(), String> {
+        let (ports, devices) = read(text, "FA_AMA2")?;
+        if ports != ["A", "X", "Y", "CI", "S", "CO", "VDD", "VSS"] {
+            return Err(format!("the ports are {ports:?}"));
+        }
+        for state in 0..16 {
+            let bit = |n: u32| state & (1 << n) != 0;
+            let (x, y, ci, a) = (bit(2), bit(1), bit(0), bit(3));
+            let level = evaluate(&devices, &[("A", a), ("X", x), ("Y", y), ("CI", ci)])?;
+            let (sum, carry) = ama2(x, y, ci);
+            for (port, expected) in [("S", sum), ("CO", carry)] {
+                match level.get(port) {
+                    Some(value) if *value == expected => {}
+                    Some(value) => return Err(format!("{port} = {} at X Y CI = {} {} {}, where the truth table gives {}", *value as u8, x as u8, y as u8, ci as u8, expected as u8)),
+                    None => return Err(format!("{port} floats at X Y CI = {} {} {}", x as u8, y as u8, ci as u8)),
+                }
+            }
+        }
+        Ok(())
+    }
+
+    #[test]
+    fn the_truth_table_gives_sum_for_001_011_and_111_and_carry_from_a() {
+        let ones: Vec<u8> = (0..8u8).filter(|n| ama2(n & 4 != 0, n & 2 != 0, n & 1 != 0).0).collect();
+        assert_eq!(ones, [0b001, 0b011, 0b111]);
+        assert!((0..8u8).all(|n| ama2(n & 4 != 0, n & 2 != 0, n & 1 != 0).1 == (n & 4 != 0)));
+    }
+
+    #[test]
+    fn the_cdl_does_what_the_truth_table_says() {
+        check(CDL).unwrap();
+    }
+
+    /// The CDL with two nets exchanged on every device.
+    fn exchanged(first: &str, second: &str) -> String {
+        let lines = CDL.lines().map(|line| {
+            if !line.starts_with('M') {
+                return line.to_string();
+            }
+            let words: Vec<&str> = line.split_whitespace().map(|word| if word == first { second } else if word == second { first } else { word }).collect();
+            words.join(" ")
+        });
+        lines.map(|line| line + "\n").collect()
+    }
+
+    #[test]
+    fn the_cdl_with_x_and_ci_exchanged_on_its_devices_fails() {
+        let swapped = exchanged("X", "CI");
+        assert_ne!(swapped, CDL);
+        let error = check(&swapped).unwrap_err();
+        assert!(error.starts_with("S = 0 at X Y CI = 0 0 1"), "{error}");
+    }
+
+    #[test]
+    fn a_cdl_with_y_on_the_wrong_sum_device_fails() {
+        // Y and COn exchanged in the pull-down only: the stage is then no complement of its pull-up
+        let broken = CDL.replace("MN_SUM_CI Sn CI n1", "MN_SUM_CI Sn Y n1").replace("MN_SUM_Y n1 Y VSS", "MN_SUM_Y n1 CI VSS");
+        assert_ne!(broken, CDL);
+        assert!(check(&broken).is_err());
+    }
+
+    #[test]
+    fn a_floating_output_fails() {
+        let open: String = CDL.lines().filter(|line| !line.starts_with("MP_S S ")).map(|line| format!("{line}\n")).collect();
+        assert_eq!(open.lines().count() + 1, CDL.lines().count());
+        let error = check(&open).unwrap_err();
+        assert!(error.starts_with("S floats"), "{error}");
+    }
+
+    #[test]
+    fn a_garbled_or_missing_cdl_is_refused() {
+        let error = check(&CDL.replace("l=130n ng=1\nMP_XI", "l=130n ng=1\nXP_XI")).unwrap_err();
+        assert!(error.contains("does not parse"), "{error}");
+        let error = check(&CDL.replace("sg13_lv_pmos", "nokit_pmos")).unwrap_err();
+        assert!(error.contains("no model nokit_pmos"), "{error}");
+        let error = check(&CDL.replace(".ENDS FA_AMA2", "")).unwrap_err();
+        assert!(error.contains("no .ENDS"), "{error}");
+        assert!(check("").unwrap_err().contains("no subcircuit FA_AMA2"));
+        let error = check(&CDL.replace("A X Y CI S CO VDD VSS\n*.PININFO", "X A Y CI S CO VDD VSS\n*.PININFO")).unwrap_err();
+        assert!(error.contains("the ports are"), "{error}");
+    }
+}
