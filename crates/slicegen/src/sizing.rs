@@ -377,9 +377,9 @@ mod tests {
         let sizes = parse_fa_ama2(COMMITTED).unwrap();
         let output = Pair { nmos: 450, pmos: 630 };
         assert_eq!((sizes.x_inverter, sizes.co_inverter, sizes.s_inverter), (output, output, output));
-        assert_eq!(sizes.sum_con_y, Pair { nmos: 300, pmos: 420 });
-        assert_eq!(sizes.sum_ci, Pair { nmos: 300, pmos: 300 });
-        assert!(sizes.x_fingers >= 1 && sizes.co_fingers >= 1);
+        assert_eq!(sizes.sum_con_y, Pair { nmos: 450, pmos: 630 });
+        assert_eq!(sizes.sum_ci, Pair { nmos: 450, pmos: 450 });
+        assert_eq!((sizes.x_fingers, sizes.co_fingers), (2, 1));
         assert_eq!(parse(COMMITTED).unwrap(), parse(COMMITTED).unwrap());
     }
 

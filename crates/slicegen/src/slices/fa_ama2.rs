@@ -1,13 +1,15 @@
 //! FA_AMA2: the approximate mirror adder 2 as a ripple-carry slice, with CO = X and
 //! S = CI.(X' + Y).
 //!
-//! The bottom half holds the CO inverter's fingers from the left edge, where CO leaves, and the S and
-//! X inverters placed from the S drain on tS. The sum stage stands in the top half above the X
-//! inverter, so that COn, Sn and CI reach it on short columns and CI enters near the right edge.
+//! The bottom half holds the CO inverter's fingers from the left edge, where CO leaves, and the X
+//! inverter right of tS. The top half holds the sum stage above the X inverter, so that COn and CI
+//! reach it on short columns and CI enters near the right edge, and the S inverter left of it on
+//! the Sn lane. S runs down to tS on its own column and a Metal3 jog, because the S inverter drives
+//! that wire better than the sum stage would.
 
 use crate::draw::{free_column, Column, Half, Slice};
 use crate::frame;
-use crate::mos::{self, Item, Lead, END};
+use crate::mos::{self, Item, Lead, END, GATE_TO_CONTACT};
 use crate::sizing::{FaAma2, Pair};
 use crate::slices::fa_mirror::{lane, CHANNEL, LANE_A, LANE_B, LANE_C, LANE_D};
 use crate::tech::*;
@@ -17,10 +19,14 @@ use geom::{Coord, Rect};
 
 const LANE: Coord = M1_AT_VIA;
 const OVER_VIA: Coord = V1_A / 2 + V1_C1;
+const OVER_CONTACT: Coord = CNT_A / 2 + M1_C1;
 
 /// The sum stage's PMOS node between its Y and COn devices joins nothing. Its Metal1 covers the
 /// contacts and ends M1.b above the channel, because the Sn lane passes under it.
 const STUB: Coord = CHANNEL.1 + M1_B;
+
+/// S's Metal3 jog to tS, one Metal3 pitch above the bottom edge.
+const S_JOG_Y: Coord = 420;
 
 /// Draw the slice, or refuse the template or the sizes by key. The driver checks its wiring.
 pub fn draw<'a>(template: &'a Template, sizes: &FaAma2) -> Result<Slice<'a>, String> {
@@ -30,7 +36,7 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaAma2) -> Result<Slice<'a>, Str
         }
     }
     if !(1..=2).contains(&sizes.x_fingers) {
-        return Err(format!("FA_AMA2.x_inverter.fingers = {}: the X inverter stands in one or two fingers right of the S inverter", sizes.x_fingers));
+        return Err(format!("FA_AMA2.x_inverter.fingers = {}: the X inverter stands in one or two fingers", sizes.x_fingers));
     }
     let width = template.arithmetic_width;
     let height = template.height;
@@ -50,19 +56,20 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaAma2) -> Result<Slice<'a>, Str
     let fingers_key = format!("FA_AMA2.co_inverter.fingers = {}", sizes.co_fingers);
     let inverter = mos::draw(&mut slice, bottom, NW_C, &co_items, CHANNEL).map_err(|error| format!("{fingers_key}: {error}"))?;
 
-    // bottom half: the S inverter from its drain on tS, then the X inverter on the shared rail node
+    // bottom half: the X inverter, its first rail node two contacted pitches right of tS
     let from_ts = format!("placed from metal2.tS = {} um", geom::um(template.t_s));
-    let mut stage_items = vec![Item::Node(Lead::Via("S"), Lead::Via("S")), gate(sizes.s_inverter), rail, gate(sizes.x_inverter), Item::Node(Lead::Via("CON"), Lead::Via("CON"))];
+    let mut x_items = vec![rail, gate(sizes.x_inverter), Item::Node(Lead::Via("CON"), Lead::Via("CON"))];
     if sizes.x_fingers == 2 {
-        stage_items.extend([gate(sizes.x_inverter), rail]);
+        x_items.extend([gate(sizes.x_inverter), rail]);
     }
-    let stage = mos::draw(&mut slice, bottom, template.t_s - END, &stage_items, CHANNEL)
-        .map_err(|error| format!("{fingers_key} and FA_AMA2.x_inverter.fingers = {}: {error}; the S and X inverters are {from_ts}", sizes.x_fingers))?;
-    for &x in stage.gates.iter().chain(&stage.nodes) {
+    let x_left = template.t_s + 2 * GATE_TO_CONTACT - END;
+    let x_stage = mos::draw(&mut slice, bottom, x_left, &x_items, CHANNEL)
+        .map_err(|error| format!("{fingers_key} and FA_AMA2.x_inverter.fingers = {}: {error}; the X inverter is {from_ts}", sizes.x_fingers))?;
+    for &x in x_stage.gates.iter().chain(&x_stage.nodes) {
         slice.origins.push((x, "metal2.tS", template.t_s));
     }
-    let (s_x, sn_gate, con_x) = (stage.nodes[0], stage.gates[0], stage.nodes[2]);
-    let x_gates = stage.gates[1..].to_vec();
+    let con_x = x_stage.nodes[1];
+    let x_gates = x_stage.gates.clone();
     let co_x = inverter.nodes[0];
     let co_drains: Vec<Coord> = inverter.nodes.iter().zip(&inverter.leads).skip(1).filter(|(_, lead)| lead.0 != Lead::Rail).map(|(x, _)| *x).collect();
 
@@ -98,16 +105,31 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaAma2) -> Result<Slice<'a>, Str
     ];
     let sn_offset = *mos::place(0, &sum_items)?.nodes.last().unwrap();
     let sum = mos::draw(&mut slice, top, sn_x - sn_offset, &sum_items, CHANNEL).map_err(|error| format!("{error}; the sum stage stands on the Sn column at {} um, {from_ts}{pushed_text}", geom::um(sn_x)))?;
+    let mut placed_from = vec![("metal2.tS", template.t_s)];
+    placed_from.extend(&pushed);
     for &x in sum.gates.iter().chain(&sum.nodes).chain([&sn_x, &ci_x]) {
-        slice.origins.push((x, "metal2.tS", template.t_s));
-        for &(key, value) in &pushed {
+        for &(key, value) in &placed_from {
             slice.origins.push((x, key, value));
         }
     }
     let [y_gate, con_gate, ci_gate] = sum.gates[..] else { return Err("the sum strip has three gates".into()) };
 
+    // top half: the S inverter left of the sum stage, its S drain on the first free pitch column
+    let s_items = [Item::Node(Lead::Via("S"), Lead::Via("S")), gate(sizes.s_inverter), rail];
+    let s_length = mos::place(0, &s_items)?.right;
+    let s_room = (NW_C + END, sum.left - ACT_B - s_length + END);
+    let s_x = free_column("S", &format!("left of the sum stage, {from_ts}{pushed_text}"), pitch, s_room, false, &taken)?;
+    taken.push(Column { x: s_x, name: format!("the S column at {} um", geom::um(s_x)) });
+    let s_stage = mos::draw(&mut slice, top, s_x - END, &s_items, CHANNEL)?;
+    let sn_gate = s_stage.gates[0];
+    for &x in s_stage.gates.iter().chain(&s_stage.nodes) {
+        for &(key, value) in &placed_from {
+            slice.origins.push((x, key, value));
+        }
+    }
+
     // the VSS strap's Metal1 tabs reach the rails, clear of every NMOS lead that does not
-    for placed in [&inverter, &stage, &sum] {
+    for placed in [&inverter, &x_stage, &sum, &s_stage] {
         for (&x, lead) in placed.nodes.iter().zip(&placed.leads) {
             if lead.0 != Lead::Rail {
                 taken.push(Column { x, name: format!("the NMOS lead at {} um", geom::um(x)) });
@@ -124,11 +146,9 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaAma2) -> Result<Slice<'a>, Str
     for &x in &x_gates {
         slice.poly_contact("X", bottom, x, LANE_B);
     }
-    slice.poly_contact("SN", bottom, sn_gate, LANE_A);
     slice.origins.push((template.t_c, "metal2.tC", template.t_c));
     lane(&mut slice, "X", bottom, LANE_B, &[template.t_c], &x_gates);
     lane(&mut slice, "CON", bottom, LANE_C, &[con_x], &inverter.gates);
-    lane(&mut slice, "SN", bottom, LANE_A, &[sn_x], &[sn_gate]);
     if let Some(&last) = co_drains.iter().max() {
         for y in [LANE_A, LANE_D] {
             slice.metal1_line("CO", bottom, y, co_x - OVER_VIA, last + M1_A / 2, LANE);
@@ -136,45 +156,54 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaAma2) -> Result<Slice<'a>, Str
         }
     }
 
-    // top half: gate contacts, lanes, and the N1 and Sn lines along the outer lanes
+    // top half: gate contacts, lanes, and the N1 and Sn lines along the outer lanes; the Sn line
+    // runs on to the S inverter's gate
     slice.poly_contact("Y", top, y_gate, LANE_B);
     slice.poly_contact("CON", top, con_gate, LANE_C);
     slice.poly_contact("CI", top, ci_gate, LANE_B);
+    slice.poly_contact("SN", top, sn_gate, LANE_D);
     lane(&mut slice, "Y", top, LANE_B, &[template.t_s], &[y_gate]);
     lane(&mut slice, "CON", top, LANE_C, &[con_x], &[con_gate]);
     lane(&mut slice, "CI", top, LANE_B, &[ci_x], &[ci_gate]);
     let (first, n1_last) = (sum.nodes[0], sum.nodes[2]);
     slice.metal1_line("N1", top, LANE_A, first - M1_A / 2, n1_last + M1_A / 2, LANE);
-    slice.metal1_line("SN", top, LANE_D, first - M1_A / 2, sn_x + OVER_VIA, LANE);
+    slice.metal1_line("SN", top, LANE_D, sn_gate - OVER_CONTACT, sn_x + OVER_VIA, LANE);
     slice.via1("SN", top, sn_x, LANE_D, true, false);
 
-    // Metal2 columns and the Metal3 of CO and CI, in slice coordinates
+    // Metal2 columns and the Metal3 of CO, CI and S, in slice coordinates
     let reach = V1_A / 2 + M2_C1;
+    let m3_reach = V2_A / 2 + M3_C1;
     let via_at = |placed: &mos::Placed, node: usize| match placed.contacts[node] {
         (Some(n), Some(p)) => Ok((n, p)),
         _ => Err(format!("the node at {} has no contact on NMOS or PMOS", placed.nodes[node])),
     };
     let (co_n, co_p) = via_at(&inverter, 0)?;
-    let (s_n, s_p) = via_at(&stage, 0)?;
-    let (con_n, _) = via_at(&stage, 2)?;
-    let (sn_n, _) = via_at(&sum, 3)?;
+    let (con_n, _) = via_at(&x_stage, 1)?;
+    let (sn_n, sn_p) = via_at(&sum, 3)?;
+    let (s_n, _) = via_at(&s_stage, 0)?;
     let y_c = template.y_c;
     slice.metal2_wire("CO", co_x, (co_n - reach).min(y_c), (co_p + reach).max(y_c));
     slice.metal2_wire("CON", con_x, con_n - reach, slice.y(top, LANE_C) + reach);
-    slice.metal2_wire("SN", sn_x, slice.y(bottom, LANE_A) - reach, slice.y(top, sn_n) + reach);
+    slice.metal2_wire("SN", sn_x, slice.y(top, sn_p) - reach, slice.y(top, sn_n) + reach);
     // a CI track near the top lane leaves a short column, which is drawn down to Metal2's least area
     let ci_top = (slice.y(top, LANE_B) + reach).max(y_c + V2_A / 2 + V2_C1);
     slice.metal2_wire("CI", ci_x, y_c.min(slice.y(top, LANE_B) - reach).min(ci_top - M2_D / M2_A), ci_top);
-    slice.metal2_wire("S", s_x, 0, s_p.max(s_n) + reach);
+    slice.metal2_wire("S", s_x, S_JOG_Y - reach, slice.y(top, s_n) + reach);
+    slice.metal2_wire("S", template.t_s, 0, (S_JOG_Y + reach).max(M2_D / M2_A));
     slice.metal2_wire("Y", template.t_s, slice.y(top, LANE_B) - reach, height);
     slice.metal2_wire("A", template.t_a, 0, height);
     slice.metal2_wire("X", template.t_c, 0, height);
     slice.via2("CO", co_x, y_c);
     slice.via2("CI", ci_x, y_c);
-    let m3_reach = V2_A / 2 + M3_C1;
+    slice.via2("S", s_x, S_JOG_Y);
+    slice.via2("S", template.t_s, S_JOG_Y);
     let least = M3_D / M3_A;
     slice.metal3_wire("CO", y_c, 0, (co_x + m3_reach).max(least));
     slice.metal3_wire("CI", y_c, (ci_x - m3_reach).min(width - least), width);
+    let (jog_left, jog_right) = (s_x.min(template.t_s) - m3_reach, s_x.max(template.t_s) + m3_reach);
+    let short = (least - (jog_right - jog_left)).max(0);
+    let each_side = (short + 2 * GRID - 1) / (2 * GRID) * GRID;
+    slice.metal3_wire("S", S_JOG_Y, jog_left - each_side, jog_right + each_side);
 
     // pins
     let depth2 = template.metal2_pin_depth;
@@ -312,16 +341,16 @@ mod tests {
     }
 
     #[test]
-    fn one_to_seven_co_fingers_draw_and_eight_are_refused_by_key() {
+    fn one_to_eight_co_fingers_draw_and_nine_are_refused_by_key() {
         let template = template::parse(COMMITTED).unwrap();
         for x_fingers in 1..=2 {
-            for fingers in 1..=7 {
+            for fingers in 1..=8 {
                 let sizes = FaAma2 { co_fingers: fingers, x_fingers, ..sizes() };
                 let slice = checked_with(&template, &sizes).unwrap_or_else(|error| panic!("{fingers} CO and {x_fingers} X fingers: {error}"));
                 assert_eq!(gate_columns(&slice), 4 + (fingers + x_fingers) as usize);
             }
-            let error = checked_with(&template, &FaAma2 { co_fingers: 8, x_fingers, ..sizes() }).err().expect("8 CO fingers must be refused");
-            assert!(error.starts_with("FA_AMA2.co_inverter.fingers = 8"), "{error}");
+            let error = checked_with(&template, &FaAma2 { co_fingers: 9, x_fingers, ..sizes() }).err().expect("9 CO fingers must be refused");
+            assert!(error.starts_with("FA_AMA2.co_inverter.fingers = 9"), "{error}");
         }
     }
 
