@@ -71,3 +71,8 @@ sweep: $(SLICEGEN)
 
 clean:
 	rm -rf build
+
+# FA_AMA2's sizing variants drawn, extracted and simulated on the carry-to-sum path in build/ama2_sweep
+.PHONY: sweep-ama2
+sweep-ama2: $(SLICEGEN)
+	$(PYTHON) bench/sizing/ama2_sweep.py
