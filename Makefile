@@ -50,6 +50,7 @@ metal-joined-test: views
 abutment: views
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_MIRROR.gds build/abutment
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_MIRROR.gds build/abutment_gap --gap 5; test $$? -eq 3
+	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_AMA2.gds build/abutment_fa_ama2
 
 # the figures behind doc/sizing.rst, measured with ngspice in build/sizing
 sizing:

@@ -1,7 +1,7 @@
 * FA_AMA2: approximate mirror adder 2, written from the circuit.
 * The slice's X, Y and CI are the adder's A, B and Cin: CO = X, and S = CI.(X' + Y).
 * The X inverter drives COn, the CO inverter gives CO, the sum stage drives Sn from CI, COn and Y,
-* and the S inverter gives S. The X inverter is drawn as two fingers (m=2), 13 transistors in all.
+* and the S inverter gives S. The X inverter is drawn as two fingers (m=2), 14 transistors in all.
 * A passes through the slice and joins no device.
 
 .SUBCKT FA_AMA2 A X Y CI S CO VDD VSS

@@ -182,6 +182,108 @@ PMOS, its CI, X and Y devices in two fingers, the sum stage's parallel group and
 0.42 um, its series chain 0.45 um and 0.63 um, and the output inverters 0.45 um and 0.63 um in one
 finger. All devices are 0.13 um long.
 
+FA_AMA2
+-------
+
+FA_AMA2 is the approximate mirror adder 2 (Exploring Techniques for Optimizing the Energy Efficiency of
+Multiplier Circuits, section 4.1) as a ripple-carry slice. Its X, Y and CI are the adder's A, B and Cin,
+in that order, so CO = X and S = CI.(X' + Y). The order keeps the carry from rippling. With A on X, the
+carry of each slice is its own X, and CI reaches only the sum stage. With A on CI, CO would follow CI,
+and a row's first carry would pass through every slice's two inverters. The order in which a tile feeds
+its partial products, sums and carries to these ports is chosen by bwmodel (not written yet).
+
+.. list-table:: FA_AMA2 ports
+   :header-rows: 1
+
+   * - Port
+     - Adder input or output
+     - Function
+     - Layer and track
+   * - A
+     - none
+     - passes through, joins no device
+     - Metal2, tA, top and bottom
+   * - X
+     - A
+     - input, passes through
+     - Metal2, tC, top and bottom
+   * - Y
+     - B
+     - input
+     - Metal2, tS, top
+   * - CI
+     - Cin
+     - input
+     - Metal3, yC, right
+   * - S
+     - Sum
+     - CI.(X' + Y)
+     - Metal2, tS, bottom
+   * - CO
+     - Cout
+     - X
+     - Metal3, yC, left
+   * - VDD, VSS
+     - supply
+     -
+     - Metal1 rails
+
+The slice is 16 pitches wide (7.68 um), the family width, and 7.56 um high. It holds the X inverter, the
+CO inverter, a six-transistor sum stage that drives Sn from CI, COn and Y, and the S inverter, 12
+transistors, with the X inverter drawn in two fingers (14 transistors). The bottom half holds the CO
+inverter at the left edge, where CO leaves, and the X inverter, placed with its first rail node two
+contacted pitches right of tS. The top half holds the sum stage, whose Sn drain stands on the first free
+pitch column right of the COn column, and the S inverter, whose S drain stands on the first free pitch
+column left of the sum stage.
+
+.. list-table:: FA_AMA2 strips
+   :header-rows: 1
+
+   * - Row
+     - Gates, left to right
+   * - bottom, from 0.31 um
+     - COn (CO inverter)
+   * - bottom, from 5.16 um
+     - X, X (X inverter)
+   * - top, from 3.21 um
+     - Sn (S inverter)
+   * - top, from 4.56 um
+     - Y, COn, CI (sum stage)
+
+.. list-table:: FA_AMA2 inner Metal2 columns and Metal3 jogs
+   :header-rows: 1
+
+   * - Net
+     - Column
+     - Between
+   * - CO
+     - 0.46 um
+     - the CO inverter's drains and the via to Metal3 on yC
+   * - S
+     - 3.36 um, jog on Metal3 at 0.42 um to tS
+     - the S inverter's drains and the bottom edge
+   * - COn
+     - 5.82 um, the X inverter's COn drain
+     - the bottom half's COn lane to the CO inverter and the sum stage's COn gate
+   * - Sn
+     - 6.24 um, the sum stage's Sn drain
+     - its NMOS and PMOS drains and the Sn lane to the S inverter's gate
+   * - CI
+     - 6.72 um
+     - yC and the sum stage's CI gate
+   * - Y
+     - 4.80 um (tS), top half only
+     - the top edge and the sum stage's Y gate
+   * - VSS
+     - 7.20 um, the free pitch column nearest the right edge
+     - the bottom and top rails
+
+The sum stage's NMOS node between its Y and COn devices goes to VSS, and its PMOS node there joins only
+the two PMOS in series, so its Metal1 covers the contacts and stays out of the channel, under which the
+Sn lane runs. The widths are those of ``spec/sizes.toml`` (doc/sizing.rst, section FA_AMA2 sizing): the
+inverters 0.45 um NMOS and 0.63 um PMOS, the sum stage's CI devices 0.45 um, and its COn and Y devices
+0.45 um NMOS and 0.63 um PMOS. All devices are 0.13 um long.
+
 Metal-join check
 ----------------
 

@@ -618,3 +618,227 @@ Not measured
   measurement of carrier mobility.
 * The gate capacitance is taken with source and drain at their rail, so it holds no Miller charge. The
   logical-effort and ripple benches include that charge, because they switch real gates.
+
+FA_AMA2 sizing
+==============
+
+Design
+------
+
+FA_AMA2 is the approximate mirror adder 2 of Exploring Techniques for Optimizing the Energy Efficiency
+of Multiplier Circuits, section 4.1, with the slice's X, Y and CI as the adder's A, B and Cin. Its carry
+is CO = X, and its sum is 1 only for A B Cin = 001, 011 and 111, so S = CI.(X' + Y). The circuit is a
+restoring static CMOS gate set of 12 transistors:
+
+* the X inverter, which drives COn = X'
+* the CO inverter, which drives CO from COn
+* the sum stage, which drives Sn from CI, COn and Y: CI in series with COn and Y in parallel below Sn,
+  and CI in parallel with COn and Y in series above it
+* the S inverter, which drives S from Sn
+
+The dissertation counts 15 transistors for its AMA2, built from one inverter on A for the carry and the
+SMA sum stage. This slice needs 12, because the reduced sum function is built as its own complex gate
+of six transistors on CI, Y and the X inverter's output, and the CO and S inverters restore both
+outputs. The X inverter is drawn in two fingers, so the layout holds 14 transistors.
+
+Because CO = X, no carry ripples through a row of FA_AMA2. The longest path of a row runs from the X
+input of one slice through its X and CO inverters, the Metal3 wire to the next slice's CI, and that
+slice's sum stage and S inverter. In an array of ripple slices, S then drives the Y input of the slice
+below. The sweep below chooses the sizes for the least delay-energy product of that path.
+
+.. list-table:: FA_AMA2 widths, L = 130 nm
+   :header-rows: 1
+
+   * - Devices
+     - NMOS
+     - PMOS
+     - Fingers
+   * - X inverter, MN/MP_XI
+     - 450 nm
+     - 630 nm
+     - 2
+   * - CO inverter, MN/MP_CO
+     - 450 nm
+     - 630 nm
+     - 1
+   * - Sum stage CI devices, MN/MP_SUM_CI
+     - 450 nm
+     - 450 nm
+     - 1
+   * - Sum stage COn and Y devices, MN/MP_SUM_CON, _Y
+     - 450 nm
+     - 630 nm
+     - 1
+   * - S inverter, MN/MP_S
+     - 450 nm
+     - 630 nm
+     - 1
+
+The unit rule of FA_MIRROR gives the starting point: a P/N ratio of 1.4 from the measured current
+ratio, each stack device as many units wide as its stack is deep, and 3 units for the inverters. The
+sum stage's NMOS are in stacks of depth 2 (300 nm), its COn and Y PMOS in a stack of depth 2 (420 nm),
+and its CI PMOS alone (210 nm, drawn 300 nm, the least width that holds a contact). The chosen sum
+stage is 1.5 times that rule, with the CI PMOS as wide as its NMOS, because 450 nm is the widest NMOS
+that one finger holds below the channel's lowest lane.
+
+Sweep
+-----
+
+``make sweep-ama2`` (``bench/sizing/ama2_sweep.py``) draws each variant with slicegen at the family
+width, extracts it with ``signoff extract``, and simulates the extracted netlist in one ngspice run at
+each corner. The deck chains three slices. The first slice's X rises and falls on a 40 ps ramp with its
+CI and Y low, its CO drives the second slice's CI, the second slice's X is low so that its S follows
+CI, and that S drives the Y of a third slice whose X and CI are high. Delays run from the middle of the
+X ramp to each output's mid-swing. The energy per X edge is the supply's charge over both edges, plus
+the charge that the X pin takes on its rising edge, times the supply, over two. The figure of merit is
+the mean of the X-to-S rise and fall of the second slice times that energy. The variants are one or
+two fingers of the X inverter and of the CO inverter, with the sum stage at the unit rule and at 1.5
+times it. Delays in ps, energies in fJ, products in ps fJ, from ``make sweep-ama2`` on commit 518c3ce
+(``build/ama2_sweep/report.txt``).
+
+.. list-table:: FA_AMA2 sweep at typ_1p20V_25C, with the product at slow_1p08V_125C
+   :header-rows: 1
+
+   * - Variant
+     - X fingers
+     - CO fingers
+     - Sum stage
+     - X to CO rise, fall
+     - X to S rise, fall
+     - Energy per edge
+     - Product
+     - Product, slow
+   * - co1_x1_sum_unit
+     - 1
+     - 1
+     - unit
+     - 77.3, 85.6
+     - 207.4, 205.5
+     - 25.49
+     - 5,264
+     - 6,895
+   * - co2_x1_sum_unit
+     - 1
+     - 2
+     - unit
+     - 81.7, 93.2
+     - 207.5, 211.0
+     - 28.55
+     - 5,974
+     - 7,835
+   * - co1_x2_sum_unit
+     - 2
+     - 1
+     - unit
+     - 59.7, 63.0
+     - 189.3, 181.2
+     - 27.56
+     - 5,105
+     - 6,672
+   * - co2_x2_sum_unit
+     - 2
+     - 2
+     - unit
+     - 59.9, 65.6
+     - 184.5, 180.9
+     - 30.72
+     - 5,612
+     - 7,337
+   * - co1_x1_sum_wide
+     - 1
+     - 1
+     - 1.5 times
+     - 80.9, 89.8
+     - 194.7, 193.7
+     - 27.30
+     - 5,302
+     - 6,861
+   * - co2_x1_sum_wide
+     - 1
+     - 2
+     - 1.5 times
+     - 84.6, 96.6
+     - 193.5, 198.7
+     - 30.37
+     - 5,957
+     - 7,709
+   * - co1_x2_sum_wide
+     - 2
+     - 1
+     - 1.5 times
+     - 62.2, 65.4
+     - 175.7, 168.0
+     - 29.38
+     - 5,048
+     - 6,505
+   * - co2_x2_sum_wide
+     - 2
+     - 2
+     - 1.5 times
+     - 61.7, 67.5
+     - 169.7, 166.9
+     - 32.54
+     - 5,476
+     - 7,059
+
+co1_x2_sum_wide has the least product at both corners, and it is drawn. Its path to the S of the
+slice below takes 283.5 ps rising and 294.9 ps falling at the typical corner. The spare pitches of the
+family width go to the X inverter's second finger, which drives COn, the first stage of the carry
+path. A second CO finger loses at every point, because CO carries only 0.85 fF of its own wiring, the
+next slice's 1.71 fF of CI wiring and 1.40 fF of CI gates, which one finger of 3 units drives with a
+stage effort of 2.4. Almost two thirds of the X-to-S delay lies in the sum stage and the S inverter, which is why the
+wider sum stage gains.
+
+The floorplan was changed once on the way. A first layout (commit 5e294dd) placed the S inverter in the
+bottom half, so that the sum stage drove a Metal2 column of 3.52 fF down to it. A run of the same
+sweep on that layout, with the script not yet committed, gave 6,000 ps fJ at the best of six variants
+(one CO finger, two X fingers, unit sum stage), and its X-to-S path took 210 ps. The drawn layout puts
+the S inverter beside the sum stage and runs S down its own column, so Sn carries 2.03 fF and the
+S inverter drives the 2.00 fF of S wiring.
+
+Effort with the wiring counted
+------------------------------
+
+The first two stages of the path are checked by hand against the sweep, with the gate capacitances of
+``gatecap.sp`` at 1 um (1.686 fF/um NMOS, 1.427 fF/um PMOS), the unit inverter's 0.550 fF, and each net's
+extracted capacitance from ``python3 bench/sizing/wiring.py NETLIST FA_AMA2 CI CO con sn S Y X`` on the
+drawn variant's netlist of that sweep (coupling counted in full).
+
+.. list-table:: X to CO of the drawn variant at typ_1p20V_25C
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - COn load: CO inverter, sum stage COn gates, wiring
+     - 1.658 + 1.658 + 3.019 = 6.335 fF (11.5 units)
+   * - X inverter drive, two fingers of 3 units
+     - 6 units, f1 = 1.92
+   * - CO load: CO wiring, the next slice's CI wiring and CI gates
+     - 0.850 + 1.712 + 1.401 = 3.963 fF (7.2 units)
+   * - CO inverter drive
+     - 3 units, f2 = 2.40
+   * - Predicted delay, tau (f1 + f2 + 2 p_inv), with tau = 13.51 ps and p_inv = 0.96
+     - 84.3 ps
+   * - Measured, mean of rise and fall
+     - 63.8 ps
+
+The model over-predicts by 32 %, as it did for FA_MIRROR (24 % and 34 %), because it counts every
+coupling capacitance in full and the X input is an ideal 40 ps ramp. The energy is checked the same way.
+The nets that switch on an X edge carry, with the gates on them and their extracted wiring, 6.12 fF (the
+first slice's X), 6.34 fF (its COn), 3.96 fF (CO to CI), 3.68 fF (the second slice's Sn), 4.35 fF (its S
+with the third slice's Y), 3.68 fF (the third slice's Sn) and 2.00 fF (its S), 30.1 fF in all. Half of
+C V squared per edge is 21.7 fJ against the 29.38 fJ measured. The hand figure leaves out the
+diffusion capacitance and the current that flows through both networks while an input ramps. The sweep's
+bench itself is tested on a stub of ideal switches with known resistances and capacitances
+(``bench/sizing/test_ama2_sweep.py``), whose rise and fall delays and energy it must give within 3 % of
+the calculated values.
+
+Not measured
+------------
+
+* The S inverter was not swept. Its load, the S wiring and the Y gates of the slice below, lies partly
+  outside the slice.
+* The sum stage's CI PMOS was not swept apart from its NMOS, and the sum stage's Y input was not sized
+  for the path from row to row, which the sweep reports but does not weigh.
+* The X input is an ideal ramp. The slice that drives X in a tile is not modelled.
+* No Monte Carlo run was made, and the slice has no Liberty yet.

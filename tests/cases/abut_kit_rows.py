@@ -1,4 +1,4 @@
-"""Tiles FA_MIRROR three by two, with a row of sg13g2_inv_1 on top and a mirrored pair of rows at the right,
+"""Tiles a slice (the top cell of the GDS, such as FA_MIRROR) three by two, with a row of sg13g2_inv_1 on top and a mirrored pair of rows at the right,
 and runs the kit's main and maximal DRC decks on the whole. Exits non-zero on any violation, or when a deck
 does not run to its end. With --gap N the kit rows stand N nm off the tiles, which must fail.
 Exit status: 0 clean, 3 violations found, 2 a deck did not run, 1 a crash."""
@@ -25,7 +25,7 @@ def tiled(slice_gds, folder, gap):
     layout.read(str(slice_gds))
     kit = db.Layout()
     kit.read(str(KIT / "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"))
-    slice_cell = layout.cell("FA_MIRROR")
+    slice_cell = layout.top_cell()
     inverter = layout.create_cell("sg13g2_inv_1")
     inverter.copy_tree(kit.cell("sg13g2_inv_1"))
     top = layout.create_cell("ABUTTED")
