@@ -170,7 +170,8 @@ from pathlib import Path
 arguments = sys.argv[1:]
 out = Path(arguments[arguments.index("--out") + 1])
 sizes = Path(arguments[arguments.index("--sizes") + 1]).read_text()
-if "fingers = {refuse}" in sizes:
+co_inverter = sizes.split("[FA_MIRROR.co_inverter]")[1].split("\\n[")[0]
+if "fingers = {refuse}" in co_inverter:
     print("slicegen: FA_MIRROR.co_inverter.fingers = {refuse}: refused", file=sys.stderr)
     sys.exit(1)
 for kind in ("gds", "lef"):
