@@ -287,7 +287,6 @@ mod tests {
         let (low, high) = (depth / 2, t.height - depth / 2);
         let left = t.metal3_pin_depth / 2;
         let right = slice.width - left;
-        let none = [false, false, false, false];
         let bottom = [false, false, true, false];
         let top = [false, false, false, true];
         assert_eq!(pin_places(&slice, "A"), vec![(METAL2, t.t_a, low, bottom), (METAL2, t.t_a, high, top)]);
@@ -300,7 +299,6 @@ mod tests {
         assert_eq!(rails.iter().map(|place| (place.0, place.2)).collect::<Vec<_>>(), vec![(METAL1, 0), (METAL1, t.height)]);
         assert_eq!(pin_places(&slice, "VDD").iter().map(|place| (place.0, place.2, place.3)).collect::<Vec<_>>(), vec![(METAL1, t.middle(), [true, true, false, false])]);
         assert!(rails.iter().all(|place| place.3[0] && place.3[1]));
-        let _ = none;
         let names: Vec<&str> = slice.pins.iter().map(|pin| pin.name.as_str()).collect();
         assert_eq!(names, ["A", "X", "Y", "CI", "S", "CO", "VDD", "VSS"]);
     }
