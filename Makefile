@@ -50,6 +50,7 @@ metal-joined-test: views
 abutment: views
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_MIRROR.gds build/abutment
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_MIRROR.gds build/abutment_gap --gap 5; test $$? -eq 3
+	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_AMA2.gds build/abutment_fa_ama2
 
 # the figures behind doc/sizing.rst, measured with ngspice in build/sizing
 sizing:
@@ -71,3 +72,8 @@ sweep: $(SLICEGEN)
 
 clean:
 	rm -rf build
+
+# FA_AMA2's sizing variants drawn, extracted and simulated on the carry-to-sum path in build/ama2_sweep
+.PHONY: sweep-ama2
+sweep-ama2: $(SLICEGEN)
+	$(PYTHON) bench/sizing/ama2_sweep.py
