@@ -61,6 +61,19 @@ fn sizing_keys(sizes: &FaMirror) -> String {
     if keys.is_empty() { String::new() } else { format!("{}: ", keys.join(" and ")) }
 }
 
+/// The nets of the adder's inputs and outputs in the slice that holds it.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub struct Nets {
+    pub x: &'static str,
+    pub y: &'static str,
+    pub ci: &'static str,
+    pub co: &'static str,
+    pub s: &'static str,
+}
+
+/// FA_MIRROR's own ports.
+pub const RIPPLE: Nets = Nets { x: "X", y: "Y", ci: "CI", co: "CO", s: "S" };
+
 /// FA_MIRROR's device strips, as `placed` draws them and PP_AND_FA measures them.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Strips {
@@ -76,6 +89,11 @@ pub struct Strips {
 
 /// The strips of the given sizes, CI fingers and CO fingers, or the key that cannot be drawn.
 pub fn strips(sizes: &FaMirror) -> Result<Strips, String> {
+    strips_of(sizes, RIPPLE)
+}
+
+/// The strips with the adder's CO and S drains on the given nets.
+pub fn strips_of(sizes: &FaMirror, nets: Nets) -> Result<Strips, String> {
     let (carry, sum_parallel, sum_con, sum_series) = (sizes.carry, sizes.sum_parallel, sizes.sum_con, sizes.sum_series);
     let (co_driver, s_driver) = (sizes.co_inverter, sizes.s_inverter);
     let gate = |size: Pair| Item::Gate(size.nmos, size.pmos);
@@ -89,9 +107,9 @@ pub fn strips(sizes: &FaMirror) -> Result<Strips, String> {
 
     // bottom half: CO inverter, its drains alternating with rail nodes rightward, then carry stage and
     // S inverter
-    let mut co_inverter = vec![Item::Node(Lead::Via("CO"), Lead::Via("CO"))];
+    let mut co_inverter = vec![Item::Node(Lead::Via(nets.co), Lead::Via(nets.co))];
     for finger in 0..sizes.co_bottom {
-        let drain = if finger % 2 == 1 { Item::Node(Lead::Lane(LANE_A, "CO"), Lead::Lane(LANE_D, "CO")) } else { Item::Node(Lead::Rail, Lead::Rail) };
+        let drain = if finger % 2 == 1 { Item::Node(Lead::Lane(LANE_A, nets.co), Lead::Lane(LANE_D, nets.co)) } else { Item::Node(Lead::Rail, Lead::Rail) };
         co_inverter.extend([gate(co_driver), drain]);
     }
     let jumper = Item::Node(Lead::Lane(LANE_A, "N1"), Lead::Lane(LANE_D, "P1"));
@@ -121,7 +139,7 @@ pub fn strips(sizes: &FaMirror) -> Result<Strips, String> {
     }
     carry_items.extend([
         gate(s_driver), // Sn into the S inverter
-        Item::Node(Lead::Via("S"), Lead::Via("S")),
+        Item::Node(Lead::Via(nets.s), Lead::Via(nets.s)),
     ]);
 
     // top half: the CO inverter's further fingers, which share the sum stage's first rail node and
@@ -129,7 +147,7 @@ pub fn strips(sizes: &FaMirror) -> Result<Strips, String> {
     let fingers = sizes.co_fingers - sizes.co_bottom;
     let mut sum_items = Vec::new();
     for finger in 1..=fingers {
-        let drain = if finger % 2 == 1 { Item::Node(Lead::Lane(LANE_A, "CO"), Lead::Lane(LANE_D, "CO")) } else { Item::Node(Lead::Rail, Lead::Rail) };
+        let drain = if finger % 2 == 1 { Item::Node(Lead::Lane(LANE_A, nets.co), Lead::Lane(LANE_D, nets.co)) } else { Item::Node(Lead::Rail, Lead::Rail) };
         sum_items.splice(0..0, [drain, gate(co_driver)]);
     }
     let top_co_items = sum_items.len();
@@ -154,33 +172,62 @@ pub fn strips(sizes: &FaMirror) -> Result<Strips, String> {
     Ok(Strips { co_inverter, carry: carry_items, sum: sum_items, top_co_items })
 }
 
-/// The slice, and whether its S drain stands off tS.
-fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bool), String> {
+/// The adder's strips as `place` draws them, and the x of every gate and node that its wiring uses.
+pub struct Adder {
+    pub nets: Nets,
+    pub inverter: mos::Placed,
+    pub stage: mos::Placed,
+    pub sum: mos::Placed,
+    /// what the carry stage was placed from, for errors
+    pub from: String,
+    /// how many items of the sum strip the further CO fingers take
+    pub co_items: usize,
+    pub co_x: Coord,
+    pub bottom_co_drains: Vec<Coord>,
+    pub ci: Coord,
+    pub x_prime: Coord,
+    pub y_prime: Coord,
+    pub y: Coord,
+    pub x: Coord,
+    pub sn_gate: Coord,
+    pub n1_first: Coord,
+    pub n1_last: Coord,
+    pub con_x: Coord,
+    pub y_bridge_node: Coord,
+    pub s_node: Coord,
+    pub second_ci: Option<Coord>,
+    pub second_con: Option<Coord>,
+    pub second_x: Option<Coord>,
+    pub second_y: Option<Coord>,
+    pub top_co_gates: Vec<Coord>,
+    pub top_co_drains: Vec<Coord>,
+    pub ci_parallel: Coord,
+    pub con: Coord,
+    pub ci_series: Coord,
+    pub x_series: Coord,
+    pub y_series: Coord,
+    pub y_parallel: Coord,
+    pub x_parallel: Coord,
+    pub n3_first: Coord,
+    pub sn_node: Coord,
+    pub vss_middle: Coord,
+    pub n3_second: Coord,
+}
+
+/// Draw the adder's strips: the CO inverter from NW.c at the left side, the carry stage where
+/// `stage_at` puts it, and the sum stage above the carry stage. `stage_at` is given the drawn CO
+/// inverter and the S drain's offset in the carry strip, and returns the carry strip's left end with
+/// what it was placed from; the strips' gates and nodes are recorded as placed from tS.
+pub fn place(slice: &mut Slice, sizes: &FaMirror, nets: Nets, stage_at: impl FnOnce(&mos::Placed, Coord) -> (Coord, String)) -> Result<Adder, String> {
+    let template = slice.template;
     let channel = CHANNEL;
-    for (key, pair) in sizes.groups() {
-        for (side, nmos, width) in [("nmos", true, pair.nmos), ("pmos", false, pair.pmos)] {
-            mos::width_fits(template, nmos, width, channel).map_err(|error| format!("{key}.{side} = {} um: {error}", geom::um(width)))?;
-        }
-    }
-    let width = template.arithmetic_width;
-    let height = template.height;
-    let mut slice = Slice::new("FA_MIRROR", template, width);
-    slice.ripple_tracks();
-    let Strips { co_inverter, carry: carry_items, sum: sum_items, top_co_items: co_items } = strips(sizes)?;
+    let Strips { co_inverter, carry: carry_items, sum: sum_items, top_co_items: co_items } = strips_of(sizes, nets)?;
     let ci_fingers = sizes.ci_fingers;
     let second = ci_fingers == 2;
-    // the S drain sits on tS, so that S runs straight down to its pin, unless the CO fingers and the
-    // CI stack leave the carry stage no room there; then it stands as near right of them as Act.b
-    // allows and S jogs back to tS on Metal3
-    let inverter = mos::draw(&mut slice, Half::Bottom, NW_C, &co_inverter, channel)?;
+    let inverter = mos::draw(slice, Half::Bottom, NW_C, &co_inverter, channel)?;
     let s_offset = *mos::place(0, &carry_items)?.nodes.last().unwrap();
-    let stage_left = (template.t_s - s_offset).max(inverter.right + ACT_B);
-    let from_ts = if stage_left + s_offset == template.t_s {
-        format!("the carry stage is placed from metal2.tS = {} um", geom::um(template.t_s))
-    } else {
-        format!("the carry stage is placed right of the CO inverter, {} um past metal2.tS = {} um", geom::um(stage_left + s_offset - template.t_s), geom::um(template.t_s))
-    };
-    let stage = mos::draw(&mut slice, Half::Bottom, stage_left, &carry_items, channel).map_err(|error| {
+    let (stage_left, from_ts) = stage_at(&inverter, s_offset);
+    let stage = mos::draw(slice, Half::Bottom, stage_left, &carry_items, channel).map_err(|error| {
         let bottom = sizes.co_bottom;
         let mut keys = Vec::new();
         if second {
@@ -216,7 +263,7 @@ fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bo
     // stands there whatever fingers stand left of it
     let first_node = mos::place(0, &sum_items)?.nodes[co_items / 2];
     let sum_left = con_x - END - 2 * mos::GATE_TO_CONTACT;
-    let sum = mos::draw(&mut slice, top, sum_left + END - first_node, &sum_items, channel).map_err(|error| {
+    let sum = mos::draw(slice, top, sum_left + END - first_node, &sum_items, channel).map_err(|error| {
         if fingers > 0 {
             let total = sizes.co_fingers;
             format!("FA_MIRROR.co_inverter.fingers = {total}: {fingers} fingers stand in the top half left of the sum stage: {error}; {from_ts}")
@@ -227,13 +274,172 @@ fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bo
     for &x in sum.gates.iter().chain(&sum.nodes) {
         slice.origins.push((x, "metal2.tS", template.t_s));
     }
-    let top_co_gates = &sum.gates[..co_items / 2];
+    let top_co_gates = sum.gates[..co_items / 2].to_vec();
     let top_co_drains: Vec<Coord> = (0..co_items / 2).filter(|node| (co_items / 2 - node) % 2 == 1).map(|node| sum.nodes[node]).collect();
     let (sum_gates, sum_nodes) = (&sum.gates[co_items / 2..], &sum.nodes[co_items / 2..]);
     let [ci_parallel, con, ci_series, x_series, y_series, y_parallel, x_parallel] = sum_gates[..] else {
         return Err("the sum strip has seven gates".into());
     };
     let (n3_first, sn_node, vss_middle, n3_second) = (sum_nodes[1], sum_nodes[2], sum_nodes[3], sum_nodes[4]);
+    Ok(Adder {
+        nets,
+        inverter,
+        stage,
+        sum,
+        from: from_ts,
+        co_items,
+        co_x,
+        bottom_co_drains,
+        ci,
+        x_prime,
+        y_prime,
+        y,
+        x,
+        sn_gate,
+        n1_first,
+        n1_last,
+        con_x,
+        y_bridge_node,
+        s_node,
+        second_ci,
+        second_con,
+        second_x,
+        second_y,
+        top_co_gates,
+        top_co_drains,
+        ci_parallel,
+        con,
+        ci_series,
+        x_series,
+        y_series,
+        y_parallel,
+        x_parallel,
+        n3_first,
+        sn_node,
+        vss_middle,
+        n3_second,
+    })
+}
+
+/// The Metal2 columns that the adder's lanes end on.
+pub struct Columns {
+    pub ci: Coord,
+    /// the column of X, which both X lanes reach, with the template key it stands on, if any
+    pub x: Coord,
+    pub x_key: Option<(&'static str, Coord)>,
+    /// the column that the top half's Y lane reaches, and the one that the bottom half's reaches
+    pub y_top: Coord,
+    pub y_bottom: Coord,
+    /// the column that brings Sn down to the S inverter's gate
+    pub sn_down: Coord,
+}
+
+/// The adder's gate contacts, poly bridges and Metal1 lanes, with the Via1s where the lanes meet
+/// their columns.
+pub fn lanes(slice: &mut Slice, adder: &Adder, columns: &Columns) {
+    let Adder { nets, ref inverter, co_x, ref bottom_co_drains, ci, x_prime, y_prime, y, x, sn_gate, n1_first, n1_last, con_x, y_bridge_node, .. } = *adder;
+    let Adder { second_ci, second_x, second_y, ref top_co_gates, ref top_co_drains, ci_parallel, con, ci_series, x_series, y_series, y_parallel, x_parallel, n3_first, vss_middle, n3_second, .. } = *adder;
+    let Columns { ci: ci_x, x: x_column, x_key, y_top, y_bottom: y_down_x, sn_down: sn_down_x } = *columns;
+    let (net_ci, net_x, net_y, net_co) = (nets.ci, nets.x, nets.y, nets.co);
+
+    // bottom half: gate contacts and lanes
+    let bottom = Half::Bottom;
+    for &x in inverter.gates.iter() {
+        slice.poly_contact("CON", bottom, x, LANE_C);
+    }
+    slice.poly_contact(net_ci, bottom, ci, LANE_B);
+    slice.poly_contact(net_x, bottom, x_prime, LANE_B);
+    slice.poly_contact(net_x, bottom, x, LANE_B);
+    slice.poly_contact("SN", bottom, sn_gate, LANE_A);
+    // the bridge's contact stands left of the node, clear of the Via1 of the Y column beside it
+    let bridge_contact = y_bridge_node - 130;
+    bridge(slice, net_y, bottom, y_prime, y, LANE_C, bridge_contact);
+    slice.metal1_line("N1", bottom, LANE_A, n1_first - M1_A / 2, n1_last + M1_A / 2, LANE);
+    slice.metal1_line("P1", bottom, LANE_D, n1_first - M1_A / 2, n1_last + M1_A / 2, LANE);
+    lane(slice, "SN", bottom, LANE_A, &[sn_down_x], &[sn_gate]);
+    let ci_contacts: Vec<Coord> = second_ci.into_iter().chain([ci]).collect();
+    let x_contacts: Vec<Coord> = [x_prime, x].into_iter().chain(second_x).collect();
+    let y_contacts: Vec<Coord> = [bridge_contact].into_iter().chain(second_y).collect();
+    if let Some(gate) = second_ci {
+        slice.poly_contact(net_ci, bottom, gate, LANE_B);
+    }
+    if let (Some(x), Some(y)) = (second_x, second_y) {
+        slice.poly_contact(net_x, bottom, x, LANE_B);
+        slice.poly_contact(net_y, bottom, y, LANE_C);
+    }
+    lane(slice, net_ci, bottom, LANE_B, &[ci_x], &ci_contacts);
+    // the X lanes end over their column, which names the track it stands on where a lane meets another
+    if let Some((key, value)) = x_key {
+        slice.origins.push((x_column, key, value));
+    }
+    lane(slice, net_x, bottom, LANE_B, &[x_column], &x_contacts);
+    lane(slice, "CON", bottom, LANE_C, &[con_x], &inverter.gates);
+    if let Some(&last) = bottom_co_drains.iter().max() {
+        for y in [LANE_A, LANE_D] {
+            slice.metal1_line(net_co, bottom, y, co_x - OVER_VIA, last + M1_A / 2, LANE);
+            slice.via1(net_co, bottom, co_x, y, true, false);
+        }
+    }
+    lane(slice, net_y, bottom, LANE_C, &[y_down_x], &y_contacts);
+
+    // top half: gate contacts and lanes
+    let top = Half::Top;
+    slice.poly_contact(net_ci, top, ci_parallel, LANE_B);
+    slice.poly_contact(net_ci, top, ci_series, LANE_B);
+    slice.poly_contact("CON", top, con, LANE_C);
+    slice.poly_contact(net_x, top, x_series, LANE_C);
+    slice.poly_contact(net_x, top, x_parallel, LANE_C);
+    bridge(slice, net_y, top, y_series, y_parallel, LANE_B, vss_middle);
+    slice.metal1_line("N3", top, LANE_A, n3_first - M1_A / 2, n3_second + M1_A / 2, LANE);
+    slice.metal1_line("P3", top, LANE_D, n3_first - M1_A / 2, n3_second + M1_A / 2, LANE);
+    lane(slice, net_ci, top, LANE_B, &[ci_x], &[ci_parallel, ci_series]);
+    lane(slice, net_y, top, LANE_B, &[y_top], &[vss_middle]);
+    let con_contacts: Vec<Coord> = std::iter::once(con).chain(top_co_gates.iter().copied()).collect();
+    lane(slice, "CON", top, LANE_C, &[con_x], &con_contacts);
+    lane(slice, net_x, top, LANE_C, &[x_column], &[x_series, x_parallel]);
+
+    // top half: the further CO fingers, their gates on the COn lane and their drains joined to the
+    // CO column along the outer lanes
+    for &x in top_co_gates.iter() {
+        slice.poly_contact("CON", top, x, LANE_C);
+    }
+    if let Some(&last) = top_co_drains.iter().max() {
+        for y in [LANE_A, LANE_D] {
+            slice.metal1_line(net_co, top, y, co_x - OVER_VIA, last + M1_A / 2, LANE);
+            slice.via1(net_co, top, co_x, y, true, false);
+        }
+    }
+}
+
+/// The slice, and whether its S drain stands off tS.
+fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bool), String> {
+    let channel = CHANNEL;
+    for (key, pair) in sizes.groups() {
+        for (side, nmos, width) in [("nmos", true, pair.nmos), ("pmos", false, pair.pmos)] {
+            mos::width_fits(template, nmos, width, channel).map_err(|error| format!("{key}.{side} = {} um: {error}", geom::um(width)))?;
+        }
+    }
+    let width = template.arithmetic_width;
+    let height = template.height;
+    let mut slice = Slice::new("FA_MIRROR", template, width);
+    slice.ripple_tracks();
+    let ci_fingers = sizes.ci_fingers;
+    let second = ci_fingers == 2;
+    // the S drain sits on tS, so that S runs straight down to its pin, unless the CO fingers and the
+    // CI stack leave the carry stage no room there; then it stands as near right of them as Act.b
+    // allows and S jogs back to tS on Metal3
+    let adder = place(&mut slice, sizes, RIPPLE, |inverter, s_offset| {
+        let stage_left = (template.t_s - s_offset).max(inverter.right + ACT_B);
+        let from_ts = if stage_left + s_offset == template.t_s {
+            format!("the carry stage is placed from metal2.tS = {} um", geom::um(template.t_s))
+        } else {
+            format!("the carry stage is placed right of the CO inverter, {} um past metal2.tS = {} um", geom::um(stage_left + s_offset - template.t_s), geom::um(template.t_s))
+        };
+        (stage_left, from_ts)
+    })?;
+    let Adder { ref inverter, ref stage, ref sum, co_items, co_x, x_prime, n1_first, n1_last, con_x, s_node, second_con, ref top_co_drains, sn_node, vss_middle, .. } = adder;
+    let (bottom, top) = (Half::Bottom, Half::Top);
+    let from_ts = adder.from.clone();
 
     // Metal2 columns: the tracks and the drains that carry vias are taken first, then CI, Y and Sn
     // come down on free pitch columns clear of the lanes' other lines
@@ -279,71 +485,8 @@ fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bo
     }
     let strap_x = free_column("the VSS strap", "the pitch columns inside the outline", pitch, (pitch, width - pitch), false, &taken)?;
 
-    // bottom half: gate contacts and lanes
-    let bottom = Half::Bottom;
-    for &x in &inverter.gates {
-        slice.poly_contact("CON", bottom, x, LANE_C);
-    }
-    slice.poly_contact("CI", bottom, ci, LANE_B);
-    slice.poly_contact("X", bottom, x_prime, LANE_B);
-    slice.poly_contact("X", bottom, x, LANE_B);
-    slice.poly_contact("SN", bottom, sn_gate, LANE_A);
-    // the bridge's contact stands left of the node, clear of the Via1 of the Y column beside it
-    let bridge_contact = y_bridge_node - 130;
-    bridge(&mut slice, "Y", bottom, y_prime, y, LANE_C, bridge_contact);
-    slice.metal1_line("N1", bottom, LANE_A, n1_first - M1_A / 2, n1_last + M1_A / 2, LANE);
-    slice.metal1_line("P1", bottom, LANE_D, n1_first - M1_A / 2, n1_last + M1_A / 2, LANE);
-    lane(&mut slice, "SN", bottom, LANE_A, &[sn_down_x], &[sn_gate]);
-    let ci_contacts: Vec<Coord> = second_ci.into_iter().chain([ci]).collect();
-    let x_contacts: Vec<Coord> = [x_prime, x].into_iter().chain(second_x).collect();
-    let y_contacts: Vec<Coord> = [bridge_contact].into_iter().chain(second_y).collect();
-    if let Some(gate) = second_ci {
-        slice.poly_contact("CI", bottom, gate, LANE_B);
-    }
-    if let (Some(x), Some(y)) = (second_x, second_y) {
-        slice.poly_contact("X", bottom, x, LANE_B);
-        slice.poly_contact("Y", bottom, y, LANE_C);
-    }
-    lane(&mut slice, "CI", bottom, LANE_B, &[ci_x], &ci_contacts);
-    // the X lanes end over tC, so that a lane that meets another names the track
-    slice.origins.push((template.t_c, "metal2.tC", template.t_c));
-    lane(&mut slice, "X", bottom, LANE_B, &[template.t_c], &x_contacts);
-    lane(&mut slice, "CON", bottom, LANE_C, &[con_x], &inverter.gates);
-    if let Some(&last) = bottom_co_drains.iter().max() {
-        for y in [LANE_A, LANE_D] {
-            slice.metal1_line("CO", bottom, y, co_x - OVER_VIA, last + M1_A / 2, LANE);
-            slice.via1("CO", bottom, co_x, y, true, false);
-        }
-    }
-    lane(&mut slice, "Y", bottom, LANE_C, &[y_down_x], &y_contacts);
-
-    // top half: gate contacts and lanes
-    let top = Half::Top;
-    slice.poly_contact("CI", top, ci_parallel, LANE_B);
-    slice.poly_contact("CI", top, ci_series, LANE_B);
-    slice.poly_contact("CON", top, con, LANE_C);
-    slice.poly_contact("X", top, x_series, LANE_C);
-    slice.poly_contact("X", top, x_parallel, LANE_C);
-    bridge(&mut slice, "Y", top, y_series, y_parallel, LANE_B, vss_middle);
-    slice.metal1_line("N3", top, LANE_A, n3_first - M1_A / 2, n3_second + M1_A / 2, LANE);
-    slice.metal1_line("P3", top, LANE_D, n3_first - M1_A / 2, n3_second + M1_A / 2, LANE);
-    lane(&mut slice, "CI", top, LANE_B, &[ci_x], &[ci_parallel, ci_series]);
-    lane(&mut slice, "Y", top, LANE_B, &[template.t_s], &[vss_middle]);
-    let con_contacts: Vec<Coord> = std::iter::once(con).chain(top_co_gates.iter().copied()).collect();
-    lane(&mut slice, "CON", top, LANE_C, &[con_x], &con_contacts);
-    lane(&mut slice, "X", top, LANE_C, &[template.t_c], &[x_series, x_parallel]);
-
-    // top half: the further CO fingers, their gates on the COn lane and their drains joined to the
-    // CO column along the outer lanes
-    for &x in top_co_gates {
-        slice.poly_contact("CON", top, x, LANE_C);
-    }
-    if let Some(&last) = top_co_drains.iter().max() {
-        for y in [LANE_A, LANE_D] {
-            slice.metal1_line("CO", top, y, co_x - OVER_VIA, last + M1_A / 2, LANE);
-            slice.via1("CO", top, co_x, y, true, false);
-        }
-    }
+    let columns = Columns { ci: ci_x, x: template.t_c, x_key: Some(("metal2.tC", template.t_c)), y_top: template.t_s, y_bottom: y_down_x, sn_down: sn_down_x };
+    lanes(&mut slice, &adder, &columns);
 
     // Metal2 columns and Metal3 jogs, in slice coordinates
     let reach = V1_A / 2 + M2_C1;
