@@ -276,7 +276,7 @@ def prepare(variant, width_nm, build, tools, corners):
 
     # draw
     run([tools["slicegen"], "views", "--template", relative(template), "--sizes", relative(sizes),
-         "--out", relative(folder)], f"{what}: slicegen", folder / "slicegen.log")
+         "--out", relative(folder), "--cell", CELL], f"{what}: slicegen", folder / "slicegen.log")
     gds, lef = folder / "gds" / f"{CELL}.gds", folder / "lef" / f"{CELL}.lef"
     for path in (gds, lef):
         if not path.is_file():

@@ -196,6 +196,13 @@ impl<'a> Slice<'a> {
         self.tracks = vec![(METAL2, "metal2.tA", template.t_a), (METAL2, "metal2.tC", template.t_c), (METAL2, "metal2.tS", template.t_s), (METAL3, "metal3.yC", template.y_c)];
     }
 
+    /// The partial-product family's edge tracks: A, CI or CO, and SI or SD on Metal2, B and SD or SO on
+    /// Metal3.
+    pub fn partial_product_tracks(&mut self) {
+        let template = self.template;
+        self.tracks = vec![(METAL2, "metal2.tA", template.t_a), (METAL2, "metal2.tC", template.t_c), (METAL2, "metal2.tS", template.t_s), (METAL3, "metal3.yB", template.y_b), (METAL3, "metal3.yS", template.y_s)];
+    }
+
     /// The template key of the family's Metal2 track on x or Metal3 track on y, where a shape lies on
     /// one.
     fn track_key(&self, layer: Layer, x: Coord, y: Coord) -> Option<(&'static str, Coord)> {
@@ -449,6 +456,19 @@ impl<'a> Slice<'a> {
             }
         }
         Ok(())
+    }
+
+    /// A pin whose shapes lie on more than one metal, each on its own layer: the pin purpose and a
+    /// label on each, in slice coordinates.
+    pub fn pin_on_layers(&mut self, name: &str, direction: Direction, usage: Use, shapes: &[Rect]) {
+        for shape in shapes {
+            let (pin_purpose, text) = pin_layer(shape.layer);
+            self.cell.rect(shape.on(pin_purpose));
+            let x = (shape.x0 + shape.x1) / 2;
+            let y = (shape.y0 + shape.y1) / 2;
+            self.cell.label(text, name, x - x % GRID, y - y % GRID);
+        }
+        self.pins.push(Pin { name: name.to_string(), direction, usage, shapes: shapes.to_vec() });
     }
 
     /// A pin: its shapes on the pin purpose and a label on the first, all in slice coordinates.

@@ -13,12 +13,25 @@ use geom::{gds, lef, Library};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--sizes spec/sizes.toml] [--out build]\n       slicegen widths [--template spec/template.toml] [--sizes spec/sizes.toml]";
+const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--sizes spec/sizes.toml] [--out build] [--cell NAME]\n       slicegen widths [--template spec/template.toml] [--sizes spec/sizes.toml]";
 
-fn views(template_path: &Path, sizes_path: &Path, out: &Path) -> Result<(), String> {
+/// The slices that slicegen draws, in the order it writes them.
+const CELLS: [&str; 3] = ["FA_MIRROR", "PP_AND_FA", "PP_NAND_FA"];
+
+fn views(template_path: &Path, sizes_path: &Path, out: &Path, only: Option<&str>) -> Result<(), String> {
     let template = template::read(template_path)?;
     let sizes = sizing::read(sizes_path)?;
-    let slices = [slices::fa_mirror::draw(&template, &sizes)?];
+    if let Some(name) = only.filter(|name| !CELLS.contains(name)) {
+        return Err(format!("no slice is named {name}; slicegen draws {}", CELLS.join(", ")));
+    }
+    let mut slices = Vec::new();
+    for name in CELLS.iter().filter(|name| only.is_none_or(|only| only == **name)) {
+        slices.push(match *name {
+            "FA_MIRROR" => slices::fa_mirror::draw(&template, &sizes.fa_mirror)?,
+            "PP_AND_FA" => slices::pp_fa::draw(&template, &sizes, slices::pp_fa::Variant::And)?,
+            _ => slices::pp_fa::draw(&template, &sizes, slices::pp_fa::Variant::Nand)?,
+        });
+    }
     for slice in &slices {
         slice.check_wiring()?;
         let name = &slice.cell.name;
@@ -37,7 +50,7 @@ fn views(template_path: &Path, sizes_path: &Path, out: &Path) -> Result<(), Stri
 fn widths(template_path: &Path, sizes_path: &Path) -> Result<(), String> {
     let template = template::read(template_path)?;
     let sizes = sizing::read(sizes_path)?;
-    print!("{}", slices::pp_and_fa::table(&template, &sizes)?);
+    print!("{}", slices::pp_and_fa::table(&template, &sizes.fa_mirror)?);
     Ok(())
 }
 
@@ -46,6 +59,7 @@ fn main() -> ExitCode {
     let mut template = PathBuf::from("spec/template.toml");
     let mut sizes = None;
     let mut out = None;
+    let mut only = None;
     let Some(command) = arguments.first() else {
         eprintln!("{USAGE}");
         return ExitCode::from(2);
@@ -57,6 +71,7 @@ fn main() -> ExitCode {
             ("--template", Some(value)) => template = PathBuf::from(value),
             ("--sizes", Some(value)) => sizes = Some(PathBuf::from(value)),
             ("--out", Some(value)) => out = Some(PathBuf::from(value)),
+            ("--cell", Some(value)) => only = Some(value.clone()),
             _ => {
                 eprintln!("{USAGE}");
                 return ExitCode::from(2);
@@ -64,8 +79,8 @@ fn main() -> ExitCode {
         }
     }
     let result = match command.as_str() {
-        "views" => views(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml")), out.as_deref().unwrap_or(Path::new("build"))),
-        "widths" if out.is_none() => widths(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml"))),
+        "views" => views(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml")), out.as_deref().unwrap_or(Path::new("build")), only.as_deref()),
+        "widths" if out.is_none() && only.is_none() => widths(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml"))),
         _ => Err(USAGE.to_string()),
     };
     match result {

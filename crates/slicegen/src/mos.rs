@@ -17,6 +17,9 @@ pub enum Lead {
     Lane(Coord, &'static str),
     /// a Via1 over the contact, for a Metal2 wire of the named net
     Via(&'static str),
+    /// Metal1 over the contacts alone, as wide as under a Via1, for a node that joins nothing else
+    /// (the inner node of a series stack)
+    Stub(&'static str),
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -299,6 +302,7 @@ fn contact_column(slice: &mut Slice, half: Half, x: Coord, (y0, y1): (Coord, Coo
             slice.net_rect(net, half, METAL1, x - M1_AT_VIA / 2, room.0, x + M1_AT_VIA / 2, room.1);
             slice.via1(net, half, x, first + stack / 2, false, false);
         }
+        (Lead::Stub(net), _) => slice.net_rect(net, half, METAL1, x - M1_AT_VIA / 2, room.0, x + M1_AT_VIA / 2, room.1),
     }
     Ok(first + stack / 2)
 }

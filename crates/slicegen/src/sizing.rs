@@ -98,11 +98,56 @@ impl FaMirror {
     }
 }
 
+/// The partial-product gate of PP_AND_FA (a NAND2 and an inverter) or of PP_NAND_FA (a NAND2 alone).
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Gate {
+    /// the table of spec/sizes.toml, for errors
+    pub table: &'static str,
+    pub nand: Pair,
+    pub inverter: Option<Pair>,
+}
+
+impl Gate {
+    /// Every group of equal devices with the key of its table, for errors.
+    pub fn groups(&self) -> Vec<(String, Pair)> {
+        let mut groups = vec![(format!("{}.nand", self.table), self.nand)];
+        if let Some(inverter) = self.inverter {
+            groups.push((format!("{}.inverter", self.table), inverter));
+        }
+        groups
+    }
+}
+
+/// Every table of spec/sizes.toml.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct All {
+    pub fa_mirror: FaMirror,
+    pub pp_and_fa: Gate,
+    pub pp_nand_fa: Gate,
+}
+
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct Raw {
     #[serde(rename = "FA_MIRROR")]
     fa_mirror: RawFaMirror,
+    #[serde(rename = "PP_AND_FA")]
+    pp_and_fa: RawAndGate,
+    #[serde(rename = "PP_NAND_FA")]
+    pp_nand_fa: RawNandGate,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawAndGate {
+    nand: RawPair,
+    inverter: RawPair,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawNandGate {
+    nand: RawPair,
 }
 
 #[derive(Deserialize)]
@@ -153,9 +198,21 @@ fn pair(table: &str, raw: &RawPair) -> Result<Pair, String> {
     Ok(Pair { nmos: width(&format!("{table}.nmos"), raw.nmos)?, pmos: width(&format!("{table}.pmos"), raw.pmos)? })
 }
 
+/// FA_MIRROR's sizes.
+#[cfg(test)]
 pub fn parse(text: &str) -> Result<FaMirror, String> {
+    Ok(parse_all(text)?.fa_mirror)
+}
+
+/// Every slice's sizes.
+pub fn parse_all(text: &str) -> Result<All, String> {
     let raw: Raw = toml::from_str(text).map_err(|error| format!("the sizes do not parse: {}", error.to_string().trim()))?;
-    let raw = raw.fa_mirror;
+    let pp_and_fa = Gate { table: "PP_AND_FA", nand: pair("PP_AND_FA.nand", &raw.pp_and_fa.nand)?, inverter: Some(pair("PP_AND_FA.inverter", &raw.pp_and_fa.inverter)?) };
+    let pp_nand_fa = Gate { table: "PP_NAND_FA", nand: pair("PP_NAND_FA.nand", &raw.pp_nand_fa.nand)?, inverter: None };
+    Ok(All { fa_mirror: fa_mirror(raw.fa_mirror)?, pp_and_fa, pp_nand_fa })
+}
+
+fn fa_mirror(raw: RawFaMirror) -> Result<FaMirror, String> {
     let co = &raw.co_inverter;
     let carry = &raw.carry;
     if carry.ci_fingers < 1 {
@@ -180,9 +237,9 @@ pub fn parse(text: &str) -> Result<FaMirror, String> {
     })
 }
 
-pub fn read(path: &Path) -> Result<FaMirror, String> {
+pub fn read(path: &Path) -> Result<All, String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("cannot read {}: {error}", path.display()))?;
-    parse(&text).map_err(|error| format!("{}: {error}", path.display()))
+    parse_all(&text).map_err(|error| format!("{}: {error}", path.display()))
 }
 
 #[cfg(test)]
@@ -275,8 +332,8 @@ mod tests {
         assert!(error.contains("unknown field `nmos_fingers`"), "{error}");
         let error = parse(&format!("{COMMITTED}\n[FA_MIRROR.spare]\nnmos = 0.3\n")).unwrap_err();
         assert!(error.contains("unknown field `spare`"), "{error}");
-        let error = parse(&format!("{COMMITTED}\n[PP_AND_FA.carry]\nnmos = 0.3\n")).unwrap_err();
-        assert!(error.contains("unknown field `PP_AND_FA`"), "{error}");
+        let error = parse(&format!("{COMMITTED}\n[PP_OR_FA.nand]\nnmos = 0.3\n")).unwrap_err();
+        assert!(error.contains("unknown field `PP_OR_FA`"), "{error}");
         let error = parse(&altered("s_inverter", "pmos", "")).unwrap_err();
         assert!(error.contains("missing field `pmos`"), "{error}");
     }

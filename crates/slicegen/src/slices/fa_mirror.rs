@@ -18,23 +18,23 @@ use geom::{Coord, Rect};
 
 /// Metal1 lanes of the channel between NMOS and PMOS, in row coordinates, from the NMOS side.
 pub const LANE_A: Coord = 1150;
-const LANE_B: Coord = 1540;
-const LANE_C: Coord = 1930;
+pub const LANE_B: Coord = 1540;
+pub const LANE_C: Coord = 1930;
 pub const LANE_D: Coord = 2320;
-const LANE: Coord = M1_AT_VIA;
+pub const LANE: Coord = M1_AT_VIA;
 /// The channel's Metal1, from the bottom of lane A to the top of lane D.
 pub const CHANNEL: (Coord, Coord) = (LANE_A - LANE / 2, LANE_D + LANE / 2);
 
 /// Metal3 jogs of Sn and Y, on the Metal3 grid. The Metal2 columns are chosen from the template's
 /// tracks and the strip placement.
-const SN_JOG_Y: Coord = 4200;
-const Y_JOG_Y: Coord = 6300;
+pub const SN_JOG_Y: Coord = 4200;
+pub const Y_JOG_Y: Coord = 6300;
 /// S's Metal3 jog, where the S drain stands off tS: one Metal3 pitch up, below the S drain's Via1.
 const S_JOG_Y: Coord = 420;
 
 /// Half the length of Metal1 that covers a poly contact or a Via1 beyond its centre, along a lane.
-const OVER_CONTACT: Coord = CNT_A / 2 + M1_C1;
-const OVER_VIA: Coord = V1_A / 2 + V1_C1;
+pub const OVER_CONTACT: Coord = CNT_A / 2 + M1_C1;
+pub const OVER_VIA: Coord = V1_A / 2 + V1_C1;
 
 /// Draw the slice, or refuse the template or the sizes by key. The driver checks its wiring where
 /// the S drain stands on tS; where the sizes move it off tS, the wiring is checked here, so that an
@@ -212,16 +212,21 @@ pub struct Adder {
     pub sn_node: Coord,
     pub vss_middle: Coord,
     pub n3_second: Coord,
+    /// the gates and nodes of the sum strip's tail
+    pub tail_gates: Vec<Coord>,
+    pub tail_nodes: Vec<Coord>,
 }
 
 /// Draw the adder's strips: the CO inverter from NW.c at the left side, the carry stage where
-/// `stage_at` puts it, and the sum stage above the carry stage. `stage_at` is given the drawn CO
-/// inverter and the S drain's offset in the carry strip, and returns the carry strip's left end with
-/// what it was placed from; the strips' gates and nodes are recorded as placed from tS.
-pub fn place(slice: &mut Slice, sizes: &FaMirror, nets: Nets, stage_at: impl FnOnce(&mos::Placed, Coord) -> (Coord, String)) -> Result<Adder, String> {
+/// `stage_at` puts it, and the sum stage above the carry stage, with `sum_tail` after the sum stage's
+/// last rail node, which the tail's first gate shares. `stage_at` is given the drawn CO inverter and
+/// the S drain's offset in the carry strip, and returns the carry strip's left end with what it was
+/// placed from; the strips' gates and nodes are recorded as placed from tS.
+pub fn place(slice: &mut Slice, sizes: &FaMirror, nets: Nets, sum_tail: &[Item], stage_at: impl FnOnce(&mos::Placed, Coord) -> (Coord, String)) -> Result<Adder, String> {
     let template = slice.template;
     let channel = CHANNEL;
-    let Strips { co_inverter, carry: carry_items, sum: sum_items, top_co_items: co_items } = strips_of(sizes, nets)?;
+    let Strips { co_inverter, carry: carry_items, sum: mut sum_items, top_co_items: co_items } = strips_of(sizes, nets)?;
+    sum_items.extend_from_slice(sum_tail);
     let ci_fingers = sizes.ci_fingers;
     let second = ci_fingers == 2;
     let inverter = mos::draw(slice, Half::Bottom, NW_C, &co_inverter, channel)?;
@@ -277,9 +282,10 @@ pub fn place(slice: &mut Slice, sizes: &FaMirror, nets: Nets, stage_at: impl FnO
     let top_co_gates = sum.gates[..co_items / 2].to_vec();
     let top_co_drains: Vec<Coord> = (0..co_items / 2).filter(|node| (co_items / 2 - node) % 2 == 1).map(|node| sum.nodes[node]).collect();
     let (sum_gates, sum_nodes) = (&sum.gates[co_items / 2..], &sum.nodes[co_items / 2..]);
-    let [ci_parallel, con, ci_series, x_series, y_series, y_parallel, x_parallel] = sum_gates[..] else {
+    let [ci_parallel, con, ci_series, x_series, y_series, y_parallel, x_parallel] = sum_gates[..7] else {
         return Err("the sum strip has seven gates".into());
     };
+    let (tail_gates, tail_nodes) = (sum_gates[7..].to_vec(), sum_nodes[6..].to_vec());
     let (n3_first, sn_node, vss_middle, n3_second) = (sum_nodes[1], sum_nodes[2], sum_nodes[3], sum_nodes[4]);
     Ok(Adder {
         nets,
@@ -318,6 +324,8 @@ pub fn place(slice: &mut Slice, sizes: &FaMirror, nets: Nets, stage_at: impl FnO
         sn_node,
         vss_middle,
         n3_second,
+        tail_gates,
+        tail_nodes,
     })
 }
 
@@ -428,7 +436,7 @@ fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bo
     // the S drain sits on tS, so that S runs straight down to its pin, unless the CO fingers and the
     // CI stack leave the carry stage no room there; then it stands as near right of them as Act.b
     // allows and S jogs back to tS on Metal3
-    let adder = place(&mut slice, sizes, RIPPLE, |inverter, s_offset| {
+    let adder = place(&mut slice, sizes, RIPPLE, &[], |inverter, s_offset| {
         let stage_left = (template.t_s - s_offset).max(inverter.right + ACT_B);
         let from_ts = if stage_left + s_offset == template.t_s {
             format!("the carry stage is placed from metal2.tS = {} um", geom::um(template.t_s))
@@ -561,7 +569,7 @@ fn placed<'a>(template: &'a Template, sizes: &FaMirror) -> Result<(Slice<'a>, bo
 }
 
 /// A Metal1 line of a net along a lane, over its Via1s (drawn here) and its poly contacts.
-fn lane(slice: &mut Slice, net: &'static str, half: Half, y: Coord, vias: &[Coord], contacts: &[Coord]) {
+pub fn lane(slice: &mut Slice, net: &'static str, half: Half, y: Coord, vias: &[Coord], contacts: &[Coord]) {
     let ends = vias.iter().map(|x| (x - OVER_VIA, x + OVER_VIA)).chain(contacts.iter().map(|x| (x - OVER_CONTACT, x + OVER_CONTACT)));
     let (x0, x1) = ends.fold((Coord::MAX, Coord::MIN), |(low, high), (a, b)| (low.min(a), high.max(b)));
     slice.metal1_line(net, half, y, x0, x1, LANE);
@@ -571,7 +579,7 @@ fn lane(slice: &mut Slice, net: &'static str, half: Half, y: Coord, vias: &[Coor
 }
 
 /// Poly joining two neighbouring gates across the channel at a lane, with a contact on it.
-fn bridge(slice: &mut Slice, net: &'static str, half: Half, left_gate: Coord, right_gate: Coord, lane: Coord, contact: Coord) {
+pub fn bridge(slice: &mut Slice, net: &'static str, half: Half, left_gate: Coord, right_gate: Coord, lane: Coord, contact: Coord) {
     let half_pad = CNT_A / 2 + CNT_D;
     slice.rect(half, GATPOLY, left_gate - GAT_A / 2, lane - half_pad, right_gate + GAT_A / 2, lane + half_pad);
     slice.poly_contact(net, half, contact, lane);

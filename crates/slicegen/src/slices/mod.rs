@@ -1,2 +1,3 @@
 pub mod fa_mirror;
 pub mod pp_and_fa;
+pub mod pp_fa;

@@ -5,7 +5,8 @@
 use crate::draw::{Half, Slice};
 use crate::mos::{self, Item, Lead};
 use crate::sizing::{FaMirror, Pair, Sizes};
-use crate::slices::fa_mirror::{self, CHANNEL, LANE_A};
+use crate::slices::fa_mirror::{self, CHANNEL};
+use crate::slices::pp_fa;
 use crate::tech::*;
 use crate::template::Template;
 use geom::{um, Coord};
@@ -103,10 +104,10 @@ pub fn adder(sizes: &FaMirror) -> Result<[Vec<Strip>; 2], String> {
 /// apart. A strip contacts both halves of every node, so the series node between the NMOS is
 /// contacted too, where the PMOS output sets the pitch anyway.
 pub fn and_gate(sizes: &AndSizes) -> Vec<Vec<Strip>> {
-    let (nand, inverter) = (Item::Gate(sizes.nand.0, sizes.nand.1), Item::Gate(sizes.inverter.0, sizes.inverter.1));
+    let pair = |(nmos, pmos): (Coord, Coord)| Pair { nmos, pmos };
     let rail = Item::Node(Lead::Rail, Lead::Rail);
-    let inverter_items = vec![Item::Node(Lead::Via("AB"), Lead::Via("AB")), inverter, rail];
-    let nand_items = vec![rail, nand, Item::Node(Lead::Lane(LANE_A, "NAND_N"), Lead::Via("NAND")), nand, Item::Node(Lead::Via("NAND"), Lead::Rail)];
+    let inverter_items = pp_fa::inverter_items(pair(sizes.inverter));
+    let nand_items: Vec<Item> = std::iter::once(rail).chain(pp_fa::nand_tail(pair(sizes.nand), pp_fa::Variant::And)).collect();
     let joined = inverter_items.iter().chain(&nand_items[1..]).copied().collect();
     vec![vec![Strip::new("AND gate", joined)], vec![Strip::new("NAND2", nand_items), Strip::new("AND inverter", inverter_items)]]
 }
@@ -294,10 +295,11 @@ pub fn family(fa_devices: Coord, pp_devices: Coord, allowance: Coord) -> Family 
     Family { fa_mirror, pp_and_fa, width, spare: width - fa_mirror }
 }
 
-/// PP_AND_FA's sizes: FA_MIRROR's committed ones with one CI finger, because the partial-product
-/// rows pass their carries down a column of the tile, off the critical path.
+/// PP_AND_FA's sizes: FA_MIRROR's committed ones with one finger of the CI stack and of the CO
+/// inverter, because the partial-product rows pass their carries down a column of the tile, off the
+/// critical path.
 pub fn pp_and_fa_sizes(committed: &FaMirror) -> FaMirror {
-    FaMirror { ci_fingers: 1, ..committed.clone() }
+    FaMirror { ci_fingers: 1, co_fingers: 1, co_bottom: 1, ..committed.clone() }
 }
 
 /// The report of `slicegen widths`: the candidate table, then FA_MIRROR and PP_AND_FA at the
