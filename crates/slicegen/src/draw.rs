@@ -761,6 +761,28 @@ mod tests {
         }
     }
 
+    #[test]
+    fn a_pin_on_two_metals_puts_each_shape_on_its_own_pin_purpose() {
+        let template = template();
+        let mut slice = Slice::new("TEST", &template, template.arithmetic_width);
+        slice.metal2_wire("SD", template.t_s, 0, 3000);
+        slice.via2("SD", template.t_s, template.y_s);
+        slice.metal3_wire("SD", template.y_s, 0, template.t_s + 145);
+        let shapes = [Rect::new(METAL2, template.t_s - 100, 0, template.t_s + 100, 480), Rect::new(METAL3, 0, template.y_s - 100, 480, template.y_s + 100)];
+        slice.pin_on_layers("SD", Direction::Input, Use::Signal, &shapes);
+        assert!(slice.check_wiring().is_ok());
+        assert_eq!(slice.pins.len(), 1);
+        assert_eq!(slice.pins[0].shapes, shapes.to_vec());
+        assert!(slice.cell.rects.contains(&shapes[0].on(METAL2_PIN)) && slice.cell.rects.contains(&shapes[1].on(METAL3_PIN)));
+        let labels: Vec<Layer> = slice.cell.labels.iter().map(|label| label.layer).collect();
+        assert_eq!(labels, [METAL2_TEXT, METAL3_TEXT]);
+        // a shape outside its net's metal on either layer is refused
+        let mut slice = Slice::new("TEST", &template, template.arithmetic_width);
+        slice.metal2_wire("SD", template.t_s, 0, 3000);
+        slice.pin_on_layers("SD", Direction::Input, Use::Signal, &shapes);
+        assert!(slice.check_wiring().unwrap_err().contains("the SD pin at (0, 2.42) um is not inside SD's drawn metal"));
+    }
+
     fn columns(xs: &[Coord]) -> Vec<Column> {
         xs.iter().map(|&x| Column { x, name: format!("taken at {x}") }).collect()
     }

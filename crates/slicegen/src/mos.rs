@@ -345,6 +345,22 @@ mod tests {
     }
 
     #[test]
+    fn a_stub_lead_covers_its_contacts_and_carries_no_via() {
+        let template = crate::template::parse(include_str!("../../../spec/template.toml")).unwrap();
+        let mut slice = Slice::new("TEST", &template, template.arithmetic_width);
+        let items = [Item::Node(Lead::Rail, Lead::Rail), Item::Gate(300, 300), Item::Node(Lead::Stub("INNER"), Lead::Rail), Item::Gate(300, 300), Item::Node(Lead::Rail, Lead::Rail)];
+        let placed = draw(&mut slice, Half::Bottom, NW_C, &items, (1045, 2425)).unwrap();
+        let inner: Vec<&geom::Rect> = slice.wires.iter().filter(|wire| wire.net == "INNER").map(|wire| &wire.rect).collect();
+        assert_eq!(inner.len(), 1);
+        let x = placed.nodes[1];
+        assert_eq!((inner[0].layer, inner[0].x0, inner[0].x1), (METAL1, x - M1_AT_VIA / 2, x + M1_AT_VIA / 2));
+        // clear of the rail and of the lowest lane by M1.b, and over the least area
+        assert_eq!((inner[0].y0, inner[0].y1), (template.rail_width / 2 + M1_B, 1045 - M1_B));
+        assert!((inner[0].x1 - inner[0].x0) * (inner[0].y1 - inner[0].y0) >= M1_D);
+        assert!(!slice.cell.rects.iter().any(|rect| rect.layer == VIA1));
+    }
+
+    #[test]
     fn a_shared_node_under_the_gate_pitch_is_refused() {
         let items = [Item::Node(Lead::Rail, Lead::Rail), Item::Gate(300, 420), Item::Shared(305), Item::Gate(300, 420), Item::Node(Lead::Rail, Lead::Rail)];
         assert!(place(0, &items).is_err());

@@ -338,6 +338,35 @@ mod tests {
         assert!(error.contains("missing field `pmos`"), "{error}");
     }
 
+    /// The committed file with one line of a partial-product table replaced.
+    fn gate_altered(table: &str, key: &str, line: &str) -> String {
+        let start = COMMITTED.find(&format!("[{table}]")).expect("the committed sizes have the table");
+        let offset = COMMITTED[start..].find(&format!("\n{key} = ")).expect("the table has the key") + start + 1;
+        let end = COMMITTED[offset..].find('\n').map_or(COMMITTED.len(), |at| at + offset);
+        format!("{}{line}{}", &COMMITTED[..offset], &COMMITTED[end..])
+    }
+
+    #[test]
+    fn the_partial_product_gates_read_and_are_checked_by_key() {
+        let all = parse_all(COMMITTED).unwrap();
+        assert_eq!(all.pp_and_fa, Gate { table: "PP_AND_FA", nand: Pair { nmos: 300, pmos: 300 }, inverter: Some(Pair { nmos: 450, pmos: 630 }) });
+        assert_eq!((all.pp_nand_fa.table, all.pp_nand_fa.inverter), ("PP_NAND_FA", None));
+        assert_eq!(all.pp_and_fa.groups().iter().map(|(key, _)| key.as_str()).collect::<Vec<_>>(), ["PP_AND_FA.nand", "PP_AND_FA.inverter"]);
+        assert_eq!(parse_all(&gate_altered("PP_NAND_FA.nand", "nmos", "nmos = 0.15")).unwrap().pp_nand_fa.nand.nmos, 150);
+        let error = parse_all(&gate_altered("PP_NAND_FA.nand", "nmos", "nmos = 0.145")).unwrap_err();
+        assert!(error.contains("PP_NAND_FA.nand.nmos = 0.145 um is under Act.a"), "{error}");
+        let error = parse_all(&gate_altered("PP_AND_FA.inverter", "pmos", "pmos = 0.632")).unwrap_err();
+        assert!(error.contains("PP_AND_FA.inverter.pmos") && error.contains("5 nm"), "{error}");
+        let error = parse_all(&gate_altered("PP_AND_FA.nand", "pmos", "pmos = 0.3\nfingers = 2")).unwrap_err();
+        assert!(error.contains("unknown field `fingers`"), "{error}");
+        let error = parse_all(&format!("{COMMITTED}\n[PP_NAND_FA.inverter]\nnmos = 0.45\npmos = 0.63\n")).unwrap_err();
+        assert!(error.contains("unknown field `inverter`"), "{error}");
+        let error = parse_all(&gate_altered("PP_AND_FA.inverter", "nmos", "")).unwrap_err();
+        assert!(error.contains("missing field `nmos`"), "{error}");
+        let without = COMMITTED[..COMMITTED.find("[PP_NAND_FA.nand]").unwrap()].to_string();
+        assert!(parse_all(&without).unwrap_err().contains("missing field `PP_NAND_FA`"));
+    }
+
     #[test]
     fn a_missing_or_garbled_file_is_refused() {
         assert!(parse("").unwrap_err().contains("missing field `FA_MIRROR`"));

@@ -90,6 +90,17 @@ fn blocking(spans: &[Span], y0: Coord, y1: Coord) -> Vec<Column> {
     spans.iter().filter(|span| span.y0 < y1 + M2_B && y0 < span.y1 + M2_B).map(|span| Column { x: span.x, name: span.name.clone() }).collect()
 }
 
+/// A Metal3 jog of a net on y between two columns, with its Via2s, drawn out to Metal3's least area.
+fn jog(slice: &mut Slice, net: &'static str, y: Coord, first: Coord, second: Coord) {
+    let m3_reach = V2_A / 2 + M3_C1;
+    let (left, right) = (first.min(second) - m3_reach, first.max(second) + m3_reach);
+    let short = (M3_D / M3_A - (right - left)).max(0);
+    let each_side = (short + 2 * GRID - 1) / (2 * GRID) * GRID;
+    slice.via2(net, first, y);
+    slice.metal3_wire(net, y, left - each_side, right + each_side);
+    slice.via2(net, second, y);
+}
+
 /// Draw the slice, or refuse the template or the sizes by key.
 pub fn draw<'a>(template: &'a Template, sizes: &All, variant: Variant) -> Result<Slice<'a>, String> {
     let adder_sizes: FaMirror = pp_and_fa_sizes(&sizes.fa_mirror);
@@ -150,6 +161,9 @@ pub fn draw<'a>(template: &'a Template, sizes: &All, variant: Variant) -> Result
     let (co_n, co_p) = via_at(&adder.inverter, 0)?;
     let (con_n, _) = via_at(&adder.stage, 1)?;
     let (s_n, s_p) = via_at(&adder.stage, adder.stage.nodes.len() - 1)?;
+    if template.y_s < s_n || template.y_s > s_p {
+        return Err(format!("metal3.yS = {} um: SO leaves the S drain on yS, whose column runs from {} to {} um", um(template.y_s), um(s_n), um(s_p)));
+    }
     let sum_nodes = adder.sum.nodes.len();
     let (sn_n, _) = via_at(&adder.sum, 2)?;
     let output_n = match adder.sum.contacts[sum_nodes - 1] {
@@ -224,40 +238,33 @@ pub fn draw<'a>(template: &'a Template, sizes: &All, variant: Variant) -> Result
         fa_mirror::lane(&mut slice, "PPN", top, LANE_D, &[output], &[middle]);
     }
 
-    // Metal2 columns and Metal3 jogs, in slice coordinates
+    // Metal2 columns and Metal3 jogs, in slice coordinates; a jog that ends over a track names it
+    for (key, x) in [("metal2.tA", template.t_a), ("metal2.tC", template.t_c), ("metal2.tS", template.t_s)] {
+        slice.origins.push((x, key, x));
+    }
     let co_stub = (CO_JOG_Y + m3_reach).max(M2_D / M2_A);
     slice.metal2_wire("CO", co_x, co_n - reach, co_p + reach);
-    slice.via2("CO", co_x, CO_JOG_Y);
-    slice.metal3_wire("CO", CO_JOG_Y, co_x - m3_reach, template.t_c + m3_reach);
-    slice.via2("CO", template.t_c, CO_JOG_Y);
+    jog(&mut slice, "CO", CO_JOG_Y, co_x, template.t_c);
     slice.metal2_wire("CO", template.t_c, 0, co_stub);
     let ci_stub = (CI_JOG_Y - m3_reach).min(height - M2_D / M2_A);
     slice.metal2_wire("CI", template.t_c, ci_stub, height);
-    slice.via2("CI", template.t_c, CI_JOG_Y);
-    slice.metal3_wire("CI", CI_JOG_Y, ci_x - m3_reach, template.t_c + m3_reach);
-    slice.via2("CI", ci_x, CI_JOG_Y);
+    jog(&mut slice, "CI", CI_JOG_Y, template.t_c, ci_x);
     slice.metal2_wire("CI", ci_x, ci_low, ci_high);
     slice.metal2_wire("CON", con_x, con_n - reach, top_c + reach);
-    slice.metal2_wire("SI", template.t_s, Y_JOG_Y - m3_reach, height);
-    slice.via2("SI", template.t_s, Y_JOG_Y);
-    slice.metal3_wire("SI", Y_JOG_Y, y_x.min(template.t_s) - m3_reach, y_x.max(template.t_s) + m3_reach);
-    slice.via2("SI", y_x, Y_JOG_Y);
+    slice.metal2_wire("SI", template.t_s, (Y_JOG_Y - m3_reach).min(height - M2_D / M2_A), height);
+    jog(&mut slice, "SI", Y_JOG_Y, template.t_s, y_x);
     slice.metal2_wire("SI", y_x, y_low, y_high);
-    slice.metal2_wire("SD", template.t_s, 0, template.y_s + m3_reach);
+    slice.metal2_wire("SD", template.t_s, 0, (template.y_s + m3_reach).max(M2_D / M2_A));
     slice.via2("SD", template.t_s, template.y_s);
     slice.metal3_wire("SD", template.y_s, 0, template.t_s + m3_reach);
     slice.metal2_wire("SO", s_node, s_n - reach, s_p + reach);
     slice.via2("SO", s_node, template.y_s);
     slice.metal3_wire("SO", template.y_s, s_node - m3_reach, width);
     slice.metal2_wire("SN", sn_node, SN_JOG_Y - m3_reach, top_n(sn_n) + reach);
-    slice.via2("SN", sn_node, SN_JOG_Y);
-    slice.metal3_wire("SN", SN_JOG_Y, sn_node - m3_reach, sn_down + m3_reach);
-    slice.via2("SN", sn_down, SN_JOG_Y);
+    jog(&mut slice, "SN", SN_JOG_Y, sn_node, sn_down);
     slice.metal2_wire("SN", sn_down, sn_low, sn_high);
     slice.metal2_wire("A", template.t_a, 0, height);
-    slice.via2("A", template.t_a, A_JOG_Y);
-    slice.metal3_wire("A", A_JOG_Y, template.t_a - m3_reach, a_x + m3_reach);
-    slice.via2("A", a_x, A_JOG_Y);
+    jog(&mut slice, "A", A_JOG_Y, template.t_a, a_x);
     slice.metal2_wire("A", a_x, a_low, a_high);
     slice.metal3_wire("B", template.y_b, 0, width);
     slice.via2("B", b_x, template.y_b);
@@ -284,4 +291,246 @@ pub fn draw<'a>(template: &'a Template, sizes: &All, variant: Variant) -> Result
     frame::draw(&mut slice);
     frame::vss_strap(&mut slice, strap_x);
     Ok(slice)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::{sizing, template};
+
+    const COMMITTED: &str = include_str!("../../../../spec/template.toml");
+    const SIZES: &str = include_str!("../../../../spec/sizes.toml");
+    const BOTH: [Variant; 2] = [Variant::And, Variant::Nand];
+
+    fn with(key: &str, value: Coord) -> String {
+        let line = COMMITTED.lines().find(|line| line.starts_with(&format!("{key} = "))).expect("the committed template has the key");
+        COMMITTED.replace(line, &format!("{key} = {}", um(value)))
+    }
+
+    fn sizes() -> All {
+        sizing::parse_all(SIZES).unwrap()
+    }
+
+    fn checked<'a>(template: &'a Template, sizes: &All, variant: Variant) -> Result<Slice<'a>, String> {
+        let slice = draw(template, sizes, variant)?;
+        slice.check_wiring()?;
+        Ok(slice)
+    }
+
+    /// The full-height gate columns: one for each pair of NMOS and PMOS devices.
+    fn gate_columns(slice: &Slice) -> usize {
+        let template = slice.template;
+        let span = template.row_height - template.pmos_from_middle - template.nmos_from_edge + 2 * GAT_C;
+        slice.cell.rects.iter().filter(|rect| rect.layer == GATPOLY && rect.x1 - rect.x0 == GAT_A && rect.y1 - rect.y0 == span).count()
+    }
+
+    #[test]
+    fn the_committed_sizes_give_the_committed_lef_in_the_family_width() {
+        let template = template::parse(COMMITTED).unwrap();
+        for (variant, lef, gates) in [(Variant::And, include_str!("../../../../lef/PP_AND_FA.lef"), 17), (Variant::Nand, include_str!("../../../../lef/PP_NAND_FA.lef"), 16)] {
+            let slice = checked(&template, &sizes(), variant).unwrap();
+            assert_eq!(slice.width, template.arithmetic_width);
+            let text = geom::lef::to_text(&[crate::lefview::abstract_of(&slice)], "slicegen from spec/template.toml").unwrap();
+            assert!(text == lef, "the drawn LEF of {} differs from the committed one", variant.name());
+            // 14 gate columns of the adder, 2 of the NAND2 and 1 of PP_AND_FA's inverter
+            assert_eq!(gate_columns(&slice), gates, "{}", variant.name());
+        }
+    }
+
+    /// Each pin's shapes as (layer, x0, y0, x1, y1), in the order drawn.
+    fn pins(slice: &Slice) -> Vec<(String, Vec<(geom::Layer, Coord, Coord, Coord, Coord)>)> {
+        slice.pins.iter().map(|pin| (pin.name.clone(), pin.shapes.iter().map(|s| (s.layer, s.x0, s.y0, s.x1, s.y1)).collect())).collect()
+    }
+
+    /// The pins that the port plan gives, computed from the template alone.
+    fn planned(template: &Template) -> Vec<(String, Vec<(geom::Layer, Coord, Coord, Coord, Coord)>)> {
+        let (width, height) = (template.arithmetic_width, template.height);
+        let (w2, d2, w3, d3) = (template.metal2_pin_width / 2, template.metal2_pin_depth, template.metal3_pin_width / 2, template.metal3_pin_depth);
+        let top = |x: Coord| (METAL2, x - w2, height - d2, x + w2, height);
+        let bottom = |x: Coord| (METAL2, x - w2, 0, x + w2, d2);
+        let left = |y: Coord| (METAL3, 0, y - w3, d3, y + w3);
+        let right = |y: Coord| (METAL3, width - d3, y - w3, width, y + w3);
+        let rail = template.rail_width / 2;
+        let named = |name: &str, shapes: Vec<_>| (name.to_string(), shapes);
+        vec![
+            named("A", vec![bottom(template.t_a), top(template.t_a)]),
+            named("B", vec![left(template.y_b), right(template.y_b)]),
+            named("CI", vec![top(template.t_c)]),
+            named("SI", vec![top(template.t_s)]),
+            named("SD", vec![bottom(template.t_s), left(template.y_s)]),
+            named("CO", vec![bottom(template.t_c)]),
+            named("SO", vec![right(template.y_s)]),
+            named("VDD", vec![(METAL1, 0, template.middle() - rail, width, template.middle() + rail)]),
+            named("VSS", vec![(METAL1, 0, -rail, width, rail), (METAL1, 0, height - rail, width, height + rail)]),
+        ]
+    }
+
+    #[test]
+    fn every_pin_stands_where_the_template_puts_it_and_faces_its_partner() {
+        // the committed template, and one whose tracks, pins and width all move
+        let text = COMMITTED.replace("arithmetic = 7.68", "arithmetic = 8.16").replace("yB = 1.26", "yB = 1.68");
+        let moved = template::parse(&text.replace("pin_depth = 0.48", "pin_depth = 0.42")).unwrap();
+        assert_eq!((moved.y_b, moved.arithmetic_width, moved.metal3_pin_depth), (1680, 8160, 420));
+        for template in [template::parse(COMMITTED).unwrap(), moved] {
+            for variant in BOTH {
+                let slice = checked(&template, &sizes(), variant).unwrap_or_else(|error| panic!("{}: {error}", variant.name()));
+                assert_eq!(pins(&slice), planned(&template), "{}", variant.name());
+                // a through port's pins, and each input's pin and the output's that meets it across the
+                // edge, lie on one track at opposite edges
+                let shapes: Vec<(String, (geom::Layer, Coord, Coord, Coord, Coord))> = pins(&slice).into_iter().flat_map(|(name, shapes)| shapes.into_iter().map(move |shape| (name.clone(), shape))).collect();
+                for (first, second) in [("A", "A"), ("B", "B"), ("CI", "CO"), ("SI", "SD"), ("SD", "SO")] {
+                    let faces = shapes.iter().filter(|(name, _)| name == first).any(|(_, a)| {
+                        shapes.iter().filter(|(name, _)| name == second).any(|(_, b)| {
+                            a.0 == b.0 && if a.0 == METAL2 { a.1 == b.1 && a.3 == b.3 && (a.2 == 0) != (b.2 == 0) } else { a.2 == b.2 && a.4 == b.4 && (a.1 == 0) != (b.1 == 0) }
+                        })
+                    });
+                    assert!(faces, "{}: {first} and {second} do not face each other across the slice", variant.name());
+                }
+            }
+        }
+    }
+
+    /// The x of every vertical Metal2 wire longer than a via's landing, and the strips' spans.
+    fn columns_and_strips(slice: &Slice) -> (Vec<Coord>, Vec<(Half, Coord, Coord)>) {
+        let mut xs: Vec<Coord> = slice.wires.iter().filter(|wire| wire.rect.layer == METAL2 && wire.rect.y1 - wire.rect.y0 > V1_A + 2 * M2_C1).map(|wire| (wire.rect.x0 + wire.rect.x1) / 2).collect();
+        xs.sort();
+        xs.dedup();
+        (xs, slice.strips.clone())
+    }
+
+    #[test]
+    fn both_variants_keep_the_same_columns_and_strips() {
+        // PP_NAND_FA lacks only the inverter's strip and the column over its drain
+        let template = template::parse(COMMITTED).unwrap();
+        let all = sizes();
+        let (and_columns, and_strips) = columns_and_strips(&checked(&template, &all, Variant::And).unwrap());
+        let (nand_columns, nand_strips) = columns_and_strips(&checked(&template, &all, Variant::Nand).unwrap());
+        let extra: Vec<&Coord> = and_columns.iter().filter(|x| !nand_columns.contains(x)).collect();
+        assert_eq!(extra.len(), 1, "{and_columns:?} against {nand_columns:?}");
+        assert!(nand_columns.iter().all(|x| and_columns.contains(x)), "{and_columns:?} against {nand_columns:?}");
+        assert_eq!(and_strips.len(), nand_strips.len() + 1);
+        assert!(nand_strips.iter().all(|strip| and_strips.contains(strip)));
+        // and with the NAND2 of the other variant's size, PP_NAND_FA's strips do not move
+        let swapped = All { pp_nand_fa: Gate { nand: all.pp_and_fa.nand, ..all.pp_nand_fa.clone() }, ..all.clone() };
+        assert_eq!(columns_and_strips(&checked(&template, &swapped, Variant::Nand).unwrap()), (nand_columns, nand_strips));
+    }
+
+    fn with_gate(table: &str, group: &str, side: &str, value: Coord) -> All {
+        let mut all = sizes();
+        let gate = if table == "PP_AND_FA" { &mut all.pp_and_fa } else { &mut all.pp_nand_fa };
+        let pair = if group == "nand" { &mut gate.nand } else { gate.inverter.as_mut().unwrap() };
+        if side == "nmos" {
+            pair.nmos = value;
+        } else {
+            pair.pmos = value;
+        }
+        all
+    }
+
+    #[test]
+    fn each_gate_width_one_grid_step_past_its_limit_is_refused_by_key() {
+        // a contacted node needs Cnt.c around one contact (300 nm); the NMOS stops at Cnt.e from the
+        // lowest lane's poly contacts, the PMOS where a second contact would meet the lanes' Metal1
+        let template = template::parse(COMMITTED).unwrap();
+        for (table, group, variant) in [("PP_AND_FA", "nand", Variant::And), ("PP_AND_FA", "inverter", Variant::And), ("PP_NAND_FA", "nand", Variant::Nand)] {
+            for (side, low, high) in [("nmos", 300, 450), ("pmos", 300, 635)] {
+                for (value, draws) in [(low, true), (low - GRID, false), (high, true), (high + GRID, false)] {
+                    let key = format!("{table}.{group}.{side} = {} um", um(value));
+                    match checked(&template, &with_gate(table, group, side, value), variant) {
+                        Ok(_) => assert!(draws, "{key} must be refused"),
+                        Err(error) => assert!(!draws && error.starts_with(&key), "{key}: {error}"),
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn an_adder_width_that_cannot_fit_is_refused_by_its_fa_mirror_key() {
+        let template = template::parse(COMMITTED).unwrap();
+        let mut all = sizes();
+        all.fa_mirror.sum_series.nmos = 455;
+        for variant in BOTH {
+            let error = checked(&template, &all, variant).err().expect("a 455 nm NMOS must be refused");
+            assert!(error.starts_with("FA_MIRROR.sum_series.nmos = 0.455 um"), "{error}");
+        }
+    }
+
+    #[test]
+    fn the_adder_keeps_one_finger_whatever_fa_mirror_draws() {
+        let template = template::parse(COMMITTED).unwrap();
+        let mut all = sizes();
+        all.fa_mirror.ci_fingers = 2;
+        all.fa_mirror.co_fingers = 3;
+        all.fa_mirror.co_bottom = 2;
+        for variant in BOTH {
+            let slice = checked(&template, &all, variant).unwrap();
+            assert_eq!(columns_and_strips(&slice), columns_and_strips(&checked(&template, &sizes(), variant).unwrap()));
+        }
+    }
+
+    #[test]
+    fn fifteen_pitches_are_refused_and_sixteen_draw() {
+        for (pitches, draws) in [(16, true), (15, false)] {
+            let template = template::parse(&with("arithmetic", pitches * 480)).unwrap();
+            for variant in BOTH {
+                match checked(&template, &sizes(), variant) {
+                    Ok(_) => assert!(draws, "{} must be refused at {pitches} pitches", variant.name()),
+                    Err(error) => assert!(!draws && error.contains("metal2.tS = 4.8 um"), "{} at {pitches} pitches: {error}", variant.name()),
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn every_track_position_draws_or_is_refused_by_name() {
+        let committed = template::parse(COMMITTED).unwrap();
+        let (mut drawn, mut refused) = (0, 0);
+        let metal2 = (1..committed.arithmetic_width / committed.pitch).map(|step| step * committed.pitch);
+        let positions: Vec<(&str, &str, Coord)> = metal2
+            .flat_map(|x| [("tA", "metal2.tA", x), ("tC", "metal2.tC", x), ("tS", "metal2.tS", x)])
+            .chain((1..committed.height / committed.metal3_pitch).flat_map(|step| [("yB", "metal3.yB", step * committed.metal3_pitch), ("yS", "metal3.yS", step * committed.metal3_pitch)]))
+            .collect();
+        for (name, key, value) in positions {
+            let Ok(template) = template::parse(&with(name, value)) else { continue };
+            for variant in BOTH {
+                match checked(&template, &sizes(), variant) {
+                    Ok(_) => drawn += 1,
+                    Err(error) => {
+                        assert!(error.contains(&format!("{key} = {} um", um(value))), "{}, {key} = {}: {error}", variant.name(), um(value));
+                        refused += 1;
+                    }
+                }
+            }
+        }
+        assert!(drawn > 0 && refused > 0, "{drawn} drawn, {refused} refused");
+    }
+
+    #[test]
+    fn the_slice_without_its_vss_strap_is_refused() {
+        let template = template::parse(COMMITTED).unwrap();
+        for variant in BOTH {
+            let mut slice = draw(&template, &sizes(), variant).unwrap();
+            let strap: Vec<Rect> = slice.wires.iter().filter(|wire| wire.net == "VSS" && wire.rect.layer == METAL2 && wire.rect.y1 - wire.rect.y0 > template.row_height).map(|wire| wire.rect).collect();
+            assert_eq!(strap.len(), 1);
+            slice.wires.retain(|wire| wire.rect != strap[0]);
+            slice.cell.rects.retain(|rect| *rect != strap[0]);
+            let error = slice.check_wiring().unwrap_err();
+            assert!(error.starts_with(&format!("{}: the wiring of VSS falls into 2 pieces", variant.name())), "{error}");
+        }
+    }
+
+    #[test]
+    fn sd_is_one_net_whose_pins_lie_on_metal2_and_metal3() {
+        let template = template::parse(COMMITTED).unwrap();
+        for variant in BOTH {
+            let slice = checked(&template, &sizes(), variant).unwrap();
+            let text = geom::lef::to_text(&[crate::lefview::abstract_of(&slice)], "test").unwrap();
+            assert_eq!(text.matches("PIN SD").count(), 1);
+            let pin = &text[text.find("PIN SD").unwrap()..text.find("END SD").unwrap()];
+            assert!(pin.contains("LAYER Metal2") && pin.contains("LAYER Metal3"), "{pin}");
+            // SD drives nothing: no gate contact or diffusion lead carries it
+            assert!(slice.wires.iter().filter(|wire| wire.net == "SD").all(|wire| [METAL2, METAL3, VIA2].contains(&wire.rect.layer)));
+        }
+    }
 }
