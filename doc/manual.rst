@@ -182,6 +182,155 @@ PMOS, its CI, X and Y devices in two fingers, the sum stage's parallel group and
 0.42 um, its series chain 0.45 um and 0.63 um, and the output inverters 0.45 um and 0.63 um in one
 finger. All devices are 0.13 um long.
 
+Partial-product slices
+----------------------
+
+PP_AND_FA and PP_NAND_FA each hold a partial-product gate and FA_MIRROR's mirror adder, and both are
+drawn by one generator. In PP_AND_FA a NAND2 of A and B and an inverter give PP = A.B (34
+transistors). In PP_NAND_FA the NAND2 alone gives PP = NOT (A.B) (32 transistors). PP drives the
+adder's X input and SI its Y input, and the adder gives CO and SO. Rows of a tile are numbered from
+the top and columns from the left, with the least significant column on the right. SO of slice (i, j)
+leaves through its right edge, enters the right neighbour as SD, runs down that slice's tS column and
+becomes SI of the slice below it. SD joins no device.
+
+.. list-table:: Ports of the partial-product family
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Layer and track
+     - Edges
+   * - A
+     - input, through
+     - Metal2, tA = 0.96 um
+     - top and bottom
+   * - B
+     - input, through
+     - Metal3, yB = 1.26 um
+     - left and right
+   * - CI
+     - input
+     - Metal2, tC = 3.84 um
+     - top
+   * - CO
+     - output
+     - Metal2, tC = 3.84 um
+     - bottom
+   * - SI
+     - input
+     - Metal2, tS = 4.80 um
+     - top
+   * - SD
+     - input, through
+     - Metal2, tS = 4.80 um, and Metal3, yS = 2.52 um
+     - bottom (Metal2) and left (Metal3)
+   * - SO
+     - output
+     - Metal3, yS = 2.52 um
+     - right
+   * - VDD, VSS
+     - supply
+     - Metal1 rails
+     - left and right
+
+The tS column and the yS track each carry two nets inside the slice: SI comes down tS from the top
+edge to a Metal3 jog at 6.30 um, and SD runs from the bottom edge up to yS. On yS, SD runs from the
+left edge to tS, and SO from the S inverter's drain to the right edge, 0.21 um (Mn.b) apart. CI and CO
+share tC in the same way. Every pin faces its partner on the opposite edge on the same track, so the
+slices abut themselves and each other on all four sides. The frame (rails, wells, ties and the VSS
+strap) is that of every slice.
+
+The adder is FA_MIRROR's with one finger on every device of its carry stage and CO inverter, because
+the partial-product rows pass their carries down a column of the tile, off the critical path. Its carry
+stage stands so far right of tS that SO's Via2 on yS keeps Mn.b from SD's. The NAND2 follows the sum
+stage in the top row and shares its last rail node, and PP_AND_FA's inverter stands right of the carry
+stage. PP_NAND_FA is PP_AND_FA without the inverter, and it keeps the inverter's drain column free, so
+that the strips and columns of both variants line up.
+
+.. list-table:: Partial-product strips
+   :header-rows: 1
+
+   * - Row
+     - Gates, left to right
+   * - bottom, from 0.31 um
+     - COn (CO inverter)
+   * - bottom, from 2.12 um
+     - CI, PP, SI, SI, PP (carry stage), Sn (S inverter)
+   * - bottom, from 5.66 um, PP_AND_FA only
+     - PPN (inverter)
+   * - top, from 2.12 um
+     - CI, COn, CI, PP, SI (series chain), SI, PP (sum stage), A, B (NAND2)
+
+.. list-table:: Partial-product Metal2 columns and Metal3 jogs
+   :header-rows: 1
+
+   * - Net
+     - Column
+     - Between
+   * - CO
+     - 0.46 um (the CO inverter's drain) and tC from the bottom edge, jog on Metal3 at 0.84 um
+     - the CO inverter and the bottom edge
+   * - CI
+     - tC from the top edge and 1.92 um (the free pitch column nearest the carry stage's CI gate), jog
+       on Metal3 at 6.72 um
+     - the top edge and the CI lanes of both rows
+   * - COn
+     - 2.78 um, the carry stage's COn drain
+     - the carry stage's drains, the sum stage's COn gate and, along the bottom row's lane, the CO
+       inverter's gate
+   * - Sn
+     - 3.29 um (the sum stage's drain) and 6.24 um, jog on Metal3 at 4.20 um
+     - the sum stage's drains and the S inverter's gate
+   * - SI
+     - tS from the top edge and 4.32 um, jog on Metal3 at 6.30 um
+     - the top edge and the SI lanes of both rows
+   * - SD
+     - tS from the bottom edge up to yS, and yS from the left edge
+     - the left and bottom edges
+   * - SO
+     - 5.30 um (the S inverter's drain), and yS to the right edge
+     - the S inverter and the right edge
+   * - A
+     - tA, the full height, and 5.28 um, jog on Metal3 at 5.04 um
+     - both edges and the NAND2's A gate
+   * - B
+     - yB, the full width, and 7.20 um
+     - both edges and the NAND2's B gate
+   * - PP
+     - 5.81 um (the inverter's drain) in PP_AND_FA, 6.715 um (the NAND2's output drain) in PP_NAND_FA
+     - the X lanes of both rows
+   * - PPN, PP_AND_FA only
+     - 6.715 um, the NAND2's output drain
+     - the NAND2 and the inverter's gate
+   * - VSS
+     - 1.44 um, the free pitch column nearest the right edge, because every one right of it is taken
+     - the bottom and top rails
+
+The adder's widths are FA_MIRROR's (doc/sizing.rst), with one finger. The partial-product gates are
+given in ``spec/sizes.toml``. The NAND2's A device is the one next to VSS. All devices are 0.13 um long.
+
+.. list-table:: Partial-product gate widths
+   :header-rows: 1
+
+   * - Devices
+     - NMOS
+     - PMOS
+   * - PP_AND_FA NAND2, MN/MP_NAND_A, _B
+     - 300 nm
+     - 300 nm
+   * - PP_AND_FA inverter, MN/MP_PP
+     - 450 nm
+     - 630 nm
+   * - PP_NAND_FA NAND2, MN/MP_NAND_A, _B
+     - 450 nm
+     - 630 nm
+
+Both slices are 16 pitches (7.68 um) wide and 7.56 um high, 58.06 um2 inside the outline. The area
+that signoff reports (62.56 um2) is that of the drawn shapes, which include the rails and ties that
+reach past the outline. A template in which a track meets the partial-product wiring is refused with
+the track's key, as for FA_MIRROR, and so is a yS that does not lie between the S inverter's contacts,
+where SO leaves its drain.
+
 Metal-join check
 ----------------
 

@@ -129,6 +129,82 @@ inverter (1.84 to 5.17 um) in the bottom row, and the sum stage with the NAND2 s
 node (0.31 to 5.055 um) in the top row. FA_MIRROR at the unit rule would have four spare pitches in the
 family width, and it spends them on its carry path.
 
+Partial-product gates
+---------------------
+
+PP_AND_FA and PP_NAND_FA hold FA_MIRROR's adder at the widths of the table above, with one finger of
+the CI stack and of the CO inverter (section `Family width`_). Their partial-product gates are sized by
+the same rule: the NAND2's series NMOS are two units wide and its parallel PMOS one unit, each
+multiplied by the drive the gate needs, and P/N is 1.4.
+
+In PP_AND_FA the NAND2 drives only the inverter's gate, inside the slice, so it keeps the unit rule:
+300 nm NMOS and a 210 nm PMOS, drawn 300 nm wide because a contact needs that much diffusion. The
+inverter drives PP, the adder's X input, and is three units (450/630 nm) like the adder's output
+inverters.
+
+In PP_NAND_FA the NAND2 drives PP itself. The load on PP is the adder's X gates (1.65 um of NMOS and
+2.31 um of PMOS: the carry stage's two 450/630 nm devices, the sum stage's 450/630 nm series device and
+its 300/420 nm parallel one), about 6.1 fF by the gate capacitances of ``gatecap.sp``, and 5.51 fF of
+extracted wiring, about 21 unit inverters in all. By the rule, a NAND2 that drives this load as the
+three-unit inverter of PP_AND_FA does is 900/630 nm. One finger holds at most 450 nm of NMOS below the
+lowest lane's poly contacts (Cnt.e), and a second finger does not fit, because the top row would then
+end at 7.735 um, past the 7.37 um that NW.c allows. The NMOS is therefore 450 nm, and the PMOS was
+chosen by ``python3 bench/sizing/pp_nand.py``, which draws PP_NAND_FA at each size, extracts it, and
+times A through PP to CO and SO with B and CI high, SI low and 5 fF on each output.
+
+.. list-table:: PP_NAND_FA's NAND2 (``python3 bench/sizing/pp_nand.py`` on commit e8182a6; mean of the
+   four A to CO and SO delays in ps, charge from VDD over both A edges in fC)
+   :header-rows: 1
+
+   * - NMOS/PMOS, nm
+     - Delay, typical
+     - Charge, typical
+     - Product, typical
+     - Delay, slow
+     - Charge, slow
+     - Product, slow
+   * - 300/300
+     - 425.6
+     - 50.97
+     - 21,690
+     - 695.1
+     - 45.51
+     - 31,631
+   * - 450/315
+     - 397.1
+     - 51.51
+     - 20,454
+     - 643.7
+     - 46.02
+     - 29,623
+   * - 450/420
+     - 377.6
+     - 51.74
+     - 19,536
+     - 610.2
+     - 46.23
+     - 28,209
+   * - 450/525
+     - 365.5
+     - 51.93
+     - 18,980
+     - 590.2
+     - 46.41
+     - 27,388
+   * - 450/630
+     - 357.4
+     - 52.12
+     - 18,629
+     - 577.1
+     - 46.58
+     - 26,883
+
+450/630 nm has the least delay and the least product at both corners, and it is drawn. The PMOS then
+has the three units of the rule, and the rising PP edge the drive of PP_AND_FA's inverter. The falling
+edge, through the two series NMOS, has half that drive. The wiring figure is ``python3
+bench/sizing/wiring.py`` on the netlist that ``signoff run`` extracted on commit bb86b46 (``pp``). The
+charge includes the 5 fF loads and is not compared with a hand calculation.
+
 Sweep
 -----
 
@@ -612,8 +688,10 @@ Not measured
   its load lies outside the slice, and the sweep holds no S inverter fingers. It is drawn at 3 units
   like the CO inverter.
 * The efforts of the X and Y inputs were not measured, and the sum stage was not swept.
-* PP_AND_FA's family width comes from device placement with a counted wiring allowance. The drawn
-  PP_AND_FA must confirm it.
+* PP_AND_FA's family width comes from device placement with a counted wiring allowance. PP_AND_FA and
+  PP_NAND_FA are drawn in it (doc/manual.rst), with columns at other places than the allowance counted.
+* The partial-product gates were timed only from A with B, CI and SI held, and at the NAND2 of
+  PP_NAND_FA alone. PP_AND_FA's NAND2 and inverter were not swept.
 * The current ratio is a ratio of saturation currents, which includes velocity saturation, and not a
   measurement of carrier mobility.
 * The gate capacitance is taken with source and drain at their rail, so it holds no Miller charge. The
