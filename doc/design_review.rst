@@ -211,7 +211,7 @@ the slice does now.
      - Each island took 0.98 um of an NMOS row, twice per slice.
      - As C2. The band costs 0.06 um of NMOS height instead.
      - PP_AND_FA drawn in the family width of 16 pitches that ``slicegen widths`` sets from its
-       device strips. Not built: ``library:cell:PP_AND_FA``.
+       device strips. PP_AND_FA and PP_NAND_FA drawn at 16 pitches (commit f924179) pass signoff's drc, lvs, pex, lef, original and logic.
    * - C5
      - Metal3 jogs need obstructions and keep-outs at the edges
      - minor
@@ -438,8 +438,7 @@ the re-ordered plan gave five more findings (14 to 18). The table gives what the
        alone would change once PP_AND_FA is drawn.
      - ``slicegen widths`` places PP_AND_FA's device strips at each candidate size and sets the family
        width (16 pitches); FA_MIRROR spends the spare pitches on its carry path.
-     - ``cargo test`` of ``slicegen widths``; PP_AND_FA drawn at that width. Not built:
-       ``library:cell:PP_AND_FA``.
+     - ``cargo test`` of ``slicegen widths``; PP_AND_FA and PP_NAND_FA drawn at 16 pitches (commit f924179) pass signoff's drc, lvs, pex, lef, original and logic.
    * - 16
      - The Monte Carlo walks grow with the input count and pass the CI limit
      - serious
@@ -514,7 +513,7 @@ copies. The table gives the findings and what was done.
        tile. ``slicegen widths`` reads ``spec/sizes.toml``, adds rows of two CI fingers, and measures
        FA_MIRROR's own strips, which pp_and_fa.rs no longer copies (commit 80a22a5).
      - ``cargo test``: PP_AND_FA with one CI finger needs exactly 16 pitches, and with two it needs 18;
-       the strips measured are those drawn at five sizes. Not built: ``library:cell:PP_AND_FA``.
+       the strips measured are those drawn at five sizes. PP_AND_FA and PP_NAND_FA drawn at 16 pitches (commit f924179) pass signoff's drc, lvs, pex, lef, original and logic.
    * - W4
      - slicegen drew a template that fails the kit's DRC
      - minor

@@ -202,7 +202,7 @@ times A through PP to CO and SO with B and CI high, SI low and 5 fF on each outp
 450/630 nm has the least delay and the least product at both corners, and it is drawn. The PMOS then
 has the three units of the rule, and the rising PP edge the drive of PP_AND_FA's inverter. The falling
 edge, through the two series NMOS, has half that drive. The wiring figure is ``python3
-bench/sizing/wiring.py`` on the netlist that ``signoff run`` extracted on commit bb86b46 (``pp``). The
+bench/sizing/wiring.py`` on the netlist that ``signoff run`` extracted on commit 8e2fc9b (``pp``). The
 charge includes the 5 fF loads and is not compared with a hand calculation.
 
 Sweep

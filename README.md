@@ -12,6 +12,8 @@ is copied, renamed or placed in a slice.
 | Cell | Circuit | Family | Width | State |
 |---|---|---|---|---|
 | FA_MIRROR | 28-transistor mirror adder, carry stage re-sized against its extracted load | ripple carry | 16 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck; against the kit's full adder it takes 0.72 of the energy per input change but 1.5 times the four-bit ripple delay (doc/kit_comparison.rst) |
+| PP_AND_FA | AND partial product (NAND2 and inverter) and FA_MIRROR's mirror adder with one finger, 34 transistors | partial product | 16 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck; no Monte Carlo bench yet |
+| PP_NAND_FA | NAND partial product and FA_MIRROR's mirror adder with one finger, 32 transistors | partial product | 16 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck; no Monte Carlo bench yet |
 
 Everything the plan holds that is not built or not met yet is listed in `signoff/pending`.
 
@@ -59,7 +61,7 @@ specification and is never edited here.
 | crates/slicegen | SG13G2 layers and rule values, the template and sizes readers, device strips, one module per slice, the family width from PP_AND_FA's device placement (binary `slicegen`: `views`, `widths`) |
 | crates/slicechar | the ngspice runner and the kit comparison (binary `slicechar`: `compare`, `timestep`) |
 | spec/template.toml | every number of the slice frame |
-| spec/sizes.toml | FA_MIRROR's transistor widths and fingers |
+| spec/sizes.toml | FA_MIRROR's transistor widths and fingers, and the partial-product gates' widths |
 | cells/ | CDL written from each circuit, and Verilog models |
 | lef/ | committed LEF abstracts, rebuilt by `make update-views` and compared in every sign-off run |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
