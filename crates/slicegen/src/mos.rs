@@ -17,6 +17,9 @@ pub enum Lead {
     Lane(Coord, &'static str),
     /// a Via1 over the contact, for a Metal2 wire of the named net
     Via(&'static str),
+    /// Metal1 over the contacts alone, as wide as under a Via1, for a node that joins nothing else
+    /// (the inner node of a series stack)
+    Stub(&'static str),
 }
 
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
@@ -299,6 +302,7 @@ fn contact_column(slice: &mut Slice, half: Half, x: Coord, (y0, y1): (Coord, Coo
             slice.net_rect(net, half, METAL1, x - M1_AT_VIA / 2, room.0, x + M1_AT_VIA / 2, room.1);
             slice.via1(net, half, x, first + stack / 2, false, false);
         }
+        (Lead::Stub(net), _) => slice.net_rect(net, half, METAL1, x - M1_AT_VIA / 2, room.0, x + M1_AT_VIA / 2, room.1),
     }
     Ok(first + stack / 2)
 }
@@ -338,6 +342,22 @@ mod tests {
         let mut slice = Slice::new("TEST", &template, template.arithmetic_width);
         let alike = [Item::Node(Lead::Rail, Lead::Rail), Item::Gate(450, 630), Item::Shared(480), Item::Gate(450, 630), Item::Node(Lead::Rail, Lead::Rail)];
         assert!(draw(&mut slice, Half::Bottom, NW_C, &alike, (1045, 2425)).is_ok());
+    }
+
+    #[test]
+    fn a_stub_lead_covers_its_contacts_and_carries_no_via() {
+        let template = crate::template::parse(include_str!("../../../spec/template.toml")).unwrap();
+        let mut slice = Slice::new("TEST", &template, template.arithmetic_width);
+        let items = [Item::Node(Lead::Rail, Lead::Rail), Item::Gate(300, 300), Item::Node(Lead::Stub("INNER"), Lead::Rail), Item::Gate(300, 300), Item::Node(Lead::Rail, Lead::Rail)];
+        let placed = draw(&mut slice, Half::Bottom, NW_C, &items, (1045, 2425)).unwrap();
+        let inner: Vec<&geom::Rect> = slice.wires.iter().filter(|wire| wire.net == "INNER").map(|wire| &wire.rect).collect();
+        assert_eq!(inner.len(), 1);
+        let x = placed.nodes[1];
+        assert_eq!((inner[0].layer, inner[0].x0, inner[0].x1), (METAL1, x - M1_AT_VIA / 2, x + M1_AT_VIA / 2));
+        // clear of the rail and of the lowest lane by M1.b, and over the least area
+        assert_eq!((inner[0].y0, inner[0].y1), (template.rail_width / 2 + M1_B, 1045 - M1_B));
+        assert!((inner[0].x1 - inner[0].x0) * (inner[0].y1 - inner[0].y0) >= M1_D);
+        assert!(!slice.cell.rects.iter().any(|rect| rect.layer == VIA1));
     }
 
     #[test]

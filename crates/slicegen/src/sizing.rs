@@ -123,6 +123,35 @@ impl FaAma2 {
     }
 }
 
+/// The partial-product gate of PP_AND_FA (a NAND2 and an inverter) or of PP_NAND_FA (a NAND2 alone).
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Gate {
+    /// the table of spec/sizes.toml, for errors
+    pub table: &'static str,
+    pub nand: Pair,
+    pub inverter: Option<Pair>,
+}
+
+impl Gate {
+    /// Every group of equal devices with the key of its table, for errors.
+    pub fn groups(&self) -> Vec<(String, Pair)> {
+        let mut groups = vec![(format!("{}.nand", self.table), self.nand)];
+        if let Some(inverter) = self.inverter {
+            groups.push((format!("{}.inverter", self.table), inverter));
+        }
+        groups
+    }
+}
+
+/// Every table of spec/sizes.toml.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct All {
+    pub fa_mirror: FaMirror,
+    pub fa_ama2: FaAma2,
+    pub pp_and_fa: Gate,
+    pub pp_nand_fa: Gate,
+}
+
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct Raw {
@@ -130,6 +159,10 @@ struct Raw {
     fa_mirror: RawFaMirror,
     #[serde(rename = "FA_AMA2")]
     fa_ama2: RawFaAma2,
+    #[serde(rename = "PP_AND_FA")]
+    pp_and_fa: RawAndGate,
+    #[serde(rename = "PP_NAND_FA")]
+    pp_nand_fa: RawNandGate,
 }
 
 #[derive(Deserialize)]
@@ -144,10 +177,23 @@ struct RawFaAma2 {
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
+struct RawAndGate {
+    nand: RawPair,
+    inverter: RawPair,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
 struct RawInverter {
     nmos: f64,
     pmos: f64,
     fingers: i64,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawNandGate {
+    nand: RawPair,
 }
 
 #[derive(Deserialize)]
@@ -198,19 +244,24 @@ fn pair(table: &str, raw: &RawPair) -> Result<Pair, String> {
     Ok(Pair { nmos: width(&format!("{table}.nmos"), raw.nmos)?, pmos: width(&format!("{table}.pmos"), raw.pmos)? })
 }
 
-/// FA_MIRROR's sizes; the file's other tables are checked too.
+/// FA_MIRROR's sizes.
+#[cfg(test)]
 pub fn parse(text: &str) -> Result<FaMirror, String> {
-    parse_all(text).map(|(fa_mirror, _)| fa_mirror)
+    Ok(parse_all(text)?.fa_mirror)
 }
 
-/// FA_AMA2's sizes; the file's other tables are checked too.
+/// FA_AMA2's sizes.
+#[cfg(test)]
 pub fn parse_fa_ama2(text: &str) -> Result<FaAma2, String> {
-    parse_all(text).map(|(_, fa_ama2)| fa_ama2)
+    Ok(parse_all(text)?.fa_ama2)
 }
 
-fn parse_all(text: &str) -> Result<(FaMirror, FaAma2), String> {
+/// Every slice's sizes.
+pub fn parse_all(text: &str) -> Result<All, String> {
     let raw: Raw = toml::from_str(text).map_err(|error| format!("the sizes do not parse: {}", error.to_string().trim()))?;
-    Ok((fa_mirror(&raw.fa_mirror)?, fa_ama2(&raw.fa_ama2)?))
+    let pp_and_fa = Gate { table: "PP_AND_FA", nand: pair("PP_AND_FA.nand", &raw.pp_and_fa.nand)?, inverter: Some(pair("PP_AND_FA.inverter", &raw.pp_and_fa.inverter)?) };
+    let pp_nand_fa = Gate { table: "PP_NAND_FA", nand: pair("PP_NAND_FA.nand", &raw.pp_nand_fa.nand)?, inverter: None };
+    Ok(All { fa_mirror: fa_mirror(&raw.fa_mirror)?, fa_ama2: fa_ama2(&raw.fa_ama2)?, pp_and_fa, pp_nand_fa })
 }
 
 fn fa_ama2(raw: &RawFaAma2) -> Result<FaAma2, String> {
@@ -258,14 +309,9 @@ fn fa_mirror(raw: &RawFaMirror) -> Result<FaMirror, String> {
     })
 }
 
-pub fn read(path: &Path) -> Result<FaMirror, String> {
+pub fn read(path: &Path) -> Result<All, String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("cannot read {}: {error}", path.display()))?;
-    parse(&text).map_err(|error| format!("{}: {error}", path.display()))
-}
-
-pub fn read_fa_ama2(path: &Path) -> Result<FaAma2, String> {
-    let text = std::fs::read_to_string(path).map_err(|error| format!("cannot read {}: {error}", path.display()))?;
-    parse_fa_ama2(&text).map_err(|error| format!("{}: {error}", path.display()))
+    parse_all(&text).map_err(|error| format!("{}: {error}", path.display()))
 }
 
 #[cfg(test)]
@@ -358,15 +404,20 @@ mod tests {
         assert!(error.contains("unknown field `nmos_fingers`"), "{error}");
         let error = parse(&format!("{COMMITTED}\n[FA_MIRROR.spare]\nnmos = 0.3\n")).unwrap_err();
         assert!(error.contains("unknown field `spare`"), "{error}");
-        let error = parse(&format!("{COMMITTED}\n[PP_AND_FA.carry]\nnmos = 0.3\n")).unwrap_err();
-        assert!(error.contains("unknown field `PP_AND_FA`"), "{error}");
+        let error = parse(&format!("{COMMITTED}\n[PP_OR_FA.nand]\nnmos = 0.3\n")).unwrap_err();
+        assert!(error.contains("unknown field `PP_OR_FA`"), "{error}");
         let error = parse(&altered("s_inverter", "pmos", "")).unwrap_err();
         assert!(error.contains("missing field `pmos`"), "{error}");
     }
 
     /// The committed file with one line of an FA_AMA2 table replaced.
     fn altered_ama2(table: &str, key: &str, line: &str) -> String {
-        let start = COMMITTED.find(&format!("[FA_AMA2.{table}]")).expect("the committed sizes have the table");
+        gate_altered(&format!("FA_AMA2.{table}"), key, line)
+    }
+
+    /// The committed file with one line of a partial-product table replaced.
+    fn gate_altered(table: &str, key: &str, line: &str) -> String {
+        let start = COMMITTED.find(&format!("[{table}]")).expect("the committed sizes have the table");
         let offset = COMMITTED[start..].find(&format!("\n{key} = ")).expect("the table has the key") + start + 1;
         let end = COMMITTED[offset..].find('\n').map_or(COMMITTED.len(), |at| at + offset);
         format!("{}{line}{}", &COMMITTED[..offset], &COMMITTED[end..])
@@ -417,8 +468,27 @@ mod tests {
         let start = COMMITTED.find("[FA_AMA2.").unwrap();
         let error = parse(&COMMITTED[..start]).unwrap_err();
         assert!(error.contains("missing field `FA_AMA2`"), "{error}");
-        let error = read_fa_ama2(Path::new("spec/no_such_sizes.toml")).unwrap_err();
-        assert!(error.contains("cannot read spec/no_such_sizes.toml"), "{error}");
+    }
+
+    #[test]
+    fn the_partial_product_gates_read_and_are_checked_by_key() {
+        let all = parse_all(COMMITTED).unwrap();
+        assert_eq!(all.pp_and_fa, Gate { table: "PP_AND_FA", nand: Pair { nmos: 300, pmos: 300 }, inverter: Some(Pair { nmos: 450, pmos: 630 }) });
+        assert_eq!((all.pp_nand_fa.table, all.pp_nand_fa.inverter), ("PP_NAND_FA", None));
+        assert_eq!(all.pp_and_fa.groups().iter().map(|(key, _)| key.as_str()).collect::<Vec<_>>(), ["PP_AND_FA.nand", "PP_AND_FA.inverter"]);
+        assert_eq!(parse_all(&gate_altered("PP_NAND_FA.nand", "nmos", "nmos = 0.15")).unwrap().pp_nand_fa.nand.nmos, 150);
+        let error = parse_all(&gate_altered("PP_NAND_FA.nand", "nmos", "nmos = 0.145")).unwrap_err();
+        assert!(error.contains("PP_NAND_FA.nand.nmos = 0.145 um is under Act.a"), "{error}");
+        let error = parse_all(&gate_altered("PP_AND_FA.inverter", "pmos", "pmos = 0.632")).unwrap_err();
+        assert!(error.contains("PP_AND_FA.inverter.pmos") && error.contains("5 nm"), "{error}");
+        let error = parse_all(&gate_altered("PP_AND_FA.nand", "pmos", "pmos = 0.3\nfingers = 2")).unwrap_err();
+        assert!(error.contains("unknown field `fingers`"), "{error}");
+        let error = parse_all(&format!("{COMMITTED}\n[PP_NAND_FA.inverter]\nnmos = 0.45\npmos = 0.63\n")).unwrap_err();
+        assert!(error.contains("unknown field `inverter`"), "{error}");
+        let error = parse_all(&gate_altered("PP_AND_FA.inverter", "nmos", "")).unwrap_err();
+        assert!(error.contains("missing field `nmos`"), "{error}");
+        let without = COMMITTED[..COMMITTED.find("[PP_NAND_FA.nand]").unwrap()].to_string();
+        assert!(parse_all(&without).unwrap_err().contains("missing field `PP_NAND_FA`"));
     }
 
     #[test]
