@@ -1,5 +1,7 @@
-//! slicegen: draws the tunedslice slices from spec/template.toml and spec/sizes.toml into GDS and LEF.
+//! slicegen: draws the tunedslice slices from spec/template.toml and spec/sizes.toml into GDS and LEF,
+//! and the 4x4 array of each slice that has one, with its CDL and Verilog.
 
+mod arrays;
 mod draw;
 mod frame;
 mod lefview;
@@ -13,7 +15,7 @@ use geom::{gds, lef, Library};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--sizes spec/sizes.toml] [--out build]\n       slicegen widths [--template spec/template.toml] [--sizes spec/sizes.toml]";
+const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--sizes spec/sizes.toml] [--out build]\n       slicegen widths [--template spec/template.toml] [--sizes spec/sizes.toml]\n       slicegen vectors ARRAY\n       slicegen flat ARRAY --out FILE [--template spec/template.toml] [--sizes spec/sizes.toml]";
 
 fn views(template_path: &Path, sizes_path: &Path, out: &Path) -> Result<(), String> {
     let template = template::read(template_path)?;
@@ -31,7 +33,63 @@ fn views(template_path: &Path, sizes_path: &Path, out: &Path) -> Result<(), Stri
         std::fs::write(&path, text).map_err(|error| format!("cannot write {}: {error}", path.display()))?;
         println!("wrote {name}");
     }
+    for slice in &slices {
+        if let Some(kind) = arrays::kind_of(&slice.cell.name) {
+            write_array(kind, slice, out)?;
+        }
+    }
     Ok(())
+}
+
+fn write_text(path: &Path, text: &str) -> Result<(), String> {
+    std::fs::create_dir_all(path.parent().unwrap()).map_err(|error| format!("cannot make {}: {error}", path.display()))?;
+    std::fs::write(path, text).map_err(|error| format!("cannot write {}: {error}", path.display()))
+}
+
+/// The array's GDS and LEF beside the slices', and its CDL and Verilog under cells/.
+fn write_array(kind: arrays::Kind, slice: &draw::Slice, out: &Path) -> Result<(), String> {
+    let circuit = arrays::circuit::build(kind);
+    let drawn = arrays::layout::draw(&circuit, slice)?;
+    let name = &circuit.name;
+    gds::write(&drawn.library, &out.join("gds").join(format!("{name}.gds")))?;
+    let text = lef::to_text(&[arrays::layout::abstract_of(&drawn)?], "slicegen from spec/template.toml")?;
+    write_text(&out.join("lef").join(format!("{name}.lef")), &text)?;
+    write_text(&out.join("cells").join(format!("{name}.cdl")), &arrays::writers::cdl(&circuit))?;
+    write_text(&out.join("cells").join(format!("{name}.v")), &arrays::writers::verilog(&circuit))?;
+    println!("wrote {name}");
+    Ok(())
+}
+
+fn array_kind(name: &str) -> Result<arrays::Kind, String> {
+    arrays::kind_of_array(name).ok_or_else(|| {
+        let known: Vec<String> = arrays::KINDS.iter().map(|kind| kind.array_name()).collect();
+        format!("{name} is no array; the arrays are {}", known.join(", "))
+    })
+}
+
+/// The array's vector list for signoff/tunedslice.toml, from the logic model.
+fn vectors(name: &str) -> Result<(), String> {
+    let circuit = arrays::circuit::build(array_kind(name)?);
+    let rows = arrays::logic::generate(&circuit)?;
+    let coverage = arrays::logic::check(&circuit, &rows)?;
+    let depths: Vec<String> = coverage.depths.iter().map(|depth| depth.to_string()).collect();
+    println!("# {name}: {} vectors; slice delays on the deepest path of each change after the first: {}", rows.len(), depths.join(" "));
+    print!("{}", arrays::logic::toml_list(&rows));
+    Ok(())
+}
+
+/// Every rectangle of the drawn array, flattened by geom, one a line: layer, datatype, x0 y0 x1 y1 in nm.
+fn flat(name: &str, template_path: &Path, sizes_path: &Path, out: &Path) -> Result<(), String> {
+    let kind = array_kind(name)?;
+    let template = template::read(template_path)?;
+    let sizes = sizing::read(sizes_path)?;
+    let slice = match kind.slice {
+        "FA_MIRROR" => slices::fa_mirror::draw(&template, &sizes)?,
+        other => return Err(format!("{other} is not drawn by this generator yet")),
+    };
+    let drawn = arrays::layout::draw(&arrays::circuit::build(kind), &slice)?;
+    let lines: Vec<String> = drawn.library.flat_rects(name)?.iter().map(|rect| format!("{} {} {} {} {} {}", rect.layer.number, rect.layer.datatype, rect.x0, rect.y0, rect.x1, rect.y1)).collect();
+    write_text(out, &(lines.join("\n") + "\n"))
 }
 
 fn widths(template_path: &Path, sizes_path: &Path) -> Result<(), String> {
@@ -50,7 +108,11 @@ fn main() -> ExitCode {
         eprintln!("{USAGE}");
         return ExitCode::from(2);
     };
-    let mut rest = arguments[1..].iter();
+    let mut rest = arguments[1..].iter().peekable();
+    let target = match rest.peek() {
+        Some(word) if !word.starts_with("--") => rest.next().cloned(),
+        _ => None,
+    };
     while let Some(flag) = rest.next() {
         let value = rest.next();
         match (flag.as_str(), value) {
@@ -64,8 +126,16 @@ fn main() -> ExitCode {
         }
     }
     let result = match command.as_str() {
-        "views" => views(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml")), out.as_deref().unwrap_or(Path::new("build"))),
-        "widths" if out.is_none() => widths(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml"))),
+        "views" if target.is_none() => views(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml")), out.as_deref().unwrap_or(Path::new("build"))),
+        "widths" if out.is_none() && target.is_none() => widths(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml"))),
+        "vectors" if out.is_none() && sizes.is_none() => match &target {
+            Some(name) => vectors(name),
+            None => Err(USAGE.to_string()),
+        },
+        "flat" => match (&target, &out) {
+            (Some(name), Some(file)) => flat(name, &template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml")), file),
+            _ => Err(USAGE.to_string()),
+        },
         _ => Err(USAGE.to_string()),
     };
     match result {
