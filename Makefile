@@ -9,7 +9,7 @@ SLICEGEN := target/release/slicegen
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views update-views test unit metal-joined metal-joined-test abutment sizing sweep kit-comparison signoff clean
+.PHONY: all views update-views test unit metal-joined metal-joined-test abutment flattening sizing sweep kit-comparison signoff clean
 
 all: views
 
@@ -19,11 +19,13 @@ $(SLICEGEN): $(SOURCES)
 views: $(SLICEGEN) spec/template.toml spec/sizes.toml
 	$(SLICEGEN) views --template spec/template.toml --sizes spec/sizes.toml --out build
 
-# the committed LEF views, rebuilt; signoff's rebuilt check compares them in every run
+# the committed LEF views and the arrays' CDL and Verilog, rebuilt; signoff's rebuilt check compares
+# them in every run
 update-views: views
 	cp build/lef/*.lef lef/
+	cp build/cells/*.cdl build/cells/*.v cells/
 
-test: unit metal-joined metal-joined-test abutment signoff
+test: unit metal-joined metal-joined-test abutment flattening signoff
 
 unit:
 	$(CARGO) test --release --locked
@@ -50,6 +52,12 @@ metal-joined-test: views
 abutment: views
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_MIRROR.gds build/abutment
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_MIRROR.gds build/abutment_gap --gap 5; test $$? -eq 3
+
+# the array that geom places, flattened by geom, against KLayout's flattening of the written GDS
+flattening: views
+	$(SLICEGEN) flat ARR4X4_FA_MIRROR --out build/flat/ARR4X4_FA_MIRROR.txt
+	$(KLAYOUT_PYTHON) tests/cases/compare_flat.py build/gds/ARR4X4_FA_MIRROR.gds ARR4X4_FA_MIRROR build/flat/ARR4X4_FA_MIRROR.txt
+	$(KLAYOUT_PYTHON) tests/cases/test_compare_flat.py build/gds/ARR4X4_FA_MIRROR.gds ARR4X4_FA_MIRROR build/flat/ARR4X4_FA_MIRROR.txt build/flat/cases
 
 # the figures behind doc/sizing.rst, measured with ngspice in build/sizing
 sizing:
