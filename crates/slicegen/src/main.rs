@@ -15,7 +15,7 @@ use geom::{gds, lef, Library};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--sizes spec/sizes.toml] [--out build]\n       slicegen widths [--template spec/template.toml] [--sizes spec/sizes.toml]\n       slicegen vectors ARRAY\n       slicegen flat ARRAY --out FILE [--template spec/template.toml] [--sizes spec/sizes.toml]";
+const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--sizes spec/sizes.toml] [--out build]\n       slicegen widths [--template spec/template.toml] [--sizes spec/sizes.toml]\n       slicegen vectors ARRAY\n       slicegen steps ARRAY\n       slicegen flat ARRAY --out FILE [--template spec/template.toml] [--sizes spec/sizes.toml]";
 
 fn views(template_path: &Path, sizes_path: &Path, out: &Path) -> Result<(), String> {
     let template = template::read(template_path)?;
@@ -78,6 +78,17 @@ fn vectors(name: &str) -> Result<(), String> {
     Ok(())
 }
 
+/// The states of the array's settling bench, one a line: T (timed) or S (set up), the inputs, then
+/// after => the outputs that the logic model gives.
+fn steps(name: &str) -> Result<(), String> {
+    let circuit = arrays::circuit::build(array_kind(name)?);
+    for step in arrays::logic::steps(&circuit)? {
+        let words = |levels: &[(String, bool)]| levels.iter().map(|(pin, level)| format!("{pin}={}", u8::from(*level))).collect::<Vec<_>>().join(" ");
+        println!("{} {} => {}", if step.timed { "T" } else { "S" }, words(&step.inputs), words(&step.outputs));
+    }
+    Ok(())
+}
+
 /// Every rectangle of the drawn array, flattened by geom, one a line: layer, datatype, x0 y0 x1 y1 in nm.
 fn flat(name: &str, template_path: &Path, sizes_path: &Path, out: &Path) -> Result<(), String> {
     let kind = array_kind(name)?;
@@ -130,6 +141,10 @@ fn main() -> ExitCode {
         "widths" if out.is_none() && target.is_none() => widths(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml"))),
         "vectors" if out.is_none() && sizes.is_none() => match &target {
             Some(name) => vectors(name),
+            None => Err(USAGE.to_string()),
+        },
+        "steps" if out.is_none() && sizes.is_none() => match &target {
+            Some(name) => steps(name),
             None => Err(USAGE.to_string()),
         },
         "flat" => match (&target, &out) {

@@ -253,6 +253,82 @@ pub fn generate(circuit: &Circuit) -> Result<Vec<String>, String> {
     Ok(rows)
 }
 
+/// One state of a settling bench: every input's level, every output's settled level, and whether
+/// the change into it is timed.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Step {
+    pub inputs: Vec<(String, bool)>,
+    pub outputs: Vec<(String, bool)>,
+    pub timed: bool,
+    pub depth: usize,
+}
+
+/// States of the other logic inputs that are tried for each input: all of them up to this many,
+/// else this many drawn with a fixed seed.
+const MOST_STATES: usize = 4096;
+
+/// A fixed sequence of states, drawn by a linear congruential generator.
+fn drawn_states(bits: usize, count: usize) -> Vec<u64> {
+    if bits < 64 && (1u64 << bits) as usize <= count {
+        return (0..1u64 << bits).collect();
+    }
+    let mut seed: u64 = 0x2545_f491_4f6c_dd1d;
+    (0..count)
+        .map(|_| {
+            seed = seed.wrapping_mul(6_364_136_223_846_793_005).wrapping_add(1_442_695_040_888_963_407);
+            (seed >> 11) & ((1u64 << bits.min(53)) - 1)
+        })
+        .collect()
+}
+
+/// The states that a settling bench applies: every input at 0, the vector list, and for each logic
+/// input the state of the others in which its rise and fall make the deepest change, then the rise
+/// and the fall. Ties go to the first state in order.
+pub fn steps(circuit: &Circuit) -> Result<Vec<Step>, String> {
+    let inputs = circuit.inputs();
+    let logic = logic_inputs(circuit);
+    let outputs = circuit.outputs();
+    let mut found = Vec::new();
+    let mut levels = at_rest(circuit);
+    let mut push = |levels: &Levels, timed: bool, depth: usize| {
+        found.push(Step {
+            inputs: inputs.iter().map(|name| (name.to_string(), levels[*name])).collect(),
+            outputs: outputs.iter().map(|name| (name.to_string(), levels[*name])).collect(),
+            timed,
+            depth,
+        })
+    };
+    push(&levels, false, 0);
+    for (at, row) in generate(circuit)?.iter().enumerate().skip(1) {
+        let changes = parse(circuit, row, at)?;
+        let changes: Vec<(&str, bool)> = changes.iter().map(|(pin, level)| (pin.as_str(), *level)).collect();
+        let (after, depth) = settle(circuit, &levels, &changes);
+        push(&after, true, depth);
+        levels = after;
+    }
+    for (index, input) in logic.iter().enumerate() {
+        let others: Vec<&str> = logic.iter().enumerate().filter(|(other, _)| *other != index).map(|(_, name)| *name).collect();
+        let mut best: Option<(usize, Levels)> = None;
+        for state in drawn_states(others.len(), MOST_STATES) {
+            let assigned: Vec<(&str, bool)> = inputs.iter().map(|name| (*name, others.iter().position(|other| other == name).is_some_and(|bit| state >> bit & 1 == 1))).collect();
+            let start = settle(circuit, &levels, &assigned).0;
+            let (high, rise) = settle(circuit, &start, &[(input, true)]);
+            let (_, fall) = settle(circuit, &high, &[(input, false)]);
+            if best.as_ref().map_or(true, |(deepest, _)| rise.max(fall) > *deepest) {
+                best = Some((rise.max(fall), start));
+            }
+        }
+        let (_, start) = best.ok_or_else(|| format!("{}: no state was tried for {input}", circuit.name))?;
+        push(&start, false, 0);
+        let (high, rise) = settle(circuit, &start, &[(input, true)]);
+        push(&high, true, rise);
+        let (low, fall) = settle(circuit, &high, &[(input, false)]);
+        push(&low, true, fall);
+        levels = low;
+    }
+    Ok(found)
+}
+
 /// The list as a TOML array, one vector on each line.
 pub fn toml_list(rows: &[String]) -> String {
     let lines: Vec<String> = rows.iter().map(|row| format!("  \"{row}\",")).collect();
@@ -442,6 +518,36 @@ mod tests {
         let (circuit, rows) = mirror_rows();
         let commas: Vec<String> = rows.iter().map(|row| row.replace(' ', ",")).collect();
         assert_eq!(check(&circuit, &commas), check(&circuit, &rows));
+    }
+
+    #[test]
+    fn the_settling_steps_time_every_logic_input_both_ways_at_its_deepest() {
+        let circuit = array("FA_MIRROR");
+        let steps = steps(&circuit).unwrap();
+        let rows = generate(&circuit).unwrap();
+        assert_eq!(steps.len(), rows.len() + 3 * 12);
+        assert!(!steps[0].timed && steps[0].inputs.iter().all(|(_, level)| !level));
+        // each step's outputs are the model's for its inputs
+        for step in &steps {
+            let assigned: Vec<(&str, bool)> = step.inputs.iter().map(|(name, level)| (name.as_str(), *level)).collect();
+            let settled = settle(&circuit, &at_rest(&circuit), &assigned).0;
+            assert!(step.outputs.iter().all(|(name, level)| settled[name] == *level));
+        }
+        // every timed step past the vector list changes one input, and a ripple input reaches depth 7
+        for pair in steps[rows.len()..].windows(2).filter(|pair| pair[1].timed) {
+            let changed = pair[0].inputs.iter().zip(&pair[1].inputs).filter(|(a, b)| a.1 != b.1).count();
+            assert_eq!(changed, 1);
+        }
+        assert_eq!(steps.iter().map(|step| step.depth).max(), Some(7));
+    }
+
+    #[test]
+    fn drawn_states_are_all_states_when_few_and_fixed_when_many() {
+        assert_eq!(drawn_states(3, 4096), (0..8).collect::<Vec<u64>>());
+        let many = drawn_states(18, 4096);
+        assert_eq!(many.len(), 4096);
+        assert_eq!(many, drawn_states(18, 4096));
+        assert!(many.iter().all(|state| *state < 1 << 18));
     }
 
     #[test]
