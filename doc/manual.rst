@@ -275,3 +275,231 @@ no ``[[cell]]``, because that layout would go unchecked. ``make metal-joined-tes
 ``tests/cases/test_metal_joined.py``, which are made from the drawn FA_MIRROR at test time, arrays of it
 included. The GDS of every case is written first. The deck runs of all cases then go in parallel, one
 for each processor, and each writes its own report.
+
+Arrays
+------
+
+``ARR4X4_SLICE`` is a 4 x 4 array of one slice with an end-cap column on its right. slicegen writes it
+beside the slice in ``slicegen views`` for every slice that it draws and knows the family of:
+FA_MIRROR and FA_AMA2 (ripple-carry family), PP_AND_FA and PP_NAND_FA (partial-product family). Only
+FA_MIRROR is drawn on this branch, so ARR4X4_FA_MIRROR is the only array that is built and signed off.
+
+Placement
+~~~~~~~~~
+
+The top cell places the slice as one array reference of 4 columns by 4 rows, with a column step of
+the slice width (7.68 um) and a row step of the slice height (7.56 um), neither mirrored nor turned.
+A slice is symmetric about its own middle line, so abutted rows share the VSS rail and the substrate tie
+on their common edge. Rows are numbered from the top and columns from the left, and the least
+significant column is column 3 on the right. The end-cap cell is placed as a second array reference
+of one column by 4 rows at x = 30.72 um, one copy at the right end of each row. The array's outline is
+31.20 um by 30.24 um (943.49 um2), with prBoundary drawn on it.
+
+.. list-table:: Array outline
+   :header-rows: 1
+
+   * - Array
+     - Slice width
+     - Outline
+     - State
+   * - ARR4X4_FA_MIRROR
+     - 7.68 um
+     - 31.20 um by 30.24 um
+     - built and signed off
+   * - ARR4X4_FA_AMA2, ARR4X4_PP_AND_FA, ARR4X4_PP_NAND_FA
+     - the family width, 7.68 um, if the slices keep it
+     - 31.20 um by 30.24 um
+     - written by slicegen once the slice is drawn
+
+End cap
+~~~~~~~
+
+The rows' VDD rails run on the middle line of each row and do not meet, because a slice's NWell never
+reaches its top or bottom edge. signoff's LVS needs VDD as one net and the metal-join check needs it as
+one piece of metal, so the end cap joins them. ENDCAP_FA (ripple-carry family) and ENDCAP_PP
+(partial-product family) are one pitch (0.48 um) wide and carry the slice frame of ``frame.rs``: both
+VSS rails and the VDD rail, the NWell band, the pSD bands and the substrate ties. The NWell tie is left
+out, because its inset of 0.24 um from each side leaves no Activ in one pitch, and the NWell of each
+row is tied inside the slices. A Metal2 strap, 0.20 um wide on the end cap's middle line, runs from its
+bottom edge to its top edge and lands on the VDD rail through Via1, so the four stacked end caps form
+one strap across every VDD rail. The end cap carries the Metal3 tracks of its family's right edge
+(yC for CI in the ripple-carry family, yB for B and yS for SO in the partial-product family) to the
+array's edge, where the array's pins sit on its outer edge. It holds no device.
+
+The end cap stands on the right because the carry and sum inputs of both families enter on that side,
+where a later end cap that ties inputs in a tile will also stand. One pitch is the least width on the
+pitch grid. Its Metal3 pieces cover 0.096 um2 alone, under M3.d (0.144 um2), and hold the rule only
+joined to the slice's wire on the same track, so slicegen checks the slice and its end cap as one piece
+of wiring (spacing, pieces, least areas and vias, as for a slice) before it writes an array. The end
+cap has no VSS strap. Each slice joins its own two VSS rails, and a second strap does not fit beside
+the VDD strap in one pitch (two 0.20 um straps and the 0.21 um Metal2 space need 0.61 um).
+
+Edges and pins
+~~~~~~~~~~~~~~
+
+Every open input at an array edge is a port of the array, and no input is tied. signoff's logic check
+can then drive every input of every edge slice, and a block that uses the array chooses its own ties.
+Each port is a pin shape on the pin purpose of its metal with a text label of the port name, in the top
+cell, exactly over the edge pin of the slice or end cap beneath it. Ports on the top and bottom edges
+are numbered by column, ports on the left and right edges by row. The VDD rails (four) and VSS rails
+(five) are pin shapes across the whole array, each labelled at its left end.
+
+slicegen takes the nets from the array's logical netlist, which it builds from the family's port plan
+alone. Before it writes an array it refuses one in which a signal pin of the slice on an inner edge
+meets no pin of the same layer and span on the neighbour, in which two pins that meet are on
+different nets of the netlist, in which a pin on the array's edge is on an inner net, or in which a
+port has no pin.
+
+.. list-table:: Ports of a ripple-carry array (ARR4X4_FA_MIRROR, ARR4X4_FA_AMA2)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Edge and track
+     - Net
+   * - A0 to A3
+     - input
+     - top and bottom, Metal2 tA of column j
+     - passes down column j and joins no device
+   * - X0 to X3
+     - input
+     - top and bottom, Metal2 tC of column j
+     - the X input of every slice of column j
+   * - Y0 to Y3
+     - input
+     - top, Metal2 tS of column j
+     - the Y input of row 0; the S of row i is the Y of row i+1
+   * - CI0 to CI3
+     - input
+     - right, on the end cap, Metal3 yC of row i
+     - the CI of column 3; the CO of a slice is the CI of its left neighbour
+   * - S0 to S3
+     - output
+     - bottom, Metal2 tS of column j
+     - the S of row 3
+   * - CO0 to CO3
+     - output
+     - left, Metal3 yC of row i
+     - the CO of column 0
+   * - VDD, VSS
+     - supply
+     - Metal1 rails, left and right
+     -
+
+Each row of a ripple-carry array adds X to the row above, so with every CI at 0 the sums S are Y plus
+four times X, modulo 16, and CO of row i is the carry out of row i.
+
+.. list-table:: Ports of a partial-product array (ARR4X4_PP_AND_FA, ARR4X4_PP_NAND_FA)
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Edge and track
+     - Net
+   * - A0 to A3
+     - input
+     - top and bottom, Metal2 tA of column j
+     - the A input of every slice of column j
+   * - B0 to B3
+     - input
+     - left, and right on the end cap, Metal3 yB of row i
+     - the B input of every slice of row i
+   * - CI0 to CI3
+     - input
+     - top, Metal2 tC of column j
+     - the CI of row 0; the CO of row i is the CI of row i+1
+   * - SI0 to SI3
+     - input
+     - top, Metal2 tS of column j
+     - the SI of row 0
+   * - SD0 to SD3
+     - input
+     - left, Metal3 yS of row i; SD3 also at the bottom of column 0, Metal2 tS
+     - passes down column 0 as SD and is the SI of row i+1 there
+   * - CO0 to CO3
+     - output
+     - bottom, Metal2 tC of column j
+     - the CO of row 3
+   * - SO0 to SO3
+     - output
+     - right, on the end cap, Metal3 yS of row i
+     - the SO of column 3
+   * - SB1 to SB3
+     - output
+     - bottom, Metal2 tS of column j
+     - the SO of row 3, column j-1, after its SD feedthrough in column j
+   * - VDD, VSS
+     - supply
+     - Metal1 rails, left and right
+     -
+
+In a partial-product array the SO of slice (i, j) enters slice (i, j+1) on its left edge as SD, leaves
+its bottom edge and is the SI of slice (i+1, j+1).
+
+Views
+~~~~~
+
+``slicegen views`` writes ``build/gds/ARR4X4_SLICE.gds`` (the slice, the end cap and the array),
+``build/lef/ARR4X4_SLICE.lef``, and ``build/cells/ARR4X4_SLICE.cdl`` and ``.v``. ``make update-views``
+copies the LEF to ``lef/`` and the CDL and Verilog to ``cells/``, where they are committed, and the
+``[[rebuilt]]`` entries of ``signoff/tunedslice.toml`` compare them with the rebuilt ones in every
+sign-off run.
+
+The CDL holds one subcircuit with the 16 slice instances (``XR<row>C<column>``) on the nets of the
+logical netlist. It is written from that netlist, never from the layout. The slice's own subcircuit is
+not repeated, and signoff finds it in the slice's ``[[cell]]``. The Verilog model places the slice
+modules on the same nets. The slice models have no supply ports, and neither has the array's. signoff's
+logic check compiles every file that the cell's ``verilog`` key names with Icarus, so the array's
+``[[cell]]`` gives a list: ``verilog = ["cells/{cell}.v", "cells/FA_MIRROR.v"]``.
+
+The LEF abstract is CLASS BLOCK with the array's pins as drawn. Metal1, Metal2 and Metal3 are
+obstructed over the whole outline except the pin shapes of each layer, cut into rectangles.
+
+``make flattening`` compares the array that geom places (``slicegen flat``, every rectangle flattened
+by geom) with KLayout's flattening of the written GDS. On every layer the XOR of the two merged regions
+must be empty. The comparison is made again with one slice instance moved by 5 nm, which must differ, so
+a comparison that cannot see a placement never passes. Its cases in ``tests/cases/test_compare_flat.py``
+cover a dropped rectangle, a moved instance, a flattened top cell, and missing and garbled inputs.
+
+Vectors and settling time
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's logic check runs an array on the ``vectors`` list of its ``[[cell]]`` entry, every input
+starting at 0, and judges each output at 0.9 of ``step_ns`` after each vector. ``slicegen vectors
+ARRAY`` writes the list from the logic model of the slices. The first vector holds every input at 0.
+Each next vector changes one to three of the inputs that reach a slice's logic, chosen for the most
+output edges not yet seen, then for the deepest change (the most slices on the longest path that
+changes an output), then for the first in order. The list ends once every output has risen and fallen
+between two listed vectors. ARR4X4_FA_MIRROR's list has 4 vectors, and its changes reach 6, 7 and 7
+slices deep. The generator gives ARR4X4_FA_AMA2 5 vectors, ARR4X4_PP_AND_FA 8 and ARR4X4_PP_NAND_FA 6. A test reads the lists from
+``signoff/tunedslice.toml`` and fails when a list leaves an output still in either direction, holds
+more than 16 vectors, holds a word that is not PIN=0 or PIN=1 of an input, or differs from the
+generator's.
+
+``step_ns`` is 6 ns. The settling bench ``bench/arrays/settle.py`` (``[[bench]]
+settle_ARR4X4_FA_MIRROR``) simulates the array's extracted netlist with 2 fF on each output on the
+states of ``slicegen steps ARRAY``: the vector list, then for each logic input the state of the others
+in which its rise and fall are deepest in the logic model, then that rise and fall. It takes the last
+crossing of half the supply by any output after each timed change and checks every output against the
+model at the end of each 10 ns window. The row ``ARR4X4_FA_MIRROR_settle`` holds the slowest settling
+to at most 4 ns, so that ``step_ns`` stays 1.5 times the limit.
+
+.. list-table:: Settling of ARR4X4_FA_MIRROR (``signoff sim signoff/tunedslice.toml settle_ARR4X4_FA_MIRROR``, commit 49ba7ba)
+   :header-rows: 1
+
+   * - Corner
+     - Slowest settling
+     - Change
+   * - typ_1p20V_25C
+     - 1.88 ns
+     -
+   * - slow_1p08V_125C
+     - 3.24 ns
+     - the last vector of the list (X0 and X1 fall, CI0 rises), 7 slices deep
+
+The bench leaves ngspice's time step free between edges. A second run of the same deck at the slow
+corner, with a 10 ps print step that caps the time step at 10 ps, gave 2.79 ns for the same change and
+took 8 minutes against 38 seconds. The free step reads slower by 16%, on the safe side. As a hand
+check, the 7 slices of the deepest path (three carries and four sums) at the slow corner's measured
+figures of FA_MIRROR in doc/kit_comparison.rst (a quarter of the 1012.7 ps four-bit ripple per carry,
+and the 587.2 ps slowest single-input change per sum, each with 5 fF on the outputs) give 3.11 ns.

@@ -12,6 +12,7 @@ is copied, renamed or placed in a slice.
 | Cell | Circuit | Family | Width | State |
 |---|---|---|---|---|
 | FA_MIRROR | 28-transistor mirror adder, carry stage re-sized against its extracted load | ripple carry | 16 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck; against the kit's full adder it takes 0.72 of the energy per input change but 1.5 times the four-bit ripple delay (doc/kit_comparison.rst) |
+| ARR4X4_FA_MIRROR | 4 x 4 FA_MIRROR with a one-pitch end-cap column that joins the VDD rails | array | 65 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck (doc/manual.rst, section Arrays) |
 
 Everything the plan holds that is not built or not met yet is listed in `signoff/pending`.
 
@@ -28,15 +29,16 @@ corners, then prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
-| `make unit` | Rust tests (template, sizes, GDS read-back, LEF, device placement, the family width, the generator's wiring check and every track position of the template; slicechar's runner, decks and measurements, some of them with ngspice) and the tests of `bench/sizing` |
+| `make unit` | Rust tests (template, sizes, GDS read-back, LEF, device placement, the family width, the generator's wiring check and every track position of the template; the arrays' netlists, logic model, vectors, placement, pins and views; slicechar's runner, decks and measurements, some of them with ngspice) and the tests of `bench/sizing` |
 | `make metal-joined` | `decks/metal_joined.lvs` on every `[[cell]]` of `signoff/tunedslice.toml`: each net that the kit's LVS joins through diffusion, wells, ties or labels is one piece of metal |
 | `make metal-joined-test` | the cases of the metal-join deck, made from the drawn FA_MIRROR |
 | `make abutment` | FA_MIRROR tiled with itself and with kit rows, clean in the kit's main and maximal DRC decks |
+| `make flattening` | the array as geom flattens it against KLayout's flattening of the written GDS, and the cases of that comparison |
 | `make signoff` | one `signoff run`, then the pending list |
 | `make sizing` | the ngspice figures of the unit rule in `doc/sizing.rst` (not part of `make test`) |
 | `make sweep` | FA_MIRROR's sizing variants drawn, extracted and compared with the kit's full adder, in `build/sweep/report.txt` (not part of `make test`) |
 | `make kit-comparison` | the kit comparison bench alone, at both corners (`signoff sim`; `make signoff` runs it too) |
-| `make update-views` | copies the rebuilt LEF views into `lef/` |
+| `make update-views` | copies the rebuilt LEF views into `lef/`, and the arrays' CDL and Verilog into `cells/` |
 
 ## Tools
 
