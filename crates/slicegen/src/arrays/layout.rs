@@ -175,6 +175,12 @@ pub fn draw(circuit: &Circuit, slice: &Slice) -> Result<Drawn, String> {
         return Err(format!("{} is an array of {}, not of {}", circuit.name, circuit.kind.slice, slice.cell.name));
     }
     let cap = endcap(family, template);
+    for pin in cap.pins.iter().filter(|pin| pin.usage == Use::Signal) {
+        let right = |shape: &Rect| edges_of(shape, slice.width, template.height).contains(&Edge::Right) && (shape.y0, shape.y1) == (pin.shapes[0].y0, pin.shapes[0].y1);
+        if !slice.pins.iter().any(|own| own.name == pin.name && own.shapes.iter().any(right)) {
+            return Err(format!("{}: {} carries {} on its track, where {} has no right-edge pin of that name", circuit.name, cap.cell.name, pin.name, slice.cell.name));
+        }
+    }
     check_beside(slice, &cap)?;
     check_inner_edges(circuit, slice)?;
     let (step_x, step_y) = (slice.width, template.height);
@@ -225,9 +231,6 @@ pub fn draw(circuit: &Circuit, slice: &Slice) -> Result<Drawn, String> {
     for (row, x, y) in &endcaps {
         let instance = circuit.instance(*row, COLUMNS - 1);
         for pin in cap.pins.iter().filter(|pin| pin.usage == Use::Signal) {
-            if !slice.pins.iter().any(|own| own.name == pin.name && own.shapes.iter().any(|shape| edges_of(shape, slice.width, step_y).contains(&Edge::Right) && shape.y0 == pin.shapes[0].y0)) {
-                return Err(format!("{}: {} carries {} on its track, where {} has no right-edge pin of that name", circuit.name, cap.cell.name, pin.name, slice.cell.name));
-            }
             for shape in &pin.shapes {
                 place(instance.net(&pin.name), shape.transformed(&Transform::at(*x, *y)), format!("the {} pin of the end cap of row {row}", pin.name))?;
             }
@@ -468,6 +471,80 @@ mod tests {
         }
         let error = check_inner_edges(&circuit, &slice).unwrap_err();
         assert!(error.contains("the CI pin of slice") && error.contains("meets the CO pin"), "{error}");
+    }
+
+    /// A partial-product slice without devices: the frame, A and B through, SD from its left pin down
+    /// to its bottom pin, and a stub of Metal for every other port on its track, each with its pins.
+    fn stub_product<'a>(template: &'a Template, name: &str, so_pin: bool) -> Slice<'a> {
+        let (width, height, depth) = (template.arithmetic_width, template.height, template.metal2_pin_depth);
+        let (t_a, t_c, t_s, y_b, y_s) = (template.t_a, template.t_c, template.t_s, template.y_b, template.y_s);
+        let mut slice = Slice::new(name, template, width);
+        let stub = 1000;
+        slice.metal2_wire("A", t_a, 0, height);
+        slice.metal3_wire("B", y_b, 0, width);
+        slice.metal2_wire("CI", t_c, height - stub, height);
+        slice.metal2_wire("CO", t_c, 0, stub);
+        slice.metal2_wire("SI", t_s, height - stub, height);
+        slice.metal3_wire("SD", y_s, 0, t_s + V2_A / 2 + M3_C1);
+        slice.via2("SD", t_s, y_s);
+        slice.metal2_wire("SD", t_s, 0, y_s);
+        slice.metal3_wire("SO", y_s, width - 3 * stub / 2, width);
+        let column = |x: Coord, top: bool| Rect::new(METAL2, x - 100, if top { height - depth } else { 0 }, x + 100, if top { height } else { depth });
+        let row = |y: Coord, right: bool| Rect::new(METAL3, if right { width - depth } else { 0 }, y - 100, if right { width } else { depth }, y + 100);
+        slice.pin("A", Direction::Input, Use::Signal, METAL2, &[column(t_a, false), column(t_a, true)]);
+        slice.pin("B", Direction::Input, Use::Signal, METAL3, &[row(y_b, false), row(y_b, true)]);
+        slice.pin("CI", Direction::Input, Use::Signal, METAL2, &[column(t_c, true)]);
+        slice.pin("SI", Direction::Input, Use::Signal, METAL2, &[column(t_s, true)]);
+        slice.pin("SD", Direction::Input, Use::Signal, METAL3, &[row(y_s, false)]);
+        slice.pin("SD", Direction::Input, Use::Signal, METAL2, &[column(t_s, false)]);
+        slice.pin("CO", Direction::Output, Use::Signal, METAL2, &[column(t_c, false)]);
+        if so_pin {
+            slice.pin("SO", Direction::Output, Use::Signal, METAL3, &[row(y_s, true)]);
+        }
+        frame::draw(&mut slice);
+        frame::vss_strap(&mut slice, width - template.pitch);
+        slice
+    }
+
+    #[test]
+    fn a_partial_product_array_of_a_stub_slice_draws_its_port_plan() {
+        let template = committed();
+        for name in ["PP_AND_FA", "PP_NAND_FA"] {
+            let slice = stub_product(&template, name, true);
+            slice.check_wiring().unwrap();
+            let circuit = circuit::build(kind_of(name).unwrap());
+            let drawn = draw(&circuit, &slice).unwrap_or_else(|error| panic!("{error}"));
+            let named = |port: &str| drawn.pins.iter().find(|pin| pin.name == port).unwrap().shapes.clone();
+            let width = template.arithmetic_width;
+            // SD3 leaves on the left of row 3 and at the bottom of column 0
+            let sd3 = named("SD3");
+            assert_eq!(sd3.len(), 2);
+            assert!(sd3.iter().any(|shape| shape.layer == METAL3 && shape.x0 == 0 && shape.y0 + 100 == template.y_s));
+            assert!(sd3.iter().any(|shape| shape.layer == METAL2 && shape.y0 == 0 && shape.x0 + 100 == template.t_s));
+            for column in 1..4 {
+                let sb = named(&format!("SB{column}"));
+                assert_eq!((sb.len(), sb[0].x0 + 100, sb[0].y0), (1, column * width + template.t_s, 0), "SB{column}");
+            }
+            // B on both sides of its row, SO on the end cap's outer edge
+            let b1 = named("B1");
+            assert_eq!(b1.len(), 2);
+            assert!(b1.iter().any(|shape| shape.x1 == drawn.width) && b1.iter().any(|shape| shape.x0 == 0));
+            let so0 = named("SO0");
+            assert_eq!((so0.len(), so0[0].x1, so0[0].y0 + 100), (1, drawn.width, 3 * template.height + template.y_s));
+            assert_eq!(named("CO2")[0].y0, 0);
+            assert_eq!(named("SI0")[0].y1, drawn.height);
+            let text = geom::lef::to_text(&[abstract_of(&drawn).unwrap()], "test").unwrap();
+            assert!(text.contains("MACRO ARR4X4_PP") && text.contains("PIN SB3"));
+        }
+    }
+
+    #[test]
+    fn an_end_cap_track_without_the_slice_pin_is_refused() {
+        let template = committed();
+        let slice = stub_product(&template, "PP_AND_FA", false);
+        let circuit = circuit::build(kind_of("PP_AND_FA").unwrap());
+        let error = draw(&circuit, &slice).err().expect("a slice without its SO pin must be refused");
+        assert!(error.contains("ENDCAP_PP carries SO on its track"), "{error}");
     }
 
     #[test]
