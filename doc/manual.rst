@@ -347,7 +347,8 @@ are numbered by column, ports on the left and right edges by row. The VDD rails 
 slicegen takes the nets from the array's logical netlist, which it builds from the family's port plan
 alone. Before it writes an array it refuses one in which a signal pin of the slice on an inner edge
 meets no pin of the same layer and span on the neighbour, in which two pins that meet are on
-different nets of the netlist, in which a pin on the array's edge is on an inner net, or in which a
+different nets of the netlist, in which the end cap carries a track where the slice has no right-edge
+pin of the same name and span, in which a pin on the array's edge is on an inner net, or in which a
 port has no pin.
 
 .. list-table:: Ports of a ripple-carry array (ARR4X4_FA_MIRROR, ARR4X4_FA_AMA2)
