@@ -9,7 +9,7 @@ SLICEGEN := target/release/slicegen
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views update-views test unit metal-joined metal-joined-test abutment flattening sizing sweep kit-comparison signoff clean
+.PHONY: all views slices update-views test unit metal-joined metal-joined-test abutment flattening sizing sweep kit-comparison signoff clean
 
 all: views
 
@@ -18,6 +18,10 @@ $(SLICEGEN): $(SOURCES)
 
 views: $(SLICEGEN) spec/template.toml spec/sizes.toml
 	$(SLICEGEN) views --template spec/template.toml --sizes spec/sizes.toml --out build
+
+# the slices alone, without the arrays that slicegen checks and writes from them
+slices: $(SLICEGEN) spec/template.toml spec/sizes.toml
+	$(SLICEGEN) views --no-arrays --template spec/template.toml --sizes spec/sizes.toml --out build
 
 # the committed LEF views and the arrays' CDL and Verilog, rebuilt; signoff's rebuilt check compares
 # them in every run

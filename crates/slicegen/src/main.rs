@@ -15,7 +15,7 @@ use geom::{gds, lef, Library};
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--sizes spec/sizes.toml] [--out build] [--cell NAME]\n       slicegen widths [--template spec/template.toml] [--sizes spec/sizes.toml]\n       slicegen vectors ARRAY\n       slicegen steps ARRAY\n       slicegen flat ARRAY --out FILE [--template spec/template.toml] [--sizes spec/sizes.toml]";
+const USAGE: &str = "usage: slicegen views [--template spec/template.toml] [--sizes spec/sizes.toml] [--out build] [--cell NAME] [--no-arrays]\n       slicegen widths [--template spec/template.toml] [--sizes spec/sizes.toml]\n       slicegen vectors ARRAY\n       slicegen steps ARRAY\n       slicegen flat ARRAY --out FILE [--template spec/template.toml] [--sizes spec/sizes.toml]";
 
 /// The slices that slicegen draws, in the order it writes them.
 const CELLS: [&str; 4] = ["FA_MIRROR", "FA_AMA2", "PP_AND_FA", "PP_NAND_FA"];
@@ -30,7 +30,7 @@ fn draw_slice<'a>(name: &str, template: &'a template::Template, sizes: &sizing::
     }
 }
 
-fn views(template_path: &Path, sizes_path: &Path, out: &Path, only: Option<&str>) -> Result<(), String> {
+fn views(template_path: &Path, sizes_path: &Path, out: &Path, only: Option<&str>, with_arrays: bool) -> Result<(), String> {
     let template = template::read(template_path)?;
     let sizes = sizing::read(sizes_path)?;
     if let Some(name) = only.filter(|name| !CELLS.contains(name)) {
@@ -52,9 +52,11 @@ fn views(template_path: &Path, sizes_path: &Path, out: &Path, only: Option<&str>
         std::fs::write(&path, text).map_err(|error| format!("cannot write {}: {error}", path.display()))?;
         println!("wrote {name}");
     }
-    for slice in &slices {
-        if let Some(kind) = arrays::kind_of(&slice.cell.name) {
-            write_array(kind, slice, out)?;
+    if with_arrays {
+        for slice in &slices {
+            if let Some(kind) = arrays::kind_of(&slice.cell.name) {
+                write_array(kind, slice, out)?;
+            }
         }
     }
     Ok(())
@@ -132,6 +134,7 @@ fn main() -> ExitCode {
     let mut sizes = None;
     let mut out = None;
     let mut only = None;
+    let mut with_arrays = true;
     let Some(command) = arguments.first() else {
         eprintln!("{USAGE}");
         return ExitCode::from(2);
@@ -142,6 +145,10 @@ fn main() -> ExitCode {
         _ => None,
     };
     while let Some(flag) = rest.next() {
+        if flag == "--no-arrays" {
+            with_arrays = false;
+            continue;
+        }
         let value = rest.next();
         match (flag.as_str(), value) {
             ("--template", Some(value)) => template = PathBuf::from(value),
@@ -155,17 +162,17 @@ fn main() -> ExitCode {
         }
     }
     let result = match command.as_str() {
-        "views" if target.is_none() => views(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml")), out.as_deref().unwrap_or(Path::new("build")), only.as_deref()),
-        "widths" if out.is_none() && target.is_none() && only.is_none() => widths(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml"))),
-        "vectors" if out.is_none() && sizes.is_none() && only.is_none() => match &target {
+        "views" if target.is_none() => views(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml")), out.as_deref().unwrap_or(Path::new("build")), only.as_deref(), with_arrays),
+        "widths" if with_arrays && out.is_none() && target.is_none() && only.is_none() => widths(&template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml"))),
+        "vectors" if with_arrays && out.is_none() && sizes.is_none() && only.is_none() => match &target {
             Some(name) => vectors(name),
             None => Err(USAGE.to_string()),
         },
-        "steps" if out.is_none() && sizes.is_none() && only.is_none() => match &target {
+        "steps" if with_arrays && out.is_none() && sizes.is_none() && only.is_none() => match &target {
             Some(name) => steps(name),
             None => Err(USAGE.to_string()),
         },
-        "flat" if only.is_none() => match (&target, &out) {
+        "flat" if with_arrays && only.is_none() => match (&target, &out) {
             (Some(name), Some(file)) => flat(name, &template, sizes.as_deref().unwrap_or(Path::new("spec/sizes.toml")), file),
             _ => Err(USAGE.to_string()),
         },
