@@ -51,12 +51,14 @@ metal-joined: views
 metal-joined-test: views
 	$(KLAYOUT_PYTHON) tests/cases/test_metal_joined.py build/gds/FA_MIRROR.gds build/metal_joined
 
-# FA_MIRROR tiled with itself and with kit rows must be clean in the kit's decks, and must fail
-# once the kit rows stand one grid step off
+# every slice tiled with itself and with kit rows must be clean in the kit's decks, and FA_MIRROR's
+# tiling must fail once the kit rows stand one grid step off
 abutment: views
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_MIRROR.gds build/abutment
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_MIRROR.gds build/abutment_gap --gap 5; test $$? -eq 3
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_AMA2.gds build/abutment_fa_ama2
+	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/PP_AND_FA.gds build/abutment_pp_and_fa
+	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/PP_NAND_FA.gds build/abutment_pp_nand_fa
 
 # the array that geom places, flattened by geom, against KLayout's flattening of the written GDS
 flattening: views
@@ -69,9 +71,11 @@ sizing:
 	$(PYTHON) bench/sizing/sizing.py
 	@cat build/sizing/report.txt
 
-# the kit_comparison bench of the sign-off configuration at both corners, without a sign-off
+# the kit comparison benches of the sign-off configuration at both corners, without a sign-off;
+# every bench runs before the status is given
+KIT_BENCHES := kit_comparison kit_comparison_FA_AMA2 kit_comparison_PP_AND_FA kit_comparison_PP_NAND_FA
 kit-comparison: views
-	signoff sim signoff/tunedslice.toml kit_comparison
+	@status=0; for bench in $(KIT_BENCHES); do signoff sim signoff/tunedslice.toml $$bench || status=1; done; exit $$status
 
 signoff: views
 	signoff run signoff/tunedslice.toml; status=$$?; \

@@ -35,8 +35,12 @@ First review of the plan
        no partner, so array.drc failed on a clean tree.
      - Every track used on one edge is used on the opposite edge. FA_MIRROR carries A (tA) and X (tC)
        through, takes Y on tS at the top and gives S on tS at the bottom, and takes CI and gives CO on yC.
-     - LVS of ARR4X4_FA_MIRROR and ARR4X4_FA_AMA2, and array.drc on them and on the tiles. Not built:
-       ``library:array:ARR4X4_FA_MIRROR``, ``library:deck:array.drc``.
+     - signoff's lvs of the four arrays (ARR4X4_FA_MIRROR, ARR4X4_FA_AMA2, ARR4X4_PP_AND_FA and
+       ARR4X4_PP_NAND_FA), which passes in every ``signoff run``: each compares the flattened array
+       with a CDL of 16 slice instances written from the port plan, so a pin without its partner
+       across an abutment leaves two nets where the CDL has one. slicegen also refuses an array whose
+       inner-edge pins do not meet (the fault inputs_swapped_array). Not built:
+       ``library:deck:array.drc`` on the arrays and tiles.
    * - 3
      - The restoring rule rejects a correct XNOR
      - serious

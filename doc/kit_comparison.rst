@@ -286,8 +286,43 @@ The values behind each ratio are printed too, as ``slice_*``, ``kit_*`` and ``mi
 most 0.8) and FA_AMA2_area_vs_kit (at most 1.0, the kit adder's 50.80 um2), and the stretch rows
 FA_AMA2_slowest_vs_kit_goal (at most 0.6) and FA_AMA2_delay_energy_vs_kit_goal (at most 0.45).
 
-FA_AMA2 is not yet measured, because the slice is not drawn yet. Its rows are listed in
-``signoff/pending``.
+Figures of the bench kit_comparison_FA_AMA2 in the sign-off run of ``make test`` on commit d5e6d5a
+(the same figures came from ``signoff sim signoff/tunedslice.toml kit_comparison_FA_AMA2`` on
+commit 3c33805, which has the same FA_AMA2):
+
+.. list-table:: FA_AMA2 against the kit adder and FA_MIRROR
+   :header-rows: 1
+
+   * - Figure
+     - typ_1p20V_25C: FA_AMA2 / kit / FA_MIRROR
+     - slow_1p08V_125C: FA_AMA2 / kit / FA_MIRROR
+   * - Slowest change
+     - 186.0 / 232.7 / 362.2 ps
+     - 295.8 / 366.7 / 587.2 ps
+   * - Mean change
+     - 104.4 / 143.2 / 210.6 ps
+     - 164.6 / 225.2 / 340.5 ps
+   * - Energy per input change (supply + pins)
+     - 10.85 / 30.24 / 24.77 fJ
+     - 8.77 / 24.29 / 19.91 fJ
+   * - of which supply
+     - 7.96 / 24.91 / 17.82 fJ
+     - 6.48 / 20.13 / 14.44 fJ
+   * - Outline area
+     - 58.06 / 50.80 / 58.06 um2
+     - same
+   * - Ratios to the kit: slowest, energy, delay-energy, area
+     - 0.80, 0.36, 0.29, 1.14
+     - 0.81, 0.36, 0.29, 1.14
+   * - Ratios to FA_MIRROR: slowest, energy, delay-energy, area
+     - 0.51, 0.44, 0.23, 1.00
+     - 0.50, 0.44, 0.22, 1.00
+
+FA_AMA2_slowest_vs_kit and FA_AMA2_energy_vs_kit are met at both corners, and so is the stretch row
+FA_AMA2_delay_energy_vs_kit_goal. FA_AMA2_area_vs_kit is missed (1.14), because FA_AMA2 keeps the
+family width of 16 pitches, and FA_AMA2_slowest_vs_kit_goal is missed (0.80 and 0.81). Both are listed
+in ``signoff/pending``. Its slowest change is X rising with Y = 0 and CI = 1, which lowers S through the
+X inverter, the sum stage and the S inverter; CO follows X through two inverters.
 
 Partial-product cells
 ---------------------
@@ -326,8 +361,54 @@ rows CELL_slowest_vs_kit_goal (at most 0.6) and CELL_delay_energy_vs_kit_goal (a
 58.06 um2 is also the outline of 16 pitches by two rows, so a PP_NAND_FA of that outline stands exactly
 at its area limit.
 
-The partial-product cells are not yet measured, because they are not drawn yet. Their rows are listed
-in ``signoff/pending``.
+Figures of the benches kit_comparison_PP_AND_FA and kit_comparison_PP_NAND_FA in the sign-off run of
+``make test`` on commit d5e6d5a:
+
+.. list-table:: The partial-product cells against their kit references
+   :header-rows: 1
+
+   * - Figure
+     - PP_AND_FA / kit, typ_1p20V_25C
+     - PP_AND_FA / kit, slow_1p08V_125C
+     - PP_NAND_FA / kit, typ_1p20V_25C
+     - PP_NAND_FA / kit, slow_1p08V_125C
+   * - Slowest change
+     - 501.5 / 325.5 ps
+     - 824.5 / 517.4 ps
+     - 444.8 / 282.9 ps
+     - 729.2 / 449.4 ps
+   * - Mean change
+     - 289.5 / 176.9 ps
+     - 470.6 / 279.2 ps
+     - 262.9 / 158.9 ps
+     - 426.2 / 250.6 ps
+   * - Energy per input change (supply + pins)
+     - 20.51 / 24.81 fJ
+     - 16.50 / 19.92 fJ
+     - 19.59 / 24.60 fJ
+     - 15.76 / 19.75 fJ
+   * - of which supply
+     - 16.47 / 21.36 fJ
+     - 13.29 / 17.22 fJ
+     - 15.20 / 20.94 fJ
+     - 12.28 / 16.89 fJ
+   * - Outline area
+     - 58.06 / 59.88 um2
+     - same
+     - 58.06 / 58.06 um2
+     - same
+   * - Ratios: slowest, energy, delay-energy, area
+     - 1.54, 0.83, 1.27, 0.97
+     - 1.59, 0.83, 1.32, 0.97
+     - 1.57, 0.80, 1.25, 1.00
+     - 1.62, 0.80, 1.30, 1.00
+
+The slowest change of both slices is B rising with A = 1, SI = 0 and CI = 1, which moves P and then SO
+through the adder's X input. The slowest change of each kit reference is a B edge with A = 1 too, in
+another state of SI and CI. Both area rows are
+met (PP_NAND_FA exactly at its limit) and so is PP_NAND_FA_energy_vs_kit (0.7966 and 0.7981). The slowest
+rows of both cells, PP_AND_FA_energy_vs_kit (0.83) and every stretch row are missed and listed in
+``signoff/pending``.
 
 The benches of both kinds were run once outside CI on stand-ins, with ``slicechar compare`` built from
 commit edd15e9, at both corners and with the headers of ``make kit-comparison``. The stand-ins are

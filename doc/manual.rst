@@ -531,9 +531,11 @@ Arrays
 ------
 
 ``ARR4X4_SLICE`` is a 4 x 4 array of one slice with an end-cap column on its right. slicegen writes it
-beside the slice in ``slicegen views`` for every slice that it draws and knows the family of:
-FA_MIRROR and FA_AMA2 (ripple-carry family), PP_AND_FA and PP_NAND_FA (partial-product family). Only
-FA_MIRROR is drawn on this branch, so ARR4X4_FA_MIRROR is the only array that is built and signed off.
+beside the slice in ``slicegen views`` for every slice that it draws: FA_MIRROR and FA_AMA2
+(ripple-carry family), PP_AND_FA and PP_NAND_FA (partial-product family). All four arrays are
+``[[cell]]`` entries and pass signoff's drc, lvs, pex, lef, original and logic checks and the
+metal-join deck. Their LVS compares the flattened layout with a CDL written from the port plan, so it
+shows that every pin of a slice meets its partner across each inner edge of the array.
 
 Placement
 ~~~~~~~~~
@@ -553,14 +555,10 @@ of one column by 4 rows at x = 30.72 um, one copy at the right end of each row. 
      - Slice width
      - Outline
      - State
-   * - ARR4X4_FA_MIRROR
+   * - ARR4X4_FA_MIRROR, ARR4X4_FA_AMA2, ARR4X4_PP_AND_FA, ARR4X4_PP_NAND_FA
      - 7.68 um
-     - 31.20 um by 30.24 um
-     - built and signed off
-   * - ARR4X4_FA_AMA2, ARR4X4_PP_AND_FA, ARR4X4_PP_NAND_FA
-     - the family width, 7.68 um, if the slices keep it
-     - 31.20 um by 30.24 um
-     - written by slicegen once the slice is drawn
+     - 31.20 um by 30.24 um (943.49 um2)
+     - drawn and signed off
 
 End cap
 ~~~~~~~
@@ -638,8 +636,9 @@ port has no pin.
      - Metal1 rails, left and right
      -
 
-Each row of a ripple-carry array adds X to the row above, so with every CI at 0 the sums S are Y plus
-four times X, modulo 16, and CO of row i is the carry out of row i.
+In ARR4X4_FA_MIRROR each row adds X to the row above, so with every CI at 0 the sums S are Y plus
+four times X, modulo 16, and CO of row i is the carry out of row i. ARR4X4_FA_AMA2 has the same nets
+with the function of AMA2 in every slice.
 
 .. list-table:: Ports of a partial-product array (ARR4X4_PP_AND_FA, ARR4X4_PP_NAND_FA)
    :header-rows: 1
@@ -702,7 +701,7 @@ logical netlist. It is written from that netlist, never from the layout. The sli
 not repeated, and signoff finds it in the slice's ``[[cell]]``. The Verilog model places the slice
 modules on the same nets. The slice models have no supply ports, and neither has the array's. signoff's
 logic check compiles every file that the cell's ``verilog`` key names with Icarus, so the array's
-``[[cell]]`` gives a list: ``verilog = ["cells/{cell}.v", "cells/FA_MIRROR.v"]``.
+``[[cell]]`` gives a list, such as ``verilog = ["cells/{cell}.v", "cells/FA_MIRROR.v"]``.
 
 The LEF abstract is CLASS BLOCK with the array's pins as drawn. Metal1, Metal2 and Metal3 are
 obstructed over the whole outline except the pin shapes of each layer, cut into rectangles.
@@ -728,13 +727,32 @@ slices deep. The generator gives ARR4X4_FA_AMA2 5 vectors, ARR4X4_PP_AND_FA 8 an
 more than 16 vectors, holds a word that is not PIN=0 or PIN=1 of an input, or differs from the
 generator's.
 
-``step_ns`` is 6 ns. The settling bench ``bench/arrays/settle.py`` (``[[bench]]
-settle_ARR4X4_FA_MIRROR``) simulates the array's extracted netlist with 2 fF on each output on the
+``step_ns`` is 6 ns for every array. The settling bench ``bench/arrays/settle.py`` (``[[bench]]
+settle_ARR4X4_SLICE``) simulates the array's extracted netlist with 2 fF on each output on the
 states of ``slicegen steps ARRAY``: the vector list, then for each logic input the state of the others
 in which its rise and fall are deepest in the logic model, then that rise and fall. It takes the last
 crossing of half the supply by any output after each timed change and checks every output against the
-model at the end of each 10 ns window. The row ``ARR4X4_FA_MIRROR_settle`` holds the slowest settling
-to at most 4 ns, so that ``step_ns`` stays 1.5 times the limit.
+model at the end of each 10 ns window. The row ``ARR4X4_SLICE_settle`` of each array holds the slowest
+settling to at most 4 ns, so that ``step_ns`` stays 1.5 times the limit.
+
+.. list-table:: Slowest settling of each array in the sign-off run of ``make test`` on commit d5e6d5a
+   :header-rows: 1
+
+   * - Array
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - ARR4X4_FA_MIRROR
+     - 1.88 ns
+     - 3.24 ns
+   * - ARR4X4_FA_AMA2
+     - 0.68 ns
+     - 1.11 ns
+   * - ARR4X4_PP_AND_FA
+     - 1.56 ns
+     - 2.60 ns
+   * - ARR4X4_PP_NAND_FA
+     - 1.56 ns
+     - 2.76 ns
 
 .. list-table:: Settling of ARR4X4_FA_MIRROR (``signoff sim signoff/tunedslice.toml settle_ARR4X4_FA_MIRROR``, commit 49ba7ba)
    :header-rows: 1

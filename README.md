@@ -11,10 +11,11 @@ is copied, renamed or placed in a slice.
 
 | Cell | Circuit | Family | Width | State |
 |---|---|---|---|---|
-| FA_MIRROR | 28-transistor mirror adder, carry stage re-sized against its extracted load | ripple carry | 16 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck; against the kit's full adder it takes 0.72 of the energy per input change but 1.5 times the four-bit ripple delay (doc/kit_comparison.rst) |
-| PP_AND_FA | AND partial product (NAND2 and inverter) and FA_MIRROR's mirror adder with one finger, 34 transistors | partial product | 16 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck; no Monte Carlo bench yet |
-| PP_NAND_FA | NAND partial product and FA_MIRROR's mirror adder with one finger, 32 transistors | partial product | 16 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck; no Monte Carlo bench yet |
-| ARR4X4_FA_MIRROR | 4 x 4 FA_MIRROR with a one-pitch end-cap column that joins the VDD rails | array | 65 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck (doc/manual.rst, section Arrays) |
+| FA_MIRROR | 28-transistor mirror adder, carry stage re-sized against its extracted load | ripple carry | 16 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck; against the kit's full adder it takes 0.82 of the energy per input change but 1.5 times the four-bit ripple delay (doc/kit_comparison.rst) |
+| FA_AMA2 | approximate mirror adder 2 (CO = X, S = CI AND (NOT X OR Y)), 14 transistors as drawn | ripple carry | 16 pitches | drawn; passes the same checks; 0.81 of the kit adder's slowest delay and 0.36 of its energy |
+| PP_AND_FA | AND partial product (NAND2 and inverter) and FA_MIRROR's mirror adder with one finger, 34 transistors | partial product | 16 pitches | drawn; passes the same checks; 1.6 times the slowest delay and 0.83 of the energy of the kit adder with sg13g2_and2_1 |
+| PP_NAND_FA | NAND partial product and FA_MIRROR's mirror adder with one finger, 32 transistors | partial product | 16 pitches | drawn; passes the same checks; 1.6 times the slowest delay and 0.80 of the energy of the kit adder with sg13g2_nand2_1 |
+| ARR4X4_FA_MIRROR, ARR4X4_FA_AMA2, ARR4X4_PP_AND_FA, ARR4X4_PP_NAND_FA | 4 x 4 of one slice with a one-pitch end-cap column that joins the VDD rails | array | 65 pitches | drawn; pass the same checks; their LVS shows that every pin meets its partner across each abutment (doc/manual.rst, section Arrays) |
 
 Everything the plan holds that is not built or not met yet is listed in `signoff/pending`.
 
@@ -34,12 +35,13 @@ corners, then prints `signoff/pending`.
 | `make unit` | Rust tests (template, sizes, GDS read-back, LEF, device placement, the family width, the generator's wiring check and every track position of the template; the arrays' netlists, logic model, vectors, placement, pins and views; slicechar's runner, decks and measurements, some of them with ngspice) and the tests of `bench/sizing` |
 | `make metal-joined` | `decks/metal_joined.lvs` on every `[[cell]]` of `signoff/tunedslice.toml`: each net that the kit's LVS joins through diffusion, wells, ties or labels is one piece of metal |
 | `make metal-joined-test` | the cases of the metal-join deck, made from the drawn FA_MIRROR |
-| `make abutment` | FA_MIRROR tiled with itself and with kit rows, clean in the kit's main and maximal DRC decks |
+| `make abutment` | FA_MIRROR and FA_AMA2 tiled with themselves and with kit rows, clean in the kit's main and maximal DRC decks |
 | `make flattening` | the array as geom flattens it against KLayout's flattening of the written GDS, and the cases of that comparison |
 | `make signoff` | one `signoff run`, then the pending list |
 | `make sizing` | the ngspice figures of the unit rule in `doc/sizing.rst` (not part of `make test`) |
 | `make sweep` | FA_MIRROR's sizing variants drawn, extracted and compared with the kit's full adder, in `build/sweep/report.txt` (not part of `make test`) |
-| `make kit-comparison` | the kit comparison bench alone, at both corners (`signoff sim`; `make signoff` runs it too) |
+| `make kit-comparison` | the four kit comparison benches alone, at both corners (`signoff sim`; `make signoff` runs them too) |
+| `make slices` | the slices alone, without their arrays |
 | `make update-views` | copies the rebuilt LEF views into `lef/`, and the arrays' CDL and Verilog into `cells/` |
 
 ## Tools
@@ -60,15 +62,15 @@ specification and is never edited here.
 | Path | Contents |
 |---|---|
 | crates/geom | rectangles, paths, labels, instances and arrays; the GDS stream writer and the LEF writer |
-| crates/slicegen | SG13G2 layers and rule values, the template and sizes readers, device strips, one module per slice, the family width from PP_AND_FA's device placement (binary `slicegen`: `views`, `widths`) |
+| crates/slicegen | SG13G2 layers and rule values, the template and sizes readers, device strips, one module per slice, the 4 x 4 arrays with their netlists, logic model and vectors, the family width from PP_AND_FA's device placement (binary `slicegen`: `views`, `widths`, `vectors`, `steps`, `flat`) |
 | crates/slicechar | the ngspice runner and the kit comparison (binary `slicechar`: `compare`, `timestep`) |
 | spec/template.toml | every number of the slice frame |
-| spec/sizes.toml | FA_MIRROR's transistor widths and fingers, and the partial-product gates' widths |
-| cells/ | CDL written from each circuit, and Verilog models |
+| spec/sizes.toml | the transistor widths and fingers of FA_MIRROR and FA_AMA2, and the partial-product gates' widths |
+| cells/ | CDL written from each circuit, and Verilog models; the arrays' CDL and Verilog are written by slicegen from the port plans and marked as generated |
 | lef/ | committed LEF abstracts, rebuilt by `make update-views` and compared in every sign-off run |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | decks/ | the project's own layout checks |
-| bench/ | ngspice benches: sizing and its sweep, the kit reference adder, the review cases, the budget figures |
+| bench/ | ngspice benches: sizing and its sweeps, the kit references, the arrays' settling bench, the review cases, the budget figures |
 | tests/cases/ | test layouts made from the drawn slices at test time |
 | doc/ | the reference manual, sizing, the kit comparison, the design review table, the budget |
 
