@@ -34,6 +34,7 @@ test: unit metal-joined metal-joined-test abutment flattening signoff
 unit:
 	$(CARGO) test --release --locked
 	$(PYTHON) -m unittest discover -s bench/sizing -p 'test_*.py'
+	$(PYTHON) -m unittest discover -s bench/arrays -p 'test_*.py'
 
 # every net that the kit's LVS joins through diffusion, wells, ties or labels must be one piece of
 # metal, which signoff's lvs does not judge. Every cell runs before the status is given, and a

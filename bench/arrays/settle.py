@@ -23,6 +23,9 @@ SLICEGEN = ROOT / "target/release/slicegen"
 SPICEINIT = ROOT / "bench/spiceinit"
 EDGE_NS = 0.05
 LOAD_F = 2e-15
+# the tolerances of slicechar's decks (crates/slicechar/src/bench.rs), whose free step came within
+# 0.42 % of a step capped at 1 ps
+OPTIONS = "reltol=1e-4 trtol=1"
 
 
 class Failed(Exception):
@@ -83,6 +86,8 @@ def deck(array, ports, steps, window, vdd, header, netlist):
         lines.append(f"v{name.lower()} {name.lower()} 0 pwl({pwl(levels, window, vdd)})")
     lines += [f"cload_{name.lower()} {name.lower()} 0 {LOAD_F}" for name in outputs]
     probes = " ".join(f"v({name.lower()})" for name in outputs)
+    # tight tolerances instead of a capped step: the crossings are read from ngspice's own time points
+    lines.append(f".options {OPTIONS}")
     # the print step is the window, so that ngspice's step is not capped between edges
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran {window}n {len(steps) * window}n",
               f"wrdata outputs.txt {probes}", "quit", ".endc", ".end", ""]
