@@ -129,7 +129,9 @@ pub struct Gate {
     /// the table of spec/sizes.toml, for errors
     pub table: &'static str,
     pub nand: Pair,
+    pub nand_fingers: Coord,
     pub inverter: Option<Pair>,
+    pub inverter_fingers: Coord,
 }
 
 impl Gate {
@@ -168,8 +170,8 @@ struct Raw {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RawFaAma2 {
-    x_inverter: RawInverter,
-    co_inverter: RawInverter,
+    x_inverter: RawFingeredPair,
+    co_inverter: RawFingeredPair,
     sum_ci: RawPair,
     sum_con_y: RawPair,
     s_inverter: RawPair,
@@ -178,13 +180,13 @@ struct RawFaAma2 {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RawAndGate {
-    nand: RawPair,
-    inverter: RawPair,
+    nand: RawFingeredPair,
+    inverter: RawFingeredPair,
 }
 
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
-struct RawInverter {
+struct RawFingeredPair {
     nmos: f64,
     pmos: f64,
     fingers: i64,
@@ -193,7 +195,7 @@ struct RawInverter {
 #[derive(Deserialize)]
 #[serde(deny_unknown_fields)]
 struct RawNandGate {
-    nand: RawPair,
+    nand: RawFingeredPair,
 }
 
 #[derive(Deserialize)]
@@ -259,20 +261,25 @@ pub fn parse_fa_ama2(text: &str) -> Result<FaAma2, String> {
 /// Every slice's sizes.
 pub fn parse_all(text: &str) -> Result<All, String> {
     let raw: Raw = toml::from_str(text).map_err(|error| format!("the sizes do not parse: {}", error.to_string().trim()))?;
-    let pp_and_fa = Gate { table: "PP_AND_FA", nand: pair("PP_AND_FA.nand", &raw.pp_and_fa.nand)?, inverter: Some(pair("PP_AND_FA.inverter", &raw.pp_and_fa.inverter)?) };
-    let pp_nand_fa = Gate { table: "PP_NAND_FA", nand: pair("PP_NAND_FA.nand", &raw.pp_nand_fa.nand)?, inverter: None };
+    let (nand, nand_fingers) = fingered("PP_AND_FA.nand", &raw.pp_and_fa.nand)?;
+    let (inverter, inverter_fingers) = fingered("PP_AND_FA.inverter", &raw.pp_and_fa.inverter)?;
+    let pp_and_fa = Gate { table: "PP_AND_FA", nand, nand_fingers, inverter: Some(inverter), inverter_fingers };
+    let (nand, nand_fingers) = fingered("PP_NAND_FA.nand", &raw.pp_nand_fa.nand)?;
+    let pp_nand_fa = Gate { table: "PP_NAND_FA", nand, nand_fingers, inverter: None, inverter_fingers: 0 };
     Ok(All { fa_mirror: fa_mirror(&raw.fa_mirror)?, fa_ama2: fa_ama2(&raw.fa_ama2)?, pp_and_fa, pp_nand_fa })
 }
 
+/// The widths and finger count of a table, each finger as wide as the table gives.
+fn fingered(table: &str, raw: &RawFingeredPair) -> Result<(Pair, Coord), String> {
+    if raw.fingers < 1 {
+        return Err(format!("{table}.fingers = {} must be at least 1", raw.fingers));
+    }
+    Ok((pair(table, &RawPair { nmos: raw.nmos, pmos: raw.pmos })?, raw.fingers as Coord))
+}
+
 fn fa_ama2(raw: &RawFaAma2) -> Result<FaAma2, String> {
-    let inverter = |table: &str, raw: &RawInverter| -> Result<(Pair, Coord), String> {
-        if raw.fingers < 1 {
-            return Err(format!("{table}.fingers = {} must be at least 1", raw.fingers));
-        }
-        Ok((pair(table, &RawPair { nmos: raw.nmos, pmos: raw.pmos })?, raw.fingers as Coord))
-    };
-    let (x_inverter, x_fingers) = inverter("FA_AMA2.x_inverter", &raw.x_inverter)?;
-    let (co_inverter, co_fingers) = inverter("FA_AMA2.co_inverter", &raw.co_inverter)?;
+    let (x_inverter, x_fingers) = fingered("FA_AMA2.x_inverter", &raw.x_inverter)?;
+    let (co_inverter, co_fingers) = fingered("FA_AMA2.co_inverter", &raw.co_inverter)?;
     Ok(FaAma2 {
         x_inverter,
         x_fingers,
@@ -473,22 +480,37 @@ mod tests {
     #[test]
     fn the_partial_product_gates_read_and_are_checked_by_key() {
         let all = parse_all(COMMITTED).unwrap();
-        assert_eq!(all.pp_and_fa, Gate { table: "PP_AND_FA", nand: Pair { nmos: 300, pmos: 300 }, inverter: Some(Pair { nmos: 450, pmos: 630 }) });
-        assert_eq!((all.pp_nand_fa.table, all.pp_nand_fa.inverter), ("PP_NAND_FA", None));
+        assert_eq!(all.pp_and_fa, Gate { table: "PP_AND_FA", nand: Pair { nmos: 300, pmos: 300 }, nand_fingers: 1, inverter: Some(Pair { nmos: 450, pmos: 630 }), inverter_fingers: 1 });
+        assert_eq!((all.pp_nand_fa.table, all.pp_nand_fa.inverter, all.pp_nand_fa.nand_fingers), ("PP_NAND_FA", None, 1));
         assert_eq!(all.pp_and_fa.groups().iter().map(|(key, _)| key.as_str()).collect::<Vec<_>>(), ["PP_AND_FA.nand", "PP_AND_FA.inverter"]);
         assert_eq!(parse_all(&gate_altered("PP_NAND_FA.nand", "nmos", "nmos = 0.15")).unwrap().pp_nand_fa.nand.nmos, 150);
         let error = parse_all(&gate_altered("PP_NAND_FA.nand", "nmos", "nmos = 0.145")).unwrap_err();
         assert!(error.contains("PP_NAND_FA.nand.nmos = 0.145 um is under Act.a"), "{error}");
         let error = parse_all(&gate_altered("PP_AND_FA.inverter", "pmos", "pmos = 0.632")).unwrap_err();
         assert!(error.contains("PP_AND_FA.inverter.pmos") && error.contains("5 nm"), "{error}");
-        let error = parse_all(&gate_altered("PP_AND_FA.nand", "pmos", "pmos = 0.3\nfingers = 2")).unwrap_err();
-        assert!(error.contains("unknown field `fingers`"), "{error}");
+        let error = parse_all(&gate_altered("PP_AND_FA.nand", "pmos", "pmos = 0.3\nbottom_fingers = 2")).unwrap_err();
+        assert!(error.contains("unknown field `bottom_fingers`"), "{error}");
         let error = parse_all(&format!("{COMMITTED}\n[PP_NAND_FA.inverter]\nnmos = 0.45\npmos = 0.63\n")).unwrap_err();
         assert!(error.contains("unknown field `inverter`"), "{error}");
         let error = parse_all(&gate_altered("PP_AND_FA.inverter", "nmos", "")).unwrap_err();
         assert!(error.contains("missing field `nmos`"), "{error}");
         let without = COMMITTED[..COMMITTED.find("[PP_NAND_FA.nand]").unwrap()].to_string();
         assert!(parse_all(&without).unwrap_err().contains("missing field `PP_NAND_FA`"));
+    }
+
+    #[test]
+    fn partial_product_fingers_under_one_are_refused_by_key() {
+        for table in ["PP_AND_FA.nand", "PP_AND_FA.inverter", "PP_NAND_FA.nand"] {
+            let all = parse_all(&gate_altered(table, "fingers", "fingers = 2")).unwrap();
+            let counts = [all.pp_and_fa.nand_fingers, all.pp_and_fa.inverter_fingers, all.pp_nand_fa.nand_fingers];
+            assert_eq!(counts.iter().filter(|&&count| count == 2).count(), 1, "{table}: {counts:?}");
+            let error = parse_all(&gate_altered(table, "fingers", "fingers = 0")).unwrap_err();
+            assert!(error.contains(&format!("{table}.fingers = 0 must be at least 1")), "{error}");
+            let error = parse_all(&gate_altered(table, "fingers", "fingers = 1.5")).unwrap_err();
+            assert!(error.contains("fingers"), "{error}");
+            let error = parse_all(&gate_altered(table, "fingers", "")).unwrap_err();
+            assert!(error.contains("missing field `fingers`"), "{error}");
+        }
     }
 
     #[test]

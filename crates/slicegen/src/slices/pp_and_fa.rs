@@ -106,8 +106,8 @@ pub fn adder(sizes: &FaMirror) -> Result<[Vec<Strip>; 2], String> {
 pub fn and_gate(sizes: &AndSizes) -> Vec<Vec<Strip>> {
     let pair = |(nmos, pmos): (Coord, Coord)| Pair { nmos, pmos };
     let rail = Item::Node(Lead::Rail, Lead::Rail);
-    let inverter_items = pp_fa::inverter_items(pair(sizes.inverter));
-    let nand_items: Vec<Item> = std::iter::once(rail).chain(pp_fa::nand_tail(pair(sizes.nand), pp_fa::Variant::And)).collect();
+    let inverter_items = pp_fa::inverter_items(pair(sizes.inverter), 1);
+    let nand_items: Vec<Item> = std::iter::once(rail).chain(pp_fa::nand_tail(pair(sizes.nand), 1, pp_fa::Variant::And)).collect();
     let joined = inverter_items.iter().chain(&nand_items[1..]).copied().collect();
     vec![vec![Strip::new("AND gate", joined)], vec![Strip::new("NAND2", nand_items), Strip::new("AND inverter", inverter_items)]]
 }

@@ -64,17 +64,24 @@ impl Variant {
 /// The NAND2 after the sum stage's last rail node, which its A device shares: A's gate, the inner
 /// node of the NMOS stack, B's gate and the output drain. The PMOS output at the inner node leads to
 /// the lane where its column picks it up: the X lane in PP_NAND_FA, whose net it is, and the lane
-/// nearest the PMOS in PP_AND_FA.
-pub fn nand_tail(nand: Pair, variant: Variant) -> Vec<Item> {
+/// nearest the PMOS in PP_AND_FA. A second finger mirrors the first about the output drain and ends on
+/// a rail node.
+pub fn nand_tail(nand: Pair, fingers: Coord, variant: Variant) -> Vec<Item> {
     let output = variant.nand_output();
     let lane = if variant == Variant::Nand { LANE_C } else { LANE_D };
     let gate = Item::Gate(nand.nmos, nand.pmos);
-    vec![gate, Item::Node(Lead::Stub("NAND_N"), Lead::Lane(lane, output)), gate, Item::Node(Lead::Via(output), Lead::Rail)]
+    let mut items = vec![gate, Item::Node(Lead::Stub("NAND_N"), Lead::Lane(lane, output)), gate, Item::Node(Lead::Via(output), Lead::Rail)];
+    if fingers == 2 {
+        items.extend([gate, Item::Node(Lead::Stub("NAND_M"), Lead::Lane(lane, output)), gate, Item::Node(Lead::Rail, Lead::Rail)]);
+    }
+    items
 }
 
-/// PP_AND_FA's inverter: the PP drain, its gate and a rail node.
-pub fn inverter_items(inverter: Pair) -> Vec<Item> {
-    vec![Item::Node(Lead::Via(NETS.x), Lead::Via(NETS.x)), Item::Gate(inverter.nmos, inverter.pmos), Item::Node(Lead::Rail, Lead::Rail)]
+/// PP_AND_FA's inverter: the PP drain, its gate and a rail node; with two fingers a rail node, a gate,
+/// the PP drain, a gate and a rail node, so that one drain carries PP.
+pub fn inverter_items(inverter: Pair, fingers: Coord) -> Vec<Item> {
+    let (gate, rail, drain) = (Item::Gate(inverter.nmos, inverter.pmos), Item::Node(Lead::Rail, Lead::Rail), Item::Node(Lead::Via(NETS.x), Lead::Via(NETS.x)));
+    if fingers == 2 { vec![rail, gate, drain, gate, rail] } else { vec![drain, gate, rail] }
 }
 
 /// A Metal2 column that a slice draws from y0 to y1, with the name that an error gives it.
@@ -105,6 +112,14 @@ fn jog(slice: &mut Slice, net: &'static str, y: Coord, first: Coord, second: Coo
 pub fn draw<'a>(template: &'a Template, sizes: &All, variant: Variant) -> Result<Slice<'a>, String> {
     let adder_sizes: FaMirror = pp_and_fa_sizes(&sizes.fa_mirror);
     let gate = variant.gate(sizes);
+    let nand_key = format!("{}.nand.fingers = {}", gate.table, gate.nand_fingers);
+    let inverter_key = format!("{}.inverter.fingers = {}", gate.table, gate.inverter_fingers);
+    if !(1..=2).contains(&gate.nand_fingers) {
+        return Err(format!("{nand_key}: the NAND2 stands in one or two fingers"));
+    }
+    if gate.inverter.is_some() && !(1..=2).contains(&gate.inverter_fingers) {
+        return Err(format!("{inverter_key}: the inverter stands in one or two fingers"));
+    }
     let groups = adder_sizes.groups().iter().map(|(key, pair)| (key.to_string(), *pair)).chain(gate.groups()).collect::<Vec<_>>();
     for (key, pair) in groups {
         for (side, nmos, width) in [("nmos", true, pair.nmos), ("pmos", false, pair.pmos)] {
@@ -121,33 +136,41 @@ pub fn draw<'a>(template: &'a Template, sizes: &All, variant: Variant) -> Result
     slice.partial_product_tracks();
 
     // the S drain stands right of tS by SD's and SO's Via2 landings on yS and the Metal3 space between
-    let tail = nand_tail(gate.nand, variant);
+    let tail = nand_tail(gate.nand, gate.nand_fingers, variant);
     let so_clear = template.t_s + 2 * m3_reach + M3_B;
     let adder = fa_mirror::place(&mut slice, &adder_sizes, NETS, &tail, |inverter, s_offset| {
         let from = format!("the carry stage is placed from metal2.tS = {} um, so that SO leaves on metal3.yS = {} um clear of SD", um(template.t_s), um(template.y_s));
         ((so_clear - s_offset).max(inverter.right + ACT_B), from)
     })
-    .map_err(|error| format!("{name}: {error}"))?;
+    .map_err(|error| if gate.nand_fingers > 1 { format!("{nand_key}: the NAND2's second finger after the sum stage: {error}") } else { format!("{name}: {error}") })?;
+    if gate.nand_fingers > 1 {
+        return Err(format!("{nand_key}: the second finger fits after the sum stage, but this generator wires the NAND2 in one finger"));
+    }
     let from = adder.from.clone();
     let Adder { co_x, con_x, x_prime, ci_series, vss_middle, n1_last, sn_node, s_node, .. } = adder;
     let [a_gate, b_gate] = adder.tail_gates[..] else { return Err(format!("{name}: the NAND2 has two gates")) };
     let [middle, output] = adder.tail_nodes[..] else { return Err(format!("{name}: the NAND2 has two nodes")) };
 
-    // PP_AND_FA's inverter stands right of the carry stage; its gate contact takes the bottom half's
-    // lane C, which the Y column's lane must end short of
+    // PP_AND_FA's inverter stands right of the carry stage; its gate contacts take the bottom half's
+    // lane C, which the Y column's lane must end short of. Two fingers put the PP drain one gate
+    // further right, between them.
     let inverter_left = adder.stage.right + ACT_B;
+    let two_fingers = variant == Variant::And && gate.inverter_fingers == 2;
     let inverter = match (variant, gate.inverter) {
         (Variant::And, Some(size)) => {
-            let items = inverter_items(size);
-            Some(mos::draw(&mut slice, bottom, inverter_left, &items, CHANNEL).map_err(|error| format!("{}.inverter: the inverter right of the carry stage: {error}; {from}", gate.table))?)
+            let items = inverter_items(size, gate.inverter_fingers);
+            let key = if two_fingers { inverter_key.clone() } else { format!("{}.inverter", gate.table) };
+            Some(mos::draw(&mut slice, bottom, inverter_left, &items, CHANNEL).map_err(|error| format!("{key}: the inverter right of the carry stage: {error}; {from}"))?)
         }
         _ => None,
     };
-    let pp_drain = inverter_left + mos::END;
-    let inverter_gate = pp_drain + mos::GATE_TO_CONTACT;
+    let inverter_gate = inverter_left + mos::END + mos::GATE_TO_CONTACT;
+    let pp_drain = if two_fingers { inverter_gate + mos::GATE_TO_CONTACT } else { inverter_left + mos::END };
+    let pp_node = usize::from(two_fingers);
     if let Some(placed) = &inverter {
-        assert_eq!((placed.nodes[0], placed.gates[0]), (pp_drain, inverter_gate));
+        assert_eq!((placed.nodes[pp_node], placed.gates[0]), (pp_drain, inverter_gate));
     }
+    let inverter_gates = inverter.as_ref().map_or(Vec::new(), |placed| placed.gates.clone());
 
     // Metal2 columns: the tracks, the drains that carry vias and the columns already chosen are
     // taken, each over the heights it spans, and every new column goes on the first free pitch
@@ -185,7 +208,7 @@ pub fn draw<'a>(template: &'a Template, sizes: &All, variant: Variant) -> Result
         Span { x: con_x, y0: bottom_n(con_n) - reach, y1: top_c + reach, name: placed_from("the COn drain", con_x) },
         Span { x: sn_node, y0: SN_JOG_Y - reach, y1: top_n(sn_n) + reach, name: placed_from("the Sn drain", sn_node) },
         Span { x: s_node, y0: s_n - reach, y1: s_p + reach, name: placed_from("the S drain", s_node) },
-        Span { x: pp_drain, y0: 0, y1: top_c + reach, name: placed_from("the inverter's drain", pp_drain) },
+        Span { x: pp_drain, y0: 0, y1: top_c + reach, name: if two_fingers { format!("the inverter's drain at {} um, between its two fingers ({inverter_key})", um(pp_drain)) } else { placed_from("the inverter's drain", pp_drain) } },
         Span { x: output, y0: output_low - reach, y1: top_n(output_n) + reach, name: placed_from("the NAND2's output drain", output) },
     ];
     let (ci_low, ci_high) = (bottom_b - reach, CI_JOG_Y + m3_reach);
@@ -233,8 +256,10 @@ pub fn draw<'a>(template: &'a Template, sizes: &All, variant: Variant) -> Result
     slice.poly_contact("B", top, b_gate, LANE_A);
     fa_mirror::lane(&mut slice, "B", top, LANE_A, &[b_x], &[b_gate]);
     if variant == Variant::And {
-        slice.poly_contact("PPN", bottom, inverter_gate, LANE_C);
-        fa_mirror::lane(&mut slice, "PPN", bottom, LANE_C, &[output], &[inverter_gate]);
+        for &x in &inverter_gates {
+            slice.poly_contact("PPN", bottom, x, LANE_C);
+        }
+        fa_mirror::lane(&mut slice, "PPN", bottom, LANE_C, &[output], &inverter_gates);
         fa_mirror::lane(&mut slice, "PPN", top, LANE_D, &[output], &[middle]);
     }
 
@@ -272,7 +297,7 @@ pub fn draw<'a>(template: &'a Template, sizes: &All, variant: Variant) -> Result
     let output_net = variant.nand_output();
     slice.metal2_wire(output_net, output, output_low - reach, top_n(output_n) + reach);
     if let Some(placed) = &inverter {
-        let (pp_n, _) = via_at(placed, 0)?;
+        let (pp_n, _) = via_at(placed, pp_node)?;
         slice.metal2_wire("PP", pp_drain, pp_n - reach, top_c + reach);
     }
 
@@ -290,6 +315,11 @@ pub fn draw<'a>(template: &'a Template, sizes: &All, variant: Variant) -> Result
 
     frame::draw(&mut slice);
     frame::vss_strap(&mut slice, strap_x);
+    // the wiring check names the tracks that the columns near the PP drain were placed from, so a
+    // clash of the second inverter finger is named by its key here
+    if two_fingers {
+        slice.check_wiring().map_err(|error| format!("{inverter_key}: {error}"))?;
+    }
     Ok(slice)
 }
 
@@ -443,6 +473,54 @@ mod tests {
                 }
             }
         }
+    }
+
+    fn with_fingers(table: &str, group: &str, count: Coord) -> All {
+        let mut all = sizes();
+        let gate = if table == "PP_AND_FA" { &mut all.pp_and_fa } else { &mut all.pp_nand_fa };
+        if group == "nand" {
+            gate.nand_fingers = count;
+        } else {
+            gate.inverter_fingers = count;
+        }
+        all
+    }
+
+    #[test]
+    fn further_gate_fingers_are_refused_by_key_in_the_family_width() {
+        // a second NAND2 finger runs the top row past NW.c at the right side; a second inverter finger
+        // puts the PP drain between the fingers, 15 nm too near the NAND2's output column; three are
+        // not drawn at all
+        let template = template::parse(COMMITTED).unwrap();
+        let cases = [
+            ("PP_AND_FA", "nand", Variant::And, 2, "the NAND2's second finger after the sum stage: the strip from 2120 to 7885 nm comes nearer than NW.c"),
+            ("PP_NAND_FA", "nand", Variant::Nand, 2, "the NAND2's second finger after the sum stage: the strip from 2120 to 7885 nm comes nearer than NW.c"),
+            ("PP_AND_FA", "inverter", Variant::And, 2, "PP and PPN come 0.195 um apart on M2"),
+            ("PP_AND_FA", "nand", Variant::And, 3, "the NAND2 stands in one or two fingers"),
+            ("PP_NAND_FA", "nand", Variant::Nand, 3, "the NAND2 stands in one or two fingers"),
+            ("PP_AND_FA", "inverter", Variant::And, 3, "the inverter stands in one or two fingers"),
+        ];
+        for (table, group, variant, count, reason) in cases {
+            let key = format!("{table}.{group}.fingers = {count}: ");
+            let error = checked(&template, &with_fingers(table, group, count), variant).err().unwrap_or_else(|| panic!("{key}must be refused"));
+            assert!(error.starts_with(&key) && error.contains(reason), "{key}{error}");
+        }
+        // PP_NAND_FA has no inverter, so its inverter count is not read
+        assert!(checked(&template, &with_fingers("PP_NAND_FA", "inverter", 3), Variant::Nand).is_ok());
+    }
+
+    #[test]
+    fn two_inverter_fingers_put_the_pp_drain_between_them() {
+        // the strip that the refusal above comes from: rail, gate, PP drain, gate, rail, with the PP
+        // drain one contacted pitch right of where one finger has it
+        let pair = Pair { nmos: 450, pmos: 630 };
+        let one = mos::place(0, &inverter_items(pair, 1)).unwrap();
+        let two = mos::place(0, &inverter_items(pair, 2)).unwrap();
+        assert_eq!((one.gates.len(), two.gates.len()), (1, 2));
+        assert_eq!(two.nodes[1], one.nodes[0] + 2 * mos::GATE_TO_CONTACT);
+        assert_eq!(two.gates[0], one.gates[0]);
+        let drains = |placed: &mos::Placed| placed.leads.iter().filter(|lead| lead.0 == Lead::Via("PP")).count();
+        assert_eq!((drains(&one), drains(&two)), (1, 1));
     }
 
     #[test]
