@@ -89,3 +89,9 @@ clean:
 .PHONY: sweep-ama2
 sweep-ama2: $(SLICEGEN)
 	$(PYTHON) bench/sizing/ama2_sweep.py
+
+# PP_AND_FA's and PP_NAND_FA's partial-product gate variants drawn, extracted and compared with the kit
+# references in build/pp_sweep
+.PHONY: sweep-pp
+sweep-pp: $(SLICEGEN)
+	$(PYTHON) bench/sizing/pp_sweep.py
