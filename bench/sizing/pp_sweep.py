@@ -205,7 +205,7 @@ def product(values):
 def least(rows, cell, corner=TYPICAL):
     """The measured variant of the cell whose product is least at the corner; a tie keeps the first in
     sweep order."""
-    candidates = [row for row in rows if row["variant"].cell == cell and row["corner"] == corner and "values" in row]
+    candidates = [row for row in rows if "values" in row and row["variant"].cell == cell and row["corner"] == corner]
     if not candidates:
         raise Failure(f"no measured {cell} row at {corner}")
     best = candidates[0]
