@@ -6,10 +6,10 @@
 .SUBCKT PP_AND_FA A B CI SI SD CO SO VDD VSS
 *.PININFO A:I B:I CI:I SI:I SD:I CO:O SO:O VDD:B VSS:B
 * partial product: NAND2, A on the device next to VSS, and inverter
-MN_NAND_A nand_n A VSS VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
-MN_NAND_B PPN B nand_n VSS sg13_lv_nmos m=1 w=300n l=130n ng=1
-MP_NAND_A PPN A VDD VDD sg13_lv_pmos m=1 w=300n l=130n ng=1
-MP_NAND_B PPN B VDD VDD sg13_lv_pmos m=1 w=300n l=130n ng=1
+MN_NAND_A nand_n A VSS VSS sg13_lv_nmos m=1 w=450n l=130n ng=1
+MN_NAND_B PPN B nand_n VSS sg13_lv_nmos m=1 w=450n l=130n ng=1
+MP_NAND_A PPN A VDD VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
+MP_NAND_B PPN B VDD VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
 MN_PP PP PPN VSS VSS sg13_lv_nmos m=1 w=450n l=130n ng=1
 MP_PP PP PPN VDD VDD sg13_lv_pmos m=1 w=630n l=130n ng=1
 * carry stage, pull-down

@@ -8,8 +8,8 @@
 * partial product: NAND2, A on the device next to VSS
 MN_NAND_A nand_n A VSS VSS sg13_lv_nmos m=1 w=450n l=130n ng=1
 MN_NAND_B PP B nand_n VSS sg13_lv_nmos m=1 w=450n l=130n ng=1
-MP_NAND_A PP A VDD VDD sg13_lv_pmos m=1 w=630n l=130n ng=1
-MP_NAND_B PP B VDD VDD sg13_lv_pmos m=1 w=630n l=130n ng=1
+MP_NAND_A PP A VDD VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
+MP_NAND_B PP B VDD VDD sg13_lv_pmos m=1 w=420n l=130n ng=1
 * carry stage, pull-down
 MN_CARRY_CI COn CI n1 VSS sg13_lv_nmos m=1 w=450n l=130n ng=1
 MN_CARRY_X n1 PP VSS VSS sg13_lv_nmos m=1 w=450n l=130n ng=1

@@ -14,10 +14,10 @@ q_vdd               =  -5.21200e-14 from=  5.000e-10 to=  5.000e-09
 class Sizes(unittest.TestCase):
     def test_only_the_nand_table_of_pp_nand_fa_changes(self):
         committed = pp_nand.SIZES.read_text()
-        text = pp_nand.sizes_text(committed, 300, 420)
-        self.assertIn("\nnmos = 0.3\npmos = 0.42\n", text)
+        text = pp_nand.sizes_text(committed, 300, 525)
+        self.assertIn("\nnmos = 0.3\npmos = 0.525\n", text)
         changed = [(old, new) for old, new in zip(committed.splitlines(), text.splitlines()) if old != new]
-        self.assertEqual(changed, [("nmos = 0.45", "nmos = 0.3"), ("pmos = 0.63", "pmos = 0.42")])
+        self.assertEqual(changed, [("nmos = 0.45", "nmos = 0.3"), ("pmos = 0.42", "pmos = 0.525")])
         self.assertEqual(len(text.splitlines()), len(committed.splitlines()))
 
     def test_a_file_without_the_table_fails(self):

@@ -480,7 +480,7 @@ mod tests {
     #[test]
     fn the_partial_product_gates_read_and_are_checked_by_key() {
         let all = parse_all(COMMITTED).unwrap();
-        assert_eq!(all.pp_and_fa, Gate { table: "PP_AND_FA", nand: Pair { nmos: 300, pmos: 300 }, nand_fingers: 1, inverter: Some(Pair { nmos: 450, pmos: 630 }), inverter_fingers: 1 });
+        assert_eq!(all.pp_and_fa, Gate { table: "PP_AND_FA", nand: Pair { nmos: 450, pmos: 420 }, nand_fingers: 1, inverter: Some(Pair { nmos: 450, pmos: 630 }), inverter_fingers: 1 });
         assert_eq!((all.pp_nand_fa.table, all.pp_nand_fa.inverter, all.pp_nand_fa.nand_fingers), ("PP_NAND_FA", None, 1));
         assert_eq!(all.pp_and_fa.groups().iter().map(|(key, _)| key.as_str()).collect::<Vec<_>>(), ["PP_AND_FA.nand", "PP_AND_FA.inverter"]);
         assert_eq!(parse_all(&gate_altered("PP_NAND_FA.nand", "nmos", "nmos = 0.15")).unwrap().pp_nand_fa.nand.nmos, 150);
