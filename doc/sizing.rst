@@ -122,7 +122,7 @@ devices take 14 pitches, and it draws in 16 pitches at the least, so it has no s
 The family is 16 pitches wide, from PP_AND_FA with one finger on its carry stage's CI stack and on its
 CO inverter. The partial-product cells keep those single fingers, because their rows pass the carries
 down a column of the tile and are not its critical path. With two CI fingers, as FA_MIRROR draws them,
-PP_AND_FA would need 18 pitches, as the table shows. The AND gate is a NAND2 of 300/300 nm (the unit rule's 210 nm PMOS is narrower than a contact
+PP_AND_FA would need 18 pitches, as the table shows. In that study the AND gate is a NAND2 of 300/300 nm (the unit rule's 210 nm PMOS is narrower than a contact
 needs) and an inverter of 450/630 nm. At 12 pitches PP_AND_FA's strips are, left to right, the CO
 inverter and the AND inverter sharing a rail node (0.31 to 1.63 um) and the carry stage with the S
 inverter (1.84 to 5.17 um) in the bottom row, and the sum stage with the NAND2 sharing its right rail
@@ -133,9 +133,11 @@ Partial-product gates
 ---------------------
 
 PP_AND_FA and PP_NAND_FA hold FA_MIRROR's adder at the widths of the table above, with one finger of
-the CI stack and of the CO inverter (section `Family width`_). Their partial-product gates are sized by
-the same rule: the NAND2's series NMOS are two units wide and its parallel PMOS one unit, each
-multiplied by the drive the gate needs, and P/N is 1.4.
+the CI stack and of the CO inverter (section `Family width`_). Their partial-product gates were first
+sized by the same rule: the NAND2's series NMOS are two units wide and its parallel PMOS one unit, each
+multiplied by the drive the gate needs, and P/N is 1.4. This section gives that first sizing. Both
+NAND2s are now drawn at 450/420 nm, from the sweep of drawn variants in `Partial-product gate
+sizing`_.
 
 In PP_AND_FA the NAND2 drives only the inverter's gate, inside the slice, so it keeps the unit rule:
 300 nm NMOS and a 210 nm PMOS, drawn 300 nm wide because a contact needs that much diffusion. The
@@ -199,7 +201,8 @@ times A through PP to CO and SO with B and CI high, SI low and 5 fF on each outp
      - 46.58
      - 26,883
 
-450/630 nm has the least delay and the least product at both corners, and it is drawn. The PMOS then
+450/630 nm has the least delay and the least product at both corners, and it was drawn until the sweep
+of `Partial-product gate sizing`_, which times every input change. The PMOS then
 has the three units of the rule, and the rising PP edge the drive of PP_AND_FA's inverter. The falling
 edge, through the two series NMOS, has half that drive. The wiring figure is ``python3
 bench/sizing/wiring.py`` on the netlist that ``signoff run`` extracted on commit 8e2fc9b (``pp``). The
@@ -690,8 +693,8 @@ Not measured
 * The efforts of the X and Y inputs were not measured, and the sum stage was not swept.
 * PP_AND_FA's family width comes from device placement with a counted wiring allowance. PP_AND_FA and
   PP_NAND_FA are drawn in it (doc/manual.rst), with columns at other places than the allowance counted.
-* The partial-product gates were timed only from A with B, CI and SI held, and at the NAND2 of
-  PP_NAND_FA alone. PP_AND_FA's NAND2 and inverter were not swept.
+* ``pp_nand.py`` timed the partial-product gate only from A with B, CI and SI held, and at the NAND2 of
+  PP_NAND_FA alone. Both gates are swept over every input change in `Partial-product gate sizing`_.
 * The current ratio is a ratio of saturation currents, which includes velocity saturation, and not a
   measurement of carrier mobility.
 * The gate capacitance is taken with source and drain at their rail, so it holds no Miller charge. The
@@ -920,3 +923,446 @@ Not measured
   for the path from row to row, which the sweep reports but does not weigh.
 * The X input is an ideal ramp. The slice that drives X in a tile is not modelled.
 * No Monte Carlo run was made, and the slice has no Liberty yet.
+
+Partial-product gate sizing
+===========================
+
+Design
+------
+
+PP_AND_FA forms PP = A.B with a NAND2 and an inverter, and PP_NAND_FA forms PP = NOT (A.B) with a NAND2
+alone (doc/manual.rst, section Partial-product slices). PP drives the X input of FA_MIRROR's adder,
+which is drawn at the widths of `FA_MIRROR sizing`_ with one finger of the CI stack and of the CO
+inverter. The adder is the same in both cells and is not changed here. The gate is sized for the least
+product of the slowest single-input change and the energy per input change over the 64-step walk of
+``slicechar compare`` (doc/kit_comparison.rst, section Partial-product cells). The kit reference's
+figures are fixed at each corner, so this product orders the variants as ``delay_energy_ratio`` does.
+
+.. list-table:: Partial-product gate widths, L = 130 nm
+   :header-rows: 1
+
+   * - Cell
+     - Devices
+     - NMOS
+     - PMOS
+     - Fingers
+   * - PP_AND_FA
+     - NAND2, MN/MP_NAND_A, _B
+     - 450 nm
+     - 420 nm
+     - 1
+   * - PP_AND_FA
+     - inverter, MN/MP_PP
+     - 450 nm
+     - 630 nm
+     - 1
+   * - PP_NAND_FA
+     - NAND2, MN/MP_NAND_A, _B
+     - 450 nm
+     - 420 nm
+     - 1
+
+Each NMOS stands at the 450 nm that one finger holds below the lowest lane's poly contacts (Cnt.e), and
+each PMOS may be up to 635 nm wide. A second finger of either NAND2 runs the top row from 2.12 to
+7.885 um, past the 7.37 um that NW.c allows at the right side. A second inverter finger in PP_AND_FA
+puts the PP drain between the two fingers, 0.195 um from the NAND2's output column on Metal2, where
+M2.b needs 0.21 um. The inverter already stands as far left as Activ spacing to the S drain allows, and
+both rows are placed from tS, so a wider slice does not help (slicegen gave the same refusal at 17
+pitches, tried once outside the tests). slicegen refuses each of these by its key
+(``PP_AND_FA.nand.fingers``, ``PP_AND_FA.inverter.fingers`` and ``PP_NAND_FA.nand.fingers``).
+
+Sweep
+-----
+
+``make sweep-pp`` (``bench/sizing/pp_sweep.py``) writes each variant's sizes into a copy of
+``spec/sizes.toml``, draws the cell with ``slicegen views --cell``, writes the schematic with the
+variant's widths, extracts it with ``signoff extract``, and runs ``slicechar compare`` on the netlist and
+the variant's LEF at both corners against kit cells extracted once. A variant that slicegen refuses by a
+key of its cell is reported as refused, and any other failure stops the sweep. Delays in ps, energies
+in fJ, products in ps fJ, from ``make sweep-pp`` on commit 86076fb (``build/pp_sweep/report.txt``). The
+energy counts the supply and the input pins. The gate column gives NMOS/PMOS in nm, the NAND2 first.
+Step 41 is B rising from A = 1, B = 0, SI = 0, CI = 1, and step 44 is B falling back to it.
+
+.. list-table:: PP_AND_FA sweep
+   :header-rows: 1
+
+   * - NAND2, inverter
+     - Slowest, typical
+     - Energy, typical
+     - Product, typical
+     - Slowest, slow
+     - Energy, slow
+     - Product, slow
+     - Slowest change
+   * - 300/300, 450/630 (before)
+     - 501.5
+     - 20.51
+     - 10,286
+     - 824.5
+     - 16.50
+     - 13,605
+     - step 41, SO falling
+   * - 300/420, 450/630
+     - 504.0
+     - 20.59
+     - 10,376
+     - 829.0
+     - 16.56
+     - 13,727
+     - step 41
+   * - 375/420, 450/630
+     - 486.9
+     - 20.65
+     - 10,052
+     - 797.4
+     - 16.61
+     - 13,243
+     - step 41
+   * - 450/300, 450/630
+     - 486.4
+     - 20.63
+     - 10,036
+     - 793.8
+     - 16.60
+     - 13,177
+     - step 44, SO rising
+   * - 450/420, 450/630 (drawn)
+     - 474.2
+     - 20.70
+     - 9,818
+     - 774.6
+     - 16.66
+     - 12,902
+     - step 41
+   * - 450/525, 450/630
+     - 475.7
+     - 20.77
+     - 9,878
+     - 777.4
+     - 16.71
+     - 12,989
+     - step 41
+   * - 450/630, 450/630
+     - 477.2
+     - 20.83
+     - 9,941
+     - 780.0
+     - 16.76
+     - 13,070
+     - step 41
+   * - 300/300, 300/420
+     - 529.6
+     - 20.33
+     - 10,765
+     - 871.5
+     - 16.36
+     - 14,254
+     - step 41
+   * - 300/300, 375/525
+     - 512.2
+     - 20.42
+     - 10,460
+     - 842.1
+     - 16.43
+     - 13,834
+     - step 41
+   * - 300/300, 450/450
+     - 528.8
+     - 20.43
+     - 10,805
+     - 869.8
+     - 16.44
+     - 14,299
+     - step 41
+   * - 450/420, 375/525
+     - 485.8
+     - 20.62
+     - 10,016
+     - 794.2
+     - 16.58
+     - 13,171
+     - step 41
+   * - 300/300, two inverter fingers
+     - refused
+     -
+     -
+     -
+     -
+     -
+     - PP and PPN 0.195 um apart (M2.b)
+   * - 300/300 in two fingers, 450/630
+     - refused
+     -
+     -
+     -
+     -
+     -
+     - top row to 7.885 um (NW.c)
+
+.. list-table:: PP_NAND_FA sweep
+   :header-rows: 1
+
+   * - NAND2
+     - Slowest, typical
+     - Energy, typical
+     - Product, typical
+     - Slowest, slow
+     - Energy, slow
+     - Product, slow
+     - Slowest change
+   * - 300/300
+     - 497.8
+     - 19.24
+     - 9,579
+     - 825.3
+     - 15.49
+     - 12,781
+     - step 41, SO rising
+   * - 300/420
+     - 500.4
+     - 19.32
+     - 9,670
+     - 829.8
+     - 15.55
+     - 12,903
+     - step 41
+   * - 300/630
+     - 504.7
+     - 19.46
+     - 9,820
+     - 837.4
+     - 15.66
+     - 13,110
+     - step 41
+   * - 375/420
+     - 467.0
+     - 19.39
+     - 9,056
+     - 768.2
+     - 15.60
+     - 11,986
+     - step 41
+   * - 375/525
+     - 468.8
+     - 19.45
+     - 9,119
+     - 771.3
+     - 15.66
+     - 12,076
+     - step 41
+   * - 375/630
+     - 470.5
+     - 19.52
+     - 9,186
+     - 774.5
+     - 15.71
+     - 12,164
+     - step 41
+   * - 450/300
+     - 491.7
+     - 19.38
+     - 9,527
+     - 802.7
+     - 15.59
+     - 12,514
+     - step 44, SO falling
+   * - 450/420 (drawn)
+     - 444.3
+     - 19.45
+     - 8,644
+     - 723.9
+     - 15.65
+     - 11,332
+     - step 44 (typical), step 41 (slow)
+   * - 450/525
+     - 443.4
+     - 19.53
+     - 8,657
+     - 726.5
+     - 15.71
+     - 11,411
+     - step 41
+   * - 450/630 (before)
+     - 444.8
+     - 19.59
+     - 8,715
+     - 729.2
+     - 15.76
+     - 11,493
+     - step 41
+   * - 450/630 in two fingers
+     - refused
+     -
+     -
+     -
+     -
+     -
+     - top row to 7.885 um (NW.c)
+
+In both cells the slowest change is B with A high and CI high, which turns PP over and SO with it. On
+B's rising edge the NAND2 pulls its output down through two NMOS in series, so the NMOS width sets that
+edge, and a wider NAND2 PMOS only loads the node. On B's falling edge one PMOS pulls it up. At 450 nm of
+NMOS a PMOS of 420 nm makes both edges about equally slow, and at 300 nm the falling edge of B takes
+over. Over the NAND2 widths swept the energy per change moves by at most 0.35 fJ (1.8 %), while the
+slowest change moves by up to 30 ps (6 %) in PP_AND_FA and 61 ps (12 %) in PP_NAND_FA, so the product
+follows the delay. In PP_AND_FA a smaller inverter saves 0.08 to 0.18 fJ and costs 11 to 28 ps, because
+PP carries 11.3 fF of gates and wiring.
+
+450/420 nm has the least product of each cell at both corners, and it is drawn in both. In PP_NAND_FA
+the pick leads 450/525 nm by 0.2 % and the former 450/630 nm by 0.8 % at the typical corner.
+
+.. list-table:: Ratios to the kit reference before and after (``make sweep-pp`` on commit 86076fb, and
+   ``signoff sim signoff/tunedslice.toml kit_comparison_PP_AND_FA`` and ``..._PP_NAND_FA`` on commit
+   9f9461f, which gave the same figures for the drawn sizes)
+   :header-rows: 1
+
+   * - Cell, corner
+     - Slowest, before
+     - Slowest, after
+     - Energy, before
+     - Energy, after
+     - Delay-energy, before
+     - Delay-energy, after
+   * - PP_AND_FA, typ_1p20V_25C
+     - 1.5410
+     - 1.4570
+     - 0.8267
+     - 0.8345
+     - 1.2739
+     - 1.2159
+   * - PP_AND_FA, slow_1p08V_125C
+     - 1.5935
+     - 1.4970
+     - 0.8285
+     - 0.8364
+     - 1.3202
+     - 1.2520
+   * - PP_NAND_FA, typ_1p20V_25C
+     - 1.5722
+     - 1.5706
+     - 0.7966
+     - 0.7909
+     - 1.2525
+     - 1.2422
+   * - PP_NAND_FA, slow_1p08V_125C
+     - 1.6225
+     - 1.6107
+     - 0.7981
+     - 0.7927
+     - 1.2950
+     - 1.2769
+
+PP_AND_FA's energy ratio rises by 0.008 and stays above the row's 0.8. PP_NAND_FA's stays below it.
+
+Checks
+------
+
+``python3 bench/sizing/pp_path.py NETLIST --cell CELL --corner CORNER`` times step 41 and its return in
+a deck of its own: A and CI high, SI low, B rising and falling on the walk's 40 ps ramp, 5 fF on CO and
+SO, and the crossings of the NAND2's output, PP and SO at mid-supply. It was run on commit 762d29f on
+the extracted netlists of the sweep. Its B to SO delay agrees with the walk's slowest change within
+1.2 %, which checks the sweep's delay figure with a second simulation.
+
+.. list-table:: B to SO, second simulation against the walk (ps)
+   :header-rows: 1
+
+   * - Variant
+     - Corner
+     - ``pp_path.py``, B rising
+     - ``pp_path.py``, B falling
+     - Walk's slowest change
+   * - PP_AND_FA 300/300, 450/630
+     - typical
+     - 507.0
+     - 484.1
+     - 501.5 (step 41)
+   * - PP_AND_FA 300/300, 450/630
+     - slow
+     - 833.4
+     - 789.2
+     - 824.5 (step 41)
+   * - PP_AND_FA 450/420, 450/630
+     - typical
+     - 479.7
+     - 461.7
+     - 474.2 (step 41)
+   * - PP_AND_FA 450/420, 450/630
+     - slow
+     - 783.3
+     - 750.3
+     - 774.6 (step 41)
+   * - PP_NAND_FA 450/630
+     - typical
+     - 444.9
+     - 401.4
+     - 444.8 (step 41)
+   * - PP_NAND_FA 450/420
+     - typical
+     - 442.1
+     - 444.1
+     - 444.3 (step 44)
+   * - PP_NAND_FA 450/420
+     - slow
+     - 724.0
+     - 719.8
+     - 723.9 (step 41)
+
+The gate's two stages of PP_AND_FA are checked by hand with logical effort at the typical corner, with
+tau = 13.51 ps, p_inv = 0.96 and the unit inverter's 0.550 fF (as in FA_AMA2 sizing, section Effort
+with the wiring counted), the gate capacitances of ``gatecap.sp`` at 1 um (1.686 fF/um NMOS,
+1.427 fF/um PMOS), and the wiring of ``python3 bench/sizing/wiring.py NETLIST PP_AND_FA ppn pp`` on the
+netlists of the sweep (coupling counted in full). The NAND2's drive is taken apart for each edge, the
+falling one from the two NMOS in series (one unit at 300 nm each, 1.5 units at 450 nm) and the rising
+one from a single PMOS (1.43 units at 300 nm, 2 units at 420 nm), and the parasitic delay of the NAND2
+is taken as 2 p_inv.
+
+.. list-table:: PP_AND_FA's gate at typ_1p20V_25C, mean of the two B edges
+   :header-rows: 1
+
+   * - Figure
+     - 300/300, 450/630
+     - 450/420, 450/630
+   * - PPN load: inverter gates and wiring
+     - 1.658 + 2.413 = 4.07 fF (7.40 units)
+     - 1.658 + 2.415 = 4.07 fF (7.41 units)
+   * - NAND2 stage, tau (mean effort + 2 p_inv)
+     - 13.51 (6.29 + 1.92) = 110.9 ps
+     - 13.51 (4.32 + 1.92) = 84.3 ps
+   * - NAND2 stage, ``pp_path.py``
+     - 69.7 ps
+     - 54.4 ps
+   * - PP load: the adder's X gates and wiring
+     - 6.078 + 5.175 = 11.25 fF
+     - 6.078 + 5.171 = 11.25 fF
+   * - Inverter stage, tau (h + p_inv) with h = 11.25 / 1.658 = 6.79
+     - 104.6 ps
+     - 104.6 ps
+   * - Inverter stage, ``pp_path.py``
+     - 82.6 ps
+     - 73.9 ps
+
+The model over-predicts the inverter stage by 27 % and 41 %, as it did for FA_MIRROR and FA_AMA2, and
+the NAND2 stage by 59 % and 55 %. The estimate for the NAND2 stage rests on the assumed parasitic delay
+and on a series pair that drives like one device of half the width, neither of which was measured. The
+ratio of the two variants' NAND2 stages is 0.76 by hand and 0.78 simulated, so the model gives the
+gain that the sweep picks. The inverter stage gains 8.6 ps at the pick though its size is unchanged,
+because the NAND2 now gives it a faster input edge. Of the 479.7 ps from B to SO at the pick, the gate
+takes 131 ps and the adder, from PP through COn and Sn to SO, 348 ps. The sweep cannot move the larger
+part.
+
+The energy is checked on the step from 300/420 to 450/420 nm of the NAND2, which adds 150 nm of NMOS
+gate to the A and B pins, 0.253 fF on each. Each input rises 8 times in the 64 steps, so the input pins
+take 8 x 2 x 0.253 fF x (1.2 V) squared / 64 = 0.091 fJ more per change by hand. The sweep gives 0.067 fJ in
+PP_AND_FA (4.085 to 4.152 fJ) and 0.066 fJ in PP_NAND_FA (4.251 to 4.317 fJ). The hand figure counts the
+gate capacitance with source and drain at their rail, which the series device of a NAND2 does not see
+in every state.
+
+Not measured
+------------
+
+* The adder was not changed. Most of the slowest change lies in it, from PP through COn and Sn to SO.
+* The walk changes one input at a time. A and B arriving together, and a column of partial-product
+  cells driving each other, are not timed.
+* The hand check covers the delay of the gate's stages at the typical corner and the input energy of
+  one step of the NAND2. The supply energy of the variants is compared with no hand figure.
+* The widths of 635 nm PMOS and of NMOS between the swept points were not tried.
