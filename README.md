@@ -39,6 +39,7 @@ corners, then prints `signoff/pending`.
 | `make signoff` | one `signoff run`, then the pending list |
 | `make sizing` | the ngspice figures of the unit rule in `doc/sizing.rst` (not part of `make test`) |
 | `make sweep` | FA_MIRROR's sizing variants drawn, extracted and compared with the kit's full adder, in `build/sweep/report.txt` (not part of `make test`) |
+| `make sweep-pp` | the partial-product gate variants of PP_AND_FA and PP_NAND_FA drawn, extracted and compared with the kit references, in `build/pp_sweep/report.txt` (not part of `make test`) |
 | `make kit-comparison` | the kit comparison bench alone, at both corners (`signoff sim`; `make signoff` runs it too) |
 | `make update-views` | copies the rebuilt LEF views into `lef/`, and the arrays' CDL and Verilog into `cells/` |
 
