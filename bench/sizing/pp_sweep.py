@@ -4,13 +4,13 @@ import math
 import os
 import re
 import shutil
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import subprocess  # noqa: E402
 from sweep import Failure, commit_name, microns, nanometres, read_corners, relative, replace_value  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
