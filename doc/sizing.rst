@@ -979,8 +979,9 @@ Sweep
 variant's widths, extracts it with ``signoff extract``, and runs ``slicechar compare`` on the netlist and
 the variant's LEF at both corners against kit cells extracted once. A variant that slicegen refuses by a
 key of its cell is reported as refused, and any other failure stops the sweep. Delays in ps, energies
-in fJ, products in ps fJ, from ``make sweep-pp`` on commit 86076fb (``build/pp_sweep/report.txt``). The
-energy counts the supply and the input pins. The gate column gives NMOS/PMOS in nm, the NAND2 first.
+in fJ, products in ps fJ, from ``make sweep-pp`` on commit 86076fb (``build/pp_sweep/report.txt``). A
+second run on commit 57102ea, which draws the pick, gave the same report line for line. The energy
+counts the supply and the input pins. The gate column gives NMOS/PMOS in nm, the NAND2 first.
 Step 41 is B rising from A = 1, B = 0, SI = 0, CI = 1, and step 44 is B falling back to it.
 
 .. list-table:: PP_AND_FA sweep
