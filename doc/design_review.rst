@@ -38,9 +38,11 @@ First review of the plan
      - signoff's lvs of the four arrays (ARR4X4_FA_MIRROR, ARR4X4_FA_AMA2, ARR4X4_PP_AND_FA and
        ARR4X4_PP_NAND_FA), which passes in every ``signoff run``: each compares the flattened array
        with a CDL of 16 slice instances written from the port plan, so a pin without its partner
-       across an abutment leaves two nets where the CDL has one. slicegen also refuses an array whose
-       inner-edge pins do not meet (the fault inputs_swapped_array). Not built:
-       ``library:deck:array.drc`` on the arrays and tiles.
+       across an abutment leaves two nets where the CDL has one. The fault ``endcap_track_open`` opens
+       the abutments between the last column and the end cap by one grid step, and the array's lvs
+       fails on it. slicegen also refuses an array whose end cap carries a track that meets no slice
+       pin of the same name (the fault ``inputs_swapped_array``) or whose inner-edge pins do not meet.
+       Not built: ``library:deck:array.drc`` on the arrays and tiles.
    * - 3
      - The restoring rule rejects a correct XNOR
      - serious
@@ -457,8 +459,8 @@ the re-ordered plan gave five more findings (14 to 18). The table gives what the
      - The kit's LVS connects the ties hard and compares in one script, so FA_MIRROR without its VSS
        strap passes any wrapper just as it passes signoff's lvs.
      - The metal-join deck extracts its own metal-only pass (C1 and M2 above).
-     - The [[fault]] ``vss_strap_removed`` on FA_MIRROR. The array half waits for
-       ``library:array:ARR4X4_FA_MIRROR``.
+     - The [[fault]] ``vss_strap_removed`` on FA_MIRROR and its twin ``vss_strap_removed_array`` on
+       ARR4X4_FA_MIRROR, whose five VSS rails become five pieces of metal.
    * - 18
      - One transient cannot give each edge its own slowest side state
      - serious

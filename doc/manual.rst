@@ -189,8 +189,10 @@ FA_AMA2 is the approximate mirror adder 2 (Exploring Techniques for Optimizing t
 Multiplier Circuits, section 4.1) as a ripple-carry slice. Its X, Y and CI are the adder's A, B and Cin,
 in that order, so CO = X and S = CI.(X' + Y). The order keeps the carry from rippling. With A on X, the
 carry of each slice is its own X, and CI reaches only the sum stage. With A on CI, CO would follow CI,
-and a row's first carry would pass through every slice's two inverters. The order in which a tile feeds
-its partial products, sums and carries to these ports is chosen by bwmodel (not written yet).
+and a row's first carry would pass through every slice's two inverters. The order is fixed in the
+drawing: abutment gives X from the CO and Y from the SD of the partial-product row above, and CI from
+the right. If bwmodel (not written yet) finds another order better for the ripple row of a tile, that
+order needs a slice of its own, with its own array and sign-off.
 
 .. list-table:: FA_AMA2 ports
    :header-rows: 1
@@ -719,13 +721,14 @@ signoff's logic check runs an array on the ``vectors`` list of its ``[[cell]]`` 
 starting at 0, and judges each output at 0.9 of ``step_ns`` after each vector. ``slicegen vectors
 ARRAY`` writes the list from the logic model of the slices. The first vector holds every input at 0.
 Each next vector changes one to three of the inputs that reach a slice's logic, chosen for the most
-output edges not yet seen, then for the deepest change (the most slices on the longest path that
-changes an output), then for the first in order. The list ends once every output has risen and fallen
-between two listed vectors. ARR4X4_FA_MIRROR's list has 4 vectors, and its changes reach 6, 7 and 7
-slices deep. The generator gives ARR4X4_FA_AMA2 5 vectors, ARR4X4_PP_AND_FA 8 and ARR4X4_PP_NAND_FA 6. A test reads the lists from
-``signoff/tunedslice.toml`` and fails when a list leaves an output still in either direction, holds
-more than 16 vectors, holds a word that is not PIN=0 or PIN=1 of an input, or differs from the
-generator's.
+edges not yet seen, then for the deepest change (the most slices on the longest path that changes an
+output), then for the first in order. The edges counted are the rise and the fall of every output and
+of every input that reaches a slice's logic, so the logic check drives each gate of the edge slices
+too, the partial-product gates included. The list ends once each of them has risen and fallen. The
+lists hold 10 vectors for ARR4X4_FA_MIRROR and ARR4X4_FA_AMA2, 14 for ARR4X4_PP_AND_FA and 15 for
+ARR4X4_PP_NAND_FA. A test reads the lists from ``signoff/tunedslice.toml`` and fails when a list leaves
+an output or a logic input still in either direction, holds more than 16 vectors, holds a word that is
+not PIN=0 or PIN=1 of an input, or differs from the generator's.
 
 ``step_ns`` is 6 ns for every array. The settling bench ``bench/arrays/settle.py`` (``[[bench]]
 settle_ARR4X4_SLICE``) simulates the array's extracted netlist with 2 fF on each output on the

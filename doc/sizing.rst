@@ -871,9 +871,9 @@ stage effort of 2.4. Almost two thirds of the X-to-S delay lies in the sum stage
 wider sum stage gains.
 
 The floorplan was changed once on the way. A first layout (commit 5e294dd) placed the S inverter in the
-bottom half, so that the sum stage drove a Metal2 column of 3.52 fF down to it. A run of the same
-sweep on that layout, with the script not yet committed, gave 6,000 ps fJ at the best of six variants
-(one CO finger, two X fingers, unit sum stage), and its X-to-S path took 210 ps. The drawn layout puts
+bottom half, so that the sum stage drove a long Metal2 column down to it. That layout was
+measured only by a version of the sweep script that was never committed, so its figures are not
+given here. The drawn layout puts
 the S inverter beside the sum stage and runs S down its own column, so Sn carries 2.03 fF and the
 S inverter drives the 2.00 fF of S wiring.
 

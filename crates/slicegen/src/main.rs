@@ -36,6 +36,7 @@ fn views(template_path: &Path, sizes_path: &Path, out: &Path, only: Option<&str>
     if let Some(name) = only.filter(|name| !CELLS.contains(name)) {
         return Err(format!("no slice is named {name}; slicegen draws {}", CELLS.join(", ")));
     }
+    clear_arrays(out)?;
     let mut slices = Vec::new();
     for name in CELLS.iter().filter(|name| only.is_none_or(|only| only == **name)) {
         slices.push(draw_slice(name, &template, &sizes)?);
@@ -56,6 +57,22 @@ fn views(template_path: &Path, sizes_path: &Path, out: &Path, only: Option<&str>
         for slice in &slices {
             if let Some(kind) = arrays::kind_of(&slice.cell.name) {
                 write_array(kind, slice, out)?;
+            }
+        }
+    }
+    Ok(())
+}
+
+/// Every array's views under `out` are removed before any is written, so that a run that draws no
+/// arrays, or stops on one, leaves no array of an earlier run to be judged.
+fn clear_arrays(out: &Path) -> Result<(), String> {
+    for kind in arrays::KINDS.iter() {
+        let name = kind.array_name();
+        for path in [out.join("gds").join(format!("{name}.gds")), out.join("lef").join(format!("{name}.lef")), out.join("cells").join(format!("{name}.cdl")), out.join("cells").join(format!("{name}.v"))] {
+            match std::fs::remove_file(&path) {
+                Ok(()) => {}
+                Err(error) if error.kind() == std::io::ErrorKind::NotFound => {}
+                Err(error) => return Err(format!("cannot remove {}: {error}", path.display())),
             }
         }
     }
@@ -184,5 +201,31 @@ fn main() -> ExitCode {
             eprintln!("slicegen: {error}");
             ExitCode::FAILURE
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_views_of_every_array_are_cleared_and_others_are_kept() {
+        let out = std::env::temp_dir().join(format!("slicegen_clear_{}", std::process::id()));
+        let names: Vec<String> = arrays::KINDS.iter().map(|kind| kind.array_name()).collect();
+        let mut made = Vec::new();
+        for name in &names {
+            for (folder, suffix) in [("gds", "gds"), ("lef", "lef"), ("cells", "cdl"), ("cells", "v")] {
+                made.push(out.join(folder).join(format!("{name}.{suffix}")));
+            }
+        }
+        let slice = out.join("gds").join("FA_MIRROR.gds");
+        for path in made.iter().chain([&slice]) {
+            write_text(path, "x").unwrap();
+        }
+        clear_arrays(&out).unwrap();
+        assert!(made.iter().all(|path| !path.exists()), "an array view is left");
+        assert!(slice.exists(), "a slice's view was removed");
+        clear_arrays(&out).unwrap();
+        std::fs::remove_dir_all(&out).unwrap();
     }
 }

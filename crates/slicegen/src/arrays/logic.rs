@@ -105,8 +105,10 @@ pub struct Coverage {
 }
 
 impl Coverage {
+    /// Every output and every input that reaches a slice's logic must rise and fall, so that the
+    /// logic check drives each gate of the edge slices too.
     fn new(circuit: &Circuit) -> Self {
-        let zero = || circuit.outputs().into_iter().map(|name| (name.to_string(), 0)).collect();
+        let zero = || circuit.outputs().into_iter().chain(logic_inputs(circuit)).map(|name| (name.to_string(), 0)).collect();
         Coverage { rises: zero(), falls: zero(), depths: Vec::new() }
     }
 
@@ -123,7 +125,7 @@ impl Coverage {
         }
     }
 
-    /// The outputs that do not change both ways, each with the direction it lacks.
+    /// The outputs and logic inputs that do not change both ways, each with the direction it lacks.
     pub fn still(&self) -> Vec<String> {
         let mut found = Vec::new();
         for (name, rises) in &self.rises {
@@ -488,6 +490,29 @@ mod tests {
     }
 
     #[test]
+    fn a_list_that_moves_every_output_but_leaves_a_logic_input_still_fails() {
+        // every output of ARR4X4_PP_AND_FA rises and falls over these vectors, but A and B never move,
+        // so the partial-product gates would never be driven
+        let circuit = array("PP_AND_FA");
+        let rows: Vec<String> = [
+            "A0=0 A1=0 A2=0 A3=0 B0=0 B1=0 B2=0 B3=0 CI0=0 CI1=0 CI2=0 CI3=0 SI0=0 SI1=0 SI2=0 SI3=0 SD0=0 SD1=0 SD2=0 SD3=0",
+            "CI0=1 CI1=1 CI2=1",
+            "CI3=1 SI2=1 SD1=1",
+            "CI2=0 SI3=1 SD1=0",
+            "CI2=1 SD0=1 SD2=1",
+            "SI0=1 SD1=1",
+            "CI0=0 SI1=1",
+            "CI0=1",
+        ]
+        .iter()
+        .map(|row| row.to_string())
+        .collect();
+        let error = check(&circuit, &rows).unwrap_err();
+        assert!(error.contains("A0 never rises") && error.contains("B3 never falls"), "{error}");
+        assert!(!error.contains("CO") && !error.contains("SO") && !error.contains("SB"), "{error}");
+    }
+
+    #[test]
     fn seventeen_vectors_fail_and_sixteen_pass() {
         let (circuit, rows) = mirror_rows();
         let mut padded = rows.clone();
@@ -584,6 +609,31 @@ mod tests {
             let names: Vec<&str> = circuit.ports.iter().map(|port| port.name.as_str()).collect();
             assert_eq!(ports, names.join(" "), "{}: ports", circuit.name);
             assert!(step > 0.0, "{} has no step_ns", circuit.name);
+        }
+    }
+
+    /// The most that each array's settle row allows, from the [[spec]] entries named ARRAY_settle.
+    fn settle_limits() -> Vec<(String, f64)> {
+        let table: toml::Table = include_str!("../../../../signoff/tunedslice.toml").parse().expect("signoff/tunedslice.toml parses");
+        let rows = table["spec"].as_array().expect("[[spec]] entries");
+        rows.iter()
+            .filter_map(|row| {
+                let array = row["name"].as_str()?.strip_suffix("_settle")?.to_string();
+                let most = row.get("max").and_then(|value| value.as_float().or(value.as_integer().map(|one| one as f64)))?;
+                Some((array, most))
+            })
+            .collect()
+    }
+
+    #[test]
+    fn every_array_steps_one_and_a_half_times_its_settling_limit() {
+        let limits = settle_limits();
+        let arrays = configured();
+        assert!(!arrays.is_empty());
+        for (kind, _, _, step) in arrays {
+            let name = kind.array_name();
+            let most = limits.iter().find(|(array, _)| *array == name).map(|(_, most)| *most).unwrap_or_else(|| panic!("{name} has no settle row"));
+            assert!(step >= 1.5 * most, "{name}: step_ns = {step} is under 1.5 times its settle row's {most} ns");
         }
     }
 }

@@ -35,11 +35,12 @@ corners, then prints `signoff/pending`.
 | `make unit` | Rust tests (template, sizes, GDS read-back, LEF, device placement, the family width, the generator's wiring check and every track position of the template; the arrays' netlists, logic model, vectors, placement, pins and views; slicechar's runner, decks and measurements, some of them with ngspice) and the tests of `bench/sizing` |
 | `make metal-joined` | `decks/metal_joined.lvs` on every `[[cell]]` of `signoff/tunedslice.toml`: each net that the kit's LVS joins through diffusion, wells, ties or labels is one piece of metal |
 | `make metal-joined-test` | the cases of the metal-join deck, made from the drawn FA_MIRROR |
-| `make abutment` | FA_MIRROR and FA_AMA2 tiled with themselves and with kit rows, clean in the kit's main and maximal DRC decks |
+| `make abutment` | each slice tiled with itself and with kit rows, clean in the kit's main and maximal DRC decks |
 | `make flattening` | the array as geom flattens it against KLayout's flattening of the written GDS, and the cases of that comparison |
 | `make signoff` | one `signoff run`, then the pending list |
 | `make sizing` | the ngspice figures of the unit rule in `doc/sizing.rst` (not part of `make test`) |
 | `make sweep` | FA_MIRROR's sizing variants drawn, extracted and compared with the kit's full adder, in `build/sweep/report.txt` (not part of `make test`) |
+| `make sweep-ama2` | FA_AMA2's sizing variants drawn, extracted and timed on its carry-to-sum path, in `build/ama2_sweep` (not part of `make test`) |
 | `make sweep-pp` | the partial-product gate variants of PP_AND_FA and PP_NAND_FA drawn, extracted and compared with the kit references, in `build/pp_sweep/report.txt` (not part of `make test`) |
 | `make kit-comparison` | the four kit comparison benches alone, at both corners (`signoff sim`; `make signoff` runs them too) |
 | `make slices` | the slices alone, without their arrays |
