@@ -548,3 +548,109 @@ copies. The table gives the findings and what was done.
        manual still gave 12 pitches, while the pending row of the comparison was already deleted.
      - Written in commit 6b3f4bf.
      - The documents themselves.
+
+Review of the central cells and their arrays
+--------------------------------------------
+
+This step changed the plan in six places:
+
+- FA_AMA2 is a restoring circuit of 12 transistors (14 as drawn, the X inverter in two fingers) built
+  from the truth table of AMA2, where the plan's cell table counts the dissertation's 15. The adder's
+  A, B and Cin are the slice's X, Y and CI, fixed in the drawing. With the same gate, PP_AND_AMA2 and
+  PP_NAND_AMA2 would hold 18 and 16 transistors, where the plan counts 21 and 19.
+- PP_AND_FA and PP_NAND_FA are one generator around FA_MIRROR's adder with one CI finger, with the
+  partial product on the adder's X input and SI on Y.
+- Each 4 x 4 array has a one-pitch end-cap column on its right that joins the rows' VDD rails with a
+  Metal2 strap and carries the right-edge Metal3 tracks to the array edge. No input is tied, so the
+  end caps of the plan that tie inputs are not drawn, and every open input is an array pin.
+- The arrays' CDL and Verilog are written by slicegen from the port plans, and their vectors from a
+  logic model of the slices. A settling bench per array holds each array's slowest settling to 4 ns,
+  two thirds of its ``step_ns``.
+- The kit comparison has kinds: FA_AMA2 against the kit adder and FA_MIRROR, and the partial-product
+  cells against the kit adder with one sg13g2_and2_1 or sg13g2_nand2_1, each with an area row.
+- The inputs-swapped fault is judged by signoff's lvs on the slices drawn alone (``make slices``),
+  because slicegen's own array check refuses the swapped slice, and a second fault shows that refusal.
+
+A fresh reviewer read the requirements, the plan and the change at commit 8029c38, ran each case on
+copies, and found no serious fault. The table gives the findings and what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 22 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - A1
+     - No fault shows an array's lvs failing on a broken abutment
+     - minor
+     - The only fault on an array's pins was stopped by slicegen's end-cap check before any array
+       was written, and this table credited it to the inner-edge check. A cut through-wire and a
+       pulled-back inner-edge wire, planted by hand on copies, did fail the array's lvs.
+     - The fault ``endcap_track_open`` stops the end cap's Metal3 tracks one grid step short of the
+       slice, with slicegen's check of the slice and end cap as one piece of wiring removed, and
+       signoff's lvs of ARR4X4_FA_MIRROR fails. The wording of finding 2 above is corrected.
+     - ``signoff run``, faults.
+   * - A2
+     - Stale arrays are judged after ``make slices`` or a failed ``slicegen views``
+     - minor
+     - In the run of the fault inputs_swapped, ARR4X4_FA_AMA2 passed lvs on the GDS of the clean
+       build, while FA_AMA2 failed in the same copy.
+     - ``slicegen views`` removes the views of every array from its output folder before it writes
+       any, so a run that draws no arrays, or stops on one, leaves none behind.
+     - ``cargo test``: the views of every array are cleared and a slice's are kept.
+   * - A3
+     - The settling bench was less accurate than the manual said, and had no test
+     - minor
+     - With ngspice's default tolerances, the free step read 0.97 to 1.20 times a run capped at
+       10 ps, step by step (the slowest 3.238 against 2.785 ns), and nothing tied ``step_ns`` to the
+       4 ns row.
+     - The bench sets the tolerances of slicechar's decks (reltol 1e-4, trtol 1). On the slow deck of
+       ARR4X4_FA_MIRROR every timed step then reads within 0.2 % of the same deck capped at 10 ps
+       (2.788 against 2.785 ns slowest, the same step), in 1 min 43 s for both corners against
+       7 min 40 s for one corner capped.
+     - ``make unit``: ``bench/arrays/test_settle.py`` (the slowest step in both orders, a crossing
+       just inside and just past four fifths of the window, outputs against the model, garbled and
+       missing inputs); ``cargo test``: ``step_ns`` at least 1.5 times each array's settle row.
+   * - A4
+     - FA_AMA2's input order is fixed in the drawing, while the plan leaves it to bwmodel
+     - minor
+     - Reasoned: abutment feeds X from the CO and Y from the SD of the row above, and CI from the
+       right, so another order needs another slice.
+     - The manual states the fixed order and its consequence.
+     - Not built: ``library:study:ama2_order``.
+   * - A5
+     - The LEF views carry no antenna data
+     - minor
+     - Reasoned: no ANTENNAGATEAREA or ANTENNADIFFAREA is written, and signoff runs no antenna rules.
+     - None yet.
+     - Not built: ``library:lef:antenna``.
+   * - A6
+     - Documents were stale
+     - minor
+     - Finding 17 still waited for ARR4X4_FA_MIRROR, README's ``make abutment`` named two slices, and
+       doc/budget.rst had no CI time for this step.
+     - Rewritten. The CI time is in doc/budget.rst.
+     - The documents themselves.
+   * - A7
+     - doc/sizing.rst gave figures that no committed run makes
+     - minor
+     - The figures of FA_AMA2's first floorplan came from a script that was never committed.
+     - The figures are removed.
+     - The document itself.
+   * - A8
+     - The plan's transistor counts are out of date
+     - minor
+     - The plan counts 15 transistors for FA_AMA2 and 21 and 19 for PP_AND_AMA2 and PP_NAND_AMA2.
+     - The counts of this step are recorded in the list above. The plan itself is outside the
+       project and is not edited here.
+     - This section.
+
+The reviewer also noted that the vectors of ARR4X4_PP_AND_FA never moved A or B, so signoff's logic
+check never drove its partial-product gates. The vector generator now counts the rise and fall of
+every input that reaches a slice's logic as well as of every output, and a test fails the old list.
+Partial-product slices placed over ripple slices and the reverse, and the arrays of the two families
+side by side, were clean in the kit's main and maximal decks in the reviewer's runs (outside CI).

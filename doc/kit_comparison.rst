@@ -362,7 +362,8 @@ rows CELL_slowest_vs_kit_goal (at most 0.6) and CELL_delay_energy_vs_kit_goal (a
 at its area limit.
 
 Figures of the benches kit_comparison_PP_AND_FA and kit_comparison_PP_NAND_FA in the sign-off run of
-``make test`` on commit d5e6d5a:
+``make test`` on commit 1067631, with the partial-product gates of the sweep in doc/sizing.rst
+(section Partial-product gate sizing):
 
 .. list-table:: The partial-product cells against their kit references
    :header-rows: 1
@@ -373,42 +374,44 @@ Figures of the benches kit_comparison_PP_AND_FA and kit_comparison_PP_NAND_FA in
      - PP_NAND_FA / kit, typ_1p20V_25C
      - PP_NAND_FA / kit, slow_1p08V_125C
    * - Slowest change
-     - 501.5 / 325.5 ps
-     - 824.5 / 517.4 ps
-     - 444.8 / 282.9 ps
-     - 729.2 / 449.4 ps
+     - 474.2 / 325.5 ps
+     - 774.6 / 517.4 ps
+     - 444.3 / 282.9 ps
+     - 723.9 / 449.4 ps
    * - Mean change
-     - 289.5 / 176.9 ps
-     - 470.6 / 279.2 ps
-     - 262.9 / 158.9 ps
-     - 426.2 / 250.6 ps
+     - 282.0 / 176.9 ps
+     - 457.3 / 279.2 ps
+     - 269.6 / 158.9 ps
+     - 437.0 / 250.6 ps
    * - Energy per input change (supply + pins)
-     - 20.51 / 24.81 fJ
-     - 16.50 / 19.92 fJ
-     - 19.59 / 24.60 fJ
-     - 15.76 / 19.75 fJ
+     - 20.71 / 24.81 fJ
+     - 16.66 / 19.92 fJ
+     - 19.45 / 24.60 fJ
+     - 15.65 / 19.75 fJ
    * - of which supply
-     - 16.47 / 21.36 fJ
-     - 13.29 / 17.22 fJ
-     - 15.20 / 20.94 fJ
-     - 12.28 / 16.89 fJ
+     - 16.55 / 21.36 fJ
+     - 13.36 / 17.22 fJ
+     - 15.14 / 20.94 fJ
+     - 12.23 / 16.89 fJ
    * - Outline area
      - 58.06 / 59.88 um2
      - same
      - 58.06 / 58.06 um2
      - same
    * - Ratios: slowest, energy, delay-energy, area
-     - 1.54, 0.83, 1.27, 0.97
-     - 1.59, 0.83, 1.32, 0.97
-     - 1.57, 0.80, 1.25, 1.00
-     - 1.62, 0.80, 1.30, 1.00
+     - 1.46, 0.83, 1.22, 0.97
+     - 1.50, 0.84, 1.25, 0.97
+     - 1.57, 0.79, 1.24, 1.00
+     - 1.61, 0.79, 1.28, 1.00
 
-The slowest change of both slices is B rising with A = 1, SI = 0 and CI = 1, which moves P and then SO
-through the adder's X input. The slowest change of each kit reference is a B edge with A = 1 too, in
-another state of SI and CI. Both area rows are
-met (PP_NAND_FA exactly at its limit) and so is PP_NAND_FA_energy_vs_kit (0.7966 and 0.7981). The slowest
-rows of both cells, PP_AND_FA_energy_vs_kit (0.83) and every stretch row are missed and listed in
-``signoff/pending``.
+The slowest change of PP_AND_FA is B rising with A = 1, SI = 0 and CI = 1, which raises P and then
+lowers SO through the adder's X input. That of PP_NAND_FA is a B edge with A = 1, SI = 0 and CI = 1
+too (B falling at the typical corner, rising at the slow one). The slowest change of each kit
+reference is a B edge with A = 1 as well, in another state of SI and CI. Both area rows are met
+(PP_NAND_FA exactly at its limit), and so is PP_NAND_FA_energy_vs_kit (0.79). The slowest rows of both
+cells, PP_AND_FA_energy_vs_kit (0.83 and 0.84) and every stretch row are missed and listed in
+``signoff/pending``. Before the sweep (commit d5e6d5a) PP_AND_FA gave 501.5 ps and 0.83, and
+PP_NAND_FA 444.8 ps and 0.80, at the typical corner.
 
 The benches of both kinds were run once outside CI on stand-ins, with ``slicechar compare`` built from
 commit edd15e9, at both corners and with the headers of ``make kit-comparison``. The stand-ins are

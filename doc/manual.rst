@@ -738,41 +738,33 @@ crossing of half the supply by any output after each timed change and checks eve
 model at the end of each 10 ns window. The row ``ARR4X4_SLICE_settle`` of each array holds the slowest
 settling to at most 4 ns, so that ``step_ns`` stays 1.5 times the limit.
 
-.. list-table:: Slowest settling of each array in the sign-off run of ``make test`` on commit d5e6d5a
+.. list-table:: Slowest settling of each array in the sign-off run of ``make test`` on commit 1067631
    :header-rows: 1
 
    * - Array
      - typ_1p20V_25C
      - slow_1p08V_125C
    * - ARR4X4_FA_MIRROR
-     - 1.88 ns
-     - 3.24 ns
+     - 1.70 ns
+     - 2.79 ns
    * - ARR4X4_FA_AMA2
-     - 0.68 ns
-     - 1.11 ns
+     - 0.59 ns
+     - 0.95 ns
    * - ARR4X4_PP_AND_FA
-     - 1.56 ns
-     - 2.60 ns
+     - 1.40 ns
+     - 2.27 ns
    * - ARR4X4_PP_NAND_FA
-     - 1.56 ns
-     - 2.76 ns
+     - 1.30 ns
+     - 2.14 ns
 
-.. list-table:: Settling of ARR4X4_FA_MIRROR (``signoff sim signoff/tunedslice.toml settle_ARR4X4_FA_MIRROR``, commit 49ba7ba)
-   :header-rows: 1
-
-   * - Corner
-     - Slowest settling
-     - Change
-   * - typ_1p20V_25C
-     - 1.88 ns
-     -
-   * - slow_1p08V_125C
-     - 3.24 ns
-     - the last vector of the list (X0 and X1 fall, CI0 rises), 7 slices deep
-
-The bench leaves ngspice's time step free between edges. A second run of the same deck at the slow
-corner, with a 10 ps print step that caps the time step at 10 ps, gave 2.79 ns for the same change and
-took 8 minutes against 38 seconds. The free step reads slower by 16%, on the safe side. As a hand
-check, the 7 slices of the deepest path (three carries and four sums) at the slow corner's measured
-figures of FA_MIRROR in doc/kit_comparison.rst (a quarter of the 1012.7 ps four-bit ripple per carry,
-and the 587.2 ps slowest single-input change per sum, each with 5 fF on the outputs) give 3.11 ns.
+The slowest change of ARR4X4_FA_MIRROR, at both corners, is the vector that lowers X0 and X1 and
+raises CI0, whose deepest path runs through 7 slices. The bench leaves ngspice's time step free between
+edges and sets the tolerances of slicechar's decks (reltol 1e-4, trtol 1). Its slow-corner deck from
+``signoff sim signoff/tunedslice.toml settle_ARR4X4_FA_MIRROR`` on commit d88c160 (the same vectors up
+to that change) was run once more outside CI with the print step set to 10 ps, which caps the time
+step there. Every timed change read within 0.2 % of the capped run, and the slowest was the same change
+at 2.788 ns free against 2.785 ns capped. The free run took 1 min 43 s for both corners with the
+extraction, and the capped one 7 min 40 s for one corner. As a hand check, the 7 slices of the deepest
+path (three carries and four sums) at the slow corner's measured figures of FA_MIRROR in
+doc/kit_comparison.rst (a quarter of the 1012.7 ps four-bit ripple per carry, and the 587.2 ps slowest
+single-input change per sum, each with 5 fF on the outputs) give 3.11 ns.

@@ -13,8 +13,8 @@ is copied, renamed or placed in a slice.
 |---|---|---|---|---|
 | FA_MIRROR | 28-transistor mirror adder, carry stage re-sized against its extracted load | ripple carry | 16 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck; against the kit's full adder it takes 0.82 of the energy per input change but 1.5 times the four-bit ripple delay (doc/kit_comparison.rst) |
 | FA_AMA2 | approximate mirror adder 2 (CO = X, S = CI AND (NOT X OR Y)), 14 transistors as drawn | ripple carry | 16 pitches | drawn; passes the same checks; 0.81 of the kit adder's slowest delay and 0.36 of its energy |
-| PP_AND_FA | AND partial product (NAND2 and inverter) and FA_MIRROR's mirror adder with one finger, 34 transistors | partial product | 16 pitches | drawn; passes the same checks; 1.6 times the slowest delay and 0.83 of the energy of the kit adder with sg13g2_and2_1 |
-| PP_NAND_FA | NAND partial product and FA_MIRROR's mirror adder with one finger, 32 transistors | partial product | 16 pitches | drawn; passes the same checks; 1.6 times the slowest delay and 0.80 of the energy of the kit adder with sg13g2_nand2_1 |
+| PP_AND_FA | AND partial product (NAND2 and inverter) and FA_MIRROR's mirror adder with one finger, 34 transistors | partial product | 16 pitches | drawn; passes the same checks; 1.5 times the slowest delay and 0.83 of the energy of the kit adder with sg13g2_and2_1 |
+| PP_NAND_FA | NAND partial product and FA_MIRROR's mirror adder with one finger, 32 transistors | partial product | 16 pitches | drawn; passes the same checks; 1.6 times the slowest delay and 0.79 of the energy of the kit adder with sg13g2_nand2_1 |
 | ARR4X4_FA_MIRROR, ARR4X4_FA_AMA2, ARR4X4_PP_AND_FA, ARR4X4_PP_NAND_FA | 4 x 4 of one slice with a one-pitch end-cap column that joins the VDD rails | array | 65 pitches | drawn; pass the same checks; their LVS shows that every pin meets its partner across each abutment (doc/manual.rst, section Arrays) |
 
 Everything the plan holds that is not built or not met yet is listed in `signoff/pending`.
