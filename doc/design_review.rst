@@ -589,7 +589,7 @@ copies, and found no serious fault. The table gives the findings and what was do
      - minor
      - The only fault on an array's pins was stopped by slicegen's end-cap check before any array
        was written, and this table credited it to the inner-edge check. A cut through-wire and a
-       pulled-back inner-edge wire, planted by hand on copies, did fail the array's lvs.
+       pulled-back inner-edge wire, planted on copies, did fail the array's lvs.
      - The fault ``endcap_track_open`` stops the end cap's Metal3 tracks one grid step short of the
        slice, with slicegen's check of the slice and end cap as one piece of wiring removed, and
        signoff's lvs of ARR4X4_FA_MIRROR fails. The wording of finding 2 above is corrected.

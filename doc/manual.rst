@@ -411,7 +411,8 @@ that the strips and columns of both variants line up.
      - the bottom and top rails
 
 The adder's widths are FA_MIRROR's (doc/sizing.rst), with one finger. The partial-product gates are
-given in ``spec/sizes.toml``. The NAND2's A device is the one next to VSS. All devices are 0.13 um long.
+given in ``spec/sizes.toml``, from the sweep of doc/sizing.rst (section Partial-product gate sizing).
+The NAND2's A device is the one next to VSS. All devices are 0.13 um long.
 
 .. list-table:: Partial-product gate widths
    :header-rows: 1
@@ -420,14 +421,14 @@ given in ``spec/sizes.toml``. The NAND2's A device is the one next to VSS. All d
      - NMOS
      - PMOS
    * - PP_AND_FA NAND2, MN/MP_NAND_A, _B
-     - 300 nm
-     - 300 nm
+     - 450 nm
+     - 420 nm
    * - PP_AND_FA inverter, MN/MP_PP
      - 450 nm
      - 630 nm
    * - PP_NAND_FA NAND2, MN/MP_NAND_A, _B
      - 450 nm
-     - 630 nm
+     - 420 nm
 
 Both slices are 16 pitches (7.68 um) wide and 7.56 um high, 58.06 um2 inside the outline. The area
 that signoff reports (62.56 um2) is that of the drawn shapes, which include the rails and ties that

@@ -880,7 +880,7 @@ S inverter drives the 2.00 fF of S wiring.
 Effort with the wiring counted
 ------------------------------
 
-The first two stages of the path are checked by hand against the sweep, with the gate capacitances of
+The first two stages of the path are compared with a logical-effort calculation, with the gate capacitances of
 ``gatecap.sp`` at 1 um (1.686 fF/um NMOS, 1.427 fF/um PMOS), the unit inverter's 0.550 fF, and each net's
 extracted capacitance from ``python3 bench/sizing/wiring.py NETLIST FA_AMA2 CI CO con sn S Y X`` on the
 drawn variant's netlist of that sweep (coupling counted in full).
@@ -1308,7 +1308,7 @@ the extracted netlists of the sweep. Its B to SO delay agrees with the walk's sl
      - 719.8
      - 723.9 (step 41)
 
-The gate's two stages of PP_AND_FA are checked by hand with logical effort at the typical corner, with
+The gate's two stages of PP_AND_FA are compared with a logical-effort calculation at the typical corner, with
 tau = 13.51 ps, p_inv = 0.96 and the unit inverter's 0.550 fF (as in FA_AMA2 sizing, section Effort
 with the wiring counted), the gate capacitances of ``gatecap.sp`` at 1 um (1.686 fF/um NMOS,
 1.427 fF/um PMOS), and the wiring of ``python3 bench/sizing/wiring.py NETLIST PP_AND_FA ppn pp`` on the
@@ -1345,7 +1345,7 @@ is taken as 2 p_inv.
 The model over-predicts the inverter stage by 27 % and 41 %, as it did for FA_MIRROR and FA_AMA2, and
 the NAND2 stage by 59 % and 55 %. The estimate for the NAND2 stage rests on the assumed parasitic delay
 and on a series pair that drives like one device of half the width, neither of which was measured. The
-ratio of the two variants' NAND2 stages is 0.76 by hand and 0.78 simulated, so the model gives the
+ratio of the two variants' NAND2 stages is 0.76 calculated and 0.78 simulated, so the model gives the
 gain that the sweep picks. The inverter stage gains 8.6 ps at the pick though its size is unchanged,
 because the NAND2 now gives it a faster input edge. Of the 479.7 ps from B to SO at the pick, the gate
 takes 131 ps and the adder, from PP through COn and Sn to SO, 348 ps. The sweep cannot move the larger
@@ -1353,8 +1353,8 @@ part.
 
 The energy is checked on the step from 300/420 to 450/420 nm of the NAND2, which adds 150 nm of NMOS
 gate to the A and B pins, 0.253 fF on each. Each input rises 8 times in the 64 steps, so the input pins
-take 8 x 2 x 0.253 fF x (1.2 V) squared / 64 = 0.091 fJ more per change by hand. The sweep gives 0.067 fJ in
-PP_AND_FA (4.085 to 4.152 fJ) and 0.066 fJ in PP_NAND_FA (4.251 to 4.317 fJ). The hand figure counts the
+take 8 x 2 x 0.253 fF x (1.2 V) squared / 64 = 0.091 fJ more per change, calculated. The sweep gives 0.067 fJ in
+PP_AND_FA (4.085 to 4.152 fJ) and 0.066 fJ in PP_NAND_FA (4.251 to 4.317 fJ). The calculated figure counts the
 gate capacitance with source and drain at their rail, which the series device of a NAND2 does not see
 in every state.
 

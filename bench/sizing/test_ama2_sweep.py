@@ -165,9 +165,12 @@ cs S VSS 2f
 """
 
 
-@unittest.skipUnless(shutil.which("ngspice") and (KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").is_file(),
-                     "the stub needs ngspice and the kit's models")
 class Stub(unittest.TestCase):
+    # the stub needs ngspice and the kit's models; where either is missing the test fails, never skips
+    def setUp(self):
+        self.assertTrue(shutil.which("ngspice"), "ngspice is not on the path")
+        self.assertTrue((KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").is_file(), f"no models under {KIT}")
+
     def test_the_deck_measures_the_stubs_delays_and_energy(self):
         with tempfile.TemporaryDirectory() as folder:
             netlist = Path(folder) / "stub.spice"
