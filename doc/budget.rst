@@ -80,6 +80,22 @@ commit that they name.
      - 1
      - 64 s; the free walks took 3.1 and 3.4 s
 
+   * - The settling bench of ARR4X4_PP_AND_FA at both corners, extraction included, with the
+       tolerances of slicechar's decks and the step left free (commit 25fb89f)
+     - ``farm-bench -n 3 --warmup 0 -- signoff sim signoff/tunedslice.toml settle_ARR4X4_PP_AND_FA``
+     - 3
+     - 153 s (143 to 164 s), 291 s of processor time
+   * - The same slow-corner deck of ARR4X4_FA_MIRROR with the step capped at 10 ps (commit d88c160)
+     - ``ngspice -b deck.sp`` with the print step set to 10 ps
+     - 1
+     - 7 min 40 s, against 1 min 43 s for both corners left free
+   * - ``make test`` with the four slices and four arrays: unit tests, metal-join, abutment,
+       flattening and one sign-off run with five faults (commit 1067631)
+     - ``time make test``
+     - 1
+     - 6 min 49 s, 25 min 41 s of user time; in the sign-off run, logic took 165 s, the spec rows
+       (eight kit comparisons and settling runs) 235 s and the faults 57 s
+
 The model load is a small part of a run, so grouping the points of an arc into one process saves
 little time per point; it still bounds the process count.
 
@@ -144,6 +160,8 @@ The free 64-step walk of the PP_AND_FA stand-in took 3.1 to 3.4 s at the typical
 cell, are low for the partial-product cells.
 
 The kit comparisons of FA_AMA2, PP_AND_FA and PP_NAND_FA add three benches of two corners each to the
-sign-off run, about 5 s of wall time each with two workers by the stand-in rows above. That is computed,
-not measured on the drawn cells. The comparison of FA_MIRROR writes the same decks as before the kinds
+sign-off run, about 5 s of wall time each with two workers by the stand-in rows above, and the four
+arrays add a settling bench each, about 150 s of wall time and 290 s of processor time by the row
+above. In the sign-off run of ``make test`` on commit 1067631 the eight benches of the spec rows took
+235 s of wall time together. The comparison of FA_MIRROR writes the same decks as before the kinds
 were added (``make kit-comparison`` on commit edd15e9), so its times above still hold.
