@@ -52,14 +52,19 @@ metal-joined: views
 metal-joined-test: views
 	$(KLAYOUT_PYTHON) tests/cases/test_metal_joined.py build/gds/FA_MIRROR.gds build/metal_joined
 
-# every slice tiled with itself and with kit rows must be clean in the kit's decks, and FA_MIRROR's
-# tiling must fail once the kit rows stand one grid step off
+# every slice tiled with itself and with kit rows must be clean in the kit's decks, and so must the two
+# families stacked as a tile stacks them; each must fail once two rows stand one grid step apart
+RIPPLE_GDS := build/gds/FA_MIRROR.gds build/gds/FA_AMA2.gds
+PRODUCT_GDS := build/gds/PP_AND_FA.gds build/gds/PP_NAND_FA.gds
 abutment: views
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_MIRROR.gds build/abutment
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_MIRROR.gds build/abutment_gap --gap 5; test $$? -eq 3
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/FA_AMA2.gds build/abutment_fa_ama2
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/PP_AND_FA.gds build/abutment_pp_and_fa
 	$(KLAYOUT_PYTHON) tests/cases/abut_kit_rows.py build/gds/PP_NAND_FA.gds build/abutment_pp_nand_fa
+	$(KLAYOUT_PYTHON) tests/cases/abut_families.py build/abutment_families $(RIPPLE_GDS) --over $(PRODUCT_GDS)
+	$(KLAYOUT_PYTHON) tests/cases/abut_families.py build/abutment_families_gap $(RIPPLE_GDS) --over $(PRODUCT_GDS) --gap 5; test $$? -eq 3
+	$(KLAYOUT_PYTHON) tests/cases/test_abut_families.py build/gds/FA_MIRROR.gds build/gds/ARR4X4_FA_MIRROR.gds build/abutment_families_cases
 
 # the array that geom places, flattened by geom, against KLayout's flattening of the written GDS
 flattening: views

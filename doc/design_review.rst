@@ -654,3 +654,5 @@ check never drove its partial-product gates. The vector generator now counts the
 every input that reaches a slice's logic as well as of every output, and a test fails the old list.
 Partial-product slices placed over ripple slices and the reverse, and the arrays of the two families
 side by side, were clean in the kit's main and maximal decks in the reviewer's runs (outside CI).
+``make abutment`` now stacks the slices of the two families as a tile does, each family over the other
+once (``tests/cases/abut_families.py``), and the same stack with two rows 5 nm apart must fail.

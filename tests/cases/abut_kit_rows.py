@@ -46,9 +46,9 @@ def tiled(slice_gds, folder, gap):
     return path
 
 
-def run(deck, gds, folder, name, mode, finished):
+def run(deck, gds, folder, name, mode, finished, top="ABUTTED"):
     report = folder / f"{name}.lyrdb"
-    command = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", "topcell=ABUTTED",
+    command = ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}", "-rd", f"topcell={top}",
                "-rd", f"report={report}", "-rd", f"run_mode={mode}"]
     text = subprocess.run(command, capture_output=True, text=True).stdout
     (folder / f"{name}.log").write_text(text)

@@ -35,7 +35,7 @@ corners, then prints `signoff/pending`.
 | `make unit` | Rust tests (template, sizes, GDS read-back, LEF, device placement, the family width, the generator's wiring check and every track position of the template; the arrays' netlists, logic model, vectors, placement, pins and views; slicechar's runner, decks and measurements, some of them with ngspice) and the tests of `bench/sizing` |
 | `make metal-joined` | `decks/metal_joined.lvs` on every `[[cell]]` of `signoff/tunedslice.toml`: each net that the kit's LVS joins through diffusion, wells, ties or labels is one piece of metal |
 | `make metal-joined-test` | the cases of the metal-join deck, made from the drawn FA_MIRROR |
-| `make abutment` | each slice tiled with itself and with kit rows, clean in the kit's main and maximal DRC decks |
+| `make abutment` | each slice tiled with itself and with kit rows, and the two families stacked as in a tile, clean in the kit's main and maximal DRC decks |
 | `make flattening` | the array as geom flattens it against KLayout's flattening of the written GDS, and the cases of that comparison |
 | `make signoff` | one `signoff run`, then the pending list |
 | `make sizing` | the ngspice figures of the unit rule in `doc/sizing.rst` (not part of `make test`) |
