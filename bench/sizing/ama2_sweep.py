@@ -1,28 +1,23 @@
 #!/usr/bin/env python3
 import argparse
-import math
-import os
-import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sweep import Failure, microns, nanometres, read_corners, relative, replace_value, run, commit_name  # noqa: E402
+import common  # noqa: E402
+from common import ROOT, TYPICAL, Failure, commit_name, microns, read_corners, relative, replace_value  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "ama2_sweep"
 SLICEGEN = ROOT / "target" / "release" / "slicegen"
 SIZES = ROOT / "spec" / "sizes.toml"
 TEMPLATE = ROOT / "spec" / "template.toml"
 SCHEMATIC = ROOT / "cells" / "FA_AMA2.cdl"
-SPICEINIT = ROOT / "bench" / "spiceinit"
 CELL = "FA_AMA2"
 PORTS = "A X Y CI S CO VDD VSS"
-TYPICAL = "typ_1p20V_25C"
+WRITER = "bench/sizing/ama2_sweep.py"
 
 # the deck's timing: straight input ramps, 0 to 100 %, and the time from one X edge to the next
 RAMP_PS = 40
@@ -75,54 +70,14 @@ def sizes_text(committed, variant):
     return text
 
 
+def device_group(name):
+    """The size group and finger key of a device, by its name after MN_ or MP_."""
+    return DEVICE_GROUPS.get(name), "fingers"
+
+
 def schematic_text(committed, sizes, source):
     """The schematic with the widths and finger counts of a sizes file, for the layout match."""
-    groups = sizes.get(CELL)
-    if not isinstance(groups, dict):
-        raise Failure(f"{source} has no [{CELL}] tables")
-    used = set()
-    lines = [f"* written by bench/sizing/ama2_sweep.py from {relative(SCHEMATIC)} with the widths of {source}"]
-    for number, line in enumerate(committed.splitlines(), 1):
-        words = line.split()
-        if not words or not words[0].upper().startswith("M"):
-            lines.append(line)
-            continue
-        match = re.fullmatch(r"M([NP])_(\w+)", words[0].upper())
-        group = DEVICE_GROUPS.get(match.group(2)) if match else None
-        if group is None or not isinstance(groups.get(group), dict):
-            raise Failure(f"{relative(SCHEMATIC)}:{number}: no size group for device {words[0]}")
-        used.add(group)
-        kind = "nmos" if match.group(1) == "N" else "pmos"
-        width = nanometres(groups[group].get(kind), f"{CELL}.{group}.{kind}")
-        count = groups[group].get("fingers", 1)
-        if not isinstance(count, int) or isinstance(count, bool) or count < 1:
-            raise Failure(f"{CELL}.{group}.fingers = {count} is no count of fingers")
-        rewritten = []
-        for word in words:
-            key = word.split("=", 1)[0].lower()
-            if key == "w":
-                word = f"w={width}n"
-            elif key == "m":
-                word = f"m={count}"
-            rewritten.append(word)
-        if not any(word.startswith("w=") for word in rewritten) or not any(word.startswith("m=") for word in rewritten):
-            raise Failure(f"{relative(SCHEMATIC)}:{number}: device {words[0]} has no w= or m=")
-        lines.append(" ".join(rewritten))
-    unused = sorted(set(groups) - used)
-    if unused:
-        raise Failure(f"{source}: no device of {relative(SCHEMATIC)} is sized by {', '.join(unused)}")
-    return "\n".join(lines) + "\n"
-
-
-def config_text(folder, corners):
-    lines = ['kind = "cells"', 'kit = "ihp-sg13g2"', ""]
-    for corner in corners:
-        lines += ["[[corner]]", f'name = "{corner["name"]}"', f'process = "{corner["process"]}"',
-                  f'vdd = {corner["vdd"]}', f'temp = {corner["temp"]}', ""]
-    lines += ["[library]", f'layout = "{relative(folder)}/gds/{{cell}}.gds"',
-              f'schematic = "{relative(folder)}/{{cell}}.cdl"', "row = false", "",
-              "[[cell]]", f'name = "{CELL}"', f'ports = "{PORTS}"']
-    return "\n".join(lines) + "\n"
+    return common.schematic_text(committed, sizes, source, CELL, SCHEMATIC, WRITER, device_group)
 
 
 def deck_text(corner, kit, netlist):
@@ -166,34 +121,10 @@ def deck_text(corner, kit, netlist):
     return "\n".join(lines) + "\n"
 
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-MEASURE_LINE = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)", re.I)
-
-
 def parse_log(text, source):
     """Every measure of the deck, from ngspice's output; a failed or missing measure, an error
     line or a name given twice fails."""
-    if not text.strip():
-        raise Failure(f"{source}: the log is empty")
-    values = {}
-    for line in text.splitlines():
-        lower = line.strip().lower()
-        if lower.startswith("error") or "failed" in lower:
-            raise Failure(f"{source}: {line.strip()}")
-        match = MEASURE_LINE.match(line)
-        if not match:
-            continue
-        name, value = match.group(1).lower(), float(match.group(2))
-        if name in values:
-            raise Failure(f"{source}: {name} is given twice")
-        if not math.isfinite(value):
-            raise Failure(f"{source}: {name} = {value} is not a finite number")
-        values[name] = value
-    wanted = MEASURES + [f"l{index}_{node}" for index in range(3) for node in NODES]
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise Failure(f"{source}: no {', '.join(missing)}")
-    return values
+    return common.parse_measures(text, source, MEASURES + [f"l{index}_{node}" for index in range(3) for node in NODES])
 
 
 def figures(values, vdd, source):
@@ -227,14 +158,8 @@ def figures(values, vdd, source):
 
 def least(rows, corner=TYPICAL):
     """The variant whose product is least at the corner; a tie keeps the first in sweep order."""
-    candidates = [row for row in rows if row["corner"] == corner]
-    if not candidates:
-        raise Failure(f"no row at {corner}")
-    best = candidates[0]
-    for row in candidates[1:]:
-        if row["figures"]["product"] < best["figures"]["product"]:
-            best = row
-    return best
+    return common.least([row for row in rows if row["corner"] == corner], lambda row: row["figures"]["product"],
+                        f"row at {corner}")
 
 
 def prepare(variant, build, tools, corners):
@@ -250,34 +175,14 @@ def prepare(variant, build, tools, corners):
                                                           relative(sizes)))
     except (Failure, OSError, tomllib.TOMLDecodeError) as error:
         raise Failure(f"{variant.name}: {error}") from error
-    run([tools["slicegen"], "views", "--template", relative(TEMPLATE), "--sizes", relative(sizes),
-         "--out", relative(folder)], f"{variant.name}: slicegen", folder / "slicegen.log")
-    config = folder / "signoff.toml"
-    config.write_text(config_text(folder, corners))
-    run([tools["signoff"], "extract", relative(config), CELL, "--to", relative(folder / "netlist"),
-         "--out", relative(folder / "extract")], f"{variant.name}: signoff extract", folder / "extract.log")
-    netlist = folder / "netlist" / f"{CELL}.spice"
-    if not netlist.is_file() or netlist.stat().st_size == 0:
-        raise Failure(f"{variant.name}: signoff extract wrote no {relative(netlist)}")
-    return netlist
+    common.draw(tools["slicegen"], TEMPLATE, sizes, folder, CELL, variant.name, every_cell=True)
+    return common.extract(folder, CELL, PORTS, corners, tools["signoff"], variant.name)
 
 
 def simulate(name, corner, netlist, folder, kit):
     """One ngspice run of the path deck in its own folder, with the project's .spiceinit."""
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(SPICEINIT, folder / ".spiceinit")
-    deck = folder / "path.sp"
-    deck.write_text(deck_text(corner, kit, netlist.resolve()))
-    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
-                              env=environment)
-    except OSError as error:
-        raise Failure(f"{name}: cannot run ngspice: {error}") from error
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise Failure(f"{name}: ngspice exited with {done.returncode} (see {relative(folder / 'ngspice.log')})")
-    values = parse_log(done.stdout, name)
+    stdout = common.ngspice(folder, "path.sp", deck_text(corner, kit, netlist.resolve()), name)
+    values = parse_log(stdout, name)
     return figures(values, float(corner["vdd"]), name)
 
 
@@ -292,11 +197,10 @@ def report_text(rows, command, commit):
         variant = row["variant"]
         table.append([variant.name, row["corner"], str(variant.co_fingers), str(variant.x_fingers), variant.sum_stage,
                       *(f"{row['figures'][name]:.6g}" for name in COLUMNS)])
-    widths = [max(len(line[index]) for line in table) for index in range(len(table[0]))]
     lines = [f"{CELL} sizing sweep: {command}", f"commit {commit}",
              "path_ps is the mean of the X-to-S rise and fall through CO and the next slice's CI; "
              "product is path_ps times energy_fj, the energy per X edge", ""]
-    lines += ["  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in table]
+    lines += common.table_lines(table)
     lines += ["", f"least product at {TYPICAL}: {best['variant'].name} ({best['figures']['product']:.6g} ps fJ)"]
     return "\n".join(lines) + "\n"
 
@@ -304,13 +208,10 @@ def report_text(rows, command, commit):
 def main(arguments):
     parser = argparse.ArgumentParser(description="Draws, extracts and simulates FA_AMA2's sizing variants.")
     parser.parse_args(arguments)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    kit = common.kit()
     tools = {"slicegen": SLICEGEN, "signoff": "signoff"}
     try:
-        if not SLICEGEN.is_file():
-            raise Failure(f"{relative(SLICEGEN)} is not built")
-        if not (kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").is_file():
-            raise Failure(f"no ngspice models under {kit}")
+        common.check_tools(tools, ("slicegen",), kit)
         report = BUILD / "report.txt"
         if report.exists():
             report.unlink()

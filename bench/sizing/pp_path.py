@@ -1,15 +1,12 @@
 #!/usr/bin/env python3
 import argparse
-import math
-import os
-import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-SPICEINIT = ROOT / "bench" / "spiceinit"
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import common  # noqa: E402
+from common import ROOT, Failure  # noqa: E402
+
 PORTS = "A B CI SI SD CO SO VDD VSS"
 CORNERS = {
     "typ_1p20V_25C": ("tt", 1.2, 25),
@@ -26,13 +23,6 @@ PATHS = {
     "PP_AND_FA": [("ppn", "fall"), ("pp", "rise"), ("SO", "fall")],
     "PP_NAND_FA": [("pp", "fall"), ("SO", "rise")],
 }
-
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-MEASURE_LINE = re.compile(rf"^\s*([a-z_][a-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)", re.I)
-
-
-class Failure(Exception):
-    pass
 
 
 def opposite(sense):
@@ -80,26 +70,7 @@ def deck_text(cell, corner, kit, netlist):
 
 def parse_log(text, cell, source):
     """Every crossing of the deck once; a failed, missing or repeated measure fails."""
-    if not text.strip():
-        raise Failure(f"{source}: the log is empty")
-    values = {}
-    for line in text.splitlines():
-        lower = line.strip().lower()
-        if lower.startswith("error") or "failed" in lower:
-            raise Failure(f"{source}: {line.strip()}")
-        match = MEASURE_LINE.match(line)
-        if not match or not match.group(1).lower().startswith("t_"):
-            continue
-        name, value = match.group(1).lower(), float(match.group(2))
-        if name in values:
-            raise Failure(f"{source}: {name} is given twice")
-        if not math.isfinite(value):
-            raise Failure(f"{source}: {name} = {value} is not a finite number")
-        values[name] = value
-    missing = [name for name in measures(cell) if name not in values]
-    if missing:
-        raise Failure(f"{source}: no {', '.join(missing)}")
-    return values
+    return common.parse_measures(text, source, measures(cell), prefix="t_")
 
 
 def stages(values, cell):
@@ -125,19 +96,13 @@ def main(arguments):
     parser.add_argument("--corner", choices=sorted(CORNERS), default="typ_1p20V_25C")
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "pp_path")
     options = parser.parse_args(arguments)
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    kit = common.kit()
     try:
         if not options.netlist.is_file():
             raise Failure(f"no netlist {options.netlist}")
-        options.out.mkdir(parents=True, exist_ok=True)
-        shutil.copy(SPICEINIT, options.out / ".spiceinit")
-        (options.out / "path.sp").write_text(deck_text(options.cell, options.corner, kit, options.netlist.resolve()))
-        environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
-        done = subprocess.run(["ngspice", "-b", "path.sp"], cwd=options.out, capture_output=True, text=True, env=environment)
-        (options.out / "ngspice.log").write_text(done.stdout + done.stderr)
-        if done.returncode != 0:
-            raise Failure(f"ngspice exited with {done.returncode} (see {options.out / 'ngspice.log'})")
-        result = stages(parse_log(done.stdout, options.cell, "ngspice"), options.cell)
+        deck = deck_text(options.cell, options.corner, kit, options.netlist.resolve())
+        stdout = common.ngspice(options.out, "path.sp", deck, f"{options.cell} at {options.corner}")
+        result = stages(parse_log(stdout, options.cell, "ngspice"), options.cell)
     except (Failure, OSError) as error:
         print(f"pp_path: {error}", file=sys.stderr)
         return 1

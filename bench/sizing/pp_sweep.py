@@ -1,37 +1,32 @@
 #!/usr/bin/env python3
 import argparse
-import math
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from sweep import Failure, commit_name, microns, nanometres, read_corners, relative, replace_value  # noqa: E402
+import common  # noqa: E402
+from common import (NUMBER, ROOT, TYPICAL, Failure, commit_name, microns, nanometres, read_corners,  # noqa: E402
+                    relative, replace_value, run)
 
-ROOT = Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build" / "pp_sweep"
 SLICEGEN = ROOT / "target" / "release" / "slicegen"
 SLICECHAR = ROOT / "target" / "release" / "slicechar"
 TEMPLATE = ROOT / "spec" / "template.toml"
 SIZES = ROOT / "spec" / "sizes.toml"
-PROJECT_CONFIG = ROOT / "signoff" / "tunedslice.toml"
 PORTS = "A B CI SI SD CO SO VDD VSS"
 KIT_CELLS = ["sg13g2_xor2_1", "sg13g2_nand2_1", "sg13g2_and2_1"]
-TYPICAL = "typ_1p20V_25C"
 CELLS = ("PP_AND_FA", "PP_NAND_FA")
+WRITER = "bench/sizing/pp_sweep.py"
 
 # the figures of `slicechar compare` that the report holds, in its column order
 FIGURES = ["slice_slowest_ps", "kit_slowest_ps", "slowest_ratio", "slice_mean_ps", "slice_supply_energy_fj",
            "slice_input_energy_fj", "slice_energy_fj", "kit_energy_fj", "energy_ratio", "delay_energy_ratio",
            "slice_area_um2"]
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$")
 SLOWEST_LINE = re.compile(rf"^slicechar: slice slowest ({NUMBER}) ps at (.+?); fastest ")
 
 # the devices of each group, by their names in the schematic
@@ -149,44 +144,10 @@ def schematic_text(committed, sizes, cell, source):
     return "\n".join(lines) + "\n"
 
 
-def config_text(folder, cell, corners):
-    lines = ['kind = "cells"', 'kit = "ihp-sg13g2"', ""]
-    for corner in corners:
-        lines += ["[[corner]]", f'name = "{corner["name"]}"', f'process = "{corner["process"]}"',
-                  f'vdd = {corner["vdd"]}', f'temp = {corner["temp"]}', ""]
-    lines += ["[library]", f'layout = "{relative(folder)}/gds/{{cell}}.gds"',
-              f'schematic = "{relative(folder)}/{{cell}}.cdl"', "row = false", "",
-              "[[cell]]", f'name = "{cell}"', f'ports = "{PORTS}"']
-    return "\n".join(lines) + "\n"
-
-
-def header_text(corner, kit):
-    return (f"* {corner['name']}, written by bench/sizing/pp_sweep.py\n"
-            f".lib {kit}/libs.tech/ngspice/models/cornerMOSlv.lib mos_{corner['process']}\n"
-            f".option seed=1\n"
-            f".temp {corner['temp']}\n"
-            f".param vdd={corner['vdd']}\n")
-
-
 def parse_figures(stdout, stderr, source):
     """The figures of a compare run: stdout holds `name = number` lines and nothing else, and stderr
     names the slice's slowest change."""
-    values = {}
-    for line in stdout.splitlines():
-        if not line.strip():
-            continue
-        match = FIGURE_LINE.match(line)
-        if not match:
-            raise Failure(f"{source}: cannot parse {line.strip()!r}")
-        name, value = match.group(1), float(match.group(2))
-        if name in values:
-            raise Failure(f"{source}: {name} is given twice")
-        if not math.isfinite(value) or value <= 0:
-            raise Failure(f"{source}: {name} = {value} is not a positive number")
-        values[name] = value
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise Failure(f"{source}: no {', '.join(missing)}")
+    values = common.parse_figures(stdout, source, FIGURES, positive=True)
     slowest = [match for match in map(SLOWEST_LINE.match, stderr.splitlines()) if match]
     if len(slowest) != 1:
         raise Failure(f"{source}: {len(slowest)} lines name the slice's slowest change, not one")
@@ -206,13 +167,7 @@ def least(rows, cell, corner=TYPICAL):
     """The measured variant of the cell whose product is least at the corner; a tie keeps the first in
     sweep order."""
     candidates = [row for row in rows if "values" in row and row["variant"].cell == cell and row["corner"] == corner]
-    if not candidates:
-        raise Failure(f"no measured {cell} row at {corner}")
-    best = candidates[0]
-    for row in candidates[1:]:
-        if row["product"] < best["product"]:
-            best = row
-    return best
+    return common.least(candidates, lambda row: row["product"], f"measured {cell} row at {corner}")
 
 
 def refusal(stderr, variant):
@@ -223,35 +178,6 @@ def refusal(stderr, variant):
         return None
     match = re.match(rf"^slicegen: ({re.escape(variant.cell)}\.\w+\.\w+ = \S+.*)$", lines[0])
     return match.group(1) if match else None
-
-
-def run(command, what, log):
-    """stdout and stderr of a command that must succeed; its log holds both."""
-    try:
-        done = subprocess.run([str(word) for word in command], cwd=ROOT, capture_output=True, text=True)
-    except OSError as error:
-        raise Failure(f"{what}: cannot run {command[0]}: {error}") from error
-    log.write_text(f"$ {' '.join(str(word) for word in command)}\n{done.stdout}\n{done.stderr}")
-    if done.returncode != 0:
-        lines = (done.stderr.strip() or done.stdout.strip() or "no output").splitlines()
-        failure = Failure(f"{what} exited with {done.returncode}: {lines[-1]} (see {relative(log)})")
-        failure.stderr = done.stderr
-        raise failure
-    return done.stdout, done.stderr
-
-
-def extract_kit(build, signoff):
-    folder = build / "kit"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    run([signoff, "extract", relative(PROJECT_CONFIG), *KIT_CELLS, "--to", relative(folder),
-         "--out", relative(build / "kit_extract")], "kit extraction", build / "kit.log")
-    for cell in KIT_CELLS:
-        netlist = folder / f"{cell}.spice"
-        if not netlist.is_file() or netlist.stat().st_size == 0:
-            raise Failure(f"kit extraction wrote no {relative(netlist)}")
-    return folder
 
 
 def prepare(variant, build, tools, corners):
@@ -267,17 +193,12 @@ def prepare(variant, build, tools, corners):
         raise Failure(f"{variant.name}: {error}") from error
 
     try:
-        run([tools["slicegen"], "views", "--template", relative(TEMPLATE), "--sizes", relative(sizes),
-             "--out", relative(folder), "--cell", variant.cell], f"{variant.folder}: slicegen", folder / "slicegen.log")
+        _, lef = common.draw(tools["slicegen"], TEMPLATE, sizes, folder, variant.cell, variant.folder)
     except Failure as error:
         refused = refusal(getattr(error, "stderr", ""), variant)
         if refused is None:
             raise
         return None, None, refused
-    gds, lef = folder / "gds" / f"{variant.cell}.gds", folder / "lef" / f"{variant.cell}.lef"
-    for path in (gds, lef):
-        if not path.is_file():
-            raise Failure(f"{variant.folder}: slicegen wrote no {relative(path)}")
 
     try:
         schematic = schematic_text((ROOT / "cells" / f"{variant.cell}.cdl").read_text(),
@@ -285,20 +206,13 @@ def prepare(variant, build, tools, corners):
     except (Failure, OSError, tomllib.TOMLDecodeError) as error:
         raise Failure(f"{variant.folder}: {error}") from error
     (folder / f"{variant.cell}.cdl").write_text(schematic)
-    config = folder / "signoff.toml"
-    config.write_text(config_text(folder, variant.cell, corners))
-    run([tools["signoff"], "extract", relative(config), variant.cell, "--to", relative(folder / "netlist"),
-         "--out", relative(folder / "extract")], f"{variant.folder}: signoff extract", folder / "extract.log")
-    netlist = folder / "netlist" / f"{variant.cell}.spice"
-    if not netlist.is_file() or netlist.stat().st_size == 0:
-        raise Failure(f"{variant.folder}: signoff extract wrote no {relative(netlist)}")
-    return netlist, lef, None
+    return common.extract(folder, variant.cell, PORTS, corners, tools["signoff"], variant.folder), lef, None
 
 
 def compare(variant, corner, netlist, lef, build, tools, kit):
     folder = build / variant.folder
     header = folder / f"{corner['name']}.header.spice"
-    header.write_text(header_text(corner, tools["kit"]))
+    header.write_text(common.header_text(corner, tools["kit"], WRITER))
     log = folder / f"{corner['name']}.compare.log"
     what = f"{variant.folder} at {corner['name']}: slicechar compare"
     stdout, stderr = run([tools["slicechar"], "compare", "--cell", variant.cell, "--netlist", relative(netlist),
@@ -333,9 +247,8 @@ def report_text(rows, command, commit):
                 continue
             table.append([row["variant"].name, row["corner"], gate_text(row["variant"]),
                           *(f"{row['values'][name]:.6g}" for name in FIGURES), f"{row['product']:.6g}", row["slowest"]])
-        widths = [max(len(line[index]) for line in table) for index in range(len(columns))]
         lines += [cell, ""]
-        lines += ["  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip() for line in table]
+        lines += common.table_lines(table)
         lines += [""] + refused + ([""] if refused else [])
         corners = sorted({row["corner"] for row in rows if row["variant"].cell == cell and "values" in row},
                          key=lambda name: name != TYPICAL)
@@ -356,7 +269,7 @@ def sweep(variants, build, tools, command, commit, say=progress):
         report.unlink()
     build.mkdir(parents=True, exist_ok=True)
     corners = read_corners()
-    kit = extract_kit(build, tools["signoff"])
+    kit = common.extract_kit(build, tools["signoff"], KIT_CELLS)
     rows = []
     for variant in variants:
         netlist, lef, refused = prepare(variant, build, tools, corners)
@@ -378,13 +291,9 @@ def main(arguments):
     parser.add_argument("--cell", choices=CELLS, help="sweep one cell alone")
     options = parser.parse_args(arguments)
     try:
-        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+        kit = common.kit()
         tools = {"slicegen": SLICEGEN, "slicechar": SLICECHAR, "signoff": "signoff", "kit": kit}
-        for name in ("slicegen", "slicechar"):
-            if not tools[name].is_file():
-                raise Failure(f"{relative(tools[name])} is not built")
-        if not (kit / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib").is_file():
-            raise Failure(f"no ngspice models under {kit}")
+        common.check_tools(tools, ("slicegen", "slicechar"), kit)
         variants = [variant for variant in VARIANTS if options.cell in (None, variant.cell)]
         command = " ".join(["bench/sizing/pp_sweep.py", *arguments])
         report = sweep(variants, BUILD, tools, command, commit_name())

@@ -187,13 +187,6 @@ class Files(unittest.TestCase):
         with self.assertRaisesRegex(Failure, "no \\[PP_AND_FA\\] tables"):
             pp_sweep.schematic_text(schematic, {}, "PP_AND_FA", "test")
 
-    def test_the_header_holds_the_corner_and_its_temperature(self):
-        corner = {"name": SLOW, "process": "ss", "vdd": 1.08, "temp": 125}
-        header = pp_sweep.header_text(corner, Path("/kit"))
-        self.assertIn(".lib /kit/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss\n", header)
-        self.assertIn(".temp 125\n", header)
-        self.assertIn(".param vdd=1.08\n", header)
-
 
 if __name__ == "__main__":
     unittest.main()

@@ -102,14 +102,6 @@ class Files(unittest.TestCase):
         self.assertEqual(len([variant for variant in sweep.VARIANTS if variant.co_bottom == 2]), 3)
         self.assertEqual(len([variant for variant in sweep.VARIANTS if variant.ci_fingers == 2]), 3)
 
-    def test_a_key_that_is_not_there_once_fails(self):
-        with self.assertRaises(Failure):
-            sweep.replace_value("[FA_MIRROR.carry]\npmos = 0.42\n", "FA_MIRROR.carry", "nmos", "0.3")
-        with self.assertRaises(Failure):
-            sweep.replace_value("[FA_MIRROR.carry]\nnmos = 0.3\nnmos = 0.3\n", "FA_MIRROR.carry", "nmos", "0.3")
-        with self.assertRaises(Failure):
-            sweep.replace_value("[FA_MIRROR.sum]\nnmos = 0.3\n", "FA_MIRROR.carry", "nmos", "0.3")
-
     def test_the_width_must_be_whole_pitches(self):
         committed = sweep.TEMPLATE.read_text()
         self.assertEqual(tomllib.loads(sweep.template_text(committed, 7680))["widths"]["arithmetic"], 7.68)
