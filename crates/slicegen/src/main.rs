@@ -10,6 +10,8 @@ mod sizing;
 mod slices;
 mod tech;
 mod template;
+#[cfg(test)]
+mod testing;
 
 use geom::{gds, lef, Library};
 use std::path::{Path, PathBuf};

@@ -224,31 +224,15 @@ pub fn draw<'a>(template: &'a Template, sizes: &FaAma2) -> Result<Slice<'a>, Str
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::testing::{self, gate_columns, with, SIZES};
     use crate::{sizing, template};
-
-    const COMMITTED: &str = include_str!("../../../../spec/template.toml");
-    const SIZES: &str = include_str!("../../../../spec/sizes.toml");
-
-    fn with(key: &str, value: Coord) -> String {
-        let line = COMMITTED.lines().find(|line| line.starts_with(&format!("{key} = "))).expect("the committed template has the key");
-        COMMITTED.replace(line, &format!("{key} = {}", geom::um(value)))
-    }
 
     fn sizes() -> FaAma2 {
         sizing::parse_fa_ama2(SIZES).unwrap()
     }
 
     fn checked_with<'a>(template: &'a Template, sizes: &FaAma2) -> Result<Slice<'a>, String> {
-        let slice = draw(template, sizes)?;
-        slice.check_wiring()?;
-        Ok(slice)
-    }
-
-    /// The full-height gate columns: one for each pair of NMOS and PMOS devices.
-    fn gate_columns(slice: &Slice) -> usize {
-        let template = slice.template;
-        let span = template.row_height - template.pmos_from_middle - template.nmos_from_edge + 2 * GAT_C;
-        slice.cell.rects.iter().filter(|rect| rect.layer == GATPOLY && rect.x1 - rect.x0 == GAT_A && rect.y1 - rect.y0 == span).count()
+        testing::checked(draw(template, sizes))
     }
 
     fn group<'s>(sizes: &'s mut FaAma2, name: &str) -> &'s mut Pair {
@@ -264,11 +248,10 @@ mod tests {
 
     #[test]
     fn the_committed_sizes_give_the_committed_lef() {
-        let template = template::parse(COMMITTED).unwrap();
+        let template = testing::committed();
         let sizes = sizes();
         let slice = checked_with(&template, &sizes).unwrap();
-        let text = geom::lef::to_text(&[crate::lefview::abstract_of(&slice)], "slicegen from spec/template.toml").unwrap();
-        assert!(text == include_str!("../../../../lef/FA_AMA2.lef"), "the drawn LEF differs from lef/FA_AMA2.lef");
+        assert!(testing::lef(&slice) == include_str!("../../../../lef/FA_AMA2.lef"), "the drawn LEF differs from lef/FA_AMA2.lef");
         // 6 gate columns of the 12 devices, and one more for each further finger
         assert_eq!(gate_columns(&slice) as i64, 6 + (sizes.x_fingers - 1) + (sizes.co_fingers - 1));
         assert_eq!(slice.width, 16 * template.pitch);
@@ -305,7 +288,7 @@ mod tests {
 
     #[test]
     fn the_ports_lie_on_the_template_tracks() {
-        ports_follow(&template::parse(COMMITTED).unwrap());
+        ports_follow(&testing::committed());
         // moved tracks move the pins
         ports_follow(&template::parse(&with("tA", 1440)).unwrap());
         ports_follow(&template::parse(&with("tC", 3360)).unwrap());
@@ -315,32 +298,18 @@ mod tests {
 
     #[test]
     fn each_width_one_grid_step_past_its_limit_is_refused_by_key() {
-        // a contacted node needs Cnt.c around one contact (300 nm); the NMOS stops at Cnt.e from the
-        // lowest lane's poly contacts, the PMOS where a second contact would meet the lanes' Metal1
-        let template = template::parse(COMMITTED).unwrap();
-        for name in ["x_inverter", "co_inverter", "sum_ci", "sum_con_y", "s_inverter"] {
-            for (side, low, high) in [("nmos", 300, 450), ("pmos", 300, 635)] {
-                for (value, draws) in [(low, true), (low - GRID, false), (high, true), (high + GRID, false)] {
-                    let mut sizes = sizes();
-                    let pair = group(&mut sizes, name);
-                    if side == "nmos" {
-                        pair.nmos = value;
-                    } else {
-                        pair.pmos = value;
-                    }
-                    let key = format!("FA_AMA2.{name}.{side} = {} um", geom::um(value));
-                    match checked_with(&template, &sizes) {
-                        Ok(_) => assert!(draws, "{key} must be refused"),
-                        Err(error) => assert!(!draws && error.starts_with(&key), "{key}: {error}"),
-                    }
-                }
-            }
-        }
+        let template = testing::committed();
+        let names = ["x_inverter", "co_inverter", "sum_ci", "sum_con_y", "s_inverter"];
+        testing::widths_past_their_limits(&names.map(|name| format!("FA_AMA2.{name}")), |index, side, value| {
+            let mut sizes = sizes();
+            testing::set(group(&mut sizes, names[index]), side, value);
+            checked_with(&template, &sizes).map(|_| ())
+        });
     }
 
     #[test]
     fn one_to_eight_co_fingers_draw_and_nine_are_refused_by_key() {
-        let template = template::parse(COMMITTED).unwrap();
+        let template = testing::committed();
         for x_fingers in 1..=2 {
             for fingers in 1..=8 {
                 let sizes = FaAma2 { co_fingers: fingers, x_fingers, ..sizes() };
@@ -354,7 +323,7 @@ mod tests {
 
     #[test]
     fn three_x_fingers_are_refused_by_key() {
-        let template = template::parse(COMMITTED).unwrap();
+        let template = testing::committed();
         let error = checked_with(&template, &FaAma2 { x_fingers: 3, ..sizes() }).err().expect("3 X fingers must be refused");
         assert!(error.starts_with("FA_AMA2.x_inverter.fingers = 3:"), "{error}");
         let error = checked_with(&template, &FaAma2 { x_fingers: 0, ..sizes() }).err().expect("no X finger must be refused");
@@ -363,38 +332,18 @@ mod tests {
 
     #[test]
     fn every_track_position_draws_or_is_refused_by_name() {
-        let committed = template::parse(COMMITTED).unwrap();
-        let (mut drawn, mut refused) = (0, 0);
-        let metal2 = (1..committed.arithmetic_width / committed.pitch).map(|step| step * committed.pitch);
-        let positions: Vec<(&str, &str, Coord)> = metal2
-            .flat_map(|x| [("tA", "metal2.tA", x), ("tC", "metal2.tC", x), ("tS", "metal2.tS", x)])
-            .chain((1..committed.height / committed.metal3_pitch).map(|step| ("yC", "metal3.yC", step * committed.metal3_pitch)))
-            .collect();
-        for (name, key, value) in positions {
-            let Ok(template) = template::parse(&with(name, value)) else { continue };
-            for (co_fingers, x_fingers) in [(1, 1), (2, 1), (3, 2)] {
-                match checked_with(&template, &FaAma2 { co_fingers, x_fingers, ..sizes() }) {
-                    Ok(_) => drawn += 1,
-                    Err(error) => {
-                        assert!(error.contains(&format!("{key} = {} um", geom::um(value))), "{key} = {}, {co_fingers} CO and {x_fingers} X fingers: {error}", geom::um(value));
-                        refused += 1;
-                    }
-                }
-            }
-        }
-        assert!(drawn > 0 && refused > 0, "{drawn} drawn, {refused} refused");
+        testing::every_track_position(&["yC"], |template| {
+            [(1, 1), (2, 1), (3, 2)].map(|(co_fingers, x_fingers)| {
+                let result = checked_with(template, &FaAma2 { co_fingers, x_fingers, ..sizes() });
+                (format!("{co_fingers} CO and {x_fingers} X fingers"), result.map(|_| ()))
+            }).into()
+        });
     }
 
     #[test]
     fn the_slice_without_its_vss_strap_is_refused() {
-        let template = template::parse(COMMITTED).unwrap();
-        let mut slice = draw(&template, &sizes()).unwrap();
-        let strap: Vec<Rect> = slice.wires.iter().filter(|wire| wire.net == "VSS" && wire.rect.layer == METAL2 && wire.rect.y1 - wire.rect.y0 > template.row_height).map(|wire| wire.rect).collect();
-        assert_eq!(strap.len(), 1);
-        slice.wires.retain(|wire| wire.rect != strap[0]);
-        slice.cell.rects.retain(|rect| *rect != strap[0]);
-        let error = slice.check_wiring().unwrap_err();
-        assert!(error.starts_with("FA_AMA2: the wiring of VSS falls into 2 pieces"), "{error}");
+        let template = testing::committed();
+        testing::refused_without_its_vss_strap(draw(&template, &sizes()).unwrap(), "FA_AMA2");
     }
 }
 

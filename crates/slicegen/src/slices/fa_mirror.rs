@@ -588,15 +588,8 @@ pub fn bridge(slice: &mut Slice, net: &'static str, half: Half, left_gate: Coord
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::testing::{self, gate_columns, with, COMMITTED, SIZES};
     use crate::{sizing, template};
-
-    const COMMITTED: &str = include_str!("../../../../spec/template.toml");
-    const SIZES: &str = include_str!("../../../../spec/sizes.toml");
-
-    fn with(key: &str, value: Coord) -> String {
-        let line = COMMITTED.lines().find(|line| line.starts_with(&format!("{key} = "))).expect("the committed template has the key");
-        COMMITTED.replace(line, &format!("{key} = {}", geom::um(value)))
-    }
 
     fn sizes() -> FaMirror {
         sizing::parse(SIZES).unwrap()
@@ -613,21 +606,12 @@ mod tests {
     }
 
     fn checked_with<'a>(template: &'a Template, sizes: &FaMirror) -> Result<Slice<'a>, String> {
-        let slice = draw(template, sizes)?;
-        slice.check_wiring()?;
-        Ok(slice)
+        testing::checked(draw(template, sizes))
     }
 
     fn pitches(count: Coord) -> Template {
-        let template = template::parse(COMMITTED).unwrap();
+        let template = testing::committed();
         template::parse(&with("arithmetic", count * template.pitch)).unwrap()
-    }
-
-    /// The full-height gate columns: one for each pair of NMOS and PMOS devices.
-    fn gate_columns(slice: &Slice) -> usize {
-        let template = slice.template;
-        let span = template.row_height - template.pmos_from_middle - template.nmos_from_edge + 2 * GAT_C;
-        slice.cell.rects.iter().filter(|rect| rect.layer == GATPOLY && rect.x1 - rect.x0 == GAT_A && rect.y1 - rect.y0 == span).count()
     }
 
     fn group<'s>(sizes: &'s mut FaMirror, name: &str) -> &'s mut Pair {
@@ -644,10 +628,9 @@ mod tests {
 
     #[test]
     fn the_committed_sizes_give_the_committed_lef() {
-        let template = template::parse(COMMITTED).unwrap();
+        let template = testing::committed();
         let slice = checked(&template).unwrap();
-        let text = geom::lef::to_text(&[crate::lefview::abstract_of(&slice)], "slicegen from spec/template.toml").unwrap();
-        assert!(text == include_str!("../../../../lef/FA_MIRROR.lef"), "the drawn LEF differs from lef/FA_MIRROR.lef");
+        assert!(testing::lef(&slice) == include_str!("../../../../lef/FA_MIRROR.lef"), "the drawn LEF differs from lef/FA_MIRROR.lef");
         // 14 gate columns of the 28 devices, and one more for each further finger of CI, X, Y and CO
         let sizes = sizes();
         assert_eq!(gate_columns(&slice) as i64, 14 + 3 * (sizes.ci_fingers - 1) + (sizes.co_fingers - 1));
@@ -655,28 +638,13 @@ mod tests {
 
     #[test]
     fn each_width_one_grid_step_past_its_limit_on_each_side() {
-        // a contacted node needs Cnt.c around one contact (300 nm); the NMOS stops at Cnt.e from the
-        // lowest lane's poly contacts, the PMOS where a second contact would meet the lanes' Metal1
         let template = pitches(12);
-        for name in ["carry", "co_inverter", "sum_parallel", "sum_con", "sum_series", "s_inverter"] {
-            for (side, low, high) in [("nmos", 300, 450), ("pmos", 300, 635)] {
-                for (value, draws) in [(low, true), (low - GRID, false), (high, true), (high + GRID, false)] {
-                    let mut sizes = one_finger();
-                    let pair = group(&mut sizes, name);
-                    if side == "nmos" {
-                        pair.nmos = value;
-                    } else {
-                        pair.pmos = value;
-                    }
-                    let result = checked_with(&template, &sizes);
-                    let key = format!("FA_MIRROR.{name}.{side} = {} um", geom::um(value));
-                    match result {
-                        Ok(_) => assert!(draws, "{key} must be refused"),
-                        Err(error) => assert!(!draws && error.starts_with(&key), "{key}: {error}"),
-                    }
-                }
-            }
-        }
+        let names = ["carry", "co_inverter", "sum_parallel", "sum_con", "sum_series", "s_inverter"];
+        testing::widths_past_their_limits(&names.map(|name| format!("FA_MIRROR.{name}")), |index, side, value| {
+            let mut sizes = one_finger();
+            testing::set(group(&mut sizes, names[index]), side, value);
+            checked_with(&template, &sizes).map(|_| ())
+        });
     }
 
     #[test]
@@ -800,7 +768,7 @@ mod tests {
 
     #[test]
     fn the_committed_template_draws() {
-        let template = template::parse(COMMITTED).unwrap();
+        let template = testing::committed();
         let slice = checked(&template).unwrap();
         assert!(slice.wires.iter().any(|wire| wire.net == "X" && wire.key == Some(("metal2.tC", template.t_c))));
     }
@@ -823,40 +791,18 @@ mod tests {
 
     #[test]
     fn every_track_position_draws_or_is_refused_by_name() {
-        let committed = template::parse(COMMITTED).unwrap();
-        let mut drawn = 0;
-        let mut refused = 0;
-        let metal2 = (1..committed.arithmetic_width / committed.pitch).map(|step| step * committed.pitch);
-        let positions: Vec<(&str, &str, Coord)> = metal2
-            .clone()
-            .flat_map(|x| [("tA", "metal2.tA", x), ("tC", "metal2.tC", x), ("tS", "metal2.tS", x)])
-            .chain((1..committed.height / committed.metal3_pitch).map(|step| ("yC", "metal3.yC", step * committed.metal3_pitch)))
-            .collect();
-        for (name, key, value) in positions {
-            let Ok(template) = template::parse(&with(name, value)) else { continue };
-            for (ci_fingers, fingers, co_bottom) in [(1, 1, 1), (1, 2, 1), (1, 3, 1), (1, 2, 2), (2, 1, 1)] {
-                match checked_with(&template, &FaMirror { ci_fingers, co_fingers: fingers, co_bottom, ..one_finger() }) {
-                    Ok(_) => drawn += 1,
-                    Err(error) => {
-                        assert!(error.contains(&format!("{key} = {} um", geom::um(value))), "{key} = {}, {ci_fingers} CI and {fingers} CO fingers: {error}", geom::um(value));
-                        refused += 1;
-                    }
-                }
-            }
-        }
-        assert!(drawn > 0 && refused > 0, "{drawn} drawn, {refused} refused");
+        testing::every_track_position(&["yC"], |template| {
+            [(1, 1, 1), (1, 2, 1), (1, 3, 1), (1, 2, 2), (2, 1, 1)].map(|(ci_fingers, fingers, co_bottom)| {
+                let result = checked_with(template, &FaMirror { ci_fingers, co_fingers: fingers, co_bottom, ..one_finger() });
+                (format!("{ci_fingers} CI and {fingers} CO fingers"), result.map(|_| ()))
+            }).into()
+        });
     }
 
     #[test]
     fn the_slice_without_its_vss_strap_is_refused() {
-        let template = template::parse(COMMITTED).unwrap();
-        let mut slice = draw(&template, &sizes()).unwrap();
-        let strap: Vec<Rect> = slice.wires.iter().filter(|wire| wire.net == "VSS" && wire.rect.layer == METAL2 && wire.rect.y1 - wire.rect.y0 > template.row_height).map(|wire| wire.rect).collect();
-        assert_eq!(strap.len(), 1);
-        slice.wires.retain(|wire| wire.rect != strap[0]);
-        slice.cell.rects.retain(|rect| *rect != strap[0]);
-        let error = slice.check_wiring().unwrap_err();
-        assert!(error.starts_with("FA_MIRROR: the wiring of VSS falls into 2 pieces"), "{error}");
+        let template = testing::committed();
+        testing::refused_without_its_vss_strap(draw(&template, &sizes()).unwrap(), "FA_MIRROR");
     }
 
     #[test]

@@ -400,14 +400,8 @@ pub fn table(template: &Template, committed: &FaMirror) -> Result<String, String
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::{sizing, template};
-
-    const COMMITTED: &str = include_str!("../../../../spec/template.toml");
-    const SIZES: &str = include_str!("../../../../spec/sizes.toml");
-
-    fn committed() -> Template {
-        template::parse(COMMITTED).unwrap()
-    }
+    use crate::sizing;
+    use crate::testing::{committed, SIZES};
 
     fn node(net: &'static str) -> Item {
         Item::Node(Lead::Via(net), Lead::Via(net))

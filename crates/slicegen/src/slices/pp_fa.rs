@@ -326,42 +326,26 @@ pub fn draw<'a>(template: &'a Template, sizes: &All, variant: Variant) -> Result
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::testing::{self, gate_columns, with, COMMITTED, SIZES};
     use crate::{sizing, template};
 
-    const COMMITTED: &str = include_str!("../../../../spec/template.toml");
-    const SIZES: &str = include_str!("../../../../spec/sizes.toml");
     const BOTH: [Variant; 2] = [Variant::And, Variant::Nand];
-
-    fn with(key: &str, value: Coord) -> String {
-        let line = COMMITTED.lines().find(|line| line.starts_with(&format!("{key} = "))).expect("the committed template has the key");
-        COMMITTED.replace(line, &format!("{key} = {}", um(value)))
-    }
 
     fn sizes() -> All {
         sizing::parse_all(SIZES).unwrap()
     }
 
     fn checked<'a>(template: &'a Template, sizes: &All, variant: Variant) -> Result<Slice<'a>, String> {
-        let slice = draw(template, sizes, variant)?;
-        slice.check_wiring()?;
-        Ok(slice)
-    }
-
-    /// The full-height gate columns: one for each pair of NMOS and PMOS devices.
-    fn gate_columns(slice: &Slice) -> usize {
-        let template = slice.template;
-        let span = template.row_height - template.pmos_from_middle - template.nmos_from_edge + 2 * GAT_C;
-        slice.cell.rects.iter().filter(|rect| rect.layer == GATPOLY && rect.x1 - rect.x0 == GAT_A && rect.y1 - rect.y0 == span).count()
+        testing::checked(draw(template, sizes, variant))
     }
 
     #[test]
     fn the_committed_sizes_give_the_committed_lef_in_the_family_width() {
-        let template = template::parse(COMMITTED).unwrap();
+        let template = testing::committed();
         for (variant, lef, gates) in [(Variant::And, include_str!("../../../../lef/PP_AND_FA.lef"), 17), (Variant::Nand, include_str!("../../../../lef/PP_NAND_FA.lef"), 16)] {
             let slice = checked(&template, &sizes(), variant).unwrap();
             assert_eq!(slice.width, template.arithmetic_width);
-            let text = geom::lef::to_text(&[crate::lefview::abstract_of(&slice)], "slicegen from spec/template.toml").unwrap();
-            assert!(text == lef, "the drawn LEF of {} differs from the committed one", variant.name());
+            assert!(testing::lef(&slice) == lef, "the drawn LEF of {} differs from the committed one", variant.name());
             // 14 gate columns of the adder, 2 of the NAND2 and 1 of PP_AND_FA's inverter
             assert_eq!(gate_columns(&slice), gates, "{}", variant.name());
         }
@@ -401,7 +385,7 @@ mod tests {
         let text = COMMITTED.replace("arithmetic = 7.68", "arithmetic = 8.16").replace("yB = 1.26", "yB = 1.68");
         let moved = template::parse(&text.replace("pin_depth = 0.48", "pin_depth = 0.42")).unwrap();
         assert_eq!((moved.y_b, moved.arithmetic_width, moved.metal3_pin_depth), (1680, 8160, 420));
-        for template in [template::parse(COMMITTED).unwrap(), moved] {
+        for template in [testing::committed(), moved] {
             for variant in BOTH {
                 let slice = checked(&template, &sizes(), variant).unwrap_or_else(|error| panic!("{}: {error}", variant.name()));
                 assert_eq!(pins(&slice), planned(&template), "{}", variant.name());
@@ -431,7 +415,7 @@ mod tests {
     #[test]
     fn both_variants_keep_the_same_columns_and_strips() {
         // PP_NAND_FA lacks only the inverter's strip and the column over its drain
-        let template = template::parse(COMMITTED).unwrap();
+        let template = testing::committed();
         let all = sizes();
         let (and_columns, and_strips) = columns_and_strips(&checked(&template, &all, Variant::And).unwrap());
         let (nand_columns, nand_strips) = columns_and_strips(&checked(&template, &all, Variant::Nand).unwrap());
@@ -449,30 +433,18 @@ mod tests {
         let mut all = sizes();
         let gate = if table == "PP_AND_FA" { &mut all.pp_and_fa } else { &mut all.pp_nand_fa };
         let pair = if group == "nand" { &mut gate.nand } else { gate.inverter.as_mut().unwrap() };
-        if side == "nmos" {
-            pair.nmos = value;
-        } else {
-            pair.pmos = value;
-        }
+        testing::set(pair, side, value);
         all
     }
 
     #[test]
     fn each_gate_width_one_grid_step_past_its_limit_is_refused_by_key() {
-        // a contacted node needs Cnt.c around one contact (300 nm); the NMOS stops at Cnt.e from the
-        // lowest lane's poly contacts, the PMOS where a second contact would meet the lanes' Metal1
-        let template = template::parse(COMMITTED).unwrap();
-        for (table, group, variant) in [("PP_AND_FA", "nand", Variant::And), ("PP_AND_FA", "inverter", Variant::And), ("PP_NAND_FA", "nand", Variant::Nand)] {
-            for (side, low, high) in [("nmos", 300, 450), ("pmos", 300, 635)] {
-                for (value, draws) in [(low, true), (low - GRID, false), (high, true), (high + GRID, false)] {
-                    let key = format!("{table}.{group}.{side} = {} um", um(value));
-                    match checked(&template, &with_gate(table, group, side, value), variant) {
-                        Ok(_) => assert!(draws, "{key} must be refused"),
-                        Err(error) => assert!(!draws && error.starts_with(&key), "{key}: {error}"),
-                    }
-                }
-            }
-        }
+        let template = testing::committed();
+        let gates = [("PP_AND_FA", "nand", Variant::And), ("PP_AND_FA", "inverter", Variant::And), ("PP_NAND_FA", "nand", Variant::Nand)];
+        testing::widths_past_their_limits(&gates.map(|(table, group, _)| format!("{table}.{group}")), |index, side, value| {
+            let (table, group, variant) = gates[index];
+            checked(&template, &with_gate(table, group, side, value), variant).map(|_| ())
+        });
     }
 
     fn with_fingers(table: &str, group: &str, count: Coord) -> All {
@@ -491,7 +463,7 @@ mod tests {
         // a second NAND2 finger runs the top row past NW.c at the right side; a second inverter finger
         // puts the PP drain between the fingers, 15 nm too near the NAND2's output column; three are
         // not drawn at all
-        let template = template::parse(COMMITTED).unwrap();
+        let template = testing::committed();
         let cases = [
             ("PP_AND_FA", "nand", Variant::And, 2, "the NAND2's second finger after the sum stage: the strip from 2120 to 7885 nm comes nearer than NW.c"),
             ("PP_NAND_FA", "nand", Variant::Nand, 2, "the NAND2's second finger after the sum stage: the strip from 2120 to 7885 nm comes nearer than NW.c"),
@@ -525,7 +497,7 @@ mod tests {
 
     #[test]
     fn an_adder_width_that_cannot_fit_is_refused_by_its_fa_mirror_key() {
-        let template = template::parse(COMMITTED).unwrap();
+        let template = testing::committed();
         let mut all = sizes();
         all.fa_mirror.sum_series.nmos = 455;
         for variant in BOTH {
@@ -536,7 +508,7 @@ mod tests {
 
     #[test]
     fn the_adder_keeps_one_finger_whatever_fa_mirror_draws() {
-        let template = template::parse(COMMITTED).unwrap();
+        let template = testing::committed();
         let mut all = sizes();
         all.fa_mirror.ci_fingers = 2;
         all.fa_mirror.co_fingers = 3;
@@ -562,45 +534,22 @@ mod tests {
 
     #[test]
     fn every_track_position_draws_or_is_refused_by_name() {
-        let committed = template::parse(COMMITTED).unwrap();
-        let (mut drawn, mut refused) = (0, 0);
-        let metal2 = (1..committed.arithmetic_width / committed.pitch).map(|step| step * committed.pitch);
-        let positions: Vec<(&str, &str, Coord)> = metal2
-            .flat_map(|x| [("tA", "metal2.tA", x), ("tC", "metal2.tC", x), ("tS", "metal2.tS", x)])
-            .chain((1..committed.height / committed.metal3_pitch).flat_map(|step| [("yB", "metal3.yB", step * committed.metal3_pitch), ("yS", "metal3.yS", step * committed.metal3_pitch)]))
-            .collect();
-        for (name, key, value) in positions {
-            let Ok(template) = template::parse(&with(name, value)) else { continue };
-            for variant in BOTH {
-                match checked(&template, &sizes(), variant) {
-                    Ok(_) => drawn += 1,
-                    Err(error) => {
-                        assert!(error.contains(&format!("{key} = {} um", um(value))), "{}, {key} = {}: {error}", variant.name(), um(value));
-                        refused += 1;
-                    }
-                }
-            }
-        }
-        assert!(drawn > 0 && refused > 0, "{drawn} drawn, {refused} refused");
+        testing::every_track_position(&["yB", "yS"], |template| {
+            BOTH.map(|variant| (variant.name().to_string(), checked(template, &sizes(), variant).map(|_| ()))).into()
+        });
     }
 
     #[test]
     fn the_slice_without_its_vss_strap_is_refused() {
-        let template = template::parse(COMMITTED).unwrap();
+        let template = testing::committed();
         for variant in BOTH {
-            let mut slice = draw(&template, &sizes(), variant).unwrap();
-            let strap: Vec<Rect> = slice.wires.iter().filter(|wire| wire.net == "VSS" && wire.rect.layer == METAL2 && wire.rect.y1 - wire.rect.y0 > template.row_height).map(|wire| wire.rect).collect();
-            assert_eq!(strap.len(), 1);
-            slice.wires.retain(|wire| wire.rect != strap[0]);
-            slice.cell.rects.retain(|rect| *rect != strap[0]);
-            let error = slice.check_wiring().unwrap_err();
-            assert!(error.starts_with(&format!("{}: the wiring of VSS falls into 2 pieces", variant.name())), "{error}");
+            testing::refused_without_its_vss_strap(draw(&template, &sizes(), variant).unwrap(), variant.name());
         }
     }
 
     #[test]
     fn sd_is_one_net_whose_pins_lie_on_metal2_and_metal3() {
-        let template = template::parse(COMMITTED).unwrap();
+        let template = testing::committed();
         for variant in BOTH {
             let slice = checked(&template, &sizes(), variant).unwrap();
             let text = geom::lef::to_text(&[crate::lefview::abstract_of(&slice)], "test").unwrap();
