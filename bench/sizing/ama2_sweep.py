@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import shutil
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -164,10 +163,7 @@ def least(rows, corner=TYPICAL):
 
 def prepare(variant, build, tools, corners):
     """Sizes, layout, schematic and extracted netlist of one variant."""
-    folder = build / variant.name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = common.fresh(build / variant.name)
     sizes = folder / "sizes.toml"
     try:
         sizes.write_text(sizes_text(SIZES.read_text(), variant))

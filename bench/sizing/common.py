@@ -30,6 +30,14 @@ def kit():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 
 
+def fresh(folder):
+    """The folder, emptied of an earlier run."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    return folder
+
+
 def check_tools(tools, names, kit_folder):
     """Each named tool of the project built, and the kit's ngspice models there."""
     for name in names:
@@ -183,10 +191,7 @@ def extract(folder, cell, ports, corners, signoff, what):
 
 
 def extract_kit(build, signoff, cells):
-    folder = build / "kit"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = fresh(build / "kit")
     run([signoff, "extract", relative(PROJECT_CONFIG), *cells, "--to", relative(folder),
          "--out", relative(build / "kit_extract")], "kit extraction", build / "kit.log")
     for cell in cells:
@@ -194,6 +199,23 @@ def extract_kit(build, signoff, cells):
         if not netlist.is_file() or netlist.stat().st_size == 0:
             raise Failure(f"kit extraction wrote no {relative(netlist)}")
     return folder
+
+
+def add(values, name, value, source, positive=False):
+    """Adds a figure to values; a name given twice, a figure that is not finite, or with positive one
+    of zero or less, fails."""
+    if name in values:
+        raise Failure(f"{source}: {name} is given twice")
+    if not math.isfinite(value) or (positive and value <= 0):
+        raise Failure(f"{source}: {name} = {value} is not a {'positive' if positive else 'finite'} number")
+    values[name] = value
+
+
+def complete(values, wanted, source):
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise Failure(f"{source}: no {', '.join(missing)}")
+    return values
 
 
 def parse_figures(text, source, wanted, positive=False):
@@ -206,16 +228,8 @@ def parse_figures(text, source, wanted, positive=False):
         match = FIGURE_LINE.match(line)
         if not match:
             raise Failure(f"{source}: cannot parse {line.strip()!r}")
-        name, value = match.group(1), float(match.group(2))
-        if name in values:
-            raise Failure(f"{source}: {name} is given twice")
-        if not math.isfinite(value) or (positive and value <= 0):
-            raise Failure(f"{source}: {name} = {value} is not a {'positive' if positive else 'finite'} number")
-        values[name] = value
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise Failure(f"{source}: no {', '.join(missing)}")
-    return values
+        add(values, match.group(1), float(match.group(2)), source, positive)
+    return complete(values, wanted, source)
 
 
 def ngspice(folder, deck, text, what):
@@ -249,16 +263,8 @@ def parse_measures(text, source, wanted, prefix=""):
         match = MEASURE_LINE.match(line)
         if not match or not match.group(1).lower().startswith(prefix):
             continue
-        name, value = match.group(1).lower(), float(match.group(2))
-        if name in values:
-            raise Failure(f"{source}: {name} is given twice")
-        if not math.isfinite(value):
-            raise Failure(f"{source}: {name} = {value} is not a finite number")
-        values[name] = value
-    missing = [name for name in wanted if name not in values]
-    if missing:
-        raise Failure(f"{source}: no {', '.join(missing)}")
-    return values
+        add(values, match.group(1).lower(), float(match.group(2)), source)
+    return complete(values, wanted, source)
 
 
 def least(rows, product, what):

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 import argparse
 import re
-import shutil
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -182,10 +181,7 @@ def refusal(stderr, variant):
 
 def prepare(variant, build, tools, corners):
     """Sizes, layout, schematic and extracted netlist of one variant, or the refusal that slicegen gives."""
-    folder = build / variant.folder
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = common.fresh(build / variant.folder)
     sizes = folder / "sizes.toml"
     try:
         sizes.write_text(sizes_text(SIZES.read_text(), variant))

@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import shutil
 import sys
 import tomllib
 from dataclasses import dataclass
@@ -108,10 +107,7 @@ def least(rows, corner=TYPICAL):
 
 def prepare(variant, width_nm, build, tools, corners):
     """Sizes, template, layout, schematic and extracted netlist of one variant."""
-    folder = build / variant.name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
+    folder = common.fresh(build / variant.name)
     what = variant.name
 
     sizes = folder / "sizes.toml"

@@ -30,6 +30,8 @@ def corners_text(corners):
 
 
 class Folder(unittest.TestCase):
+    """A temporary folder, with stand-ins for the tools in its tools folder."""
+
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.root = Path(self.folder.name)

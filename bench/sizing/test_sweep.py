@@ -1,6 +1,5 @@
 import json
 import sys
-import tempfile
 import tomllib
 import unittest
 from pathlib import Path
@@ -9,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import sweep
 from sweep import Failure, Variant
+from test_common import Folder
 
 FIGURES = {name: 1.0 for name in sweep.FIGURES}
 
@@ -196,23 +196,12 @@ for name in {figures!r}:
 """
 
 
-class Driver(unittest.TestCase):
+class Driver(Folder):
     """The whole sweep with stand-ins for slicegen, signoff and slicechar."""
 
     def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.root = Path(self.folder.name)
+        super().setUp()
         self.build = self.root / "build"
-
-    def tearDown(self):
-        self.folder.cleanup()
-
-    def stub(self, name, body):
-        path = self.root / "tools" / name
-        path.parent.mkdir(exist_ok=True)
-        path.write_text(f"#!{sys.executable}\n{body}")
-        path.chmod(0o755)
-        return path
 
     def tools(self, refuse=0, energies=None):
         energies = energies or {}
