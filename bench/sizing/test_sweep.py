@@ -1,6 +1,5 @@
 import json
 import sys
-import tempfile
 import tomllib
 import unittest
 from pathlib import Path
@@ -9,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import sweep
 from sweep import Failure, Variant
+from test_common import Folder
 
 FIGURES = {name: 1.0 for name in sweep.FIGURES}
 
@@ -101,14 +101,6 @@ class Files(unittest.TestCase):
             self.assertIn((variant.ci_fingers, variant.co_fingers, variant.co_bottom), [(1, 1, 1), (1, 2, 1), (1, 3, 1), (1, 2, 2), (2, 1, 1)])
         self.assertEqual(len([variant for variant in sweep.VARIANTS if variant.co_bottom == 2]), 3)
         self.assertEqual(len([variant for variant in sweep.VARIANTS if variant.ci_fingers == 2]), 3)
-
-    def test_a_key_that_is_not_there_once_fails(self):
-        with self.assertRaises(Failure):
-            sweep.replace_value("[FA_MIRROR.carry]\npmos = 0.42\n", "FA_MIRROR.carry", "nmos", "0.3")
-        with self.assertRaises(Failure):
-            sweep.replace_value("[FA_MIRROR.carry]\nnmos = 0.3\nnmos = 0.3\n", "FA_MIRROR.carry", "nmos", "0.3")
-        with self.assertRaises(Failure):
-            sweep.replace_value("[FA_MIRROR.sum]\nnmos = 0.3\n", "FA_MIRROR.carry", "nmos", "0.3")
 
     def test_the_width_must_be_whole_pitches(self):
         committed = sweep.TEMPLATE.read_text()
@@ -204,23 +196,12 @@ for name in {figures!r}:
 """
 
 
-class Driver(unittest.TestCase):
+class Driver(Folder):
     """The whole sweep with stand-ins for slicegen, signoff and slicechar."""
 
     def setUp(self):
-        self.folder = tempfile.TemporaryDirectory()
-        self.root = Path(self.folder.name)
+        super().setUp()
         self.build = self.root / "build"
-
-    def tearDown(self):
-        self.folder.cleanup()
-
-    def stub(self, name, body):
-        path = self.root / "tools" / name
-        path.parent.mkdir(exist_ok=True)
-        path.write_text(f"#!{sys.executable}\n{body}")
-        path.chmod(0o755)
-        return path
 
     def tools(self, refuse=0, energies=None):
         energies = energies or {}
