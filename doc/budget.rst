@@ -118,6 +118,9 @@ CI wall time
    * - The kit comparison at both corners in the sign-off run, slicechar's tests with ngspice, the
        re-sized FA_MIRROR in 16 pitches (commit 7b060f0)
      - 211 s (622 s of user time)
+   * - FA_AMA2, PP_AND_FA, PP_NAND_FA and the four arrays with their kit comparisons, settling
+       benches, five faults and the abutment stacks (commit be3c667)
+     - 326 s (1,289 s of user time)
 
 Core-minutes of the planned work
 --------------------------------
