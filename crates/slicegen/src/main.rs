@@ -230,4 +230,34 @@ mod tests {
         clear_arrays(&out).unwrap();
         std::fs::remove_dir_all(&out).unwrap();
     }
+
+    #[test]
+    fn every_slice_draws_the_port_plan_of_its_family() {
+        let template = testing::committed();
+        let sizes = sizing::parse_all(testing::SIZES).unwrap();
+        for name in CELLS {
+            let plan = template.plan_of(name).unwrap_or_else(|| panic!("no family of the template holds {name}"));
+            let slice = draw_slice(name, &template, &sizes).unwrap();
+            assert_eq!(slice.width, plan.width, "{name}");
+            testing::follows_plan(&slice, plan).unwrap_or_else(|error| panic!("{error}"));
+        }
+    }
+
+    #[test]
+    fn every_slice_is_in_one_family_of_the_template_and_of_its_array() {
+        let template = testing::committed();
+        for name in CELLS {
+            let families: Vec<&str> = template.ports.iter().filter(|plan| plan.cells.iter().any(|cell| cell == name)).map(|plan| plan.family.as_str()).collect();
+            assert_eq!(families.len(), 1, "{name} is in {families:?}");
+            let family = match families[0] {
+                "ripple_carry" => arrays::Family::Ripple,
+                "partial_product" => arrays::Family::PartialProduct,
+                other => panic!("{name} is in the family {other}, which no array kind has"),
+            };
+            assert_eq!(arrays::kind_of(name).map(|kind| kind.family), Some(family), "{name}");
+        }
+        for cell in template.ports.iter().flat_map(|plan| &plan.cells) {
+            assert!(CELLS.contains(&cell.as_str()), "the template's cell {cell} is not drawn");
+        }
+    }
 }

@@ -1,7 +1,7 @@
 //! The slice template: every number of the slice frame, read from spec/template.toml.
 
 use crate::tech::*;
-use geom::Coord;
+use geom::{Coord, Layer};
 use serde::Deserialize;
 use std::path::Path;
 
@@ -18,6 +18,7 @@ struct Raw {
     devices: RawDevices,
     metal2: RawMetal2,
     metal3: RawMetal3,
+    ports: InOrder<RawFamily>,
 }
 
 #[derive(Deserialize)]
@@ -79,6 +80,66 @@ struct RawMetal3 {
     pin_depth: f64,
 }
 
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct RawFamily {
+    width: String,
+    cells: Vec<String>,
+    top: InOrder<String>,
+    bottom: InOrder<String>,
+    left: InOrder<String>,
+    right: InOrder<String>,
+}
+
+/// A table's entries in the order of the file, where a map would sort them by key.
+struct InOrder<T>(Vec<(String, T)>);
+
+impl<'de, T: Deserialize<'de>> Deserialize<'de> for InOrder<T> {
+    fn deserialize<D: serde::Deserializer<'de>>(deserializer: D) -> Result<Self, D::Error> {
+        struct Entries<T>(std::marker::PhantomData<T>);
+        impl<'de, T: Deserialize<'de>> serde::de::Visitor<'de> for Entries<T> {
+            type Value = InOrder<T>;
+            fn expecting(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+                formatter.write_str("a table")
+            }
+            fn visit_map<A: serde::de::MapAccess<'de>>(self, mut map: A) -> Result<InOrder<T>, A::Error> {
+                let mut entries = Vec::new();
+                while let Some(entry) = map.next_entry()? {
+                    entries.push(entry);
+                }
+                Ok(InOrder(entries))
+            }
+        }
+        deserializer.deserialize_map(Entries(std::marker::PhantomData))
+    }
+}
+
+/// A port on an edge track of a family's plan.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct EdgePort {
+    /// the track's key under [metal2] or [metal3], such as `tA`
+    pub track: &'static str,
+    /// the track's position in nm: x from the left edge on Metal2, y from the bottom edge on Metal3
+    pub at: Coord,
+    pub port: String,
+}
+
+/// The port plan of one family of slices, from its `[ports.<family>]` table. The top and bottom
+/// edges hold Metal2 tracks, the left and right edges Metal3 tracks. The families and the ports of
+/// each edge stand in the order of the file.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct PortPlan {
+    pub family: String,
+    /// the key under [widths] that gives `width`
+    pub width_key: String,
+    pub width: Coord,
+    pub cells: Vec<String>,
+    pub top: Vec<EdgePort>,
+    pub bottom: Vec<EdgePort>,
+    pub left: Vec<EdgePort>,
+    pub right: Vec<EdgePort>,
+}
+
 /// The frame in nm.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct Template {
@@ -108,12 +169,29 @@ pub struct Template {
     pub y_c: Coord,
     pub metal3_pin_width: Coord,
     pub metal3_pin_depth: Coord,
+    pub ports: Vec<PortPlan>,
 }
 
 impl Template {
     /// The y of the VDD centre line.
     pub fn middle(&self) -> Coord {
         self.row_height
+    }
+
+    /// The port plan of the family that holds the cell.
+    #[cfg(test)]
+    pub fn plan_of(&self, cell: &str) -> Option<&PortPlan> {
+        self.ports.iter().find(|plan| plan.cells.iter().any(|name| name == cell))
+    }
+
+    /// The edge tracks by key, Metal2 then Metal3.
+    fn tracks(&self) -> [(&'static str, Layer, Coord); 6] {
+        [("tA", METAL2, self.t_a), ("tC", METAL2, self.t_c), ("tS", METAL2, self.t_s), ("yB", METAL3, self.y_b), ("yS", METAL3, self.y_s), ("yC", METAL3, self.y_c)]
+    }
+
+    /// The family widths by their key under [widths].
+    fn widths(&self) -> [(&'static str, Coord); 1] {
+        [("arithmetic", self.arithmetic_width)]
     }
 }
 
@@ -171,9 +249,81 @@ pub fn parse(text: &str) -> Result<Template, String> {
         y_c: multiple("metal3.yC", length("metal3.yC", raw.metal3.yC)?, metal3_pitch, "metal3_pitch")?,
         metal3_pin_width: length("metal3.pin_width", raw.metal3.pin_width)?,
         metal3_pin_depth: length("metal3.pin_depth", raw.metal3.pin_depth)?,
+        ports: Vec::new(),
     };
     check(&template)?;
-    Ok(template)
+    let ports = port_plans(&template, raw.ports)?;
+    Ok(Template { ports, ..template })
+}
+
+/// Whether a port name is a plain identifier: a letter, then letters, digits or underscores.
+fn identifier(name: &str) -> bool {
+    let mut characters = name.chars();
+    characters.next().is_some_and(|first| first.is_ascii_alphabetic()) && characters.all(|other| other.is_ascii_alphanumeric() || other == '_')
+}
+
+/// The families under [ports], each refused by the key at fault.
+fn port_plans(template: &Template, raw: InOrder<RawFamily>) -> Result<Vec<PortPlan>, String> {
+    if raw.0.is_empty() {
+        return Err("ports holds no family".to_string());
+    }
+    let mut plans: Vec<PortPlan> = Vec::new();
+    for (family, table) in raw.0 {
+        let key = format!("ports.{family}");
+        let widths = template.widths();
+        let Some(&(_, width)) = widths.iter().find(|(name, _)| *name == table.width) else {
+            let known: Vec<&str> = widths.iter().map(|(name, _)| *name).collect();
+            return Err(format!("{key}.width = {:?} names no key of [widths], which holds {}", table.width, known.join(", ")));
+        };
+        if table.cells.is_empty() {
+            return Err(format!("{key}.cells is empty"));
+        }
+        for (index, cell) in table.cells.iter().enumerate() {
+            if cell.is_empty() {
+                return Err(format!("{key}.cells holds an empty name"));
+            }
+            if table.cells[..index].contains(cell) {
+                return Err(format!("{key}.cells names {cell} twice"));
+            }
+            if let Some(other) = plans.iter().find(|plan| plan.cells.contains(cell)) {
+                return Err(format!("{key}.cells names {cell}, which ports.{}.cells names too", other.family));
+            }
+        }
+        let top = edge(template, &key, "top", METAL2, table.top)?;
+        let bottom = edge(template, &key, "bottom", METAL2, table.bottom)?;
+        let left = edge(template, &key, "left", METAL3, table.left)?;
+        let right = edge(template, &key, "right", METAL3, table.right)?;
+        for (one, first, other, second) in [("top", &top, "bottom", &bottom), ("bottom", &bottom, "top", &top), ("left", &left, "right", &right), ("right", &right, "left", &left)] {
+            if let Some(unmatched) = first.iter().find(|port| !second.iter().any(|facing| facing.track == port.track)) {
+                return Err(format!("{key}.{one}.{} has no port on the {other} edge, and every track of an edge must be used on the opposite one", unmatched.track));
+            }
+        }
+        if [&top, &bottom, &left, &right].iter().all(|ports| ports.is_empty()) {
+            return Err(format!("{key} has no port on any edge"));
+        }
+        plans.push(PortPlan { family, width_key: table.width, width, cells: table.cells, top, bottom, left, right });
+    }
+    Ok(plans)
+}
+
+/// One edge of a family's plan, refused where a track key is unknown or belongs to the other kind of
+/// edge, or a port name is no identifier.
+fn edge(template: &Template, family: &str, edge: &str, metal: Layer, raw: InOrder<String>) -> Result<Vec<EdgePort>, String> {
+    let tracks = template.tracks();
+    let allowed: Vec<&str> = tracks.iter().filter(|(_, layer, _)| *layer == metal).map(|(name, _, _)| *name).collect();
+    let mut ports = Vec::new();
+    for (track, port) in raw.0 {
+        let key = format!("{family}.{edge}.{track}");
+        let Some(&(track, _, at)) = tracks.iter().find(|(name, layer, _)| *name == track && *layer == metal) else {
+            let (last, others) = allowed.split_last().unwrap();
+            return Err(format!("{key} is no track of the {edge} edge, which takes {} or {last}", others.join(", ")));
+        };
+        if !identifier(&port) {
+            return Err(format!("{key} = {port:?} is no port name: a letter, then letters, digits or underscores"));
+        }
+        ports.push(EdgePort { track, at, port });
+    }
+    Ok(ports)
 }
 
 /// Relations between the numbers that a frame needs to be drawable at all.
@@ -242,6 +392,43 @@ mod tests {
             .map(|line| if line.starts_with(key_line) { with.to_string() } else { line.to_string() })
             .collect::<Vec<_>>()
             .join("\n")
+    }
+
+    /// The text with the first line of the family's table that starts with `key_line` replaced.
+    fn in_family(text: &str, family: &str, key_line: &str, with: &str) -> String {
+        let header = format!("[ports.{family}]");
+        let mut inside = false;
+        let mut done = false;
+        let lines: Vec<String> = text
+            .lines()
+            .map(|line| {
+                if line.starts_with('[') {
+                    inside = line == header;
+                }
+                if inside && !done && line.starts_with(key_line) {
+                    done = true;
+                    return with.to_string();
+                }
+                line.to_string()
+            })
+            .collect();
+        assert!(done, "the table {header} has no line starting {key_line:?}");
+        lines.join("\n")
+    }
+
+    /// The committed template with one line of the family's table replaced.
+    fn planned(family: &str, key_line: &str, with: &str) -> String {
+        in_family(COMMITTED, family, key_line, with)
+    }
+
+    /// The committed template without its port plans.
+    fn without_ports() -> String {
+        COMMITTED.lines().take_while(|line| !line.starts_with("# The port plan")).collect::<Vec<_>>().join("\n")
+    }
+
+    fn refused_naming(text: &str, key: &str) {
+        let error = parse(text).err().unwrap_or_else(|| panic!("a template must be refused for {key}"));
+        assert!(error.contains(key), "{key}: {error}");
     }
 
     #[test]
@@ -333,5 +520,120 @@ mod tests {
         assert!(parse(&altered("tA = ", "tA = 3.84")).unwrap_err().contains("different"));
         assert!(parse(&altered("yB = ", "yB = 7.56")).unwrap_err().contains("metal3.yB"));
         assert!(parse(&altered("row_height", "row_height = 3.5")).unwrap_err().contains("row_height"));
+    }
+
+    #[test]
+    fn the_committed_template_gives_the_port_plans_as_written() {
+        let template = parse(COMMITTED).unwrap();
+        let ports = |list: &[(&'static str, Coord, &str)]| list.iter().map(|&(track, at, port)| EdgePort { track, at, port: port.to_string() }).collect::<Vec<_>>();
+        let ripple = PortPlan {
+            family: "ripple_carry".into(),
+            width_key: "arithmetic".into(),
+            width: 7680,
+            cells: vec!["FA_MIRROR".into(), "FA_AMA2".into()],
+            top: ports(&[("tA", 960, "A"), ("tC", 3840, "X"), ("tS", 4800, "Y")]),
+            bottom: ports(&[("tA", 960, "A"), ("tC", 3840, "X"), ("tS", 4800, "S")]),
+            left: ports(&[("yC", 2520, "CO")]),
+            right: ports(&[("yC", 2520, "CI")]),
+        };
+        let product = PortPlan {
+            family: "partial_product".into(),
+            width_key: "arithmetic".into(),
+            width: 7680,
+            cells: vec!["PP_AND_FA".into(), "PP_NAND_FA".into()],
+            top: ports(&[("tA", 960, "A"), ("tC", 3840, "CI"), ("tS", 4800, "SI")]),
+            bottom: ports(&[("tA", 960, "A"), ("tC", 3840, "CO"), ("tS", 4800, "SD")]),
+            left: ports(&[("yB", 1260, "B"), ("yS", 2520, "SD")]),
+            right: ports(&[("yB", 1260, "B"), ("yS", 2520, "SO")]),
+        };
+        assert_eq!(template.ports, vec![ripple, product]);
+        assert_eq!(template.plan_of("FA_AMA2").unwrap().family, "ripple_carry");
+        assert_eq!(template.plan_of("PP_NAND_FA").unwrap().family, "partial_product");
+        assert!(template.plan_of("ENDCAP_FA").is_none());
+    }
+
+    #[test]
+    fn the_port_plans_follow_the_tracks_they_name() {
+        let template = parse(&altered("yC = ", "yC = 2.94")).unwrap();
+        assert_eq!(template.ports[0].right[0].at, 2940);
+        // the order of the file, not of the keys
+        let template = parse(&planned("partial_product", "left = ", "left = { yS = \"SD\", yB = \"B\" }")).unwrap();
+        assert_eq!(template.ports[1].left.iter().map(|port| port.track).collect::<Vec<_>>(), ["yS", "yB"]);
+    }
+
+    #[test]
+    fn an_unknown_track_or_one_of_the_other_edge_is_refused() {
+        refused_naming(&planned("ripple_carry", "top = ", "top = { tA = \"A\", tC = \"X\", tQ = \"Y\" }"), "ports.ripple_carry.top.tQ");
+        refused_naming(&planned("ripple_carry", "left = ", "left = { tC = \"CO\" }"), "ports.ripple_carry.left.tC");
+        refused_naming(&planned("partial_product", "bottom = ", "bottom = { tA = \"A\", tC = \"CO\", yS = \"SD\" }"), "ports.partial_product.bottom.yS");
+        // pin_width lies under [metal2] and is no track
+        refused_naming(&planned("partial_product", "top = ", "top = { tA = \"A\", tC = \"CI\", pin_width = \"SI\" }"), "ports.partial_product.top.pin_width");
+    }
+
+    #[test]
+    fn a_width_that_names_no_key_of_widths_is_refused() {
+        refused_naming(&planned("partial_product", "width = ", "width = \"arithmetics\""), "ports.partial_product.width");
+        refused_naming(&planned("ripple_carry", "width = ", "width = \"pitch\""), "ports.ripple_carry.width");
+    }
+
+    #[test]
+    fn a_track_unused_on_the_opposite_edge_is_refused() {
+        refused_naming(&planned("ripple_carry", "bottom = ", "bottom = { tA = \"A\", tC = \"X\" }"), "ports.ripple_carry.top.tS");
+        refused_naming(&planned("ripple_carry", "top = ", "top = { tA = \"A\", tC = \"X\" }"), "ports.ripple_carry.bottom.tS");
+        refused_naming(&planned("partial_product", "left = ", "left = { yB = \"B\" }"), "ports.partial_product.right.yS");
+        refused_naming(&planned("ripple_carry", "right = ", "right = { yC = \"CI\", yB = \"B\" }"), "ports.ripple_carry.right.yB");
+    }
+
+    #[test]
+    fn a_port_name_that_is_no_identifier_is_refused() {
+        for name in ["", "1A", "_A", "A-B", "A B", "\u{c4}"] {
+            let line = format!("right = {{ yC = {name:?} }}");
+            refused_naming(&planned("ripple_carry", "right = ", &line), "ports.ripple_carry.right.yC");
+        }
+        let template = parse(&planned("ripple_carry", "right = ", "right = { yC = \"ci_2\" }")).unwrap();
+        assert_eq!(template.ports[0].right[0].port, "ci_2");
+    }
+
+    #[test]
+    fn one_port_on_two_tracks_of_an_edge_is_allowed() {
+        let template = parse(&planned("ripple_carry", "top = ", "top = { tA = \"A\", tC = \"A\", tS = \"Y\" }")).unwrap();
+        assert_eq!(template.ports[0].top.iter().filter(|port| port.port == "A").count(), 2);
+        // one track twice is no TOML
+        assert!(parse(&planned("ripple_carry", "top = ", "top = { tA = \"A\", tA = \"X\", tS = \"Y\" }")).is_err());
+    }
+
+    #[test]
+    fn a_cell_in_two_families_or_a_family_without_cells_is_refused() {
+        refused_naming(&planned("partial_product", "cells = ", "cells = [\"PP_AND_FA\", \"FA_AMA2\"]"), "ports.partial_product.cells names FA_AMA2");
+        refused_naming(&planned("ripple_carry", "cells = ", "cells = [\"FA_MIRROR\", \"FA_MIRROR\"]"), "ports.ripple_carry.cells names FA_MIRROR twice");
+        refused_naming(&planned("ripple_carry", "cells = ", "cells = [\"FA_MIRROR\", \"\"]"), "ports.ripple_carry.cells");
+        refused_naming(&planned("ripple_carry", "cells = ", "cells = []"), "ports.ripple_carry.cells is empty");
+        assert!(parse(&planned("ripple_carry", "cells = ", "cells = [\"FA_MIRROR\"]")).is_ok());
+    }
+
+    #[test]
+    fn a_family_without_ports_is_refused() {
+        // ports on the left and right edges alone are enough
+        let text = in_family(&planned("ripple_carry", "top = ", "top = {}"), "ripple_carry", "bottom = ", "bottom = {}");
+        assert!(parse(&text).is_ok());
+        let text = in_family(&in_family(&text, "ripple_carry", "left = ", "left = {}"), "ripple_carry", "right = ", "right = {}");
+        refused_naming(&text, "ports.ripple_carry has no port");
+    }
+
+    #[test]
+    fn a_missing_or_garbled_port_table_fails() {
+        let error = parse(&without_ports()).unwrap_err();
+        assert!(error.contains("missing field `ports`"), "{error}");
+        refused_naming(&format!("{}\n[ports]\n", without_ports()), "ports holds no family");
+        let error = parse(&planned("ripple_carry", "top = ", "top = { tA = A }")).unwrap_err();
+        assert!(error.contains("does not parse"), "{error}");
+        assert!(parse(&planned("ripple_carry", "top = ", "top = { tA = 1 }")).is_err());
+        assert!(parse(&planned("ripple_carry", "top = ", "top = [\"A\"]")).is_err());
+        assert!(parse(&planned("ripple_carry", "cells = ", "cells = \"FA_MIRROR\"")).is_err());
+        assert!(parse(&planned("ripple_carry", "width = ", "width = 7.68")).is_err());
+        let error = parse(&planned("ripple_carry", "top = ", "")).unwrap_err();
+        assert!(error.contains("missing field `top`"), "{error}");
+        let error = parse(&planned("ripple_carry", "top = ", "tops = { tA = \"A\", tC = \"X\", tS = \"Y\" }")).unwrap_err();
+        assert!(error.contains("unknown field `tops`"), "{error}");
     }
 }

@@ -1,7 +1,8 @@
 use crate::draw::Slice;
 use crate::sizing::Pair;
 use crate::tech::*;
-use crate::template::{self, Template};
+use crate::template::{self, PortPlan, Template};
+use geom::lef::Use;
 use geom::{Coord, Rect};
 
 pub const COMMITTED: &str = include_str!("../../../spec/template.toml");
@@ -101,6 +102,48 @@ pub fn refused_without_its_vss_strap(mut slice: Slice, name: &str) {
     assert!(error.starts_with(&format!("{name}: the wiring of VSS falls into 2 pieces")), "{error}");
 }
 
+/// The signal pin shapes that the plan gives a slice of its family, by port: on the top and bottom
+/// edges a Metal2 shape centred on each track, on the left and right edges a Metal3 one, each of the
+/// template's pin width and depth.
+pub fn planned_pins(plan: &PortPlan, template: &Template) -> Vec<(String, Rect)> {
+    let (width, height) = (plan.width, template.height);
+    let (metal2_half, metal2_depth) = (template.metal2_pin_width / 2, template.metal2_pin_depth);
+    let (metal3_half, metal3_depth) = (template.metal3_pin_width / 2, template.metal3_pin_depth);
+    let mut pins = Vec::new();
+    for port in &plan.top {
+        pins.push((port.port.clone(), Rect::new(METAL2, port.at - metal2_half, height - metal2_depth, port.at + metal2_half, height)));
+    }
+    for port in &plan.bottom {
+        pins.push((port.port.clone(), Rect::new(METAL2, port.at - metal2_half, 0, port.at + metal2_half, metal2_depth)));
+    }
+    for port in &plan.left {
+        pins.push((port.port.clone(), Rect::new(METAL3, 0, port.at - metal3_half, metal3_depth, port.at + metal3_half)));
+    }
+    for port in &plan.right {
+        pins.push((port.port.clone(), Rect::new(METAL3, width - metal3_depth, port.at - metal3_half, width, port.at + metal3_half)));
+    }
+    pins.sort();
+    pins
+}
+
+/// Every signal pin shape of the slice, by port.
+pub fn signal_pins(slice: &Slice) -> Vec<(String, Rect)> {
+    let mut pins: Vec<(String, Rect)> = slice.pins.iter().filter(|pin| pin.usage == Use::Signal).flat_map(|pin| pin.shapes.iter().map(|shape| (pin.name.clone(), *shape))).collect();
+    pins.sort();
+    pins
+}
+
+/// The slice's signal pins against its family's plan: every planned pin drawn, and no other.
+pub fn follows_plan(slice: &Slice, plan: &PortPlan) -> Result<(), String> {
+    let (planned, drawn) = (planned_pins(plan, slice.template), signal_pins(slice));
+    let missing: Vec<String> = planned.iter().filter(|pin| !drawn.contains(pin)).map(|(port, shape)| format!("{port} at {shape:?}")).collect();
+    let unplanned: Vec<String> = drawn.iter().filter(|pin| !planned.contains(pin)).map(|(port, shape)| format!("{port} at {shape:?}")).collect();
+    if planned != drawn {
+        return Err(format!("{} against ports.{}: missing {missing:?}, unplanned {unplanned:?}, {} planned and {} drawn", slice.cell.name, plan.family, planned.len(), drawn.len()));
+    }
+    Ok(())
+}
+
 mod tests {
     use super::*;
 
@@ -126,5 +169,38 @@ mod tests {
     #[should_panic(expected = "metal2.tA = 0.48 um, every: refused")]
     fn a_track_refused_without_its_name_fails() {
         every_track_position(&["yC"], |_| vec![("every".to_string(), Err("refused".to_string()))]);
+    }
+
+    fn mirror(template: &Template) -> Slice<'_> {
+        crate::slices::fa_mirror::draw(template, &crate::sizing::parse(SIZES).unwrap()).unwrap()
+    }
+
+    #[test]
+    fn a_slice_off_its_plan_fails() {
+        let template = committed();
+        let plan = template.plan_of("FA_MIRROR").unwrap();
+        follows_plan(&mirror(&template), plan).unwrap();
+        // a pin one pitch off its track
+        let mut slice = mirror(&template);
+        let s = slice.pins.iter_mut().find(|pin| pin.name == "S").unwrap();
+        s.shapes[0].x0 += template.pitch;
+        s.shapes[0].x1 += template.pitch;
+        let error = follows_plan(&slice, plan).unwrap_err();
+        assert!(error.contains("missing [\"S at") && error.contains("unplanned [\"S at"), "{error}");
+        // a pin of the plan left out
+        let mut slice = mirror(&template);
+        slice.pins.retain(|pin| pin.name != "CO");
+        assert!(follows_plan(&slice, plan).unwrap_err().contains("missing [\"CO at"));
+        // a planned shape twice
+        let mut slice = mirror(&template);
+        let ci = slice.pins.iter_mut().find(|pin| pin.name == "CI").unwrap();
+        ci.shapes.push(ci.shapes[0]);
+        assert!(follows_plan(&slice, plan).unwrap_err().contains("8 planned and 9 drawn"));
+        // a pin renamed
+        let mut slice = mirror(&template);
+        slice.pins.iter_mut().find(|pin| pin.name == "Y").unwrap().name = "X".into();
+        assert!(follows_plan(&slice, plan).is_err());
+        // the other family's plan
+        assert!(follows_plan(&mirror(&template), template.plan_of("PP_AND_FA").unwrap()).is_err());
     }
 }
