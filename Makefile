@@ -5,11 +5,14 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= /opt/eda/bin/python3
 # every [[cell]] of the sign-off configuration; the project's decks run on each
 CELLS := $(shell $(KLAYOUT_PYTHON) -c 'import tomllib; print(*(cell["name"] for cell in tomllib.load(open("signoff/tunedslice.toml", "rb"))["cell"]))')
+# the slices of the template's port plans; every other [[cell]] is an array of slices
+SLICES := $(shell $(KLAYOUT_PYTHON) -c 'import tomllib; print(*(cell for family in tomllib.load(open("spec/template.toml", "rb"))["ports"].values() for cell in family["cells"]))')
+ARRAYS := $(filter-out $(SLICES),$(CELLS))
 SLICEGEN := target/release/slicegen
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views slices update-views test unit metal-joined metal-joined-test abutment flattening sizing sweep kit-comparison signoff clean
+.PHONY: all views slices update-views test unit metal-joined metal-joined-test decks slice-qa array-qa decks-test abutment flattening sizing sweep kit-comparison signoff clean
 
 all: views
 
@@ -29,12 +32,14 @@ update-views: views
 	cp build/lef/*.lef lef/
 	cp build/cells/*.cdl build/cells/*.v cells/
 
-test: unit metal-joined metal-joined-test abutment flattening signoff
+test: unit metal-joined metal-joined-test decks abutment flattening signoff
 
 unit:
 	$(CARGO) test --release --locked
 	$(PYTHON) -m unittest discover -s bench/sizing -p 'test_*.py'
 	$(PYTHON) -m unittest discover -s bench/arrays -p 'test_*.py'
+	klayout -b -r tests/cases/test_template_reader.rb
+	$(KLAYOUT_PYTHON) -m unittest discover -s tests/cases -p 'test_deck_cases.py'
 
 # every net that the kit's LVS joins through diffusion, wells, ties or labels must be one piece of
 # metal, which signoff's lvs does not judge. Every cell runs before the status is given, and a
@@ -51,6 +56,34 @@ metal-joined: views
 
 metal-joined-test: views
 	$(KLAYOUT_PYTHON) tests/cases/test_metal_joined.py build/gds/FA_MIRROR.gds build/metal_joined
+
+# the project's layout decks: slice_qa.drc on every slice and array.drc on every array of
+# signoff/tunedslice.toml, then each deck on its cases. Every cell runs before the status is given, and
+# a slice of the template that is no [[cell]] stops the target, because it would go unchecked.
+decks: slice-qa array-qa decks-test
+
+slice-qa: views
+	@test -n "$(strip $(SLICES))" || { echo "slice-qa: no slice read from spec/template.toml" >&2; exit 2; }
+	@for cell in $(SLICES); do case " $(CELLS) " in *" $$cell "*) ;; \
+	  *) echo "slice-qa: $$cell is no [[cell]] of signoff/tunedslice.toml" >&2; exit 2;; esac; done
+	@status=0; for cell in $(SLICES); do \
+	  mkdir -p build/decks/$$cell; \
+	  klayout -b -r decks/slice_qa.drc -rd input=build/gds/$$cell.gds -rd cell=$$cell -rd cdl=cells/$$cell.cdl \
+	    -rd report=build/decks/$$cell/slice_qa.lyrdb || status=1; \
+	done; exit $$status
+
+array-qa: views
+	@test -n "$(strip $(ARRAYS))" || { echo "array-qa: no array among the [[cell]] entries" >&2; exit 2; }
+	@status=0; for cell in $(ARRAYS); do \
+	  mkdir -p build/decks/$$cell; \
+	  klayout -b -r decks/array.drc -rd input=build/gds/$$cell.gds -rd cell=$$cell \
+	    -rd report=build/decks/$$cell/array.lyrdb || status=1; \
+	done; exit $$status
+
+# the cases of tests/cases/slice_qa.toml and array.toml, made from the drawn layouts
+decks-test: views
+	$(KLAYOUT_PYTHON) tests/cases/deck_cases.py slice_qa tests/cases/slice_qa.toml build/gds build/cases/slice_qa
+	$(KLAYOUT_PYTHON) tests/cases/deck_cases.py array tests/cases/array.toml build/gds build/cases/array
 
 # every slice tiled with itself and with kit rows must be clean in the kit's decks, and so must the two
 # families stacked as a tile stacks them; each must fail once two rows stand one grid step apart
