@@ -51,6 +51,13 @@ that lands on Metal1 tabs through Via1, 0.30 um in from each edge, so that a til
 through its metal alone. signoff's LVS does not show this, because Magic also joins the rails through
 the substrate. The metal-join check, described below, fails a rail that only the substrate joins.
 
+The template also holds the port plan of each family under ``[ports.FAMILY]``: the family's width (a
+key of ``[widths]``), its slices, and for each edge the port on each track, named by the track's key.
+Every track that a family uses on one edge it also uses on the opposite edge. slicegen refuses a plan
+that breaks this, names an unknown track or a track of the other kind of edge, or gives a port name
+that is no identifier, and a test draws every slice and compares its pins with its family's plan. The
+slice check reads the same plan.
+
 Ripple-carry port plan
 ----------------------
 
@@ -769,3 +776,162 @@ extraction, and the capped one 7 min 40 s for one corner. As a hand check, the 7
 path (three carries and four sums) at the slow corner's measured figures of FA_MIRROR in
 doc/kit_comparison.rst (a quarter of the 1012.7 ps four-bit ripple per carry, and the 587.2 ps slowest
 single-input change per sum, each with 5 fF on the outputs) give 3.11 ns.
+
+Slice check
+-----------
+
+``decks/slice_qa.drc`` checks that a slice keeps the frame and the port plan of ``spec/template.toml``,
+so that it abuts every slice of its family on all four sides. The kit's DRC judges a slice alone and
+cannot see this. The deck reads every frame number from the template and the kit's least spaces from
+the kit's rule values (``sg13g2_tech_default.json`` of the kit's KLayout DRC), and nothing of either is
+written into the deck. The frame it expects is the family's width by the slice height, with the origin
+at the lower left corner.
+
+.. list-table:: Rules of the slice check
+   :header-rows: 1
+
+   * - Rule
+     - Fails where
+   * - outline
+     - prBoundary is not one box from the origin to the family's width and the slice height
+   * - rails
+     - the Metal1 pin shapes are not exactly the VSS rails centred on the bottom and top edges and the
+       VDD rail on the middle line, each ``rails.width`` high and the slice's width long; a rail is not
+       drawn in full on Metal1; Metal1 within one grid step of a side edge is not exactly the three rails'
+       spans; a rail carries no label, a label of the other supply, or a Metal1 label lies on no rail
+   * - pins
+     - the pin shapes of Metal2 and Metal3 differ from the plan's (Metal2 on the plan's top and bottom
+       tracks, ``metal2.pin_width`` wide and ``metal2.pin_depth`` deep from the edge, Metal3 on its left
+       and right tracks); a pin shape is not over drawn metal of its layer; a pin carries no label, two
+       labels or another port's name; a label lies on no pin; another layer holds pins or labels; the
+       pins' names and VDD and VSS are not exactly the ports of the cell's subcircuit in its CDL
+   * - crossing
+     - a shape of any layer reaches past the outline, other than the outer halves of the VSS rails and
+       of the substrate ties (Metal1, Activ, Cont) and the ties' pSD with its overhang
+   * - keep_out
+     - Activ, GatPoly, Cont, Metal1 to Metal5, or Via1 to Via4 lies nearer to an edge than half the
+       kit's least space of its layer (Act.b, Gat.b, Cnt.b, M1.b, V1.b, Mn.b, Vn.b), other than the rails,
+       the drawn pins and the substrate ties
+   * - wells
+     - NWell is not exactly the band ``wells.nwell_reach`` each side of the middle line from edge to
+       edge; pSD between the substrate ties is not exactly the two PMOS bands from ``wells.psd_inner``
+       to ``wells.psd_outer`` each side of the middle line
+   * - ties
+     - the NWell tie's Activ is not exactly the template's box under VDD, lies outside NWell or under
+       pSD, or has no contact; a substrate tie's Activ is not exactly the full-width band on its VSS
+       edge, its pSD is not exactly the band with its overhang, it has no contact, or a contact on it is
+       not a Cnt.a square centred on the edge at a half-pitch point, where a neighbour's contacts meet
+       it
+   * - strap
+     - the two VSS rails are not one net through Metal1 to Metal5 and their vias alone
+
+pSD below the line halfway between a substrate tie's pSD and the PMOS band belongs to the tie, and
+above it to the PMOS, so that either one a grid step too far fails its own rule. The pins of the plan
+lie on the Metal2 track positions of ``[metal2]`` and the Metal3 positions of ``[metal3]``. A slice of
+two or more family widths, such as FA2_MIRROR, is refused by the outline rule until the plan states
+the ports of each column.
+
+The deck is run as follows. ``template`` defaults to ``spec/template.toml`` beside the deck's folder,
+and ``kit_rules`` to the kit's file under ``$PDK_ROOT`` (``/opt/pdk`` when unset).
+
+::
+
+    klayout -b -r decks/slice_qa.drc -rd input=CELL.gds -rd cell=CELL -rd cdl=cells/CELL.cdl
+        [-rd template=FILE] [-rd kit_rules=FILE] [-rd report=FILE.lyrdb]
+
+.. list-table:: Results of the slice check and the array check
+   :header-rows: 1
+
+   * - Output
+     - Exit status
+     - Meaning
+   * - ``DECK CELL RULE: PASS (0)`` for every rule, then ``DECK CELL: PASS (n rules)``
+     - 0
+     - every rule passes
+   * - ``DECK CELL RULE: FAIL (n)``, each violation on an indented line below it, then ``DECK CELL: FAIL
+       (k of n rules)``
+     - 3
+     - k rules fail; the report holds one category for each rule and one item for each violation
+   * - ``DECK:`` and the reason, on standard error
+     - 2
+     - the deck cannot run: no ``input``, ``cell`` or ``cdl`` variable, a missing, unreadable or garbled
+       layout, template, CDL or kit file, a template key that is missing, garbled, not positive or off
+       the 5 nm grid, a port plan that breaks the rules above, a cell in no family of the template, a
+       cell absent from the layout or from its CDL, a database unit other than 1 nm, a report that
+       cannot be written, or a rule that raised an error
+
+DECK is ``slice_qa`` or ``array``. A stale report is deleted before any input is read, so a run that
+ends with status 2 leaves none. Both decks read the template with ``decks/template.rb``, which reads the
+subset of TOML that the template uses (comments, table headers, and numbers, strings without escapes,
+one-line arrays and one-line inline tables) and stops with the line's number on anything else, and
+share the report and the summary lines through ``decks/rules.rb``.
+
+``make slice-qa`` runs the deck on every slice of the template's port plans, each of which must be a
+``[[cell]]`` of ``signoff/tunedslice.toml``, and writes ``build/decks/CELL/slice_qa.lyrdb``.
+
+Array check
+-----------
+
+``decks/array.drc`` checks that an array is made of slices abutted on the template's grid. The slices
+are the instances in the array's top cell, each with one prBoundary box in its own cell. The array's
+frame is its own prBoundary, or where that is not one box, the extent of its slices.
+
+.. list-table:: Rules of the array check
+   :header-rows: 1
+
+   * - Rule
+     - Fails where
+   * - outline
+     - the array's prBoundary is not one box at the origin, a whole number of pitches wide and of slice
+       heights high
+   * - grid
+     - a slice's cell has no prBoundary box or more than one; a slice is turned by 90 degrees or
+       magnified; its outline's lower left corner is off the pitch grid or the row grid of the slice
+       height; it is not one slice high or not a whole number of pitches wide. A slice may be mirrored or
+       turned by 180 degrees.
+   * - tiling
+     - the slices' outlines leave a gap in the array's outline, reach past it, or overlap
+   * - rails
+     - Metal1 does not cover a band ``rails.width`` high across the whole array on every VSS line (each
+       multiple of the slice height) and on every row's VDD line
+   * - nwell
+     - NWell does not cover the band ``wells.nwell_reach`` each side of every row's VDD line across the
+       whole array
+   * - inner_pins
+     - a pin shape of a slice that reaches an edge of its slice shared with another slice meets no pin of
+       the same layer and the same span along that edge on the other side, or faces no slice's edge at
+       all
+   * - array_pins
+     - a pin shape of the top cell does not reach the array's outline, reaches past it where no slice
+       pin does, or carries no label or more than one; a label of the top cell lies on no pin; a pin
+       shape of a slice on the array's outline is not inside a pin shape of the top cell on the same
+       layer
+
+A pin's span along an edge is the part of the edge that the pin shape covers, so a rail that straddles
+a VSS edge meets the neighbour's rail there, and an end cap's Metal3 pin, which spans the cap's whole
+width, meets the slice's pin on one side and is an array pin on the other.
+
+::
+
+    klayout -b -r decks/array.drc -rd input=ARRAY.gds -rd cell=ARRAY [-rd template=FILE]
+        [-rd report=FILE.lyrdb]
+
+``make array-qa`` runs the deck on every ``[[cell]]`` that is no slice of the template and writes
+``build/decks/CELL/array.lyrdb``. Its results are those of the table above.
+
+Cases of the layout checks
+--------------------------
+
+Every rule of both decks has a passing case and a case one grid step past each of its limits, written
+as manifests in ``tests/cases/slice_qa.toml`` and ``tests/cases/array.toml``. A case names a drawn
+layout under ``build/gds``, the edits that make it (shapes moved, stretched, deleted or added, labels
+renamed, one slice of an array moved), and the rules that must fail. Every other rule must pass. An
+input case alters the template, the CDL, the kit's rule file, the layout file or the cell name, and
+the deck must stop with status 2 and name the fault. ``tests/cases/deck_cases.py`` makes each case in
+``build/cases/DECK`` with KLayout's database, runs the deck on all of them in parallel, and fails on
+any unexpected verdict. A case that fails stays in its manifest with a ``miss`` key giving the reason,
+and is listed in ``signoff/pending``. ``make decks-test`` runs both manifests, and ``make decks`` runs
+both decks on every cell and then the cases.
+
+The reader of the template has its own tests in ``tests/cases/test_template_reader.rb`` (``klayout -b
+-r``, part of ``make unit``).

@@ -11,11 +11,11 @@ is copied, renamed or placed in a slice.
 
 | Cell | Circuit | Family | Width | State |
 |---|---|---|---|---|
-| FA_MIRROR | 28-transistor mirror adder, carry stage re-sized against its extracted load | ripple carry | 16 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks and the metal-join deck; against the kit's full adder it takes 0.82 of the energy per input change but 1.5 times the four-bit ripple delay (doc/kit_comparison.rst) |
+| FA_MIRROR | 28-transistor mirror adder, carry stage re-sized against its extracted load | ripple carry | 16 pitches | drawn; passes signoff's drc, lvs, pex, lef, original and logic checks, the metal-join deck and the slice deck; against the kit's full adder it takes 0.82 of the energy per input change but 1.5 times the four-bit ripple delay (doc/kit_comparison.rst) |
 | FA_AMA2 | approximate mirror adder 2 (CO = X, S = CI AND (NOT X OR Y)), 14 transistors as drawn | ripple carry | 16 pitches | drawn; passes the same checks; 0.81 of the kit adder's slowest delay and 0.36 of its energy |
 | PP_AND_FA | AND partial product (NAND2 and inverter) and FA_MIRROR's mirror adder with one finger, 34 transistors | partial product | 16 pitches | drawn; passes the same checks; 1.5 times the slowest delay and 0.83 of the energy of the kit adder with sg13g2_and2_1 |
 | PP_NAND_FA | NAND partial product and FA_MIRROR's mirror adder with one finger, 32 transistors | partial product | 16 pitches | drawn; passes the same checks; 1.6 times the slowest delay and 0.79 of the energy of the kit adder with sg13g2_nand2_1 |
-| ARR4X4_FA_MIRROR, ARR4X4_FA_AMA2, ARR4X4_PP_AND_FA, ARR4X4_PP_NAND_FA | 4 x 4 of one slice with a one-pitch end-cap column that joins the VDD rails | array | 65 pitches | drawn; pass the same checks; their LVS shows that every pin meets its partner across each abutment (doc/manual.rst, section Arrays) |
+| ARR4X4_FA_MIRROR, ARR4X4_FA_AMA2, ARR4X4_PP_AND_FA, ARR4X4_PP_NAND_FA | 4 x 4 of one slice with a one-pitch end-cap column that joins the VDD rails | array | 65 pitches | drawn; pass the same checks and the array deck; their LVS shows that every pin meets its partner across each abutment (doc/manual.rst, section Arrays) |
 
 Everything the plan holds that is not built or not met yet is listed in `signoff/pending`.
 
@@ -27,14 +27,19 @@ On a fresh clone:
     make test
 
 `make` builds the generator and every view under `build/` (GDS and LEF). `make test` runs the unit tests,
-the project's own layout checks and one sign-off run, which also runs the kit comparison at both
-corners, then prints `signoff/pending`.
+the project's own layout checks (the metal-join deck, the slice and array decks with their cases, the
+abutment and flattening tests) and one sign-off run, which also runs the kit comparison at both corners
+and the planted faults, then prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
-| `make unit` | Rust tests (template, sizes, GDS read-back, LEF, device placement, the family width, the generator's wiring check and every track position of the template; the arrays' netlists, logic model, vectors, placement, pins and views; slicechar's runner, decks and measurements, some of them with ngspice) and the tests of `bench/sizing` |
+| `make unit` | Rust tests (template, sizes, GDS read-back, LEF, device placement, the family width, the generator's wiring check and every track position of the template; the arrays' netlists, logic model, vectors, placement, pins and views; slicechar's runner, decks and measurements, some of them with ngspice), the tests of `bench/sizing`, the decks' template reader (`tests/cases/test_template_reader.rb`) and the deck case runner (`tests/cases/test_deck_cases.py`) |
 | `make metal-joined` | `decks/metal_joined.lvs` on every `[[cell]]` of `signoff/tunedslice.toml`: each net that the kit's LVS joins through diffusion, wells, ties or labels is one piece of metal |
 | `make metal-joined-test` | the cases of the metal-join deck, made from the drawn FA_MIRROR |
+| `make decks` | `make slice-qa`, `make array-qa` and `make decks-test` |
+| `make slice-qa` | `decks/slice_qa.drc` on every slice of the template's port plans: outline, rails, pins on their tracks, nothing past the outline, the edge keep-out, wells, ties and the VSS strap, each read from `spec/template.toml` |
+| `make array-qa` | `decks/array.drc` on every other `[[cell]]`: slices on the pitch and row grid, tiling, continuous rails and NWell, pins met across every inner edge, the array's pins on its outline |
+| `make decks-test` | both decks on the cases of `tests/cases/slice_qa.toml` and `tests/cases/array.toml`, made from the drawn layouts; fails on any unexpected verdict |
 | `make abutment` | each slice tiled with itself and with kit rows, and the two families stacked as in a tile, clean in the kit's main and maximal DRC decks |
 | `make flattening` | the array as geom flattens it against KLayout's flattening of the written GDS, and the cases of that comparison |
 | `make signoff` | one `signoff run`, then the pending list |
@@ -66,14 +71,14 @@ specification and is never edited here.
 | crates/geom | rectangles, paths, labels, instances and arrays; the GDS stream writer and the LEF writer |
 | crates/slicegen | SG13G2 layers and rule values, the template and sizes readers, device strips, one module per slice, the 4 x 4 arrays with their netlists, logic model and vectors, the family width from PP_AND_FA's device placement (binary `slicegen`: `views`, `widths`, `vectors`, `steps`, `flat`) |
 | crates/slicechar | the ngspice runner and the kit comparison (binary `slicechar`: `compare`, `timestep`) |
-| spec/template.toml | every number of the slice frame |
+| spec/template.toml | every number of the slice frame, and the port plan of each family |
 | spec/sizes.toml | the transistor widths and fingers of FA_MIRROR and FA_AMA2, and the partial-product gates' widths |
 | cells/ | CDL written from each circuit, and Verilog models; the arrays' CDL and Verilog are written by slicegen from the port plans and marked as generated |
 | lef/ | committed LEF abstracts, rebuilt by `make update-views` and compared in every sign-off run |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| decks/ | the project's own layout checks |
+| decks/ | the project's own layout checks: `slice_qa.drc`, `array.drc` and `metal_joined.lvs`, with the template reader and the report helpers they share |
 | bench/ | ngspice benches: sizing and its sweeps, the kit references, the arrays' settling bench, the review cases, the budget figures |
-| tests/cases/ | test layouts made from the drawn slices at test time |
+| tests/cases/ | the decks' case manifests and their runner, and the scripts that make test layouts from the drawn slices at test time |
 | doc/ | the reference manual, sizing, the kit comparison, the design review table, the budget |
 
 The GDS writer is tested by reading its streams back with the gds21 crate and comparing every cell,
