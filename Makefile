@@ -39,6 +39,7 @@ unit:
 	$(PYTHON) -m unittest discover -s bench/sizing -p 'test_*.py'
 	$(PYTHON) -m unittest discover -s bench/arrays -p 'test_*.py'
 	klayout -b -r tests/cases/test_template_reader.rb
+	klayout -b -r tests/cases/test_deck_rules.rb
 	$(KLAYOUT_PYTHON) -m unittest discover -s tests/cases -p 'test_deck_cases.py'
 
 # every net that the kit's LVS joins through diffusion, wells, ties or labels must be one piece of

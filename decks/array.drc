@@ -1,10 +1,11 @@
-# An array of slices must be slices abutted on the template's grid, with continuous rails and wells and
-# every pin met across each inner edge. Run as
+# An array of slices must be slices abutted on the template's grid, with continuous rails, wells and
+# substrate ties and every pin met across each inner edge. Run as
 #   klayout -b -r array.drc -rd input=ARRAY.gds -rd cell=ARRAY [-rd template=spec/template.toml]
-#     [-rd report=FILE.lyrdb]
-# The slices are the instances in the top cell, each with one prBoundary box in its own cell. Each rule
-# prints one line, "array CELL RULE: PASS (0)" or "FAIL (n)", and is one category of the report. Exit
-# status 0 when every rule passes, 3 on a violation, 2 when the deck cannot run.
+#     [-rd kit_rules=sg13g2_tech_default.json] [-rd report=FILE.lyrdb]
+# The slices are the cells with a prBoundary placed under the top cell that place no such cell
+# themselves, so rows or blocks grouped into cells of their own are looked through. Each rule prints
+# one line, "array CELL RULE: PASS (0)" or "FAIL (n)", and is one category of the report. Exit status
+# 0 when every rule passes, 3 on a violation, 2 when the deck cannot run.
 
 here = File.dirname(File.expand_path(__FILE__))
 load File.join(here, "rules.rb")
@@ -22,28 +23,31 @@ DeckRules.clear(report_path)
 template_path = $template.to_s.empty? ? File.join(here, "..", "spec", "template.toml") : $template.to_s
 stop("no input: pass -rd input=ARRAY.gds") if $input.to_s.empty?
 stop("no cell: pass -rd cell=ARRAY") if $cell.to_s.empty?
+grid = DeckRules.kit_rules(DeckRules.kit_rules_path($kit_rules), []).fetch("grid")
 begin
-  template = SliceTemplate.read(template_path)
-  pitch = template.pitch
-  height = template.height
-  middle = template.middle
-  rail = template.rail_width / 2
-  reach = template.length("wells.nwell_reach")
+  template = SliceTemplate.read(template_path, grid)
 rescue SliceTemplate::Error => error
   stop(error.message)
 end
+pitch = template.pitch
+height = template.height
+middle = template.middle
+rail = template.rail_width / 2
+reach = template.length("wells.nwell_reach")
+tie = template.length("taps.ptap_height") / 2
+tie_psd = template.length("taps.ptap_psd_height") / 2
+overhang = template.length("taps.ptap_psd_overhang")
 
 layout = DeckRules.layout($input, $cell)
 source($input, $cell)
 flat
 top = layout.cell($cell)
-grid = SliceTemplate::GRID
 boundary_index = DeckRules.index(layout, 189, 4)
 
-# pin purpose layers, by their metal's layer number
+# pin purpose layers
 pin_layers = layout.layer_indexes.select { |index| layout.get_info(index).datatype == 2 }
 
-# the prBoundary boxes of a cell itself
+# the prBoundary shapes of a cell itself, each a box or nil
 def outlines(cell, boundary_index)
   return [] unless boundary_index
   found = []
@@ -51,69 +55,103 @@ def outlines(cell, boundary_index)
   found
 end
 
-# the array's outline, or where it has none, the extent of its instances
-own = outlines(top, boundary_index)
-frame = own.size == 1 && own.first ? own.first : nil
+# whether a cell places a cell with a prBoundary, at any depth
+def groups?(cell, boundary_index, known)
+  return known[cell.cell_index] if known.key?(cell.cell_index)
+  known[cell.cell_index] = false
+  found = false
+  cell.each_inst do |instance|
+    child = instance.cell
+    found ||= !outlines(child, boundary_index).empty? || groups?(child, boundary_index, known)
+  end
+  known[cell.cell_index] = found
+end
 
-# every placed slice: its cell, its transformation, its placed outline, and its pins as
-# [layer index, placed box]
+# every placed slice: its cell, its transformation, its placed outline, its pins as
+# [layer index, placed box], and what keeps it from being judged
 Placed = Struct.new(:cell, :trans, :outline, :pins, :problem)
-placed = []
-top.each_inst do |instance|
-  cell = instance.cell
-  boxes = outlines(cell, boundary_index)
-  instance.cell_inst.each_cplx_trans do |trans|
-    problem = nil
-    if boxes.size != 1 || boxes.first.nil?
-      problem = "#{cell.name} has #{boxes.size == 1 ? 'a prBoundary that is no box' : "#{boxes.size} prBoundary shapes"}, not one box"
-    elsif !trans.is_ortho? || trans.is_mag?
-      problem = "#{cell.name} is placed turned by #{trans.angle} degrees or magnified"
-    end
-    simple = trans.s_trans
-    outline = problem ? nil : boxes.first.transformed(simple)
-    pins = []
-    pin_layers.each do |index|
-      iterator = cell.begin_shapes_rec(index)
-      iterator.shape_flags = RBA::Shapes::SAll - RBA::Shapes::STexts
-      iterator.each do |piece|
-        shape = piece.shape
-        if shape.is_box?
-          pins << [index, shape.box.transformed(piece.trans).transformed(simple)]
-        else
-          problem ||= "#{cell.name} has a pin shape on #{layout.get_info(index)} that is no box"
+
+def place(cell, trans, boundary_index, pin_layers, layout, known, placed)
+  cell.each_inst do |instance|
+    child = instance.cell
+    instance.cell_inst.each_cplx_trans do |inner|
+      whole = trans * inner
+      if groups?(child, boundary_index, known)
+        place(child, whole, boundary_index, pin_layers, layout, known, placed)
+        next
+      end
+      boxes = outlines(child, boundary_index)
+      problem = nil
+      if boxes.size != 1 || boxes.first.nil?
+        problem = "#{child.name} has #{boxes.size == 1 ? 'a prBoundary that is no box' : "#{boxes.size} prBoundary shapes"}, not one box"
+      elsif !whole.is_ortho? || whole.is_mag?
+        problem = "#{child.name} is placed turned by #{whole.angle} degrees or magnified"
+      end
+      simple = whole.s_trans
+      pins = []
+      pin_layers.each do |index|
+        iterator = child.begin_shapes_rec(index)
+        iterator.shape_flags = RBA::Shapes::SAll - RBA::Shapes::STexts
+        iterator.each do |piece|
+          shape = piece.shape
+          if shape.is_box?
+            pins << [index, shape.box.transformed(piece.trans).transformed(simple)]
+          else
+            problem ||= "#{child.name} has a pin shape on #{layout.get_info(index)} that is no box"
+          end
         end
       end
+      placed << Placed.new(child.name, simple, problem ? nil : boxes.first.transformed(simple), pins, problem)
     end
-    placed << Placed.new(cell.name, simple, outline, pins, problem)
   end
 end
+
+placed = []
+place(top, RBA::ICplxTrans::new, boundary_index, pin_layers, layout, {}, placed)
 placed.empty? && stop("#{$cell} places no slice")
 usable = placed.select(&:outline)
-frame ||= usable.inject(RBA::Box::new) { |extent, slice| extent + slice.outline }
+
+# the array's frame: its own outline, or where that is not one box, the extent of its slices
+own = outlines(top, boundary_index)
+frame = own.size == 1 && own.first ? own.first : usable.inject(RBA::Box::new) { |extent, slice| extent + slice.outline }
 frame.empty? && stop("#{$cell} has no outline and no slice with one")
+rows = frame.height / height
+vss_lines = (0..rows).collect { |row| frame.bottom + row * height }
+vdd_lines = (0...rows).collect { |row| frame.bottom + row * height + middle }
 
 def where(slice)
   "#{slice.cell} at (#{DeckRules.um(slice.trans.disp.x)}, #{DeckRules.um(slice.trans.disp.y)}) um"
 end
 
-# a pin's footprint on one side of its slice's outline: [side, the line's coordinate, lo, hi], where the
-# pin box reaches or crosses the side and covers a part of it of positive length
+# a pin's footprints on the sides of an outline: [side, the line's coordinate, lo, hi] where the pin
+# box reaches or crosses the side and covers a part of it of positive length
 def footprints(outline, box)
   found = []
-  vertical = [["left", outline.left], ["right", outline.right]]
-  horizontal = [["bottom", outline.bottom], ["top", outline.top]]
-  vertical.each do |side, x|
+  [["left", outline.left], ["right", outline.right]].each do |side, x|
     lo, hi = [box.bottom, outline.bottom].max, [box.top, outline.top].min
     found << [side, x, lo, hi] if box.left <= x && x <= box.right && lo < hi
   end
-  horizontal.each do |side, y|
+  [["bottom", outline.bottom], ["top", outline.top]].each do |side, y|
     lo, hi = [box.left, outline.left].max, [box.right, outline.right].min
     found << [side, y, lo, hi] if box.bottom <= y && y <= box.top && lo < hi
   end
   found
 end
 
-OPPOSITE = { "left" => "right", "right" => "left", "bottom" => "top", "top" => "bottom" }.freeze
+# a stretch of an edge line as a box one database unit thick, so that spans along one line are regions
+def on_line(side, line, lo, hi)
+  %w[left right].include?(side) ? RBA::Box::new(line, lo, line + 1, hi) : RBA::Box::new(lo, line, hi, line + 1)
+end
+
+# pins of slices that reach the array's outline
+on_frame = { "left" => frame.left, "right" => frame.right, "bottom" => frame.bottom, "top" => frame.top }
+outer = []
+usable.each do |slice|
+  slice.pins.each do |index, box|
+    touches = footprints(slice.outline, box).any? { |side, line, _, _| on_frame[side] == line }
+    outer << [slice, index, box] if touches
+  end
+end
 
 results = {}
 descriptions = {
@@ -122,13 +160,15 @@ descriptions = {
   "tiling" => "the slices' outlines cover the array's outline without a gap or an overlap",
   "rails" => "each VSS and VDD rail is one Metal1 band across the whole array",
   "nwell" => "NWell is one band along each row, across the whole array",
-  "inner_pins" => "every pin on an inner edge meets a pin of the same layer and span on the other side",
-  "array_pins" => "the array's pins lie on its outline, labelled, over every slice pin on the outline",
+  "ties" => "each substrate tie is one band of Activ in pSD along each VSS line, across the whole array",
+  "crossing" => "nothing but the rails and the substrate ties reaches past the array's outline",
+  "inner_pins" => "on every edge between slices, the pins of each layer cover the same spans on both sides",
+  "array_pins" => "the array's pins lie on its outline, labelled, over drawn metal, each exactly the slice pins under it",
 }
 
 DeckRules.run(results, "outline") do |found|
-  good = own.size == 1 && own.first && own.first.left == 0 && own.first.bottom == 0 &&
-         own.first.width % pitch == 0 && own.first.height % height == 0 && own.first.width > 0
+  good = own.size == 1 && own.first && own.first.left == 0 && own.first.bottom == 0 && own.first.width > 0 &&
+         own.first.width % pitch == 0 && own.first.height % height == 0
   good || found << ["prBoundary must be one box at the origin, a whole number of #{DeckRules.um(pitch)} um pitches " \
                     "wide and of #{DeckRules.um(height)} um slices high", own.compact.empty? ? frame : DeckRules.region_of(own.compact)]
 end
@@ -136,95 +176,113 @@ end
 DeckRules.run(results, "grid") do |found|
   placed.each do |slice|
     if slice.problem
-      found << [slice.problem, slice.outline]
+      found << ["#{where(slice)}: #{slice.problem}", nil]
       next
     end
     box = slice.outline
     # rows stay horizontal, so a slice may be mirrored or turned by 180 degrees but never by 90
-    turned = slice.trans.rot % 2 == 1
-    off = (box.left - frame.left) % pitch != 0 || (box.bottom - frame.bottom) % height != 0
-    found << ["#{where(slice)} is turned by 90 degrees", box] if turned
-    found << ["#{where(slice)} is off the #{DeckRules.um(pitch)} um pitch or the #{DeckRules.um(height)} um row grid", box] if off
+    found << ["#{where(slice)} is turned by 90 degrees", box] if slice.trans.rot.odd?
+    if (box.left - frame.left) % pitch != 0 || (box.bottom - frame.bottom) % height != 0
+      found << ["#{where(slice)} is off the #{DeckRules.um(pitch)} um pitch or the #{DeckRules.um(height)} um row grid", box]
+    end
     found << ["#{where(slice)} is #{DeckRules.um(box.height)} um high, not one slice", box] if box.height != height
     found << ["#{where(slice)} is not a whole number of pitches wide", box] if box.width % pitch != 0
   end
 end
 
 DeckRules.run(results, "tiling") do |found|
-  outlines_all = usable.collect(&:outline)
-  union = DeckRules.region_of(outlines_all)
+  boxes = usable.collect(&:outline)
+  union = DeckRules.region_of(boxes)
   gap = RBA::Region::new(frame) - union
   gap.is_empty? || found << ["the slices leave a gap in the array's outline", gap]
   past = union - RBA::Region::new(frame)
   past.is_empty? || found << ["slices reach past the array's outline", past]
-  outlines_all.each_with_index do |one, number|
-    outlines_all[(number + 1)..].each do |other|
+  boxes.each_with_index do |one, number|
+    boxes[(number + 1)..].each do |other|
       overlap = one & other
       overlap.empty? || overlap.width == 0 || overlap.height == 0 || found << ["two slices overlap", overlap]
     end
   end
 end
 
+# a band across the whole array on a line, less what the layer covers
+def band_gap(frame, y, half, region)
+  RBA::Region::new(RBA::Box::new(frame.left, y - half, frame.right, y + half)) - region
+end
+
 DeckRules.run(results, "rails") do |found|
   metal1 = polygons(8, 0).data.merged
-  rows = frame.height / height
-  lines = (0..rows).collect { |row| ["VSS", frame.bottom + row * height] } +
-          (0...rows).collect { |row| ["VDD", frame.bottom + row * height + middle] }
-  lines.each do |name, y|
-    gap = RBA::Region::new(RBA::Box::new(frame.left, y - rail, frame.right, y + rail)) - metal1
+  vss_lines.collect { |y| ["VSS", y] }.concat(vdd_lines.collect { |y| ["VDD", y] }).each do |name, y|
+    gap = band_gap(frame, y, rail, metal1)
     gap.is_empty? || found << ["the #{name} rail at y = #{DeckRules.um(y)} um is not one band across the array", gap]
   end
 end
 
 DeckRules.run(results, "nwell") do |found|
   nwell = polygons(31, 0).data.merged
-  (0...(frame.height / height)).each do |row|
-    y = frame.bottom + row * height + middle
-    gap = RBA::Region::new(RBA::Box::new(frame.left, y - reach, frame.right, y + reach)) - nwell
+  vdd_lines.each do |y|
+    gap = band_gap(frame, y, reach, nwell)
     gap.is_empty? || found << ["NWell of the row at y = #{DeckRules.um(y)} um is not one band across the array", gap]
   end
 end
 
-# each pin footprint of a slice on an inner edge, with the neighbour whose opposite side holds the line,
-# and the footprints on the array's outline
-outer = []
-DeckRules.run(results, "inner_pins") do |found|
-  faces = Hash::new { |hash, key| hash[key] = [] }
-  usable.each do |slice|
-    slice.pins.each do |index, box|
-      footprints(slice.outline, box).each { |side, line, lo, hi| faces[[slice.object_id, side]] << [index, line, lo, hi, box] }
+DeckRules.run(results, "ties") do |found|
+  activ = polygons(1, 0).data.merged
+  psd = polygons(14, 0).data.merged
+  vss_lines.each do |y|
+    gap = band_gap(frame, y, tie, activ)
+    gap.is_empty? || found << ["the substrate tie's Activ at y = #{DeckRules.um(y)} um is not one band across the array", gap]
+    gap = RBA::Region::new(RBA::Box::new(frame.left - overhang, y - tie_psd, frame.right + overhang, y + tie_psd)) - psd
+    gap.is_empty? || found << ["the substrate tie's pSD at y = #{DeckRules.um(y)} um is not one band across the array with its overhang", gap]
+  end
+end
+
+DeckRules.run(results, "crossing") do |found|
+  outside = RBA::Region::new(frame)
+  bands = lambda do |half, ends|
+    vss_lines.inject(RBA::Region::new) do |all, y|
+      all + RBA::Region::new(RBA::Box::new(frame.left - ends, y - half, frame.right + ends, y + half))
     end
   end
-  on_frame = lambda do |side, line|
-    { "left" => frame.left, "right" => frame.right, "bottom" => frame.bottom, "top" => frame.top }[side] == line
+  allowed = { [8, 0] => bands.call(rail, 0), [8, 2] => bands.call(rail, 0), [1, 0] => bands.call(tie, 0),
+              [6, 0] => bands.call(tie, 0), [14, 0] => bands.call(tie_psd, overhang) }
+  layout.layer_indexes.each do |index|
+    info = layout.get_info(index)
+    next if [info.layer, info.datatype] == [189, 4]
+    past = DeckRules.shapes_of(layout, $cell, index) - outside
+    past -= allowed.fetch([info.layer, info.datatype], RBA::Region::new)
+    past.is_empty? || found << ["#{info.layer}/#{info.datatype} reaches past the array's outline", past]
   end
-  usable.each do |slice|
-    %w[left right bottom top].each do |side|
-      faces[[slice.object_id, side]].each do |index, line, lo, hi, box|
-        if on_frame.call(side, line)
-          outer << [slice, index, box]
-          next
+end
+
+DeckRules.run(results, "inner_pins") do |found|
+  [%w[right left], %w[top bottom]].each do |low_side, high_side|
+    # the edges between slices, the edges that face no slice, and the pins on each side of them
+    sides = { low_side => RBA::Region::new, high_side => RBA::Region::new }
+    pins = Hash::new { |hash, key| hash[key] = RBA::Region::new }
+    usable.each do |slice|
+      o = slice.outline
+      spans = { "left" => [o.left, o.bottom, o.top], "right" => [o.right, o.bottom, o.top],
+                "bottom" => [o.bottom, o.left, o.right], "top" => [o.top, o.left, o.right] }
+      [low_side, high_side].each { |side| sides[side].insert(on_line(side, *spans[side])) }
+      slice.pins.each do |index, box|
+        footprints(o, box).each do |side, line, lo, hi|
+          pins[[side, index]].insert(on_line(side, line, lo, hi)) if sides.key?(side)
         end
-        vertical = %w[left right].include?(side)
-        neighbour = usable.find do |other|
-          next false if other.equal?(slice)
-          o = other.outline
-          if vertical
-            (side == "left" ? o.right : o.left) == line && o.bottom <= lo && hi <= o.top
-          else
-            (side == "bottom" ? o.top : o.bottom) == line && o.left <= lo && hi <= o.right
-          end
-        end
-        name = layout.get_info(index).to_s
-        unless neighbour
-          found << ["a #{name} pin of #{where(slice)} on its #{side} edge faces no slice's edge", box]
-          next
-        end
-        partner = faces[[neighbour.object_id, OPPOSITE[side]]].any? do |other_index, other_line, other_lo, other_hi, _|
-          other_index == index && other_line == line && other_lo == lo && other_hi == hi
-        end
-        partner || found << ["a #{name} pin of #{where(slice)} on its #{side} edge meets no #{name} pin of the same span " \
-                             "on #{where(neighbour)}", box]
+      end
+    end
+    outline_lines = low_side == "right" ? [frame.left, frame.right].collect { |x| on_line("left", x, frame.bottom, frame.top) } :
+                                          [frame.bottom, frame.top].collect { |y| on_line("bottom", y, frame.left, frame.right) }
+    shared = sides[low_side] & sides[high_side]
+    open = (sides[low_side] ^ sides[high_side]) - DeckRules.region_of(outline_lines)
+    pins.keys.collect(&:last).uniq.each do |index|
+      name = layout.get_info(index).to_s
+      low, high = pins[[low_side, index]].merged, pins[[high_side, index]].merged
+      ((low ^ high) & shared).each do |piece|
+        found << ["#{name} pins on the two sides of an edge between slices cover different spans there", piece.bbox.enlarged(grid, grid)]
+      end
+      ((low + high) & open).merged.each do |piece|
+        found << ["a #{name} pin on a slice's edge faces no slice and lies off the array's outline", piece.bbox.enlarged(grid, grid)]
       end
     end
   end
@@ -247,17 +305,23 @@ DeckRules.run(results, "array_pins") do |found|
     info = layout.get_info(index)
     text_index = DeckRules.index(layout, info.layer, 25)
     texts[index] = []
-    next unless text_index
-    top.shapes(text_index).each { |shape| texts[index] << shape.text if shape.is_text? }
+    top.shapes(text_index).each { |shape| texts[index] << shape.text if shape.is_text? } if text_index
   end
   own_pins.each do |index, box|
-    name = layout.get_info(index).to_s
-    touches = footprints(frame, box).any?
-    inside = (RBA::Region::new(box) - RBA::Region::new(frame) - DeckRules.region_of(outer.select { |_, i, _| i == index }.collect(&:last))).is_empty?
-    touches || found << ["an array pin on #{name} does not lie on the array's outline", box]
-    inside || found << ["an array pin on #{name} reaches past the outline where no slice pin does", box]
+    info = layout.get_info(index)
+    name = info.to_s
+    outer_here = DeckRules.region_of(outer.select { |_, i, _| i == index }.collect(&:last))
+    footprints(frame, box).any? || found << ["an array pin on #{name} does not lie on the array's outline", box]
+    (RBA::Region::new(box) - RBA::Region::new(frame) - outer_here).is_empty? ||
+      found << ["an array pin on #{name} reaches past the outline where no slice pin does", box]
     on = texts[index].select { |text| box.contains?(text.position) }
     on.size == 1 || found << ["an array pin on #{name} carries #{on.size} labels, not one", box]
+    metal = DeckRules.index(layout, info.layer, 0)
+    bare = RBA::Region::new(box) - (metal ? DeckRules.shapes_of(layout, $cell, metal) : RBA::Region::new)
+    bare.is_empty? || found << ["an array pin on #{name} is not over drawn metal of #{info.layer}/0", bare]
+    under = DeckRules.region_of(usable.flat_map { |slice| slice.pins.select { |i, pin| i == index && !(pin & box).empty? && (pin & box).area > 0 }.collect(&:last) })
+    (under ^ RBA::Region::new(box)).is_empty? ||
+      found << ["an array pin on #{name} is not exactly the slice pins under it", RBA::Region::new(box) + under]
   end
   texts.each do |index, list|
     list.each do |text|

@@ -104,6 +104,33 @@ module DeckRules
     RBA::Region::new(iterator)
   end
 
+  # the kit's rule file: $PDK_ROOT's unless the deck was given one
+  def self.kit_rules_path(given)
+    return given.to_s unless given.to_s.empty?
+    root = ENV["PDK_ROOT"].to_s.empty? ? "/opt/pdk" : ENV["PDK_ROOT"]
+    File.join(root, "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
+  end
+
+  # the kit's rule values of the keys, and its manufacturing grid as "grid", in nm
+  def self.kit_rules(path, keys)
+    File.file?(path) || stop("no file #{path}")
+    File.readable?(path) || stop("#{path} cannot be read")
+    begin
+      require "json"
+      rules = JSON.parse(File.read(path)).fetch("drc_rules")
+    rescue KeyError, JSON::ParserError, SystemCallError => error
+      stop("#{path} does not read as the kit's rule values: #{error.message.lines.first.strip}")
+    end
+    rules.is_a?(Hash) || stop("#{path} does not read as the kit's rule values: drc_rules is no table")
+    (["grid"] + keys).to_h do |key|
+      value = rules[key]
+      value.is_a?(Numeric) && value > 0 || stop("#{path} gives no rule value #{key}")
+      nanometres = (value * 1000).round
+      (value * 1000 - nanometres).abs < 1e-6 || stop("#{path} gives #{key} = #{value} um, no whole number of nanometres")
+      [key, nanometres]
+    end
+  end
+
   # the layer index of layer/datatype, or nil where the layout has none
   def self.index(layout, layer, datatype)
     layout.find_layer(layer, datatype)

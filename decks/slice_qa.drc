@@ -19,15 +19,22 @@ DeckRules.clear(report_path)
 
 # inputs
 template_path = $template.to_s.empty? ? File.join(here, "..", "spec", "template.toml") : $template.to_s
-kit_root = ENV["PDK_ROOT"].to_s.empty? ? "/opt/pdk" : ENV["PDK_ROOT"]
-kit_rules_path = $kit_rules.to_s.empty? ?
-  File.join(kit_root, "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json") : $kit_rules.to_s
+kit_rules_path = DeckRules.kit_rules_path($kit_rules)
 stop("no input: pass -rd input=CELL.gds") if $input.to_s.empty?
 stop("no cell: pass -rd cell=CELL") if $cell.to_s.empty?
 stop("no schematic: pass -rd cdl=CELL.cdl") if $cdl.to_s.empty?
 
+# the kit's least spaces and their wide-metal forms, each with the layers it holds for
+SPACES = [[[1], "Activ", "Act_b"], [[5], "GatPoly", "Gat_b"], [[6], "Cont", "Cnt_b"], [[8], "Metal1", "M1_b"],
+          [[19], "Via1", "V1_b"], [[10, 30, 50, 67], "Metal2 to Metal5", "Mn_b"], [[29, 49, 66], "Via2 to Via4", "Vn_b"],
+          [[125], "TopVia1", "TV1_b"], [[126], "TopMetal1", "TM1_b"], [[133], "TopVia2", "TV2_b"],
+          [[134], "TopMetal2", "TM2_b"]].freeze
+WIDE = [[[8], "Metal1", "M1_e", "M1_e_w"], [[10, 30, 50, 67], "Metal2 to Metal5", "Mn_e", "Mn_e_w"]].freeze
+rule = DeckRules.kit_rules(kit_rules_path, SPACES.collect(&:last) + WIDE.flat_map { |entry| entry[2, 2] } + ["Cnt_a"])
+grid = rule.fetch("grid")
+
 begin
-  template = SliceTemplate.read(template_path)
+  template = SliceTemplate.read(template_path, grid)
   family = template.family_of($cell)
 rescue SliceTemplate::Error => error
   stop(error.message)
@@ -37,24 +44,8 @@ layout = DeckRules.layout($input, $cell)
 source($input, $cell)
 flat
 
-[kit_rules_path, $cdl].each do |path|
-  File.file?(path) || stop("no file #{path}")
-  File.readable?(path) || stop("#{path} cannot be read")
-end
-
-begin
-  require "json"
-  kit = JSON.parse(File.read(kit_rules_path)).fetch("drc_rules")
-rescue KeyError, JSON::ParserError, SystemCallError => error
-  stop("#{kit_rules_path} does not read as the kit's rule values: #{error.message.lines.first.strip}")
-end
-
-# the kit's rule values that the deck uses, in nm
-rule = %w[Act_b Gat_b Cnt_a Cnt_b M1_b V1_b Mn_b Vn_b].to_h do |key|
-  value = kit[key]
-  value.is_a?(Numeric) && value > 0 || stop("#{kit_rules_path} gives no rule value #{key}")
-  [key, (value * 1000).round]
-end
+File.file?($cdl) || stop("no file #{$cdl}")
+File.readable?($cdl) || stop("#{$cdl} cannot be read")
 
 # the ports of the cell's subcircuit, continuation lines joined
 def cdl_ports(path, cell)
@@ -74,7 +65,6 @@ height = template.height
 middle = template.middle
 rail = template.rail_width / 2
 frame = RBA::Box::new(0, 0, width, height)
-grid = SliceTemplate::GRID
 
 def box(x0, y0, x1, y1)
   RBA::Region::new(RBA::Box::new(x0, y0, x1, y1))
@@ -223,21 +213,36 @@ DeckRules.run(results, "crossing") do |found|
 end
 
 DeckRules.run(results, "keep_out") do |found|
-  spaces = [[1, "Activ", "Act_b"], [5, "GatPoly", "Gat_b"], [6, "Cont", "Cnt_b"], [8, "Metal1", "M1_b"],
-            [19, "Via1", "V1_b"], [10, "Metal2", "Mn_b"], [29, "Via2", "Vn_b"], [30, "Metal3", "Mn_b"],
-            [49, "Via3", "Vn_b"], [50, "Metal4", "Mn_b"], [66, "Via4", "Vn_b"], [67, "Metal5", "Mn_b"]]
   allowed = {
     1 => region_of(ties), 6 => region_of(ties),
     8 => region_of(rails.values.flatten),
     10 => drawn(10, 2), 30 => drawn(30, 2),
   }
-  spaces.each do |layer, name, key|
-    space = rule.fetch(key)
+  # half a space, rounded up to the grid
+  margin_of = lambda do |space|
     margin = (space + 1) / 2
-    margin += grid - margin % grid unless margin % grid == 0
-    ring = RBA::Region::new(frame) - RBA::Region::new(RBA::Box::new(margin, margin, width - margin, height - margin))
-    near = (drawn(layer, 0) & ring) - allowed.fetch(layer, RBA::Region::new)
-    near.is_empty? || found << ["#{name} lies nearer than #{DeckRules.um(margin)} um (half of #{key}) to an edge", near]
+    margin % grid == 0 ? margin : margin + grid - margin % grid
+  end
+  ring = lambda do |margin|
+    RBA::Region::new(frame) - RBA::Region::new(RBA::Box::new(margin, margin, width - margin, height - margin))
+  end
+  SPACES.each do |layers, name, key|
+    margin = margin_of.call(rule.fetch(key))
+    layers.each do |layer|
+      near = (drawn(layer, 0) & ring.call(margin)) - allowed.fetch(layer, RBA::Region::new)
+      near.is_empty? || found << ["#{name} on #{layer}/0 lies nearer than #{DeckRules.um(margin)} um (half of #{key}) to an edge", near]
+    end
+  end
+  # a wide line keeps half the wide-metal space, as the kit finds wide lines
+  WIDE.each do |layers, name, key, wide_key|
+    margin = margin_of.call(rule.fetch(key))
+    half_width = rule.fetch(wide_key) / 2
+    layers.each do |layer|
+      wide = drawn(layer, 0).sized(-half_width).sized(half_width)
+      near = (wide & ring.call(margin)) - allowed.fetch(layer, RBA::Region::new)
+      near.is_empty? || found << ["#{name} wider than #{DeckRules.um(rule.fetch(wide_key))} um on #{layer}/0 lies nearer than " \
+                                  "#{DeckRules.um(margin)} um (half of #{key}) to an edge", near]
+    end
   end
 end
 

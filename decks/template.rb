@@ -12,7 +12,6 @@ module SliceTemplate
   class Error < StandardError
   end
 
-  GRID = 5
   BARE_KEY = /[A-Za-z0-9_-]+/
   NUMBER = /[+-]?[0-9]+(\.[0-9]+)?(?![0-9A-Za-z_.])/
   METAL2_TRACKS = %w[tA tC tS].freeze
@@ -139,9 +138,12 @@ module SliceTemplate
   class Template
     attr_reader :path, :families
 
-    def initialize(path, data)
+    attr_reader :grid
+
+    def initialize(path, data, grid)
       @path = path
       @data = data
+      @grid = grid
       @lengths = {}
       @families = []
     end
@@ -151,7 +153,7 @@ module SliceTemplate
       @lengths.fetch(key) { raise Error, "#{@path}: #{key} is no length of the template" }
     end
 
-    # every length in nm, refused where it is missing, not a number, not positive or off the 5 nm grid
+    # every length in nm, refused where it is missing, not a number, not positive or off the grid
     def read_lengths
       widths = lookup("widths")
       widths.is_a?(Hash) && !widths.empty? || raise(Error, "#{@path}: [widths] holds no family width")
@@ -166,7 +168,7 @@ module SliceTemplate
       ((value * 1000.0) - nanometres).abs < 1e-6 ||
         raise(Error, "#{@path}: #{key} = #{value} um is no whole number of nanometres")
       nanometres > 0 || raise(Error, "#{@path}: #{key} = #{value} must be a positive length in um")
-      nanometres % GRID == 0 || raise(Error, "#{@path}: #{key} = #{value} um is off the #{GRID} nm grid")
+      nanometres % @grid == 0 || raise(Error, "#{@path}: #{key} = #{value} um is off the #{@grid} nm grid")
       @lengths[key] = nanometres
     end
 
@@ -255,8 +257,9 @@ module SliceTemplate
     end
   end
 
-  # the template at path, with its port plans
-  def self.read(path)
+  # the template at path, with its port plans, every length on the kit's grid of `grid` nm
+  def self.read(path, grid)
+    grid.is_a?(Integer) && grid > 0 || raise(Error, "no manufacturing grid was given")
     path.to_s.empty? && raise(Error, "no template was given")
     File.file?(path) || raise(Error, "no template file #{path}")
     text = begin
@@ -269,6 +272,6 @@ module SliceTemplate
     rescue Error => error
       raise Error, "#{path}: #{error.message}"
     end
-    Template.new(path, data).read_lengths.read_families
+    Template.new(path, data, grid).read_lengths.read_families
   end
 end

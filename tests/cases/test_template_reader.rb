@@ -14,7 +14,7 @@ class TemplateReaderTest < Minitest::Test
     Dir.mktmpdir do |folder|
       path = File.join(folder, "template.toml")
       File.write(path, text)
-      SliceTemplate.read(path)
+      SliceTemplate.read(path, 5)
     end
   end
 
@@ -51,6 +51,21 @@ class TemplateReaderTest < Minitest::Test
     refused(altered("tA =", "tA = 0.9601"), "no whole number of nanometres")
     refused(altered("width = 0.44", "width = 0"), "rails.width = 0 must be a positive length")
     refused(altered("width = 0.44", "width = -0.44"), "rails.width = -0.44 must be a positive length")
+  end
+
+  def test_the_grid_is_the_one_given
+    Dir.mktmpdir do |folder|
+      path = File.join(folder, "template.toml")
+      File.write(path, altered("tA =", "tA = 0.965"))
+      error = assert_raises(SliceTemplate::Error) { SliceTemplate.read(path, 10) }
+      assert_includes(error.message, "metal2.tA = 0.965 um is off the 10 nm grid")
+      File.write(path, COMMITTED)
+      assert_equal(960, SliceTemplate.read(path, 10).track("tA"))
+      [nil, 0, 5.0].each do |grid|
+        error = assert_raises(SliceTemplate::Error) { SliceTemplate.read(path, grid) }
+        assert_includes(error.message, "no manufacturing grid was given")
+      end
+    end
   end
 
   def test_missing_keys_are_named
@@ -118,9 +133,9 @@ class TemplateReaderTest < Minitest::Test
   end
 
   def test_missing_and_unreadable_files_fail
-    error = assert_raises(SliceTemplate::Error) { SliceTemplate.read(File.join(ROOT, "spec", "absent.toml")) }
+    error = assert_raises(SliceTemplate::Error) { SliceTemplate.read(File.join(ROOT, "spec", "absent.toml"), 5) }
     assert_includes(error.message, "no template file")
-    error = assert_raises(SliceTemplate::Error) { SliceTemplate.read("") }
+    error = assert_raises(SliceTemplate::Error) { SliceTemplate.read("", 5) }
     assert_includes(error.message, "no template was given")
     refused("", "the key widths is missing")
   end
