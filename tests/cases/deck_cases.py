@@ -24,7 +24,7 @@ import klayout.db as db
 ROOT = Path(__file__).resolve().parents[2]
 GRID = 5
 TIME_OUT = 300
-# the decks that check the layout against the cell's schematic and the kit's rule values
+# the decks that check the layout against the cell's schematic; every deck reads the kit's rule values
 SCHEMATIC_DECKS = {"slice_qa"}
 KIT_RULES = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 NAME = re.compile(r"[A-Za-z][A-Za-z0-9_]*\Z")
@@ -38,6 +38,7 @@ OPS = {
     "add": {"layer"},
     "relabel": {"layer", "window", "text"},
     "move_instance": {"of", "row", "column", "by"},
+    "group_rows": set(),
 }
 OP_OPTIONS = {"cell"}
 ADD_FORMS = [{"box"}, {"text", "at"}]
@@ -250,7 +251,7 @@ def read_case(table, where, deck):
 
 
 def read_input(table, where, deck):
-    changes = INPUT_CHANGES if deck in SCHEMATIC_DECKS else INPUT_CHANGES[:1]
+    changes = INPUT_CHANGES if deck in SCHEMATIC_DECKS else [key for key in INPUT_CHANGES if key != "cdl"]
     check_keys(table, INPUT_KEYS, set(changes) | {"gds", "cell", "miss"}, where)
     where = f"input {name(table['name'], where, 'name')}"
     altered = {key: read_change(table[key], where, key) for key in changes if key in table}
@@ -403,8 +404,34 @@ def move_instance(layout, cell, edit):
     return 1
 
 
+def group_rows(layout, cell, edit):
+    """Every array reference of the cell exploded, then the instances of each height moved into a row
+    cell of their own (ROW0 at the top), whose prBoundary spans the outlines of its instances."""
+    boundary = layout.find_layer(189, 4)
+    if boundary is None:
+        raise EditError("the layout has no prBoundary layer, so no row can have an outline")
+    for instance in list(cell.each_inst()):
+        if instance.is_regular_array():
+            instance.explode()
+    placed = [(instance.cell_inst.dup(), instance.trans.disp.y, instance.bbox_per_layer(boundary))
+              for instance in cell.each_inst()]
+    heights = sorted({y for _, y, _ in placed}, reverse=True)
+    cell.clear_insts()
+    for number, y in enumerate(heights):
+        if layout.has_cell(f"ROW{number}"):
+            raise EditError(f"the layout holds a cell ROW{number} already")
+        row = layout.create_cell(f"ROW{number}")
+        extent = db.Box()
+        for placement, _, box in [entry for entry in placed if entry[1] == y]:
+            row.insert(placement)
+            extent += box
+        row.shapes(boundary).insert(extent)
+        cell.insert(db.CellInstArray(row.cell_index(), db.Trans()))
+    return len(heights)
+
+
 EDITS = {"move": move, "stretch": stretch, "delete": delete, "add": add, "relabel": relabel,
-         "move_instance": move_instance}
+         "move_instance": move_instance, "group_rows": group_rows}
 
 
 def apply(layout, top, edit):

@@ -673,6 +673,206 @@ base = "PP_AND_FA"
 about = "PP_AND_FA without its VSS strap"
 fails = ["strap"]
 edits = [{ op = "delete", layers = ["10/0"], window = [1.33, 0.15, 1.55, 7.41] }]
+[[case]]
+name = "outline_off_origin_left"
+base = "FA_MIRROR"
+about = "prBoundary of the right size, one grid step left of the origin"
+fails = ["outline"]
+edits = [{ op = "move", layers = ["189/4"], window = [-0.01, -0.01, 7.69, 7.57], by = [-0.005, 0.0] }]
+
+[[case]]
+name = "outline_off_origin_down"
+base = "FA_MIRROR"
+about = "prBoundary of the right size, one grid step below the origin"
+fails = ["outline"]
+edits = [{ op = "move", layers = ["189/4"], window = [-0.01, -0.01, 7.69, 7.57], by = [0.0, -0.005] }]
+
+[[case]]
+name = "rail_vss_short_left"
+base = "FA_MIRROR"
+about = "the bottom VSS rail and its pin one grid step short of the left edge"
+fails = ["rails"]
+edits = [{ op = "stretch", layers = ["8/0", "8/2"], window = [-0.01, -0.23, 0.01, 0.23], by = [0.005, 0.0] }]
+
+[[case]]
+name = "rail_vdd_lowered"
+base = "FA_MIRROR"
+about = "the VDD rail, its pin and label one grid step down"
+fails = ["rails", "keep_out"]
+edits = [{ op = "move", layers = ["8/0", "8/2", "8/25"], window = [-0.01, 3.55, 7.69, 4.01], by = [0.0, -0.005] }]
+
+[[case]]
+name = "pin_yc_down"
+base = "FA_MIRROR"
+about = "the CI pin shape and label one grid step below yC, its wire in place"
+fails = ["pins", "keep_out"]
+edits = [{ op = "move", layers = ["30/2", "30/25"], window = [7.19, 2.41, 7.69, 2.63], by = [0.0, -0.005] }]
+
+[[case]]
+name = "psd_past"
+base = "FA_MIRROR"
+about = "the top PMOS pSD band one grid step past the right edge"
+fails = ["wells", "crossing"]
+edits = [{ op = "stretch", layers = ["14/0"], window = [7.67, 3.95, 7.69, 5.87], by = [0.005, 0.0] }]
+
+[[case]]
+name = "ntap_left_short"
+base = "FA_MIRROR"
+about = "the NWell tie one grid step short at its left end"
+fails = ["ties"]
+edits = [{ op = "stretch", layers = ["1/0"], window = [0.23, 3.62, 0.25, 3.94], by = [0.005, 0.0] }]
+
+[[case]]
+name = "ntap_left_long"
+base = "FA_MIRROR"
+about = "the NWell tie one grid step long at its left end"
+fails = ["ties"]
+edits = [{ op = "stretch", layers = ["1/0"], window = [0.23, 3.62, 0.25, 3.94], by = [-0.005, 0.0] }]
+
+[[case]]
+name = "ntap_low"
+base = "FA_MIRROR"
+about = "the NWell tie's top edge one grid step lower"
+fails = ["ties"]
+edits = [{ op = "stretch", layers = ["1/0"], window = [0.23, 3.925, 7.45, 3.935], by = [0.0, -0.005] }]
+
+[[case]]
+name = "ntap_high"
+base = "FA_MIRROR"
+about = "the NWell tie's top edge one grid step higher"
+fails = ["ties"]
+edits = [{ op = "stretch", layers = ["1/0"], window = [0.23, 3.925, 7.45, 3.935], by = [0.0, 0.005] }]
+
+[[case]]
+name = "ptap_psd_low"
+base = "FA_MIRROR"
+about = "the bottom tie's pSD one grid step lower at its bottom edge"
+fails = ["ties", "crossing"]
+edits = [{ op = "stretch", layers = ["14/0"], window = [-0.08, -0.185, 7.76, -0.175], by = [0.0, -0.005] }]
+
+[[case]]
+name = "ptap_contact_left"
+base = "FA_MIRROR"
+about = "one contact of the bottom tie one grid step left of its half-pitch point"
+fails = ["ties"]
+edits = [{ op = "move", layers = ["6/0"], window = [3.51, -0.09, 3.69, 0.09], by = [-0.005, 0.0] }]
+
+[[case]]
+name = "ptap_contact_down"
+base = "FA_MIRROR"
+about = "one contact of the bottom tie one grid step below the edge"
+fails = ["ties"]
+edits = [{ op = "move", layers = ["6/0"], window = [3.51, -0.09, 3.69, 0.09], by = [0.0, -0.005] }]
+
+[[case]]
+name = "strap_break"
+base = "FA_MIRROR"
+about = "FA_MIRROR's VSS strap broken by one grid step at VDD's height"
+fails = ["strap"]
+edits = [
+  { op = "delete", layers = ["10/0"], window = [7.09, 0.15, 7.31, 7.41] },
+  { op = "add", layer = "10/0", box = [7.1, 0.155, 7.3, 3.78] },
+  { op = "add", layer = "10/0", box = [7.1, 3.785, 7.3, 7.405] },
+]
+
+[[case]]
+name = "keep_out_wide_metal1_at_limit"
+base = "FA_MIRROR"
+about = "a 0.35 um wide box on 8/0 0.110 um from the left edge"
+fails = []
+edits = [{ op = "add", layer = "8/0", box = [0.11, 3.0, 0.46, 4.7] }]
+
+[[case]]
+name = "keep_out_wide_metal1_past"
+base = "FA_MIRROR"
+about = "the same box one grid step nearer the left edge"
+fails = ["keep_out"]
+edits = [{ op = "add", layer = "8/0", box = [0.105, 3.0, 0.455, 4.7] }]
+
+[[case]]
+name = "keep_out_wide_metal2_at_limit"
+base = "FA_MIRROR"
+about = "a 0.40 um wide box on 10/0 0.120 um from the left edge"
+fails = []
+edits = [{ op = "add", layer = "10/0", box = [0.12, 3.0, 0.52, 4.7] }]
+
+[[case]]
+name = "keep_out_wide_metal2_past"
+base = "FA_MIRROR"
+about = "the same box one grid step nearer the left edge"
+fails = ["keep_out"]
+edits = [{ op = "add", layer = "10/0", box = [0.115, 3.0, 0.515, 4.7] }]
+
+[[case]]
+name = "keep_out_wide_metal5_at_limit"
+base = "FA_MIRROR"
+about = "a 0.40 um wide box on 67/0 0.120 um from the left edge"
+fails = []
+edits = [{ op = "add", layer = "67/0", box = [0.12, 3.0, 0.52, 4.7] }]
+
+[[case]]
+name = "keep_out_wide_metal5_past"
+base = "FA_MIRROR"
+about = "the same box one grid step nearer the left edge"
+fails = ["keep_out"]
+edits = [{ op = "add", layer = "67/0", box = [0.115, 3.0, 0.515, 4.7] }]
+
+[[case]]
+name = "keep_out_topvia1_at_limit"
+base = "FA_MIRROR"
+about = "a 0.42 um wide box on 125/0 0.210 um from the left edge"
+fails = []
+edits = [{ op = "add", layer = "125/0", box = [0.21, 3.0, 0.63, 4.7] }]
+
+[[case]]
+name = "keep_out_topvia1_past"
+base = "FA_MIRROR"
+about = "the same box one grid step nearer the left edge"
+fails = ["keep_out"]
+edits = [{ op = "add", layer = "125/0", box = [0.205, 3.0, 0.625, 4.7] }]
+
+[[case]]
+name = "keep_out_topmetal1_at_limit"
+base = "FA_MIRROR"
+about = "a 1.64 um wide box on 126/0 0.820 um from the left edge"
+fails = []
+edits = [{ op = "add", layer = "126/0", box = [0.82, 3.0, 2.46, 4.7] }]
+
+[[case]]
+name = "keep_out_topmetal1_past"
+base = "FA_MIRROR"
+about = "the same box one grid step nearer the left edge"
+fails = ["keep_out"]
+edits = [{ op = "add", layer = "126/0", box = [0.815, 3.0, 2.455, 4.7] }]
+
+[[case]]
+name = "keep_out_topvia2_at_limit"
+base = "FA_MIRROR"
+about = "a 0.90 um wide box on 133/0 0.530 um from the left edge"
+fails = []
+edits = [{ op = "add", layer = "133/0", box = [0.53, 3.0, 1.43, 4.7] }]
+
+[[case]]
+name = "keep_out_topvia2_past"
+base = "FA_MIRROR"
+about = "the same box one grid step nearer the left edge"
+fails = ["keep_out"]
+edits = [{ op = "add", layer = "133/0", box = [0.525, 3.0, 1.425, 4.7] }]
+
+[[case]]
+name = "keep_out_topmetal2_at_limit"
+base = "FA_MIRROR"
+about = "a 1.64 um wide box on 134/0 1.000 um from the left edge"
+fails = []
+edits = [{ op = "add", layer = "134/0", box = [1.0, 3.0, 2.64, 4.7] }]
+
+[[case]]
+name = "keep_out_topmetal2_past"
+base = "FA_MIRROR"
+about = "the same box one grid step nearer the left edge"
+fails = ["keep_out"]
+edits = [{ op = "add", layer = "134/0", box = [0.995, 3.0, 2.635, 4.7] }]
+
 # inputs that the deck must refuse with status 2, naming what is wrong
 
 [[input]]
@@ -814,3 +1014,24 @@ base = "PP_AND_FA"
 about = "a cell of a family that the layout does not hold"
 cell = "FA_MIRROR"
 says = "holds no cell FA_MIRROR"
+
+[[input]]
+name = "kit_rules_without_grid"
+base = "FA_MIRROR"
+about = "the kit's rule values without the manufacturing grid"
+kit_rules = { replace = ["\"grid\"", "\"grid_x\""] }
+says = "gives no rule value grid"
+
+[[input]]
+name = "kit_rules_without_wide_space"
+base = "FA_MIRROR"
+about = "the kit's rule values without the wide Metal1 space"
+kit_rules = { replace = ["\"M1_e\"", "\"M1_x\""] }
+says = "gives no rule value M1_e"
+
+[[input]]
+name = "kit_rules_grid_off_nanometre"
+base = "FA_MIRROR"
+about = "a grid that is no whole number of nanometres"
+kit_rules = { replace = ["\"grid\": 0.005", "\"grid\": 0.0055"] }
+says = "no whole number of nanometres"

@@ -236,6 +236,32 @@ class Edits(Folder):
         self.assertEqual(origins(layout, "ARRAY", "SLICE"), [(-5, 2000), (0, 0), (1000, 0), (1000, 2000)])
         self.assertEqual(origins(layout, "ARRAY", "END"), [(2000, 2000), (2005, 0)])
 
+    def draw_outlined(self):
+        """OUTLINED: SLICE as a 2x2 array reference and END as a 1x2 one, each cell with a prBoundary."""
+        layout = db.Layout()
+        layout.dbu = 0.001
+        top = layout.create_cell("OUTLINED")
+        for name, width, x, columns in (("SLICE", 1000, 0, 2), ("END", 100, 2000, 1)):
+            cell = layout.create_cell(name)
+            cell.shapes(layout.layer(189, 4)).insert(db.Box(0, 0, width, 2000))
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x, 0), db.Vector(width, 0), db.Vector(0, 2000), columns, 2))
+        layout.write(str(self.gds / "OUTLINED.gds"))
+
+    def test_group_rows_puts_each_row_in_a_cell_with_its_outline(self):
+        self.draw_outlined()
+        layout = self.edited('{ op = "group_rows" }', base="OUTLINED")
+        self.assertEqual(sorted(instance.cell.name for instance in layout.cell("OUTLINED").each_inst()), ["ROW0", "ROW1"])
+        self.assertEqual(origins(layout, "ROW0", "SLICE"), [(0, 2000), (1000, 2000)])
+        self.assertEqual(origins(layout, "ROW1", "END"), [(2000, 0)])
+        self.assertEqual(boxes(layout, "ROW0", (189, 4)), [(0, 2000, 2100, 4000)])
+        self.assertEqual(boxes(layout, "ROW1", (189, 4)), [(0, 0, 2100, 2000)])
+
+    def test_group_rows_without_outlines_or_instances_is_refused(self):
+        self.assert_refused('{ op = "group_rows" }', says="no prBoundary layer", base="ARRAY")
+        self.draw_outlined()
+        self.assert_refused('{ op = "group_rows" }', '{ op = "group_rows", cell = "SLICE" }', says="selects nothing",
+                            base="OUTLINED")
+
     def test_move_instance_past_the_last_row_or_column_is_refused(self):
         for row, column in [(2, 0), (0, 2)]:
             with self.subTest(row=row, column=column):
@@ -349,7 +375,7 @@ class Manifest(Folder):
         self.assert_error(head + 'gds = "empty"\n', "input b: gds takes")
         self.assertEqual(self.manifest(head)[1][0].changes, {})
         self.assert_error(head + 'cdl = "missing"\n', "[[input]] number 1: unknown key cdl", deck="array")
-        self.assert_error(head + 'kit_rules = "missing"\n', "[[input]] number 1: unknown key kit_rules", deck="array")
+        self.assertEqual(self.manifest(head + 'kit_rules = "missing"\n', "array")[1][0].changes, {"kit_rules": "missing"})
         self.assertEqual(self.manifest(head + 'cdl = "missing"\n', "slice_qa")[1][0].changes, {"cdl": "missing"})
 
     def test_a_layout_case_may_alter_the_schematic_of_the_slice_deck_only(self):
