@@ -42,7 +42,10 @@ First review of the plan
        the abutments between the last column and the end cap by one grid step, and the array's lvs
        fails on it. slicegen also refuses an array whose end cap carries a track that meets no slice
        pin of the same name (the fault ``inputs_swapped_array``) or whose inner-edge pins do not meet.
-       Not built: ``library:deck:array.drc`` on the arrays and tiles.
+       ``make array-qa`` runs ``decks/array.drc`` on the four arrays, whose rule ``inner_pins`` fails an
+       inner edge where the pins of one layer cover other spans on its two sides, and ``make slice-qa``
+       runs ``decks/slice_qa.drc``, whose rule ``pins`` fails a slice off its family's port plan in
+       ``spec/template.toml``. The tiles are not built yet.
    * - 3
      - The restoring rule rejects a correct XNOR
      - serious
@@ -86,7 +89,10 @@ First review of the plan
        work.
      - The fault moves one slice instance of an array by one grid step, and its command runs array.drc
        alone.
-     - The rail-gap [[fault]]. Not built: ``library:fault:rail_gap``.
+     - The [[fault]] ``rail_gap``: the slice at row 1, column 1 of every array stands one grid step
+       right, and ``decks/array.drc`` run alone on ARR4X4_FA_MIRROR fails its rails rule, while
+       ``decks/slice_qa.drc`` passes every slice. In a 4 x 4 array the move opens the VDD rail and the
+       NWell but not the VSS rails, because the slices above and below draw the same VSS rails there.
    * - 8
      - A garbled match line skips the matched check
      - minor
@@ -226,7 +232,9 @@ the slice does now.
      - The LEF writer obstructs every drawn Metal1, Metal2 and Metal3 shape that is not a pin, so
        lef/FA_MIRROR.lef covers both jogs. Inner shapes keep at least half the least space from the
        edges.
-     - signoff's lef check. The edge keep-out waits for slice_qa.drc (``library:deck:slice_qa.drc``).
+     - signoff's lef check, and the rule ``keep_out`` of ``decks/slice_qa.drc``, with a case at half
+       the least space and one a grid step nearer for each of Activ, GatPoly, Cont, Metal1 to Metal5
+       and Via1 to Via4 (``make decks-test``).
    * - C6
      - Track positions in um need whole-nanometre arithmetic
      - minor
@@ -656,3 +664,116 @@ Partial-product slices placed over ripple slices and the reverse, and the arrays
 side by side, were clean in the kit's main and maximal decks in the reviewer's runs (outside CI).
 ``make abutment`` now stacks the slices of the two families as a tile does, each family over the other
 once (``tests/cases/abut_families.py``), and the same stack with two rows 5 nm apart must fail.
+
+Review of the slice and array decks
+-----------------------------------
+
+This step changed the plan in four places:
+
+- The port plan of each family (the port on each edge track) is written in ``spec/template.toml`` under
+  ``[ports]``, beside the frame's numbers. slicegen reads and checks it, a test compares every drawn
+  slice with it, and the slice check reads it, so the plan's port tables have one source.
+- The deck cases are made from the drawn layouts by ``tests/cases/deck_cases.py`` with KLayout's
+  database, where the plan names ``slicegen cases``. A case edits a drawn layout (moves or stretches
+  shapes, explodes an array reference, groups rows into cells), which KLayout's database does directly,
+  and the metal-join deck's cases are made the same way. ``make decks-test`` runs them, and ``make
+  decks`` runs both decks on every cell and then the cases.
+- The slice check refuses a slice two family widths wide, where finding 21 asks it to accept k family
+  widths with the tracks repeated in each column. The ports of each column (A0 on the right column, A1
+  on the left, for FA2_MIRROR) are not in the port plans yet, and the deck refuses what it cannot judge.
+  The pending row ``library:deck:two_columns`` holds this until FA2_MIRROR brings its cases.
+- The rail-gap fault opens the VDD rail and the NWell of a 4 x 4 array but not its VSS rails, which the
+  slices above and below the moved one draw on the same lines.
+
+A fresh reviewer read the requirements, the plan and the change at commit 9474d90, ran each case on
+copies, and found four serious faults and four minor ones. Every case below was run again on the
+mended decks. The cases named are in ``tests/cases/slice_qa.toml`` and ``tests/cases/array.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 22 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - D1
+     - The end caps were judged by no rule but rails, NWell and pins
+     - serious
+     - ENDCAP_FA inside ARR4X4_FA_MIRROR with its NWell 1 um past the array's right edge, with Metal2
+       0.06 um past it, or with no Activ, passed array.drc and the kit's DRC. The pending row of the end
+       caps said the kit's DRC judged them.
+     - array.drc has the rules ``ties`` (Activ and pSD bands on every VSS line across the array) and
+       ``crossing`` (nothing past the array's outline but the rails and ties). The pending row states
+       what is still not judged: the end caps' inner keep-out, their wells inside the band and an NWell
+       tie, which they lack.
+     - ``endcap_without_tie``, ``endcap_nwell_past``, ``endcap_strap_past``, ``tie_short``,
+       ``tie_psd_narrow``; the reviewer's three layouts now fail ``crossing`` or ``ties``.
+   * - D2
+     - Rows grouped into cells hid every inner abutment
+     - serious
+     - The case with every CI pin one step up, regrouped into four row cells with their own
+       prBoundary, passed array.drc.
+     - A slice is a cell with a prBoundary that places no such cell, found at any depth under the top
+       cell.
+     - ``rows_grouped`` (passes) and ``rows_grouped_pin_side_moved`` (fails ``inner_pins``).
+   * - D3
+     - A slice facing two neighbours along one edge failed
+     - serious
+     - A slice two family widths wide with one rail pin under two FA_MIRROR failed ``inner_pins``,
+       because each pin needed one neighbour covering its whole span.
+     - On each edge between slices the spans of each layer's pins are joined on each side and compared.
+     - ``rail_pin_split`` (a rail pin of two pieces under one of one piece, passes); the reviewer's
+       two-column layout now passes ``inner_pins``. A drawn two-column slice comes with FA2_MIRROR.
+   * - D4
+     - Array pins were not held to the metal and slice pins under them
+     - minor
+     - A labelled array pin with no metal under it, and an array pin one grid step wider than its slice
+       pin, passed.
+     - ``array_pins`` fails a pin that is not over drawn metal of its layer or not exactly the union of
+       the slice pins of its layer under it.
+     - ``array_pin_without_metal``, ``array_pin_wide``.
+   * - D5
+     - The keep-out used only the least spaces, up to Metal5
+     - minor
+     - Metal1 bars 0.35 um wide, 0.09 um inside each side edge, passed slice_qa.drc and stood 0.18 um
+       apart when the slice abutted itself, against M1.e's 0.22 um. TopMetal1 at an edge passed.
+     - ``keep_out`` holds lines wider than M1.e's and Mn.e's width to half of M1.e and Mn.e, found as the
+       kit finds them, and holds TopVia1, TopMetal1, TopVia2 and TopMetal2 to half their spaces. The
+       parallel-run condition of the wide spaces is not measured, so the rule can refuse a wide line that
+       the kit accepts.
+     - ``keep_out_wide_metal1``, ``_wide_metal2``, ``_wide_metal5``, ``_topvia1``, ``_topmetal1``,
+       ``_topvia2`` and ``_topmetal2``, each at the limit and one grid step past it.
+   * - D6
+     - The grid step was written into the decks
+     - minor
+     - Reasoned: ``GRID = 5`` stood in ``decks/template.rb``, while the kit's rule values give ``grid``.
+     - Both decks read the grid from the kit's rule values and check the template on it. The case runner
+       keeps 5 nm written in as its check of the manifests' own lengths.
+     - Input cases ``kit_rules_without_grid`` (both decks), ``kit_rules_grid_off_nanometre`` and
+       ``template_off_a_coarser_grid``; ``test_the_grid_is_the_one_given`` in the reader's tests.
+   * - D7
+     - Some limits had a case on one side only
+     - minor
+     - Reasoned from the manifests: the outline moved left and down, VDD lowered, a rail short at the left,
+       yC down, pSD past the right edge, the NWell tie's left end and height, the tie's pSD lower, a tie
+       contact left and down, a strap with a one-step break; in arrays the outline wider and lower, the
+       NWell band narrower, a pin one step narrower, and a pin on another layer.
+     - Each is a case now.
+     - The cases of those names in both manifests.
+   * - D8
+     - Finding 21's two-column slices are refused
+     - minor
+     - Reasoned: the outline rule wants exactly the family width.
+     - Not mended in this step, as stated in the list above.
+     - Not built: ``library:deck:two_columns``.
+
+When the manifests were first run, seven cases gave other verdicts than their manifests stated. In each,
+the deck gave what its rule says and the manifest had left out a consequence of the edit: a wire that
+reaches the edge where a pin was narrowed, moved or deleted also breaks the keep-out, a rail moved or
+widened leaves Metal1 near the side edges off the rails, the tie's pSD stretched upwards also grows its
+overhang past the outline, and a slice without its outline leaves the array's rail pins reaching past
+the outline where no judged slice pin does. The manifests were corrected. After the mending above, ten
+array cases in the same way also failed ``array_pins`` or ``crossing``, and were corrected too.

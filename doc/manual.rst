@@ -782,9 +782,9 @@ Slice check
 
 ``decks/slice_qa.drc`` checks that a slice keeps the frame and the port plan of ``spec/template.toml``,
 so that it abuts every slice of its family on all four sides. The kit's DRC judges a slice alone and
-cannot see this. The deck reads every frame number from the template and the kit's least spaces from
-the kit's rule values (``sg13g2_tech_default.json`` of the kit's KLayout DRC), and nothing of either is
-written into the deck. The frame it expects is the family's width by the slice height, with the origin
+cannot see this. The deck reads every frame number from the template, and the kit's manufacturing grid
+and spaces from the kit's rule values (``sg13g2_tech_default.json`` of the kit's KLayout DRC). No number
+of either is written into the deck. The frame it expects is the family's width by the slice height, with the origin
 at the lower left corner.
 
 .. list-table:: Rules of the slice check
@@ -809,9 +809,10 @@ at the lower left corner.
      - a shape of any layer reaches past the outline, other than the outer halves of the VSS rails and
        of the substrate ties (Metal1, Activ, Cont) and the ties' pSD with its overhang
    * - keep_out
-     - Activ, GatPoly, Cont, Metal1 to Metal5, or Via1 to Via4 lies nearer to an edge than half the
-       kit's least space of its layer (Act.b, Gat.b, Cnt.b, M1.b, V1.b, Mn.b, Vn.b), other than the rails,
-       the drawn pins and the substrate ties
+     - Activ, GatPoly, Cont, a metal or a via from Metal1 to TopMetal2 lies nearer to an edge than half
+       the kit's least space of its layer (Act.b, Gat.b, Cnt.b, M1.b, V1.b, Mn.b, Vn.b, TV1.b, TM1.b,
+       TV2.b, TM2.b), or a Metal1 to Metal5 line wider than M1.e's or Mn.e's width lies nearer than half
+       of M1.e or Mn.e, other than the rails, the drawn pins and the substrate ties
    * - wells
      - NWell is not exactly the band ``wells.nwell_reach`` each side of the middle line from edge to
        edge; pSD between the substrate ties is not exactly the two PMOS bands from ``wells.psd_inner``
@@ -826,7 +827,11 @@ at the lower left corner.
      - the two VSS rails are not one net through Metal1 to Metal5 and their vias alone
 
 pSD below the line halfway between a substrate tie's pSD and the PMOS band belongs to the tie, and
-above it to the PMOS, so that either one a grid step too far fails its own rule. The pins of the plan
+above it to the PMOS, so that either one a grid step too far fails its own rule. Half a space is
+rounded up to the grid. A wide line is found as the kit's DRC finds it, by shrinking the layer by half
+the width and growing it back. The wide-line spaces also ask for a parallel run, which the deck does not
+measure, so it may refuse a wide line that the kit accepts. The kit's widest-line spaces (M1.f, Mn.f)
+hold for lines over 10 um wide, which a slice 7.56 um high cannot hold. The pins of the plan
 lie on the Metal2 track positions of ``[metal2]`` and the Metal3 positions of ``[metal3]``. A slice of
 two or more family widths, such as FA2_MIRROR, is refused by the outline rule until the plan states
 the ports of each column.
@@ -855,8 +860,8 @@ and ``kit_rules`` to the kit's file under ``$PDK_ROOT`` (``/opt/pdk`` when unset
    * - ``DECK:`` and the reason, on standard error
      - 2
      - the deck cannot run: no ``input``, ``cell`` or ``cdl`` variable, a missing, unreadable or garbled
-       layout, template, CDL or kit file, a template key that is missing, garbled, not positive or off
-       the 5 nm grid, a port plan that breaks the rules above, a cell in no family of the template, a
+       layout, template, CDL or kit file, a rule value that the kit file lacks, a template key that is
+       missing, garbled, not positive or off the kit's grid, a port plan that breaks the rules above, a cell in no family of the template, a
        cell absent from the layout or from its CDL, a database unit other than 1 nm, a report that
        cannot be written, or a rule that raised an error
 
@@ -872,9 +877,12 @@ share the report and the summary lines through ``decks/rules.rb``.
 Array check
 -----------
 
-``decks/array.drc`` checks that an array is made of slices abutted on the template's grid. The slices
-are the instances in the array's top cell, each with one prBoundary box in its own cell. The array's
-frame is its own prBoundary, or where that is not one box, the extent of its slices.
+``decks/array.drc`` checks that an array is made of slices abutted on the template's grid. A slice is a
+cell with a prBoundary, placed at any depth under the array's top cell, that places no cell with a
+prBoundary itself. Rows or blocks grouped into cells of their own are therefore looked through, and
+their slices are judged edge by edge. The array's frame is its own prBoundary, or where that is not one
+box, the extent of its slices. The deck reads the kit's grid from the kit's rule values, as the slice
+check does.
 
 .. list-table:: Rules of the array check
    :header-rows: 1
@@ -897,24 +905,36 @@ frame is its own prBoundary, or where that is not one box, the extent of its sli
    * - nwell
      - NWell does not cover the band ``wells.nwell_reach`` each side of every row's VDD line across the
        whole array
+   * - ties
+     - Activ does not cover the band ``taps.ptap_height`` high on every VSS line across the whole array,
+       or pSD does not cover the band ``taps.ptap_psd_height`` high with ``taps.ptap_psd_overhang`` past
+       each end
+   * - crossing
+     - a shape of any layer reaches past the array's outline, other than the VSS rails, the substrate
+       ties' Activ and Cont within their bands, and the ties' pSD with its overhang
    * - inner_pins
-     - a pin shape of a slice that reaches an edge of its slice shared with another slice meets no pin of
-       the same layer and the same span along that edge on the other side, or faces no slice's edge at
-       all
+     - on an edge between slices, the pin shapes of one layer on one side cover other spans of the edge
+       than those on the other side; or a pin shape reaches a slice's edge that faces no slice and lies
+       off the array's outline
    * - array_pins
      - a pin shape of the top cell does not reach the array's outline, reaches past it where no slice
-       pin does, or carries no label or more than one; a label of the top cell lies on no pin; a pin
-       shape of a slice on the array's outline is not inside a pin shape of the top cell on the same
-       layer
+       pin does, carries no label or more than one, is not over drawn metal of its layer, or is not
+       exactly the union of the slice pins of its layer under it; a label of the top cell lies on no
+       pin; a pin shape of a slice on the array's outline is not inside a pin shape of the top cell on
+       the same layer
 
-A pin's span along an edge is the part of the edge that the pin shape covers, so a rail that straddles
-a VSS edge meets the neighbour's rail there, and an end cap's Metal3 pin, which spans the cap's whole
-width, meets the slice's pin on one side and is an array pin on the other.
+A pin's span along an edge is the part of the edge that the pin shape covers. The spans of each side
+are joined before they are compared, so one slice may face several neighbours along an edge (a slice
+two family widths wide under two slices of one width), and a rail pin drawn in two pieces meets a
+neighbour's rail pin drawn as one. A rail that straddles a VSS edge meets the neighbour's rail there, and
+an end cap's Metal3 pin, which spans the cap's whole width, meets the slice's pin on one side and is an
+array pin on the other. The end caps are not slices of the template, so the slice check does not run
+on them. The array check judges them as slices of the array, by the rules above.
 
 ::
 
     klayout -b -r decks/array.drc -rd input=ARRAY.gds -rd cell=ARRAY [-rd template=FILE]
-        [-rd report=FILE.lyrdb]
+        [-rd kit_rules=FILE] [-rd report=FILE.lyrdb]
 
 ``make array-qa`` runs the deck on every ``[[cell]]`` that is no slice of the template and writes
 ``build/decks/CELL/array.lyrdb``. Its results are those of the table above.
@@ -925,7 +945,8 @@ Cases of the layout checks
 Every rule of both decks has a passing case and a case one grid step past each of its limits, written
 as manifests in ``tests/cases/slice_qa.toml`` and ``tests/cases/array.toml``. A case names a drawn
 layout under ``build/gds``, the edits that make it (shapes moved, stretched, deleted or added, labels
-renamed, one slice of an array moved), and the rules that must fail. Every other rule must pass. An
+renamed, one slice of an array moved, an array's rows grouped into cells), and for the slice check an
+altered CDL, and the rules that must fail. Every other rule must pass. An
 input case alters the template, the CDL, the kit's rule file, the layout file or the cell name, and
 the deck must stop with status 2 and name the fault. ``tests/cases/deck_cases.py`` makes each case in
 ``build/cases/DECK`` with KLayout's database, runs the deck on all of them in parallel, and fails on
@@ -933,5 +954,6 @@ any unexpected verdict. A case that fails stays in its manifest with a ``miss`` 
 and is listed in ``signoff/pending``. ``make decks-test`` runs both manifests, and ``make decks`` runs
 both decks on every cell and then the cases.
 
-The reader of the template has its own tests in ``tests/cases/test_template_reader.rb`` (``klayout -b
--r``, part of ``make unit``).
+The reader of the template and the shared part of the decks have their own tests,
+``tests/cases/test_template_reader.rb`` and ``tests/cases/test_deck_rules.rb`` (run by ``klayout -b -r``
+in ``make unit``). The second shows that a rule that raises an error stops its deck with status 2.

@@ -33,7 +33,7 @@ and the planted faults, then prints `signoff/pending`.
 
 | Target | What it does |
 |---|---|
-| `make unit` | Rust tests (template, sizes, GDS read-back, LEF, device placement, the family width, the generator's wiring check and every track position of the template; the arrays' netlists, logic model, vectors, placement, pins and views; slicechar's runner, decks and measurements, some of them with ngspice), the tests of `bench/sizing`, the decks' template reader (`tests/cases/test_template_reader.rb`) and the deck case runner (`tests/cases/test_deck_cases.py`) |
+| `make unit` | Rust tests (template, sizes, GDS read-back, LEF, device placement, the family width, the generator's wiring check and every track position of the template; the arrays' netlists, logic model, vectors, placement, pins and views; slicechar's runner, decks and measurements, some of them with ngspice), the tests of `bench/sizing`, the decks' template reader and shared rule code (`tests/cases/test_template_reader.rb`, `test_deck_rules.rb`) and the deck case runner (`tests/cases/test_deck_cases.py`) |
 | `make metal-joined` | `decks/metal_joined.lvs` on every `[[cell]]` of `signoff/tunedslice.toml`: each net that the kit's LVS joins through diffusion, wells, ties or labels is one piece of metal |
 | `make metal-joined-test` | the cases of the metal-join deck, made from the drawn FA_MIRROR |
 | `make decks` | `make slice-qa`, `make array-qa` and `make decks-test` |
