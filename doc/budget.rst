@@ -96,6 +96,26 @@ commit that they name.
      - 6 min 49 s, 25 min 41 s of user time; in the sign-off run, logic took 165 s, the spec rows
        (eight kit comparisons and settling runs) 235 s and the faults 57 s
 
+   * - ``decks/array.drc`` on ARR4X4_PP_AND_FA and on ARR4X4_FA_MIRROR, nine rules (commit d7eea1b)
+     - ``farm-bench -n 5 -- klayout -b -r decks/array.drc -rd input=build/gds/ARR4X4_PP_AND_FA.gds
+       -rd cell=ARR4X4_PP_AND_FA``, and the same for ARR4X4_FA_MIRROR
+     - 5 each
+     - 3.46 s (2.43 to 3.53 s) and 2.58 s (2.37 to 3.17 s); KLayout started on an empty script took
+       2.20 s (1.80 to 2.54 s) in the same way, so the rules take about a second
+   * - ``decks/slice_qa.drc`` on PP_AND_FA, eight rules (commit d7eea1b)
+     - ``farm-bench -n 5 -- klayout -b -r decks/slice_qa.drc ...``
+     - 5
+     - 2.68 s (2.22 to 2.95 s)
+   * - Both decks on the four slices and four arrays, one after another (commit d7eea1b)
+     - ``farm-bench -n 3 -- make slice-qa array-qa``
+     - 3
+     - 17.4 s (17.3 to 19.1 s)
+   * - The 160 layout cases and 34 input cases of both decks, made and run on 8 workers (commit
+       d7eea1b)
+     - ``farm-bench -n 3 -- make decks-test``
+     - 3
+     - 63.2 s (63.1 to 64.8 s), 488 s of processor time
+
 The model load is a small part of a run, so grouping the points of an arc into one process saves
 little time per point; it still bounds the process count.
 
