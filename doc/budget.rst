@@ -141,6 +141,12 @@ CI wall time
    * - FA_AMA2, PP_AND_FA, PP_NAND_FA and the four arrays with their kit comparisons, settling
        benches, five faults and the abutment stacks (commit be3c667)
      - 326 s (1,289 s of user time)
+   * - ``decks/slice_qa.drc`` and ``decks/array.drc`` on every slice and array, their 194 cases, and
+       the faults pin_off_pitch and rail_gap (commit b93128c)
+     - 601 s (2,401 s of user time). The decks and their cases take about 85 s of it (the rows above),
+       and the faults 80 s against 57 s before, because each new fault rebuilds the views of a copy.
+       In this run signoff's logic check took 166 s and its spec rows 195 s; the logic check took
+       144 s at be3c667. The spread of those two from run to run has not been measured.
 
 Core-minutes of the planned work
 --------------------------------
