@@ -42,7 +42,7 @@ layout = DeckRules.layout($input, $cell)
 source($input, $cell)
 flat
 top = layout.cell($cell)
-boundary_index = DeckRules.index(layout, 189, 4)
+boundary_index = layout.find_layer(189, 4)
 
 # pin purpose layers
 pin_layers = layout.layer_indexes.select { |index| layout.get_info(index).datatype == 2 }
@@ -303,7 +303,7 @@ DeckRules.run(results, "array_pins") do |found|
   texts = {}
   pin_layers.each do |index|
     info = layout.get_info(index)
-    text_index = DeckRules.index(layout, info.layer, 25)
+    text_index = layout.find_layer(info.layer, 25)
     texts[index] = []
     top.shapes(text_index).each { |shape| texts[index] << shape.text if shape.is_text? } if text_index
   end
@@ -316,7 +316,7 @@ DeckRules.run(results, "array_pins") do |found|
       found << ["an array pin on #{name} reaches past the outline where no slice pin does", box]
     on = texts[index].select { |text| box.contains?(text.position) }
     on.size == 1 || found << ["an array pin on #{name} carries #{on.size} labels, not one", box]
-    metal = DeckRules.index(layout, info.layer, 0)
+    metal = layout.find_layer(info.layer, 0)
     bare = RBA::Region::new(box) - (metal ? DeckRules.shapes_of(layout, $cell, metal) : RBA::Region::new)
     bare.is_empty? || found << ["an array pin on #{name} is not over drawn metal of #{info.layer}/0", bare]
     under = DeckRules.region_of(usable.flat_map { |slice| slice.pins.select { |i, pin| i == index && !(pin & box).empty? && (pin & box).area > 0 }.collect(&:last) })

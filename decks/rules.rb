@@ -130,9 +130,4 @@ module DeckRules
       [key, nanometres]
     end
   end
-
-  # the layer index of layer/datatype, or nil where the layout has none
-  def self.index(layout, layer, datatype)
-    layout.find_layer(layer, datatype)
-  end
 end
