@@ -9,12 +9,13 @@ CELLS := $(shell $(KLAYOUT_PYTHON) -c 'import tomllib; print(*(cell["name"] for 
 SLICES := $(shell $(KLAYOUT_PYTHON) -c 'import tomllib; print(*(cell for family in tomllib.load(open("spec/template.toml", "rb"))["ports"].values() for cell in family["cells"]))')
 ARRAYS := $(filter-out $(SLICES),$(CELLS))
 SLICEGEN := target/release/slicegen
+SLICECHAR := target/release/slicechar
 SOURCES := Cargo.toml Cargo.lock $(shell find crates -name '*.rs' -o -name Cargo.toml)
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all views slices update-views test unit metal-joined metal-joined-test decks slice-qa array-qa decks-test abutment flattening sizing sweep kit-comparison signoff clean
+.PHONY: all views slices update-views lib update-lib step-study test unit metal-joined metal-joined-test decks slice-qa array-qa decks-test abutment flattening sizing sweep kit-comparison signoff clean
 
-all: views
+all: views lib
 
 $(SLICEGEN): $(SOURCES)
 	$(CARGO) build --release --locked
@@ -32,12 +33,34 @@ update-views: views
 	cp build/lef/*.lef lef/
 	cp build/cells/*.cdl build/cells/*.v cells/
 
+# the slices characterised at both corners on the netlists that signoff extract writes, into
+# build/lib/CORNER/tunedslice.lib with a report of each arc beside it, and the slices' Verilog models
+# with their specify blocks from the committed typical Liberty, into build/verilog; signoff's rebuilt
+# check compares both with the committed files
+lib: views
+	signoff extract signoff/tunedslice.toml $(SLICES)
+	$(SLICECHAR) liberty $(SLICES)
+	$(SLICECHAR) verilog --lib lib/typ_1p20V_25C/tunedslice.lib $(SLICES)
+
+# the solver study behind the characterisation's tolerances, on one arc deck of make lib, in
+# build/step_study/report.txt (not part of make test)
+step-study:
+	$(PYTHON) bench/char/step_study.py build/char/typ_1p20V_25C/FA_MIRROR/X_S_pos/deck.sp build/step_study
+
+# the Liberty just built copied into lib/, and the Verilog models' specify blocks written again from it
+update-lib: lib
+	@for folder in build/lib/*/; do corner=$$(basename $$folder); mkdir -p lib/$$corner; \
+	  cp $$folder/tunedslice.lib lib/$$corner/tunedslice.lib; done
+	$(SLICECHAR) verilog --lib lib/typ_1p20V_25C/tunedslice.lib $(SLICES)
+	cp $(foreach cell,$(SLICES),build/verilog/$(cell).v) cells/
+
 test: unit metal-joined metal-joined-test decks abutment flattening signoff
 
 unit:
 	$(CARGO) test --release --locked
 	$(PYTHON) -m unittest discover -s bench/sizing -p 'test_*.py'
 	$(PYTHON) -m unittest discover -s bench/arrays -p 'test_*.py'
+	$(PYTHON) -m unittest discover -s bench/char -p 'test_*.py'
 	klayout -b -r tests/cases/test_template_reader.rb
 	klayout -b -r tests/cases/test_deck_rules.rb
 	$(KLAYOUT_PYTHON) -m unittest discover -s tests/cases -p 'test_deck_cases.py'
@@ -118,7 +141,11 @@ kit-comparison: views
 	@status=0; for bench in $(KIT_BENCHES); do signoff sim signoff/tunedslice.toml $$bench || status=1; done; exit $$status
 
 signoff: views
+	@test -f build/lib/typ_1p20V_25C/tunedslice.lib -a -f build/lib/slow_1p08V_125C/tunedslice.lib || \
+	  { echo "signoff: no Liberty under build/lib to compare with lib/; make (or make lib) builds it" >&2; exit 2; }
 	signoff run signoff/tunedslice.toml; status=$$?; \
+	echo; echo "The Liberty's delays and slews against signoff's ngspice runs (bench/char/arc_errors.py):"; \
+	$(PYTHON) bench/char/arc_errors.py build/signoff/tunedslice/report.json || status=1; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 # FA_MIRROR's sizing variants drawn, extracted and compared with the kit's full adder in build/sweep;

@@ -59,6 +59,32 @@ pub const AMA2: Function = Function { name: "approximate mirror adder 2", interf
 pub const AND_FULL_ADDER: Function = Function { name: "full adder of AND(A, B), SI and CI", interface: &PARTIAL_PRODUCT, outputs: and_then_add };
 pub const NAND_FULL_ADDER: Function = Function { name: "full adder of NAND(A, B), SI and CI", interface: &PARTIAL_PRODUCT, outputs: nand_then_add };
 
+/// A slice as characterisation sees it: its function, that function in Liberty's words, and the
+/// ports that only pass through it, on wires that meet no device.
+#[derive(Clone, Copy, Debug)]
+pub struct Slice {
+    pub name: &'static str,
+    pub function: Function,
+    /// the two outputs' functions, in the interface's order
+    pub liberty: [&'static str; 2],
+    pub through: &'static [&'static str],
+}
+
+pub const SLICES: [Slice; 4] = [
+    Slice { name: "FA_MIRROR", function: FULL_ADDER, liberty: ["X^Y^CI", "(X&Y)|(CI&(X|Y))"], through: &["A"] },
+    Slice { name: "FA_AMA2", function: AMA2, liberty: ["CI&(!X|Y)", "X"], through: &["A"] },
+    Slice { name: "PP_AND_FA", function: AND_FULL_ADDER, liberty: ["(A&B)^SI^CI", "(A&B&SI)|(CI&((A&B)|SI))"], through: &["SD"] },
+    Slice { name: "PP_NAND_FA", function: NAND_FULL_ADDER, liberty: ["!(A&B)^SI^CI", "(!(A&B)&SI)|(CI&(!(A&B)|SI))"], through: &["SD"] },
+];
+
+/// The slice of a name.
+pub fn slice(name: &str) -> Result<&'static Slice, String> {
+    SLICES.iter().find(|slice| slice.name == name).ok_or_else(|| {
+        let known: Vec<&str> = SLICES.iter().map(|slice| slice.name).collect();
+        format!("slicechar knows no slice {name}; it characterises {}", known.join(", "))
+    })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -109,5 +135,18 @@ mod tests {
             }
             assert_eq!(interface.ports.len(), interface.inputs.len() + 4);
         }
+    }
+
+    #[test]
+    fn every_liberty_function_equals_the_truth_table() {
+        for slice in &SLICES {
+            for (output, text) in slice.liberty.iter().enumerate() {
+                let expression = crate::logic::Expression::parse(text).unwrap();
+                for state in 0..1u8 << slice.function.interface.inputs.len() {
+                    assert_eq!(expression.at_state(&slice.function, state).unwrap(), (slice.function.outputs)(state)[output], "{} {text} at {state:04b}", slice.name);
+                }
+            }
+        }
+        assert!(slice("nokit").unwrap_err().contains("knows no slice nokit"));
     }
 }

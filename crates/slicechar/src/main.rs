@@ -1,8 +1,10 @@
-//! slicechar: the comparison of a slice with its kit reference, and the study of its time step.
+//! slicechar: the comparison of a slice with its kit reference, the study of its time step, the
+//! characterisation that writes Liberty, and the Verilog specify blocks written from Liberty.
 
 use slicechar::bench::{self, Timestep};
 use slicechar::compare::{self, Options};
 use slicechar::runner;
+use slicechar::{characterise, function, liberty, specify};
 use std::path::PathBuf;
 use std::process::ExitCode;
 use std::time::Instant;
@@ -125,17 +127,114 @@ fn timestep(options: &Options) -> Result<(), String> {
     Ok(())
 }
 
+const LIBERTY_USAGE: &str = "usage: slicechar liberty [--limits FILE] [--netlists DIR] [--lef DIR] [--out DIR] [--work DIR] [--jobs N] CELL...
+  characterises each CELL's netlist DIR/CELL.spice (default build/extracted, from signoff extract) at every
+  [[corner]] of FILE (default signoff/tunedslice.limits.toml), and writes OUT/CORNER/tunedslice.lib and
+  OUT/CORNER/report.txt (default build/lib); run folders go under --work (default build/char)
+       slicechar verilog --lib FILE [--verilog DIR] [--out DIR] CELL...
+  writes OUT/CELL.v (default build/verilog): DIR/CELL.v (default cells) with its specify block from FILE";
+
+/// Flags with values, then the cells.
+fn flags(arguments: &[String], known: &[&str], usage: &str) -> Result<(std::collections::BTreeMap<String, String>, Vec<String>), String> {
+    let mut values = std::collections::BTreeMap::new();
+    let mut rest = arguments.iter();
+    let mut cells = Vec::new();
+    while let Some(word) = rest.next() {
+        if let Some(flag) = word.strip_prefix("--") {
+            if !known.contains(&flag) {
+                return Err(format!("unknown flag {word}\n{usage}"));
+            }
+            let Some(value) = rest.next() else { return Err(format!("{word} needs a value\n{usage}")) };
+            if values.insert(flag.to_string(), value.clone()).is_some() {
+                return Err(format!("{word} is given twice"));
+            }
+        } else {
+            cells.push(word.clone());
+        }
+    }
+    if cells.is_empty() {
+        return Err(format!("no cell named\n{usage}"));
+    }
+    Ok((values, cells))
+}
+
+fn liberty(arguments: &[String]) -> Result<(), String> {
+    let (values, cells) = flags(arguments, &["limits", "netlists", "lef", "out", "work", "jobs"], LIBERTY_USAGE)?;
+    let get = |flag: &str, default: &str| PathBuf::from(values.get(flag).map(String::as_str).unwrap_or(default));
+    let workers = match values.get("jobs") {
+        None => runner::default_workers(),
+        Some(value) => match value.parse::<usize>() {
+            Ok(count) if count > 0 => count,
+            _ => return Err(format!("--jobs takes a count of 1 or more, not '{value}'")),
+        },
+    };
+    let limits = get("limits", "signoff/tunedslice.limits.toml");
+    let corners = characterise::corners(&slicechar::spice::read(&limits, "limits file")?, &limits)?;
+    let pdk_root = std::env::var_os("PDK_ROOT").filter(|value| !value.is_empty()).ok_or("PDK_ROOT is not set, so the kit's models cannot be found")?;
+    let slices = cells.iter().map(|name| function::slice(name)).collect::<Result<Vec<_>, _>>()?;
+    let plan = characterise::Plan {
+        corners,
+        cells: slices,
+        netlists: get("netlists", "build/extracted"),
+        lef: get("lef", "lef"),
+        pdk_root: PathBuf::from(pdk_root),
+        work: get("work", "build/char"),
+    };
+    let started = Instant::now();
+    let run = characterise::run(&plan, workers)?;
+    let wall = started.elapsed().as_secs_f64();
+    let out = get("out", "build/lib");
+    let source = format!("the netlists {}/CELL.spice that signoff extract writes", plan.netlists.display());
+    for (corner, characterised) in &run.libraries {
+        let folder = out.join(&corner.name);
+        std::fs::create_dir_all(&folder).map_err(|error| format!("cannot make {}: {error}", folder.display()))?;
+        let path = folder.join("tunedslice.lib");
+        std::fs::write(&path, liberty::library(corner, characterised, &source)).map_err(|error| format!("cannot write {}: {error}", path.display()))?;
+        let report = folder.join("report.txt");
+        std::fs::write(&report, characterise::report(corner, characterised)).map_err(|error| format!("cannot write {}: {error}", report.display()))?;
+        println!("wrote {} and {}", path.display(), report.display());
+    }
+    println!(
+        "characterisation: {} ngspice processes on {workers} workers, {wall:.1} s wall, {:.1} core-minutes of ngspice",
+        run.processes,
+        run.process_seconds / 60.0
+    );
+    Ok(())
+}
+
+fn verilog(arguments: &[String]) -> Result<(), String> {
+    let (values, cells) = flags(arguments, &["lib", "verilog", "out"], LIBERTY_USAGE)?;
+    let lib = PathBuf::from(values.get("lib").ok_or(format!("--lib is needed\n{LIBERTY_USAGE}"))?);
+    let sources = PathBuf::from(values.get("verilog").map(String::as_str).unwrap_or("cells"));
+    let out = PathBuf::from(values.get("out").map(String::as_str).unwrap_or("build/verilog"));
+    let library = liberty::read(&slicechar::spice::read(&lib, "Liberty file")?).map_err(|error| format!("{}: {error}", lib.display()))?;
+    std::fs::create_dir_all(&out).map_err(|error| format!("cannot make {}: {error}", out.display()))?;
+    for cell in &cells {
+        let source = sources.join(format!("{cell}.v"));
+        let text = slicechar::spice::read(&source, "Verilog model")?;
+        let written = specify::rewrite(&text, &library, cell, &lib).map_err(|error| format!("{}: {error}", source.display()))?;
+        let path = out.join(format!("{cell}.v"));
+        std::fs::write(&path, written).map_err(|error| format!("cannot write {}: {error}", path.display()))?;
+        println!("wrote {}", path.display());
+    }
+    Ok(())
+}
+
 fn main() -> ExitCode {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
     let Some(command) = arguments.first() else {
         eprintln!("{USAGE}");
         return ExitCode::from(2);
     };
-    let result = options(&arguments[1..]).and_then(|options| match command.as_str() {
-        "compare" => compare(&options),
-        "timestep" => timestep(&options),
-        _ => Err(USAGE.to_string()),
-    });
+    let result = match command.as_str() {
+        "liberty" => liberty(&arguments[1..]),
+        "verilog" => verilog(&arguments[1..]),
+        _ => options(&arguments[1..]).and_then(|options| match command.as_str() {
+            "compare" => compare(&options),
+            "timestep" => timestep(&options),
+            _ => Err(format!("{USAGE}\n{LIBERTY_USAGE}")),
+        }),
+    };
     match result {
         Ok(()) => ExitCode::SUCCESS,
         Err(error) => {

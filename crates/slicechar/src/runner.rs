@@ -10,11 +10,13 @@ use std::sync::Mutex;
 /// The start-up file of every run folder: one thread and the kit's compiled models.
 pub const SPICEINIT: &str = include_str!("../../../bench/spiceinit");
 
+#[derive(Clone, Debug)]
 pub enum Deck {
     Text(String),
     File(PathBuf),
 }
 
+#[derive(Clone, Debug)]
 pub struct Job {
     pub name: String,
     pub deck: Deck,
