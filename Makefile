@@ -35,12 +35,13 @@ update-views: views
 
 # the slices characterised at both corners on the netlists that signoff extract writes, into
 # build/lib/CORNER/tunedslice.lib with a report of each arc beside it, and the slices' Verilog models
-# with their specify blocks from the committed typical Liberty, into build/verilog; signoff's rebuilt
-# check compares both with the committed files
+# with their specify blocks from the committed typical Liberty, into build/verilog beside the arrays'
+# models; signoff's rebuilt check compares both with the committed files, every model of cells/ included
 lib: views
 	signoff extract signoff/tunedslice.toml $(SLICES)
 	$(SLICECHAR) liberty $(SLICES)
 	$(SLICECHAR) verilog --lib lib/typ_1p20V_25C/tunedslice.lib $(SLICES)
+	cp $(foreach cell,$(ARRAYS),build/cells/$(cell).v) build/verilog/
 
 # the solver study behind the characterisation's tolerances, on one arc deck of make lib, in
 # build/step_study/report.txt (not part of make test)

@@ -81,7 +81,7 @@ commit that they name.
      - 64 s; the free walks took 3.1 and 3.4 s
 
    * - The settling bench of ARR4X4_PP_AND_FA at both corners, extraction included, with the
-       tolerances of slicechar's decks and the step left free (commit 25fb89f)
+       tolerances of slicechar's comparison decks and the step left free (commit 25fb89f)
      - ``farm-bench -n 3 --warmup 0 -- signoff sim signoff/tunedslice.toml settle_ARR4X4_PP_AND_FA``
      - 3
      - 153 s (143 to 164 s), 291 s of processor time
@@ -115,9 +115,35 @@ commit that they name.
      - ``farm-bench -n 3 -- make decks-test``
      - 3
      - 63.2 s (63.1 to 64.8 s), 488 s of processor time
+   * - Characterisation of the four slices at both corners: 82 ngspice processes (one for each of the
+       37 arcs and one for the static figures of each slice, at each corner), 4,950 state transients
+       over the table points (commit 7f0fd38, in ``make`` of ``.ci/run``)
+     - ``slicechar liberty FA_MIRROR FA_AMA2 PP_AND_FA PP_NAND_FA`` in ``make lib``, 8 workers
+     - 1
+     - 183.8 s, 23.9 core-minutes of ngspice processes. Two runs that shared the cores with a sign-off
+       run or with CI took 214 s (28.1 core-minutes) and 229 s (29.6 core-minutes)
+   * - The same with the comparison benches' tolerances (reltol 1e-4, trtol 1), before they were
+       changed
+     - the same command
+     - 1
+     - 99.9 s, 12.9 core-minutes of ngspice processes
+   * - signoff's liberty and arcs checks alone on the four slices at both corners (467 items), on the
+       Liberty of commit 7f0fd38
+     - ``signoff run signoff/tunedslice.toml --only liberty,arcs``
+     - 1
+     - 28.3 s, 168 s of user time; in a whole sign-off run, where other checks share the cores, arcs took
+       266 s
 
 The model load is a small part of a run, so grouping the points of an arc into one process saves
 little time per point; it still bounds the process count.
+
+Characterisation measures every side state at every table point, 99 state transients per point over
+the four slices. The tighter tolerances cost about 1.8 to 2.3 times the run time of the comparison
+benches' (doc/manual.rst, section Characterisation). Each window after an input edge lasts 5 ns and
+twice the ramp, while the slowest delay in the tables is 1.48 ns, so the window is a lever too. The
+plan's 11 cells would take about 180 core-minutes in this way, which is why candidate states are to
+be chosen before a five-input cell is characterised (doc/design_review.rst, finding C1, and the
+pending row ``library:budget:characterisation``).
 
 CI wall time
 ------------
@@ -147,6 +173,10 @@ CI wall time
        and the faults 80 s against 57 s before, because each new fault rebuilds the views of a copy.
        In this run signoff's logic check took 166 s and its spec rows 195 s; the logic check took
        144 s at be3c667. The spread of those two from run to run has not been measured.
+   * - The characterisation of the four slices in ``make``, signoff's liberty and arcs checks on their
+       Liberty at both corners, and the specify blocks (commit 7f0fd38)
+     - 1,025 s. Characterisation took 184 s of it, and in the sign-off run arcs took 144 s, logic
+       211 s, the spec rows 269 s and the faults 74 s, checks that run side by side.
 
 Core-minutes of the planned work
 --------------------------------

@@ -82,6 +82,7 @@ First review of the plan
      - One process per arc looping over points, ``set num_threads=1`` in every run folder, one
        ``signoff run``, a core-minute budget.
      - doc/budget.rst, with the seconds measured on FA_MIRROR and the CI wall time of each landing.
+       Characterisation runs 82 processes for the four slices at both corners (finding C1 below).
    * - 7
      - The rail-gap fault was caught by the wrong deck
      - minor
@@ -155,8 +156,12 @@ with its step left free, against the same case with a cap ten times smaller than
        no bench printed it. The slowest side state at 0.60 V therefore depends on the previous
        vector. The untimed ``when`` half needs a Liberty writer.
      - Characterisation takes the slowest state separately for each output edge and sense, and
-       writes the worst tables as default arcs without ``when`` beside the conditional ones.
-     - Not built: ``library:liberty:side_states``.
+       writes the worst tables as default arcs without ``when`` beside the conditional ones. It takes
+       that state at every table point, not only at the centre (section "Review of the
+       characterisation").
+     - ``cargo test -p slicechar``, ``each_output_edge_takes_its_own_slowest_state_at_every_point``, on
+       a stub whose two edges of one arc are slowest in different states; signoff's arcs check, which
+       passes 467 items at both corners in every ``signoff run``.
    * - R3
      - FA_AXA2's single-device pass nodes cannot meet its 0.60 V yield row
      - serious
@@ -476,7 +481,8 @@ the re-ordered plan gave five more findings (14 to 18). The table gives what the
        rise 10 % fast against signoff's arcs check.
      - Characterisation measures each edge in its own slowest state, and a conditional ``when`` is the
        sense condition.
-     - Not built: ``library:liberty:side_states``.
+     - The stub test above, and the test of ``logic::when``, which holds every written condition to the
+       states of its arc; signoff's arcs check in every ``signoff run``.
 
 Review of the sizing step
 -------------------------
@@ -616,7 +622,7 @@ copies, and found no serious fault. The table gives the findings and what was do
      - With ngspice's default tolerances, the free step read 0.97 to 1.20 times a run capped at
        10 ps, step by step (the slowest 3.238 against 2.785 ns), and nothing tied ``step_ns`` to the
        4 ns row.
-     - The bench sets the tolerances of slicechar's decks (reltol 1e-4, trtol 1). On the slow deck of
+     - The bench sets the tolerances of slicechar's comparison decks (reltol 1e-4, trtol 1). On the slow deck of
        ARR4X4_FA_MIRROR every timed step then reads within 0.2 % of the same deck capped at 10 ps
        (2.788 against 2.785 ns slowest, the same step), in 1 min 43 s for both corners against
        7 min 40 s for one corner capped.
@@ -777,3 +783,113 @@ widened leaves Metal1 near the side edges off the rails, the tie's pSD stretched
 overhang past the outline, and a slice without its outline leaves the array's rail pins reaching past
 the outline where no judged slice pin does. The manifests were corrected. After the mending above, ten
 array cases in the same way also failed ``array_pins`` or ``crossing``, and were corrected too.
+
+Review of the characterisation
+------------------------------
+
+This step changed the plan in four places:
+
+- Each arc deck measures every side state in which the arc holds at every one of the 25 table points,
+  and each output edge takes its delay at each point from the state that is slowest there, where the
+  plan measures each edge over the table in the state slowest at the centre. The centre's state is
+  still found and reported. In ``make lib`` on commit 7f0fd38, another state was slowest at some
+  points of 51 of the 148 output edges, by at most 2.76 % in delay, so the plan's method would have
+  passed signoff's 5 % with less margin. The cost is 99 state transients per table point over the
+  four cells, against at most 72 with the centre's states alone.
+- Each transition table holds the greatest slew of the arc's states at each point, not the slew of
+  the state of the greatest delay (finding C3).
+- The decks' solver tolerances are reltol 1e-5 and trtol 0.3. The comparison benches' tolerances
+  failed five slews of signoff's arcs check on the first Liberty (doc/manual.rst, section
+  Characterisation).
+- Leakage counts every source's power, and internal energy is shared equally among the outputs that
+  move, as signoff's leakage and energy items count them.
+
+A fresh reviewer read the requirements, the plan and the change at commit 7f0fd38, rebuilt both
+libraries from the run logs of ``make lib`` in a copy, and read every state's figures from the logs.
+Both rebuilt libraries equalled the committed ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 18 8 26 22 22
+
+   * - #
+     - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - Every state at every point does not scale to the plan's 11 cells
+     - serious
+     - A sum arc of a five-input cell (FA2_MIRROR, CMP42) holds in 8 side states, not 2. Scaled by
+       device count from the measured 0.12 s per transient of FA_AMA2 and 0.38 s of PP_AND_FA, the 11
+       cells would take about 180 core-minutes at both corners, against the plan's 35, and the centre
+       method about 76. With the plan's other work that is about 415 core-minutes, 52 minutes on 8
+       cores with perfect packing.
+     - Not mended in this step, whose four cells take about 24 core-minutes. Before a five-input cell
+       is characterised, each arc measures every state at the table's four corners and centre, and at
+       the other points only the states slowest at one of those five. On this step's logs that costs
+       3,670 state transients instead of 4,950, and the 30 points whose slowest state falls outside the
+       candidates lose at most 0.046 % of delay. The budget row is then set by input count.
+     - ``library:budget:characterisation``.
+   * - C2
+     - The budget figures were not recorded
+     - moderate
+     - doc/budget.rst held no row for ``make lib`` and no CI wall time for this step.
+     - The rows were added.
+     - doc/budget.rst.
+   * - C3
+     - Slew tables held the slew of the state of the greatest delay
+     - minor
+     - PP_AND_FA, CI into CO, rising, slow corner, 0.8 ns and 1 fF: the table gave 79.9 ps from A=1
+       B=0 SI=1 (468.0 ps), while A=1 B=1 SI=0 gives 89.6 ps (462.3 ps). At 142 of the 3,700 table
+       points another state's slew was more than 5 % and 2 ps above the table. signoff passed them,
+       since its slews need only lie within the range of the states, but a timer carries the lower slew.
+     - Each transition table takes the greatest slew of the arc's states, and the arc without ``when``
+       the greater of its two arcs. No run is added.
+     - ``the_default_arc_takes_the_slower_arc_at_each_point_in_either_order``, whose rise takes its
+       delay and its slew from different arcs; signoff's arcs check in every ``signoff run``.
+   * - C4
+     - The Liberty's header described leakage as the supply's alone
+     - minor
+     - FA_MIRROR with X, Y and CI high is written as 291.9 pW at the typical corner, where the supply
+       alone gives 140.3 pW.
+     - The header says that leakage is the power of every source.
+     - ``lib/*/tunedslice.lib``.
+   * - C5
+     - The manual quoted figures that no run gave
+     - minor
+     - The reports hold 148 output edges, of which 51 have another slowest state at some points, not 150
+       and 53. The manual's placeholders named no commit.
+     - The figures were taken again from ``make lib`` and ``make step-study``.
+     - doc/manual.rst, section Characterisation.
+   * - C6
+     - A unate arc averages states in which different outputs move
+     - minor
+     - FA_AMA2, X into CO, has no ``when`` and holds in four states. Where S falls too, the energy is
+       halved (4.95 fJ at the centre), and where CO moves alone it is 1.50 to 3.75 fJ, so the centre's
+       rise_power of 3.49 fJ is 2.3 times the state Y=CI=1. Rise and fall together agree within 1 %
+       (13.98 against 14.05 fJ), which signoff's energy item compares.
+     - Not mended for these cells. A cell with three outputs gets an ``internal_power`` group with a
+       ``when`` for each set of moving outputs.
+     - Reasoned from the run logs; no test. Named in the closing note of this step.
+   * - C7
+     - Shapes of the later cells do not fit
+     - minor
+     - The ``[[rebuilt]]`` globs ``cells/FA_*.v`` and ``cells/PP_*.v`` would miss FA2_MIRROR.v, HA.v and
+       CMP42.v. slicechar's interface has exactly two outputs, and FA2_MIRROR and CMP42 have three.
+     - One ``[[rebuilt]]`` entry compares every model of ``cells/`` with ``build/verilog``, where
+       ``make lib`` puts the slices' models and the arrays', so a model that nothing rebuilds fails. The
+       interface is to be widened with FA2_MIRROR.
+     - signoff's rebuilt check; ``library:cell:FA2_MIRROR``.
+   * - C8
+     - A delay depends on the state before the side state
+     - minor
+     - PP_NAND_FA, SI into SO, positive, slow corner, 20 ps and 10 fF: the decks give 355.9 ps in
+       A=B=1, CI=0, starting from its DC state, and 342.2 to 342.7 ps in the other three states, while
+       signoff's item gives 342.7 to 343.2 ps over the states that the ``when`` allows. The table stands
+       3.70 % above signoff's slowest, inside its 5 %. The cause is not established; charge left on a
+       node of a series stack by signoff's earlier states is the likely one.
+     - None in this step. The decks start every state from DC, which gave the slower delay here.
+     - signoff's arcs check; ``bench/char/arc_errors.py`` prints the largest deviation after every
+       sign-off run.

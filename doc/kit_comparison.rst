@@ -483,4 +483,5 @@ Not included
 * A chain of partial-product cells down a column, and the timing of P with A and B arriving at
   different times. The walk changes one input at a time.
 * The slowest side state of each edge for the Liberty tables. The walk enters each input vector from
-  every neighbour once, so it holds the slowest single change, but not every arc at every load.
+  every neighbour once, so it holds the slowest single change, but not every arc at every load. The
+  characterisation takes those states (doc/manual.rst, section Characterisation).

@@ -767,7 +767,7 @@ settling to at most 4 ns, so that ``step_ns`` stays 1.5 times the limit.
 
 The slowest change of ARR4X4_FA_MIRROR, at both corners, is the vector that lowers X0 and X1 and
 raises CI0, whose deepest path runs through 7 slices. The bench leaves ngspice's time step free between
-edges and sets the tolerances of slicechar's decks (reltol 1e-4, trtol 1). Its slow-corner deck from
+edges and sets the tolerances of slicechar's comparison decks (reltol 1e-4, trtol 1). Its slow-corner deck from
 ``signoff sim signoff/tunedslice.toml settle_ARR4X4_FA_MIRROR`` on commit d88c160 (the same vectors up
 to that change) was run once more outside CI with the print step set to 10 ps, which caps the time
 step there. Every timed change read within 0.2 % of the capped run, and the slowest was the same change
@@ -957,3 +957,123 @@ both decks on every cell and then the cases.
 The reader of the template and the shared part of the decks have their own tests,
 ``tests/cases/test_template_reader.rb`` and ``tests/cases/test_deck_rules.rb`` (run by ``klayout -b -r``
 in ``make unit``). The second shows that a rule that raises an error stops its deck with status 2.
+
+Characterisation
+----------------
+
+``make lib`` characterises the four slices at both corners of ``signoff/tunedslice.limits.toml``. It
+runs ``signoff extract`` for the slices, whose netlists in ``build/extracted`` are the ones that
+signoff's arcs and logic checks simulate, and then ``slicechar liberty``. The Liberty of each corner
+goes to ``build/lib/CORNER/tunedslice.lib`` with a report of every arc beside it (``report.txt``).
+``make update-lib`` copies the Liberty to ``lib/CORNER/``, where it is committed and where the corners'
+``lib`` keys in ``signoff/tunedslice.toml`` point, and writes the specify blocks of the slices' Verilog
+again. Two ``[[rebuilt]]`` entries compare the committed Liberty with the rebuilt one in every sign-off
+run.
+
+.. list-table:: Conditions of the tables
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - Input slew (20 to 80 %)
+     - 0.02, 0.06, 0.15, 0.35 and 0.8 ns
+   * - Output load
+     - 0.001, 0.004, 0.01, 0.025 and 0.06 pF, which is also each output's ``max_capacitance``
+   * - Delay
+     - from 50 % of the input to 50 % of the output
+   * - Driver
+     - a straight ramp from rail to rail, 1/0.6 times the table's slew long
+   * - Models
+     - the kit's ``cornerMOSlv.lib`` section of the corner's process, with its temperature and supply
+   * - Through ports (A of the adders, SD of the partial-product cells)
+     - held low, and given a capacitance of their own
+
+The arcs follow from each slice's function. For every input and output, the input states are split
+into those where a rising input raises the output and those where it lowers it. A pair with one kind
+of state is a unate arc without ``when``. A pair with both kinds, as every input into a sum has, gets
+a positive and a negative arc, each with its sense condition as ``when`` (for X into S of FA_MIRROR,
+``(Y&CI)|(!Y&!CI)`` and ``(Y&!CI)|(!Y&CI)``), and beside them a ``non_unate`` arc without ``when``.
+The conditions are written as sums of prime implicants, with parentheses wherever operators differ, so
+no reader's precedence of ``&``, ``|`` and ``^`` can change them. Inputs that never move an output,
+such as Y and CI into CO of FA_AMA2, have no arc.
+
+Each arc runs in one ngspice process, which loops over the 25 points and, at each point, over every
+side state in which the arc holds. One transient raises the input and lowers it again, so it gives both
+output edges in that state. At each point each edge takes the state in which it is slowest there, and
+its transition table holds the greatest slew of those states there. The arc without ``when`` of a
+non-unate pair takes the greater delay and the greater slew of its two arcs at each point. The state
+slowest at the table's centre is found as well, and the report names it for every edge, with the
+points at which another state is slowest. In ``make lib`` on commit 7f0fd38, another state was slowest
+at some points of 27 of the 74 output edges at the typical corner and 24 of 74 at the slow corner, by
+at most 2.76 % in delay (FA_MIRROR, X into S, positive, S rising at the typical corner). Tables taken
+wholly in the centre's state would therefore have stood up to 2.76 % below the slowest state.
+
+A table point is only written when the run is whole. ngspice's log must hold every measure, each
+output must end each window at the level of the slice's function, within a tenth of the supply, and
+the arc's output within 1 % of its rail, and the 20 % crossing must come before the 80 % crossing of
+the same edge. Each window lasts 5 ns and twice the ramp after the input's edge.
+
+The other figures are these.
+
+- Pin capacitance is the charge that the port's source gives over the rise and takes back over the
+  fall, over the swing, at the centre slew with every output at the centre load. It is measured in
+  every side state, and Liberty gives the mean as ``rise_capacitance`` and ``fall_capacitance`` with
+  the least and greatest as their ranges, and the mean of the two as ``capacitance``.
+- Leakage is the power of every source in each input state, the supply's and that of each input held
+  high, whose gates leak too. ``cell_leakage_power`` is the mean over the states.
+- Internal energy is the supply's charge over each window, counted by a meter that leaves out the
+  starting state's DC current, times the supply, less the load's CV2 where the arc's output rises.
+  Where a change moves both outputs, each output's arc takes half. Each table point gives the mean
+  over the arc's side states, and the arc without ``when`` the mean over both senses' states.
+
+The solver tolerances of the decks are reltol 1e-5 and trtol 0.3, with the time step left free. The
+comparison benches' tolerances (reltol 1e-4, trtol 1) put slews at the 1 fF load up to 8.4 % wide
+against the same deck with its step capped at 1 ps, and signoff's arcs check failed five slews at
+that load. ``make step-study`` repeats the comparison on FA_MIRROR's X into S deck.
+
+.. list-table:: The solver study on the decks of commit 7f0fd38 (``make step-study`` after ``make lib``), largest deviation from the run capped at 1 ps, which took 383.7 s
+   :header-rows: 1
+
+   * - Tolerances
+     - Run time
+     - Slews (20 to 80 %)
+     - 50 % crossings
+     - Supply charge of a window
+   * - reltol 1e-4, trtol 1
+     - 6.8 s
+     - 8.41 %
+     - 1.70 ps
+     - 2.97 %
+   * - reltol 1e-5, trtol 0.3
+     - 15.4 s
+     - 0.81 %
+     - 0.16 ps
+     - 0.17 %
+
+The study ran while a sign-off run and ``make lib`` shared the cores, so its run times are only a guide
+to the ratio.
+
+Verilog timing
+~~~~~~~~~~~~~~
+
+``slicechar verilog`` writes the specify block of each slice's Verilog model from the typical Liberty
+in ``lib/``. Each path takes the rise and fall delays of its arc without ``when`` at the centre slew
+and load, in ns, under the model's ``\`timescale 1ns / 1ps``. The block stands between two marker
+comments before ``endmodule``, and the rest of the model is written by hand. ``make lib`` writes the
+models to ``build/verilog``, and ``[[rebuilt]]`` compares them with ``cells/``. The writer refuses a
+model without a 1 ns timescale, with a specify block of its own, or with an open marker.
+
+Tests
+~~~~~
+
+``cargo test -p slicechar`` characterises ``tests/cases/slicechar/stub_states.spice``, a full adder
+of ideal switches and known capacitors, with ngspice. Its S is pulled up harder while Y is low and
+pulled down harder while Y is high, so the two edges of each arc into S are slowest in different side
+states, and the slower state comes second for one edge and first for the other. The tests hold every
+point of those tables to ln 2 times RC, the slews to ln 4 times RC, the pin capacitances to the stub's
+2 fF and the leakage to the 1.2 nW of its 1.2 Gohm resistor. The internal energy is held to the capacitors that each change
+charges from the supply. With Y equal to CI, X rising charges X's 10 fF and the 5 fF of S, 21.6 fJ at
+1.2 V, and X falling charges nothing. With Y unlike CI, both outputs move, so each takes half (10.8 fJ
+as S falls, and 3.6 fJ as it rises). Other tests change one figure of a real log and expect a failure
+for a missing, empty or garbled figure, a failed measure, a wrong level or an output that has not
+settled, and for a missing netlist, a missing LEF or a netlist with other ports.

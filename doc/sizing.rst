@@ -922,7 +922,7 @@ Not measured
 * The sum stage's CI PMOS was not swept apart from its NMOS, and the sum stage's Y input was not sized
   for the path from row to row, which the sweep reports but does not weigh.
 * The X input is an ideal ramp. The slice that drives X in a tile is not modelled.
-* No Monte Carlo run was made, and the slice has no Liberty yet.
+* No Monte Carlo run was made, and the sweep's variants were not characterised.
 
 Partial-product gate sizing
 ===========================

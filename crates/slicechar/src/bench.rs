@@ -82,7 +82,7 @@ fn edge_of(step: usize, length: u64) -> u64 {
 }
 
 /// The node of a port in the decks: the port's name in lower case, with VDD on the supply and VSS on ground.
-fn node(port: &str) -> String {
+pub fn node(port: &str) -> String {
     match port {
         "VDD" => "vdd".to_string(),
         "VSS" => "0".to_string(),

@@ -7,7 +7,7 @@
 //! in which it is slowest there, so an arc whose edges are slowest in different states takes two
 //! states' transients, and a state that is slowest only at some points still sets those points.
 
-use crate::bench::greatest;
+use crate::bench::{greatest, node};
 use crate::function::Slice;
 use crate::log::Figures;
 use crate::logic::{self, Arc, Pair, Sense};
@@ -129,15 +129,6 @@ impl Timing {
 
 fn seconds(value: f64) -> String {
     format!("{value:.6e}")
-}
-
-/// The node of a port in the decks: the port's name in lower case, with VDD on the supply and VSS on ground.
-pub fn node(port: &str) -> String {
-    match port {
-        "VDD" => "vdd".to_string(),
-        "VSS" => "0".to_string(),
-        _ => port.to_lowercase(),
-    }
 }
 
 /// A slice's netlist as the decks use it.
@@ -335,7 +326,7 @@ pub type Table = [[f64; 5]; 5];
 pub struct Edge {
     /// ns
     pub delay: Table,
-    /// ns, in the state that sets the delay
+    /// ns, the greatest of the arc's states
     pub slew: Table,
     /// pJ, the mean over the arc's states
     pub energy: Table,
@@ -438,7 +429,9 @@ pub fn measured(figures: &Figures, slice: &Slice, arc: &Arc, vdd: f64) -> Result
                 let delays: Vec<f64> = readings.iter().map(|reading| reading.delay).collect();
                 let slowest = greatest(&delays).ok_or_else(|| deck_fault(figures, "the arc has no state".to_string()))?;
                 edge.delay[slew_index][load_index] = readings[slowest].delay * 1e9;
-                edge.slew[slew_index][load_index] = readings[slowest].slew * 1e9;
+                // the slowest output slew of the arc's states, which need not be the state of the
+                // greatest delay, so that a timer never carries a slew lower than the cell can give
+                edge.slew[slew_index][load_index] = readings.iter().map(|reading| reading.slew).fold(0.0, f64::max) * 1e9;
                 edge.energy[slew_index][load_index] = readings.iter().map(|reading| reading.energy).sum::<f64>() / readings.len() as f64 * 1e12;
                 edge.slowest[slew_index][load_index] = arc.states[slowest];
             }
@@ -450,8 +443,8 @@ pub fn measured(figures: &Figures, slice: &Slice, arc: &Arc, vdd: f64) -> Result
     Ok(Measured { arc: arc.clone(), rise, fall })
 }
 
-/// The worst of a non-unate pair's two arcs at each point: the greater delay with its slew, and the
-/// energy over both arcs' states.
+/// The worst of a non-unate pair's two arcs at each point: the greater delay, the greater slew, and
+/// the energy over both arcs' states.
 pub fn worst(first: &Measured, second: &Measured, rising_output: bool) -> Edge {
     let (one, other) = if rising_output { (&first.rise, &second.rise) } else { (&first.fall, &second.fall) };
     let (weight_one, weight_other) = (first.arc.states.len() as f64, second.arc.states.len() as f64);
@@ -460,9 +453,9 @@ pub fn worst(first: &Measured, second: &Measured, rising_output: bool) -> Edge {
         for load in 0..5 {
             if greatest(&[one.delay[slew][load], other.delay[slew][load]]) == Some(1) {
                 edge.delay[slew][load] = other.delay[slew][load];
-                edge.slew[slew][load] = other.slew[slew][load];
                 edge.slowest[slew][load] = other.slowest[slew][load];
             }
+            edge.slew[slew][load] = one.slew[slew][load].max(other.slew[slew][load]);
             edge.energy[slew][load] = (one.energy[slew][load] * weight_one + other.energy[slew][load] * weight_other) / (weight_one + weight_other);
         }
     }
@@ -719,11 +712,12 @@ mod tests {
 
     #[test]
     fn the_default_arc_takes_the_slower_arc_at_each_point_in_either_order() {
+        // the rise's greater delay and greater slew lie in different arcs, and the fall's in one
         let positive = arc(Sense::Positive, vec![0, 3], edge(0.30, 0.05, 0.010, 3), edge(0.20, 0.04, 0.002, 0));
         let negative = arc(Sense::Negative, vec![1, 2], edge(0.25, 0.06, 0.004, 2), edge(0.40, 0.07, 0.006, 1));
         for (one, other) in [(&positive, &negative), (&negative, &positive)] {
             let (rise, fall) = (worst(one, other, true), worst(one, other, false));
-            assert_eq!((rise.delay[1][3], rise.slew[1][3], rise.slowest[1][3]), (0.30, 0.05, 3));
+            assert_eq!((rise.delay[1][3], rise.slew[1][3], rise.slowest[1][3]), (0.30, 0.06, 3));
             assert_eq!((fall.delay[4][0], fall.slew[4][0], fall.slowest[4][0]), (0.40, 0.07, 1));
             // energy over both arcs' four states, two each
             assert!((rise.energy[2][2] - 0.007).abs() < 1e-12 && (fall.energy[2][2] - 0.004).abs() < 1e-12);

@@ -131,13 +131,14 @@ pub fn library(corner: &Corner, cells: &[Characterised], source: &str) -> String
    Delays run from {delay} % of the input to {delay} % of the output, and slews from {low} % to {high} %
    of the swing, both edges alike. Each input is driven by a straight ramp from rail to rail, whose
    length is the table's slew over {share}. At each table point, each output edge of an arc takes the
-   side state, among those in which the arc holds, in which it is slowest there. A non-unate output
-   has one arc for each sense with its when condition, and beside them an arc without when whose
-   tables are the slower of the two at each point. Internal energy is taken from the supply, less the
-   load's charge where the output rises and less the starting state's leakage, shared equally among
-   the outputs that move, and averaged over the arc's side states. Pin capacitance is the charge that
-   a pin takes over its swing, at the centre slew and load, averaged over every side state, with its
-   range. Leakage is the supply's current in each input state, with through ports low. */
+   delay of the side state, among those in which the arc holds, in which it is slowest there, and the
+   greatest slew of those states. A non-unate output has one arc for each sense with its when
+   condition, and beside them an arc without when whose tables are the greater of the two at each
+   point. Internal energy is taken from the supply, less the load's charge where the output rises and
+   less the starting state's leakage, shared equally among the outputs that move, and averaged over
+   the arc's side states. Pin capacitance is the charge that a pin takes over its swing, at the centre
+   slew and load, averaged over every side state, with its range. Leakage is the power of every source
+   in each input state, the supply's and that of each input held high, with through ports low. */
 library (tunedslice_{name}) {{
   delay_model : table_lookup;
   capacitive_load_unit (1, pf);
