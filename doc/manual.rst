@@ -968,7 +968,7 @@ goes to ``build/lib/CORNER/tunedslice.lib`` with a report of every arc beside it
 ``make update-lib`` copies the Liberty to ``lib/CORNER/``, where it is committed and where the corners'
 ``lib`` keys in ``signoff/tunedslice.toml`` point, and writes the specify blocks of the slices' Verilog
 again. Two ``[[rebuilt]]`` entries compare the committed Liberty with the rebuilt one in every sign-off
-run.
+run, where signoff allows its figures 1 %.
 
 .. list-table:: Conditions of the tables
    :header-rows: 1
@@ -1058,9 +1058,10 @@ Verilog timing
 
 ``slicechar verilog`` writes the specify block of each slice's Verilog model from the typical Liberty
 in ``lib/``. Each path takes the rise and fall delays of its arc without ``when`` at the centre slew
-and load, in ns, under the model's ``\`timescale 1ns / 1ps``. The block stands between two marker
-comments before ``endmodule``, and the rest of the model is written by hand. ``make lib`` writes the
-models to ``build/verilog``, and ``[[rebuilt]]`` compares them with ``cells/``. The writer refuses a
+and load, in ns, under the model's timescale directive (1 ns units, 1 ps precision). The block stands
+between two marker comments before ``endmodule``, and the rest of the model is kept as it stands.
+``make lib`` writes the models to ``build/verilog``, beside the arrays' models from slicegen, and one
+``[[rebuilt]]`` entry compares every model there with ``cells/``. The writer refuses a
 model without a 1 ns timescale, with a specify block of its own, or with an open marker.
 
 Tests
@@ -1071,9 +1072,9 @@ of ideal switches and known capacitors, with ngspice. Its S is pulled up harder 
 pulled down harder while Y is high, so the two edges of each arc into S are slowest in different side
 states, and the slower state comes second for one edge and first for the other. The tests hold every
 point of those tables to ln 2 times RC, the slews to ln 4 times RC, the pin capacitances to the stub's
-2 fF and the leakage to the 1.2 nW of its 1.2 Gohm resistor. The internal energy is held to the capacitors that each change
-charges from the supply. With Y equal to CI, X rising charges X's 10 fF and the 5 fF of S, 21.6 fJ at
+2 fF and the leakage to the 1.2 nW of its 1.2 Gohm resistor. The internal energy is held to the
+capacitors that each change charges from the supply. With Y equal to CI, X rising charges X's 10 fF and the 5 fF of S, 21.6 fJ at
 1.2 V, and X falling charges nothing. With Y unlike CI, both outputs move, so each takes half (10.8 fJ
-as S falls, and 3.6 fJ as it rises). Other tests change one figure of a real log and expect a failure
+as S falls, and 3.6 fJ as it rises). Other tests change one figure of the stub's log and expect a failure
 for a missing, empty or garbled figure, a failed measure, a wrong level or an output that has not
 settled, and for a missing netlist, a missing LEF or a netlist with other ports.

@@ -700,7 +700,6 @@ pub fn report(corner: &Corner, cells: &[Characterised]) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::function::FULL_ADDER;
 
     fn edge(delay: f64, slew: f64, energy: f64, state: u8) -> Edge {
         Edge { delay: [[delay; 5]; 5], slew: [[slew; 5]; 5], energy: [[energy; 5]; 5], slowest: [[state; 5]; 5], states: vec![(state, [[delay; 5]; 5])] }
@@ -777,7 +776,6 @@ mod tests {
         assert_eq!(cell.driven(), ["X", "Y", "CI", "A"]);
         assert_eq!(describe(slice, 0b101, None), "X=1 Y=0 CI=1");
         assert_eq!(describe(slice, 0b101, Some(2)), "Y=0 CI=1");
-        let _ = FULL_ADDER;
     }
 
     fn static_log(rising: f64, falling: f64, leak: f64) -> Figures {
