@@ -177,6 +177,10 @@ CI wall time
        Liberty at both corners, and the specify blocks (commit 7f0fd38)
      - 1,025 s. Characterisation took 184 s of it, and in the sign-off run arcs took 144 s, logic
        211 s, the spec rows 269 s and the faults 74 s, checks that run side by side.
+   * - The slew tables at the greatest slew of each arc's states, and every Verilog model rebuilt
+       (commit f97b089)
+     - 904 s. Characterisation took 220.5 s of it (28.9 core-minutes), and in the sign-off run arcs
+       took 180 s, logic 221 s, the spec rows 301 s and the faults 81 s.
 
 Core-minutes of the planned work
 --------------------------------
