@@ -148,7 +148,13 @@ const METER_FF: f64 = 1.0;
 /// match the solver's own integration over the few steps of a ramp. The meter gave 7.20 fC. The
 /// 1e15 ohm resistor gives its node a DC path and leaks under 1e-6 of its charge over a deck.
 fn charge_meter(node: &str) -> String {
-    format!("fq{node} 0 q{node} v{node} 1\ncq{node} q{node} 0 {METER_FF}f\nrq{node} q{node} 0 1e15\n")
+    meter(node, &format!("v{node}"), &format!("{METER_FF}f"), 1e15)
+}
+
+/// A meter `q<name>` of the charge through the voltage source `source`: its current copied into a
+/// capacitor, with a resistor for a DC path.
+pub fn meter(name: &str, source: &str, capacitance: &str, ohms: f64) -> String {
+    format!("fq{name} 0 q{name} {source} 1\ncq{name} q{name} 0 {capacitance}\nrq{name} q{name} 0 {ohms:e}\n")
 }
 
 /// The meter's reading at both ends of a span, as `<name>_start` and `<name>_end`.

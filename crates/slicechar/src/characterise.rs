@@ -7,7 +7,7 @@
 //! in which it is slowest there, so an arc whose edges are slowest in different states takes two
 //! states' transients, and a state that is slowest only at some points still sets those points.
 
-use crate::bench::{greatest, node};
+use crate::bench::{greatest, meter, node};
 use crate::function::Slice;
 use crate::log::Figures;
 use crate::logic::{self, Arc, Pair, Sense};
@@ -172,9 +172,10 @@ impl Cell {
 /// The deck's head: title, includes, supply with its meter, a source on every driven port, the instance.
 fn head(cell: &Cell, header: &Path, title: &str, vdd: f64) -> String {
     let mut deck = format!(
-        "* {title}\n.include \"{}\"\n.include \"{}\"\n.options {OPTIONS}\nvsupply vdd 0 {vdd}\nfqsupply 0 qsupply vsupply 1\ncqsupply qsupply 0 {METER_PF}p\nrqsupply qsupply 0 {METER_OHM:e}\n",
+        "* {title}\n.include \"{}\"\n.include \"{}\"\n.options {OPTIONS}\nvsupply vdd 0 {vdd}\n{}",
         header.display(),
-        cell.netlist.display()
+        cell.netlist.display(),
+        meter("supply", "vsupply", &format!("{METER_PF}p"), METER_OHM)
     );
     for port in cell.driven() {
         deck += &format!("v{0} {0} 0 pulse(0 0 0 1p 1p 1 2)\n", node(port));
@@ -278,7 +279,7 @@ pub fn static_deck(cell: &Cell, header: &Path, vdd: f64) -> String {
     let interface = function.interface;
     let mut deck = head(cell, header, &format!("{} leakage and pin capacitance", cell.slice.name), vdd);
     for port in cell.driven() {
-        deck += &format!("fq{0} 0 q{0} v{0} 1\ncq{0} q{0} 0 {METER_PF}p\nrq{0} q{0} 0 {METER_OHM:e}\n", node(port));
+        deck += &meter(&node(port), &format!("v{}", node(port)), &format!("{METER_PF}p"), METER_OHM);
     }
     for output in interface.outputs {
         deck += &format!("c{0} {0} 0 {1}e-12\n", node(output), LOADS_PF[CENTRE]);

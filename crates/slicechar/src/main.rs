@@ -22,6 +22,13 @@ fn from_environment(flag: Option<PathBuf>, variable: &str, name: &str) -> Result
     }
 }
 
+fn worker_count(value: &str) -> Result<usize, String> {
+    match value.parse::<usize>() {
+        Ok(count) if count > 0 => Ok(count),
+        _ => Err(format!("--jobs takes a count of 1 or more, not '{value}'")),
+    }
+}
+
 fn options(arguments: &[String]) -> Result<Options, String> {
     let (mut cell, mut netlist, mut header, mut out, mut lef, mut kit, mut workers) = (None, None, None, None, None, None, None);
     let (mut mirror, mut mirror_lef) = (None, None);
@@ -37,10 +44,7 @@ fn options(arguments: &[String]) -> Result<Options, String> {
             "--kit" => kit = Some(PathBuf::from(value)),
             "--mirror" => mirror = Some(PathBuf::from(value)),
             "--mirror-lef" => mirror_lef = Some(PathBuf::from(value)),
-            "--jobs" => match value.parse::<usize>() {
-                Ok(count) if count > 0 => workers = Some(count),
-                _ => return Err(format!("--jobs takes a count of 1 or more, not '{value}'")),
-            },
+            "--jobs" => workers = Some(worker_count(value)?),
             _ => return Err(format!("unknown flag {flag}\n{USAGE}")),
         }
     }
@@ -163,10 +167,7 @@ fn liberty(arguments: &[String]) -> Result<(), String> {
     let get = |flag: &str, default: &str| PathBuf::from(values.get(flag).map(String::as_str).unwrap_or(default));
     let workers = match values.get("jobs") {
         None => runner::default_workers(),
-        Some(value) => match value.parse::<usize>() {
-            Ok(count) if count > 0 => count,
-            _ => return Err(format!("--jobs takes a count of 1 or more, not '{value}'")),
-        },
+        Some(value) => worker_count(value)?,
     };
     let limits = get("limits", "signoff/tunedslice.limits.toml");
     let corners = characterise::corners(&slicechar::spice::read(&limits, "limits file")?, &limits)?;
